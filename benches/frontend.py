@@ -1,0 +1,388 @@
+#!/usr/bin/env python3
+"""Sub-receiver front-end bench"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from mazlib import MeasurementError, bench  # noqa: E402
+from mazlib.eye import eye_opening  # noqa: E402
+from mazlib.photocurrent import levels, photocurrent_pwl, write_pwl  # noqa: E402
+from mazlib.prbs import prbs7  # noqa: E402
+from mazlib.waves import read_wrdata  # noqa: E402
+
+CELLS = ["input_pad", "tia", "postamp", "offset_loop", "sampler", "threshold_dac"]
+MODES = ("op", "noise", "eye", "ac")
+
+UI = 62.5e-12
+CLOCK_PERIOD = 2 * UI
+TOTAL_UAPP = 100.0
+EXTINCTION_DB = 6.0
+SUBDIODES = 3
+BIAS_CURRENT = 50e-6
+PA2_PARAMETERS = "rload=150 rfeed=600 rtail1=159 rtail2=52"
+DAC_HALF_CURRENT = 64 * 2.5e-6
+NOISE_BAND = (10e6, 12e9)
+MIDBAND = 1e9
+
+# HBT current-source tails of the front end: (instance, tail, collector, emitter)
+TAILS = [
+    ("xtia", "xqt2", "fb", "et2"),
+    ("xtia", "xqt4", "rfb", "et4"),
+] + [
+    (pa, tail, collector, emitter)
+    for pa in ("xpa1", "xpa2")
+    for tail, collector, emitter in (
+        ("xqt1", "e1", "et1"), ("xqt2", "e2", "et2"),
+        ("xqt5", "outp", "et5"), ("xqt6", "outn", "et6"),
+    )
+]
+
+# Supply probes of the front-end blocks
+BLOCKS = ["tia", "pa1", "pa2", "ofs", "smp"]
+
+# Device groups for the noise shares
+NOISE_GROUPS = {
+    "input_device": lambda name: ".xtia.xq1." in name,
+    "feedback": lambda name: name.startswith("n.xtia.xrf.") or ".xtia.xcf." in name,
+    "pa1": lambda name: ".xpa1." in name,
+}
+
+
+def corner_supplies(header):
+    """Corner vcc and vdd from the environment under signoff, else from the header's .param lines."""
+    values = {}
+    for match in re.finditer(r"^\s*\.param\s+(.*)$", Path(header).read_text(), re.IGNORECASE | re.MULTILINE):
+        for key, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", match.group(1)):
+            values[key.lower()] = value
+    try:
+        vcc = bench.supply("vcc", float(values["vcc"]) if "vcc" in values else None)
+        vdd = bench.supply("vdd", float(values["vdd"]) if "vdd" in values else None)
+    except ValueError:
+        raise bench.BenchError(f"unparsed vcc or vdd in {header}") from None
+    if vcc is None or vdd is None:
+        raise bench.BenchError(f"no vcc and vdd for this corner in {header} or the environment")
+    return vcc, vdd
+
+
+def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock):
+    """Deck lines for one sub-receiver front end with both samplers and DACs as load."""
+    lines = [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {bench.ROOT / 'channel' / 'input_network.sp'}",
+        "",
+        "* supplies, one probe a block",
+        f"vsupply vcc 0 dc {vcc}",
+        f"vlogic vdd 0 dc {vdd}",
+    ]
+    lines += [f"vprobe_{block} vcc vcc_{block} dc 0" for block in BLOCKS]
+
+    # Bias branches as the bias block would source them
+    lines.append("")
+    lines.append("* bias branches")
+    for branch in ("tia", "pa1", "pa2", "ofs", "se", "so"):
+        lines.append(f"ibias_{branch} vcc b_{branch} dc {BIAS_CURRENT}")
+        lines.append(f"rbias_{branch} vcc b_{branch} 1meg")
+
+    lines += [
+        "",
+        "* sub-diode, bond wire and pad",
+        "xdiode anode vcc subdiode",
+        *photocurrent,
+        "xbond anode in bondwire",
+        "xpad in vcc_tia 0 input_pad",
+        "",
+        "* front end",
+        "xtia in tout tref corr vcc_tia 0 b_tia tia",
+        "xpa1 tout tref p1p p1n vcc_pa1 0 b_pa1 postamp",
+        f"xpa2 p1p p1n smp smn vcc_pa2 0 b_pa2 postamp {PA2_PARAMETERS}",
+        "xofs smp smn corr vcc_ofs 0 b_ofs offset_loop",
+        "xwire_smp smp 0 cparasitic c=6f",
+        "xwire_smn smn 0 cparasitic c=6f",
+    ]
+    lines += [
+        "* samplers with the DAC current at code 64",
+        "xse smp smn ckp ckn dep den evp evn vcc_smp 0 b_se sampler",
+        "xso smp smn ckn ckp dop don odp odn vcc_smp 0 b_so sampler_ms",
+    ]
+    # The DAC at code 64 as the current it draws from each emitter. The real
+    # threshold_dac with both samplers stalls the operating point at slow_hot.
+    lines += [f"isink_{pin} {pin} 0 dc {DAC_HALF_CURRENT:.4e}" for pin in ("dep", "den", "dop", "don")]
+    lines += [
+        "",
+        "* 8 GHz clock at follower level from 50 ohm",
+        *clock,
+        "rclkp clkp ckp 50",
+        "rclkn clkn ckn 50",
+    ]
+
+    return lines
+
+
+def static_clock(vcc):
+    """Clock held with clkp high, as the running clock starts.
+
+    With clkp low the master latches are transparent and the operating point
+    of the closed offset loop does not converge, so every deck starts here.
+    """
+    center = vcc - 1.0
+    return [f"vclkp clkp 0 dc {center + 0.15:.4f}", f"vclkn clkn 0 dc {center - 0.15:.4f}"]
+
+
+def running_clock(vcc, first_edge):
+    center = vcc - 1.0
+    low, high = center - 0.15, center + 0.15
+    edge = 20e-12
+    width = CLOCK_PERIOD / 2 - edge
+    return [
+        f"vclkp clkp 0 pulse({high:.4f} {low:.4f} {first_edge:.4e} {edge} {edge} {width:.4e} {CLOCK_PERIOD:.4e})",
+        f"vclkn clkn 0 pulse({low:.4f} {high:.4f} {first_edge:.4e} {edge} {edge} {width:.4e} {CLOCK_PERIOD:.4e})",
+    ]
+
+
+def average_photocurrent():
+    i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB, SUBDIODES)
+    return 0.5 * (i_one + i_zero)
+
+
+def write_deck(folder, name, title, lines, control):
+    text = "\n".join([f"* {title}", *lines, "", ".control", *control, ".endc", ".end", ""])
+    (folder / name).write_text(text)
+    return name
+
+
+def tagged_values(log, tag="@@"):
+    """Read 'tag name value' lines echoed by a control block."""
+    values = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == tag:
+            try:
+                values[words[1]] = float(words[2])
+            except ValueError:
+                raise MeasurementError(f"unparsed value in line {line!r}") from None
+    return values
+
+
+def require(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"missing from the run: {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{name} is not finite")
+    return [values[name] for name in names]
+
+
+def echo(name, expression):
+    return [f"let tmp_value = {expression}", f"echo @@ {name} $&tmp_value"]
+
+
+def run_op(header, netlist, folder, vcc, vdd):
+    photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e}"]
+    lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, static_clock(vcc))
+    control = ["op"]
+
+    # Tails, block currents and sampler inputs
+    for instance, tail, collector, emitter in TAILS:
+        control += echo(f"vce.{instance}.{tail}", f"v({instance}.{collector})-v({instance}.{emitter})")
+    for block in BLOCKS:
+        control += echo(f"current.{block}", f"i(vprobe_{block})")
+    control += echo("sampler.even", "v(smp)-v(smn)")
+    control += echo("sampler.odd", "v(smp)-v(smn)")
+
+    # Nodes for the log
+    nodes = ["in", "tout", "tref", "corr", "p1p", "p1n", "smp", "smn", "xtia.fb", "xtia.vb", "xtia.cas",
+             "xtia.rep", "xpa1.chp", "xpa1.chn", "xpa2.chp", "xpa2.chn", "xpa2.e1", "xpa2.e2",
+             "xofs.x", "xofs.fp", "xofs.fn", "xofs.tail", "b_tia", "b_pa1", "b_pa2", "b_ofs"]
+    for node in nodes:
+        control += echo(f"node.{node}", f"v({node})")
+    devices = ["xtia.xq1", "xtia.xqc", "xtia.xq2", "xtia.xq3", "xpa1.xq1", "xpa1.xq2", "xpa1.xq3", "xpa1.xq4",
+               "xpa2.xq1", "xpa2.xq2", "xpa2.xq3", "xpa2.xq4", "xpa2.xq5", "xpa2.xq6"]
+    for device in devices:
+        path = ".".join(device.split(".")[::1])
+        control += echo(f"ic.{device}", f"@q.{path}.qnpn13g2[ic]")
+    control += echo("corr_current", "@n.xofs.xm5.nsg13_hv_pmos[ids]")
+
+    deck = write_deck(folder, "afe_op.sp", "front-end operating point", lines, control)
+    print(f"frontend op: running {folder / deck}", file=sys.stderr)
+    values = tagged_values(bench.run_ngspice(folder, deck))
+
+    tail_names = [f"vce.{i}.{t}" for i, t, _, _ in TAILS]
+    vce = require(values, tail_names)
+    residual = require(values, ["sampler.even", "sampler.odd"])
+    currents = require(values, [f"current.{block}" for block in BLOCKS])
+
+    with open(folder / "afe_op_devices.log", "w") as log:
+        for key in sorted(values):
+            log.write(f"{key}\t{values[key]:.6g}\n")
+
+    index = int(np.argmin(vce))
+    print(f"frontend op: smallest tail VCE at {tail_names[index]}", file=sys.stderr)
+    for block, current in zip(BLOCKS, currents):
+        print(f"frontend op: {block} draws {current * 1e3:.3f} mA", file=sys.stderr)
+    print(f"tail_vce_min_v = {min(vce):.4f}")
+    print(f"residual_mv = {max(abs(r) for r in residual) * 1e3:.3f}")
+
+
+def noise_shares(log, total):
+    """Shares of the output noise power by device group, from the integrated noise print."""
+    shares = {group: 0.0 for group in NOISE_GROUPS}
+    found = 0
+    for line in log.splitlines():
+        if not line.startswith("onoise_total_") or " = " not in line:
+            continue
+        name, value = line.split(" = ", 1)
+        device = name[len("onoise_total_"):]
+        if " " in device or device.count(".") < 2:
+            continue
+        # Whole-device totals only, never their parts
+        if device.startswith("q.") and not device.endswith(".qnpn13g2"):
+            continue
+        if device.startswith("n.") and not device.endswith(".nr1"):
+            continue
+        found += 1
+        power = float(value) ** 2
+        for group, member in NOISE_GROUPS.items():
+            if member(device):
+                shares[group] += power / total ** 2
+    if found == 0:
+        raise MeasurementError("no device noise totals in the log")
+    return shares
+
+
+def run_noise(header, netlist, folder, vcc, vdd):
+    photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e} ac 1"]
+    lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, static_clock(vcc))
+    low, high = NOISE_BAND
+    control = [
+        f"ac lin 1 {MIDBAND} {MIDBAND}",
+        *echo("midband_ohm", "mag(v(smp)-v(smn))"),
+        f"noise v(smp,smn) iph dec 40 {low} {high} 1",
+        "setplot noise2",
+        *echo("onoise_rms", "onoise_total"),
+        "print all",
+    ]
+    deck = write_deck(folder, "afe_noise.sp", "front-end noise", lines, control)
+    print(f"frontend noise: running {folder / deck}", file=sys.stderr)
+    log = bench.run_ngspice(folder, deck)
+    values = tagged_values(log)
+    midband, onoise = require(values, ["midband_ohm", "onoise_rms"])
+    if not midband > 0 or not onoise > 0:
+        raise MeasurementError(f"midband {midband} ohm and output noise {onoise} V must be positive")
+
+    shares = noise_shares(log, onoise)
+    input_rms = onoise / midband
+    with open(folder / "afe_noise_shares.log", "w") as out:
+        out.write(f"midband transimpedance at {MIDBAND:.3g} Hz\t{midband:.6g} ohm\n")
+        out.write(f"output noise {low:.3g} to {high:.3g} Hz\t{onoise:.6g} V rms\n")
+        for group, share in shares.items():
+            out.write(f"{group}\t{share * 100:.2f} %\t{input_rms * math.sqrt(share) * 1e6:.4f} uA rms\n")
+    for group, share in shares.items():
+        print(f"frontend noise: {group} {share * 100:.1f}% of the output noise power", file=sys.stderr)
+    print(f"input_ua_rms = {input_rms * 1e6:.4f}")
+    print(f"band_ghz = {high / 1e9:g}")
+
+
+def run_eye(header, netlist, folder, vcc, vdd, settle_bits=32, periods=2):
+    bits = prbs7(settle_bits + periods * 127 + 2, 0x7F)
+    t_start = 0.5e-9
+    i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB, SUBDIODES)
+    times, currents = photocurrent_pwl(bits, UI, i_one, i_zero, t_start)
+    write_pwl(folder / "photocurrent.sp", times, currents)
+
+    t_stop = t_start + len(bits) * UI
+    photocurrent = [".include photocurrent.sp", "xphoto vcc anode photocurrent"]
+    # Put the samplers' rising clock edges near mid-bit after the front-end delay
+    first_edge = t_start + 0.1e-9
+    lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, running_clock(vcc, first_edge))
+    control = [
+        f"tran 0.5p {t_stop:.6e} 0 0.5p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let vdiff = v(smp)-v(smn)",
+        "wrdata afe_eye.txt vdiff",
+    ]
+    deck = write_deck(folder, "afe_eye.sp", "front-end eye", lines, control)
+    print(f"frontend eye: running {len(bits)} bits in {folder / deck}", file=sys.stderr)
+    bench.run_ngspice(folder, deck)
+
+    data = read_wrdata(folder / "afe_eye.txt", ["vdiff"])
+    t = data["time"]
+    v = data["vdiff"]
+    eye_start = t_start + settle_bits * UI
+    height, width = eye_opening(t, v, UI, eye_start)
+    span = v[t >= eye_start]
+    print(f"frontend eye: {periods * 127} bits after {settle_bits} settling bits, "
+          f"swing {np.ptp(span) * 1e3:.1f} mVppd", file=sys.stderr)
+    print(f"height_mvppd = {height * 1e3:.2f}")
+    print(f"width_ui = {width:.4f}")
+    print(f"input_uapp = {TOTAL_UAPP:g}")
+
+
+def run_ac(header, netlist, folder, vcc, vdd):
+    photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e} ac 1"]
+    lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, static_clock(vcc))
+    control = [
+        "ac dec 40 1e5 1e11",
+        "let ztia = mag(v(tout))",
+        "let zpa1 = mag(v(p1p)-v(p1n))",
+        "let zall = mag(v(smp)-v(smn))",
+        f"meas ac ztia_mid find ztia at={MIDBAND}",
+        f"meas ac zpa1_mid find zpa1 at={MIDBAND}",
+        f"meas ac zall_mid find zall at={MIDBAND}",
+        "let ntia = ztia/ztia_mid",
+        "let nall = zall/zall_mid",
+        "meas ac bw_tia when ntia=0.7071 fall=last",
+        "meas ac bw_all when nall=0.7071 fall=last",
+        "meas ac peak_all max nall from=1e8 to=1e11",
+        "meas ac highpass when nall=0.7071 rise=1",
+    ]
+    for name in ("ztia_mid", "zpa1_mid", "zall_mid", "bw_tia", "bw_all", "peak_all", "highpass"):
+        control += echo(name, name)
+    deck = write_deck(folder, "afe_ac.sp", "front-end transimpedance", lines, control)
+    print(f"frontend ac: running {folder / deck}", file=sys.stderr)
+    values = tagged_values(bench.run_ngspice(folder, deck))
+    ztia, zpa1, zall, bw_tia, bw_all, peak, highpass = require(
+        values, ["ztia_mid", "zpa1_mid", "zall_mid", "bw_tia", "bw_all", "peak_all", "highpass"])
+    print(f"tia_kohm = {ztia / 1e3:.4f}")
+    print(f"pa1_gain = {zpa1 / ztia:.3f}")
+    print(f"pa2_gain = {zall / zpa1:.3f}")
+    print(f"transimpedance_kohm = {zall / 1e3:.3f}")
+    print(f"swing_mvppd = {zall * TOTAL_UAPP / SUBDIODES * 1e-3:.1f}")
+    print(f"tia_bandwidth_ghz = {bw_tia / 1e9:.3f}")
+    print(f"bandwidth_ghz = {bw_all / 1e9:.3f}")
+    print(f"peaking_db = {20 * math.log10(max(peak, 1.0)):.3f}")
+    print(f"highpass_khz = {highpass / 1e3:.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sub-receiver front-end bench")
+    parser.add_argument("mode", choices=MODES)
+    parser.add_argument("--corner", help="corner when run outside signoff")
+    parser.add_argument("--rundir", help="run folder when run outside signoff")
+    args = parser.parse_args(argv)
+
+    try:
+        header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        vcc, vdd = corner_supplies(header)
+        print(f"frontend {args.mode}: corner {corner}, vcc {vcc} V, vdd {vdd} V", file=sys.stderr)
+        run = {"op": run_op, "noise": run_noise, "eye": run_eye, "ac": run_ac}[args.mode]
+        run(header, netlist, folder, vcc, vdd)
+    except (bench.BenchError, MeasurementError, OSError) as error:
+        print(f"frontend {args.mode}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+"""Command-bench plumbing: corner header, cell netlist, run folder and ngspice."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNERS = ("typical", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot run or cannot be read."""
+
+
+def _require(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing file {path}")
+    return path
+
+
+def setup(cells, corner=None, rundir=None):
+    """Return (header, netlist, rundir, corner) for a bench run.
+
+    Under signoff the header, netlist and folder come from $SIGNOFF_HEADER,
+    $SIGNOFF_NETLIST and $SIGNOFF_DIR. By hand they are made from
+    benches/corner_header.sh and the cells' files in circuits/.
+    """
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = _require(os.environ["SIGNOFF_HEADER"])
+        netlist = _require(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        return header, netlist, folder, corner
+
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}")
+    if rundir is None:
+        raise BenchError("a run folder is needed outside signoff (--rundir)")
+    folder = Path(rundir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    text = subprocess.run(
+        [str(ROOT / "benches" / "corner_header.sh"), corner],
+        check=True, capture_output=True, text=True,
+    ).stdout
+    header = folder / "header.spice"
+    header.write_text(text)
+
+    netlist = folder / "cells.spice"
+    parts = [f"* cells: {' '.join(cells)}\n"]
+    for cell in cells:
+        parts.append(_require(ROOT / "circuits" / f"{cell}.sp").read_text())
+    netlist.write_text("\n".join(parts))
+    return header, netlist, folder, corner
+
+
+def supply(name, default):
+    """Corner supply voltage from the environment, else the given default."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    return float(value) if value else default
+
+
+def run_ngspice(folder, deck_name, log_name=None, timeout_s=None):
+    """Run one ngspice deck in batch mode, one thread, in its folder.
+
+    Returns the log text. Raises BenchError when ngspice fails or reports an
+    error that voids the run.
+    """
+    folder = Path(folder)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    init = (kit / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    log_name = log_name or Path(deck_name).stem + ".log"
+    result = subprocess.run(
+        ["ngspice", "-b", deck_name], cwd=folder, env=env,
+        capture_output=True, text=True, timeout=timeout_s,
+    )
+    log = result.stdout + result.stderr
+    (folder / log_name).write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck_name}, see {folder / log_name}")
+    for line in log.splitlines():
+        low = line.lower()
+        if "simulation interrupted" in low or "timestep too small" in low or "singular matrix" in low:
+            raise BenchError(f"ngspice failed on {deck_name}: {line.strip()}")
+    return log

@@ -1,0 +1,73 @@
+* Half-rate samplers
+
+* Mirror ibias onto the tail bias line
+.subckt sampler_bias ibias bl vcc gnd
+xqref ibias bl eref gnd npn13G2 Nx=1 $ 50 uA reference, one emitter sets the tail density
+xrref eref gnd gnd rppd w=1u l=3.62u $ 1 kohm, 50 mV degeneration
+xqhelp vcc ibias bl gnd npn13G2 Nx=1 $ beta helper, keeps the tails' base current out of ibias
+xrpull bl gnd gnd rhigh w=0.5u l=30u $ about 80 kohm, 10 uA keeps the helper on
+xcbl bl gnd cparasitic c=6f $ bias line, 60 um
+.ends sampler_bias
+
+* Two-level CML latch, transparent while trk is above hld
+.subckt sampler_latch dp dn trk hld qp qn vcc gnd bl
+xrlp vcc qp gnd rppd w=1u l=0.74u $ 260 ohm, 0.26 V swing at 1 mA
+xrln vcc qn gnd rppd w=1u l=0.74u $ 260 ohm, 0.26 V swing at 1 mA
+xqdp qn dp ed gnd npn13G2 Nx=1 $ data pair, 1 mA
+xqdn qp dn ed gnd npn13G2 Nx=1 $ data pair, 1 mA
+xqxp qn qp ex gnd npn13G2 Nx=1 $ regenerative pair, 1 mA
+xqxn qp qn ex gnd npn13G2 Nx=1 $ regenerative pair, 1 mA
+xqtrk ed trk et gnd npn13G2 Nx=1 $ clock pair, 1 mA
+xqhld ex hld et gnd npn13G2 Nx=1 $ clock pair, 1 mA
+xqtail et bl er gnd npn13G2 Nx=10 m=2 $ 1 mA tail, 20 emitters at the reference density
+xrtail er gnd gnd rppd w=4u l=1.28u m=2 $ 50 ohm, 50 mV degeneration
+.ends sampler_latch
+
+* Degenerate the input pair and sample it in the master
+.subckt sampler_front inp inn clkp clkn dacp dacn mp mn vcc gnd bl
+xrap vcc ap gnd rppd w=1u l=1.67u $ 500 ohm, gain about 1.2 into the master
+xran vcc an gnd rppd w=1u l=1.67u $ 500 ohm, gain about 1.2 into the master
+xqinp an inp dacp gnd npn13G2 Nx=1 $ input pair, 0.41 mA with the DAC share
+xqinn ap inn dacn gnd npn13G2 Nx=1 $ input pair, 0.41 mA with the DAC share
+* The threshold is R_E (I_dacn - I_dacp) / 2, because both devices carry
+* equal current at the decision point and r_e drops out.
+xre dacp dacn gnd rppd w=1u l=2.17u $ R_E 627 ohm, 1.6 mV step with the 2.5 uA DAC unit
+xqsp dacp bl esp gnd npn13G2 Nx=5 $ 250 uA sink, 5 emitters at the reference density
+xrsp esp gnd gnd rppd w=1u l=0.51u $ 200 ohm, 50 mV degeneration
+xqsn dacn bl esn gnd npn13G2 Nx=5 $ 250 uA sink, 5 emitters at the reference density
+xrsn esn gnd gnd rppd w=1u l=0.51u $ 200 ohm, 50 mV degeneration
+
+* Track in the master while the clock is low
+xmaster ap an clkn clkp mp mn vcc gnd bl sampler_latch
+.ends sampler_front
+
+.subckt sampler_ms inp inn clkp clkn dacp dacn outp outn vcc gnd ibias
+xbias ibias bl vcc gnd sampler_bias
+xfront inp inn clkp clkn dacp dacn mp mn vcc gnd bl sampler_front
+
+* Pass to the slave while the clock is high
+xslave mp mn clkp clkn outp outn vcc gnd bl sampler_latch
+
+* Route to the voter
+xcwp outp gnd cparasitic c=8f $ 80 um
+xcwn outn gnd cparasitic c=8f $ 80 um
+xcclkp clkp gnd cparasitic c=4f $ clock to both latches, 40 um
+xcclkn clkn gnd cparasitic c=4f $ clock to both latches, 40 um
+.ends sampler_ms
+
+.subckt sampler inp inn clkp clkn dacp dacn outp outn vcc gnd ibias
+xbias ibias bl vcc gnd sampler_bias
+xfront inp inn clkp clkn dacp dacn mp mn vcc gnd bl sampler_front
+
+* Pass to the slave while the clock is high
+xslave mp mn clkp clkn slp sln vcc gnd bl sampler_latch
+
+* Retime to the falling edge
+xretime slp sln clkn clkp outp outn vcc gnd bl sampler_latch
+
+* Route to the voter
+xcwp outp gnd cparasitic c=8f $ 80 um
+xcwn outn gnd cparasitic c=8f $ 80 um
+xcclkp clkp gnd cparasitic c=6f $ clock to three latches, 60 um
+xcclkn clkn gnd cparasitic c=6f $ clock to three latches, 60 um
+.ends sampler

@@ -1,0 +1,44 @@
+* Shunt-feedback TIA
+
+.subckt tia in out ref corr vcc gnd ibias
+
+* bias reference
+xqref ibias bl eref gnd npn13G2 Nx=1           ; 50 uA at half the tail current density
+xrref eref gnd gnd rppd w=1u l=7.5u            ; 2 kohm, 100 mV degeneration
+xqhelp vcc ibias bl gnd npn13G2 Nx=2           ; supplies the tail base currents
+xrhelp bl gnd gnd rhigh w=0.5u l=25u           ; 77 kohm, keeps the helper near 10 uA
+
+* cascode bias
+xrcas vcc vb gnd rppd w=1u l=38.6u             ; 10 kohm, about 70 uA into the stack
+xdcas1 vb vb dcas gnd npn13G2 Nx=1             ; two VBE at low density, 0.1 V under out
+xdcas2 dcas dcas gnd gnd npn13G2 Nx=1
+xccas vb gnd cap_cmim w=18u l=18u              ; 0.5 pF decoupling
+
+* gain stage
+xq1 cas in gnd gnd npn13G2 Nx=4                ; 1.5 mA, 4 emitters for rb + re < 50 ohm
+xqc out vb cas gnd npn13G2 Nx=2                ; cascode hides the input collector and holds its VCE low
+xrc vcc out gnd rppd w=2u l=4.1u               ; 570 ohm, 1.5 mA with out two VBE up
+xq2 vcc out fb gnd npn13G2 Nx=2                ; follower, drives the feedback only
+xqt2 fb bl et2 gnd npn13G2 Nx=4                ; 0.4 mA follower tail
+xrt2 et2 gnd gnd rppd w=2u l=1.32u             ; 205 ohm, 82 mV degeneration
+xrf fb in gnd rsil w=0.5u l=97u                ; 1.35 kohm transimpedance
+xcf fb in cap_cmim w=2u l=2u                   ; 6 fF, damps the loop at fast corners
+xcwin in gnd cparasitic c=4f                   ; 40 um from pad to input device
+xcwout out gnd cparasitic c=3f                 ; 30 um to PA1
+
+* replica at half current, twice the impedances
+xq3 casr corr gnd gnd npn13G2 Nx=2             ; density of xq1
+xqcr rep vb casr gnd npn13G2 Nx=1              ; density of xqc
+xrcr vcc rep gnd rppd w=1u l=4.1u              ; 1.14 kohm, twice xrc
+xq4 vcc rep rfb gnd npn13G2 Nx=1               ; density of xq2
+xqt4 rfb bl et4 gnd npn13G2 Nx=2               ; 0.2 mA, density of xqt2
+xrt4 et4 gnd gnd rppd w=1u l=1.32u             ; 410 ohm, twice xrt2
+xrfr rfb corr gnd rsil w=0.5u l=194u           ; 2.7 kohm, twice xrf
+xcrin corr gnd cap_cmim w=7u l=7u              ; 75 fF, half the input capacitance
+
+* reference filter
+xrfilt rep ref gnd rppd w=1u l=38.6u           ; 10 kohm
+xcfilt ref gnd cap_cmim w=26u l=26u            ; 1 pF, 16 MHz corner
+xcwref ref gnd cparasitic c=4f                 ; 40 um to PA1
+
+.ends tia

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work, and reviewed a second time later. The table keeps every finding, its failing case, the fix and the run or test that covers it. A case whose part is not built yet names the part; it stands in signoff/pending until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The TIA's feedback node sits one VBE above ground, so an input pair on it leaves no room for a tail.
+     - high
+     - PA1 and the replica take the gain stage's collector, two VBE up. The follower drives only the feedback resistor.
+     - afe_op bench, row afe_tail_headroom (every HBT tail at VCE of 0.3 V or more, five corners).
+   * - R2
+     - A passive reference filter carries PA1's base current, which at slow_hot puts over 175 mV at the sampler, beyond the DAC's reach.
+     - high
+     - A replica gain stage gives the reference, and an offset loop senses PA2's outputs and corrects the replica.
+     - afe_op bench, row afe_residual_offset (10 mV or less at every sampler input, five corners).
+   * - R3
+     - The DAC step 2·I_unit·R_E left out r_e, and 0.5 LSB of DNL took one step to 2.7 mV at slow_hot.
+     - high
+     - The DAC current is drawn from the input pair's emitters above a split rppd degeneration, so the threshold is R_E times the differential current. Every segment is built from one unit cell.
+     - dac bench at every corner (rows dac_span_low, dac_span_high, dac_step_max, dac_monotonic). The budget's predicted steps come with the budget, which is not built yet.
+   * - R4
+     - A strike with a 100 ps time constant upsets only the TIA input, so the strike run shows one upset place of three.
+     - high
+     - τ_α = 20 ps and τ_β = 5 ps (3.15 mA peak), struck at each place's high-impedance node. A place that holds at 100 fC is also struck with its critical charge.
+     - strike bench (rows strike_upsets, strike_voted_errors, strike_recovery).
+   * - R5
+     - Calibration on live PRBS stops anywhere, and an offset beyond reach still finds a crossing.
+     - high
+     - The sequencer waits for an unmodulated input before calibration. offset_cal checks that the crossing is steep.
+     - Logic bench, not built yet.
+   * - R6
+     - With the third latch in the odd sampler, the pairs at the voters are (2m−1, 2m) and the lanes never hold bits 8q to 8q+7 together.
+     - high
+     - The third latch is in the even sampler, and lane k is stream k mod 2, first-level output ⌊k/2⌋ mod 2, second-level output ⌊k/4⌋.
+     - lane bench (row prbs_typical) compares word bit 8j+k from lane k at one latency common to all lanes. The logic bench's divider-phase cases are not built yet.
+   * - R7
+     - The demultiplexer's output shifted by one or two VBE falls outside any single CMOS input stage, and above VDD at some corners.
+     - high
+     - A level shift whose current a replica sets puts the CMOS stage's input at its trip point.
+     - converter_op bench at every corner (rows converter_window, converter_lv_stress, converter_duty).
+   * - R8
+     - A one-emitter input device gives 1.6 µA rms from its base and emitter resistance alone at slow_hot.
+     - high
+     - An input device of several emitters near 1 mA with rb + re under 50 Ω.
+     - noise bench at both slow corners, with the shares of the input device, the feedback and PA1 in its log. Held to the extracted layout, which is not drawn yet.
+   * - R9
+     - The checker never drops lock, and an all-zero stream locks with no errors.
+     - medium
+     - Lock needs a nonzero seed and error-free words, and drops after consecutive bad words.
+     - Logic bench, not built yet.
+   * - R10
+     - At 100 µApp the eye is beyond the DAC's reach, so a scan finds no edge.
+     - medium
+     - Scans run at about 30 µApp, and an error-free end code is flagged as beyond reach.
+     - Logic bench on the model, not built yet.
+   * - R11
+     - The energy figure left out the deserialisers.
+     - medium
+     - The lane bench simulates a deserialiser and the word divider at the same corner and adds them.
+     - lane bench (row energy), which prints the energy of every block.
+   * - S1
+     - The lanes and clk2 could change on the same edge at the deserialisers, so a lane slips by a bit at some corner while every row passes.
+     - high
+     - The lanes change on one edge of the 2 GHz clock and the deserialisers capture on the other.
+     - lane bench prints the setup and hold of all eight lanes at the loaded clk2 (rows lane_clk2_setup, lane_clk2_hold).
+   * - S2
+     - The word's launch edge against word_clk was undefined, so a clock-tree delay in the logic could turn into a hold failure on 128 bits.
+     - high
+     - The deserialiser's word register launches on the falling edge of word_clk and the logic captures on the rising edge.
+     - deser bench. The flow's input delays from the deserialiser bench come with the logic, which is not built yet.
+   * - S3
+     - The sampler strike hit an internal latch, while the voter is driven by the sampler's output latch.
+     - high
+     - The strike hits the collector node of the even sampler's third latch, which drives the voter, at the demultiplexer's sampling instant.
+     - strike bench, place sampler_output.

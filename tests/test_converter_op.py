@@ -1,0 +1,112 @@
+"""Tests of the converter bench's measurement code."""
+
+import numpy as np
+import pytest
+
+import converter_op as bench
+from mazlib import MeasurementError
+
+VDD = 1.2
+
+
+def pulses(high, period, cycles, step=1e-12, edge=20e-12):
+    # Rail-to-rail pulses of the given high time, rising at k*period + period/4
+    t = np.arange(0, cycles * period, step)
+    phase = (t - period / 4) % period
+    v = np.clip(phase / edge, 0, 1)
+    v = np.where(phase > high, np.clip(1 - (phase - high) / edge, 0, 1), v)
+    return t, v * VDD
+
+
+def test_duty_error_is_the_high_time_error_over_500_ps():
+    t, v = pulses(550e-12, 1e-9, 6)
+    assert bench.duty_error_pct(t, v, VDD, 500e-12, 0.0) == pytest.approx(10.0, abs=0.2)
+    t, v = pulses(200e-12, 500e-12, 10)
+    assert bench.duty_error_pct(t, v, VDD, 250e-12, 0.0) == pytest.approx(10.0, abs=0.2)
+
+
+def test_duty_error_sees_an_inverted_signal():
+    t, v = pulses(600e-12, 1e-9, 6)
+    assert bench.duty_error_pct(t, VDD - v, VDD, 500e-12, 0.0) == pytest.approx(20.0, abs=0.3)
+
+
+def test_high_time_needs_two_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasurementError):
+        bench.high_time(t, np.zeros_like(t), 0.6, 0.0)
+
+
+def test_passes_needs_swing_toggling_and_duty():
+    t, v = pulses(500e-12, 1e-9, 6)
+    assert bench.passes(t, v, VDD, 1e-9, 1e-9)
+    assert not bench.passes(t, 0.3 + 0.5 * v, VDD, 1e-9, 1e-9)
+    assert not bench.passes(t, np.full_like(t, VDD), VDD, 1e-9, 1e-9)
+    t, v = pulses(600e-12, 1e-9, 6)
+    assert not bench.passes(t, v, VDD, 1e-9, 1e-9)
+    t, v = pulses(250e-12, 500e-12, 12)
+    assert not bench.passes(t, v, VDD, 1e-9, 1e-9)
+
+
+def test_window_margin_takes_the_nearer_edge_in_both_orders():
+    levels = np.arange(0.1, 1.01, 0.1)
+    passed = [False, False, True, True, True, True, True, True, False, False]
+    low, high, margin = bench.window_margin(levels, passed, 0.42)
+    assert (low, high) == pytest.approx((0.3, 0.8))
+    assert margin == pytest.approx(0.12)
+    low, high, margin = bench.window_margin(levels, passed, 0.72)
+    assert margin == pytest.approx(0.08)
+
+
+def test_window_margin_is_negative_outside_the_window():
+    levels = np.arange(0.1, 1.01, 0.1)
+    passed = [False, False, True, True, True, False, False, False, False, False]
+    _, _, margin = bench.window_margin(levels, passed, 0.75)
+    assert margin == pytest.approx(-0.25)
+    with pytest.raises(MeasurementError):
+        bench.window_margin(levels, [False] * 10, 0.5)
+    with pytest.raises(MeasurementError):
+        bench.window_margin(levels[::-1], passed, 0.5)
+
+
+def test_lv_stress_finds_the_worst_pair_and_device():
+    voltages = {"a": np.array([0.0, 1.3, 0.2, 0.0, 0.0]), "b": np.full(5, 0.5), "c": np.full(5, -0.1)}
+    devices = [("x1", ["a", "b", "0", "0"]), ("x2", ["b", "c", "0", "0"])]
+    assert bench.lv_stress(devices, voltages) == (pytest.approx(1.3), "x1")
+    assert bench.lv_stress(devices[::-1], voltages) == (pytest.approx(1.3), "x1")
+    assert bench.lv_stress([("x2", ["b", "c", "0", "0"])], voltages)[0] == pytest.approx(0.6)
+    with pytest.raises(MeasurementError):
+        bench.lv_stress([("x3", ["d", "0", "0", "0"])], voltages)
+
+
+NETLIST = """* test cells
+.subckt inv a y vdd gnd wn=1u
+xmn y a gnd gnd sg13_lv_nmos w={wn} l=0.13u
+xmp y a vdd vdd sg13_lv_pmos w={2*wn} l=0.13u   $ comment
+.ends inv
+.subckt top in out vdd gnd
+xi1 in mid vdd gnd inv wn=2u
+xi2 mid out vdd gnd
++ inv
+xq vdd in e gnd npn13G2 Nx={max(1, 2)} ; hv side
+.ends top
+"""
+
+
+def test_netlist_flattening_maps_ports_and_inner_nodes():
+    subckts = bench.read_subckts(NETLIST)
+    devices = dict(bench.lv_devices(subckts, "top", "xt", ["a", "b", "vdd", "0"]))
+    assert devices["xt.xi1.xmn"] == ["xt.mid", "a", "0", "0"]
+    assert devices["xt.xi2.xmp"] == ["b", "xt.mid", "vdd", "vdd"]
+    assert len(devices) == 4
+    with pytest.raises(MeasurementError):
+        bench.lv_devices(subckts, "top", "xt", ["a", "b"])
+    with pytest.raises(MeasurementError):
+        bench.lv_devices(subckts, "missing", "xt", [])
+
+
+def test_parse_measure_fails_when_missing_or_garbled():
+    assert bench.parse_measure("ivcc = -1.5e-03 from= 1e-9 to= 2e-9\n", "ivcc") == -1.5e-3
+    with pytest.raises(MeasurementError):
+        bench.parse_measure("", "ivcc")
+    with pytest.raises(MeasurementError):
+        bench.parse_measure("ivcc = nan\n", "ivcc")

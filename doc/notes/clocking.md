@@ -1,0 +1,57 @@
+# Clock buffer, divider and bias
+
+## Clock buffer
+
+The clock buffer (`clock_buffer inp inn outp outn vcc gnd ibias`) is an npn13G2 pair with a 1.6 mA tail and 187 Ω rppd loads, followed by two emitter followers of 1.05 mA each. It takes a CML-C clock and gives a CML-F clock. The 50 µA bias branch is sunk in a diode-connected sg13_hv_nmos (W = 10 µm, L = 1 µm), and the tail and follower sinks are 32 and 21 copies of that device. MOS tails are used because a degenerated HBT mirror needs a beta helper, and the helper would lift the ibias pin above vcc − 0.6 V at slow_cold.
+
+The clock pins are not terminated inside the buffer, because several buffers sit in parallel on clk8p and clk8n. You place one 50 Ω rppd (w = 10 µm, l = 1.65 µm) from each pin to vcc at the lane level.
+
+## Divide-by-two
+
+The divider (`divider2 clkp clkn rst outp outn vcc vdd gnd ibias`) is two HBT latches in a loop with 1.4 mA tails and 178 Ω loads. Latch A is transparent while clkp is high and takes the inverted output, and latch B is transparent while clkn is high and drives outp and outn directly at CML-C. The tails are sg13_hv_nmos mirrors, since an HBT tail does not fit under the clock pair at slow_cold.
+
+While rst is high, a reset transistor takes the whole tail of latch A and pulls its output low, so latch B follows and the output is held with outp below outn. After rst falls, outp rises about 10 ps after the first falling edge of clkp − clkn that comes at least the reset recovery time after rst crosses vdd/2. A falling edge closer to the release than that is skipped and the output rises one clock period later. The recovery time is set by the vdd-to-vcc level shift and is given per corner below.
+
+The level shift is a cross-coupled sg13_hv pair behind an sg13_lv inverter on vdd, so it draws no static current. The lv devices see only vdd and rst.
+
+## Bias
+
+The bias block (`bias iref ibias0 ... ibias51 vcc vdd gnd`) sinks the reference in a cascoded sg13_hv_nmos diode stack and returns half of it as the reference of a wide-swing cascoded sg13_hv_pmos mirror. Every output is its own source and cascode pair (W = 40 µm, L = 1 µm each), so a struck output moves only the shared gate lines through the cascode overlap capacitance. Both gate lines carry 1 pF of cap_cmim to vcc. The iref pin is taken through a common-gate sg13_hv_pmos that holds it near vcc − 0.3 V, because the reference source's 1 MΩ would otherwise add about 1% to every branch. The vdd pin is not used.
+
+Each output carries 30 fF of estimated route (300 µm). Outputs are in the order of the port list, and the integrator assigns them to blocks.
+
+## Results
+
+These are schematic figures from `benches/unit/clock_tb.sp` and `benches/unit/bias_tb.sp`, run with plain ngspice at each corner. The clock source is a 50 Ω differential sine of 0.4 Vppd at the terminated pins. Each clock buffer drives six latch clock pairs (two npn13G2 bases each, 1 mA tails) and 3 fF of wire. The divider is clocked by its own buffer and loaded by the next clock buffer with its six clock pairs, an emitter-follower pair that stands in for the converter input, and 5 fF of wire.
+
+| corner | buffer swing at 8 GHz (mVppd) | buffer delay (ps) | buffer current (mA) | divider swing at 8 GHz (mVppd) | divider current (mA) | clock to output (ps) | reset recovery (ps) |
+|---|---|---|---|---|---|---|---|
+| typical | 652 | 9.3 | 3.95 | 521 | 2.69 | 9.9 | 76 to 91 |
+| slow_hot | 648 | 11.9 | 3.91 | 578 | 2.88 | 11.7 | 141 to 157 |
+| slow_cold | 677 | 10.1 | 3.91 | 521 | 2.52 | 11.4 | 140 to 155 |
+| fast_hot | 600 | 8.9 | 3.97 | 521 | 2.89 | 7.4 | 59 to 74 |
+| fast_cold | 642 | 7.4 | 4.00 | 482 | 2.60 | 7.3 | 73 to 88 |
+
+Currents include the 50 µA bias branch. The buffer output low level is 1.12 V at slow_cold and its high level 1.87 V at fast_hot. The reset recovery is bracketed by releasing rst at eight phases of the 8 GHz clock, so it is known to 16 ps. With rst held high, outp stays at least 141 mV below outn at every corner. When the release falls within a few picoseconds of the recovery time, latch A can still be resolving at the falling edge and the output edge comes up to 40 ps late (seen at 9.6 GHz at both fast corners and at 16 GHz at slow_cold).
+
+| corner | branch current, 0.3 V to vcc − 0.6 V (µA) | output resistance (MΩ) | iref pin (V) | bias supply current (mA) |
+|---|---|---|---|---|
+| typical | 50.15 to 50.18 | 70 | 2.13 | 2.81 |
+| slow_hot | 50.08 to 50.17 | 16 | 2.01 | 2.81 |
+| slow_cold | 50.09 to 50.10 | 115 | 2.11 | 2.81 |
+| fast_hot | 50.16 to 50.24 | 23 | 2.19 | 2.81 |
+| fast_cold | 50.15 to 50.16 | 135 | 2.30 | 2.81 |
+
+Every branch stays within 0.5% of 50 µA. The supply current contains the 52 branches (2.61 mA), the 100 µA reference and 100 µA of internal branches, which is 7.0 mW at typical. The bias block itself adds 0.5 mW to what it delivers. A 100 fC strike on one output moved a neighbouring branch by at most 0.9 µA for a few tens of picoseconds.
+
+The divider divided correctly at every frequency run (2, 8, 9.6, 16 and 32 GHz) at every corner, so its maximum input frequency is above 32 GHz with a clock buffer ahead of it. 32 GHz was the highest frequency run.
+
+## Design failures met
+
+**Reset level shift with resistor loads.** The first level shift used rppd pull-ups and pull-downs. At slow_cold the sg13_hv_pmos could not lift the reset base above 0.43 V against 2.5 kΩ, so the reset did not take the latch tail. The cross-coupled level shift replaced it.
+
+**Slow reset release.** With a 4 µm pull-down on the reset base, the release took about one clock period and the output edge was two clock edges late at every phase. The pull-down was widened to 16 µm and the rst inverter doubled, which brought the recovery time to the figures above.
+
+**Divider tail current low.** The latch tails sit at 0.5 V drain while the reference diode sits at 0.9 V, so 28 mirror units gave 1.24 mA instead of 1.4 mA. The tails were raised to 32 units.
+
+**Control-script vectors lost between analyses.** In ngspice a vector set with `let` belongs to the current plot, and each new analysis opens a new plot, so loop counters and failure counts vanished inside a frequency loop. The benches keep them as shell variables (`set`) instead.

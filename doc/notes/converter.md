@@ -1,0 +1,49 @@
+# CML to CMOS converter
+
+## Design
+
+cml_to_cmos takes a CML-C pair (inp, inn) and gives a CMOS signal on out. Two npn13G2 followers (two emitters each, 0.25 mA an emitter) drop the inputs by one VBE, and a 2 kΩ rppd resistor under each follower drops them further to shp and shn. An lv NMOS sink under each resistor sets the current and so the size of the shift. The CMOS stage is a self-biased complementary differential amplifier on vdd (NMOS and PMOS pairs whose tails are gated by the amplifier's own bias node), followed by two inverters.
+
+The sink current comes from a replica. ibias (50 µA) is sunk in an sg13_hv_nmos diode and mirrored into 2.5 kΩ from vcc, which puts rcm at the level of a CML-C output with 0.25 V of swing. A one-emitter follower at half current with a 4 kΩ resistor copies the shift to rep. A quarter-size copy of one half of the CMOS stage, with its input tied to its own bias node, gives the stage's trip point on x. A small self-biased amplifier compares rep with x and drives the gates of the replica sink and both main sinks, so shp and shn sit at the trip point at every corner and supply. The 0.22 pF MIM capacitor on g is the dominant pole of this loop.
+
+| port | description |
+|---|---|
+| inp, inn | CML-C input, taken only by HBT bases |
+| out | CMOS output, follows inp |
+| vcc | 2.5 V, followers, replica and the ibias mirror |
+| vdd | 1.2 V, sinks, CMOS stage and inverters |
+| ibias | 50 µA sunk in the hv NMOS diode (about 1 V) |
+
+The only nodes that reach lv devices are shp, shn and rep, and they sit near 0.62 V with 0.1 V to 0.125 V of swing, so the lv devices stay within vdd in steady operation. The level-shift nodes are `shp`, `shn` and `rep`, the loop output is `g` and the trip reference is `x`, for example `v(xcv0.shp)`.
+
+## Window and duty cycle
+
+The window is the range of input common mode of the CMOS stage over which its output (after the inverters) still toggles rail to rail within 10% of vdd and keeps its high time within 10% of the 500 ps bit. It is found by a sweep of copies of the stage in 20 mV steps, each driven with 0.1 V a side (the 0.2 V single-ended class minimum) of alternating data at 2 Gb/s through 2 kΩ. The margin is the distance from the stage's measured common mode to the nearer window edge.
+
+The duty-cycle error is |t_high − t_nominal| / 500 ps, where t_high is the mean time above vdd/2. t_nominal is 500 ps for alternating data at 2 Gb/s and 250 ps for the 2 GHz clock. The bench prints the larger of the two as duty_error_pct.
+
+## Testbench
+
+benches/converter_op.py runs two data converters behind demux2 (clocked at 2 GHz CML-F from a bench pair with followers, 1100 data at 4 Gb/s, so both outputs alternate at 2 Gb/s) and a clk2 converter behind a bench CML-C pair at 2 GHz. The data outputs drive a copy of deser16's d input and 50 µm of route. The clk2 output drives nine clock inputs (eight deserialisers and the word divider) and 40 fF of route. Each converter gets 50 µA with 1 MΩ in parallel. If circuits/demux2.sp is missing, bench CML pairs drive the data converters.
+
+The supplies ramp from zero in 1 ns and the transient starts without an operating point. The loop settles by 16 ns, and every figure is taken from 20 ns to 26 ns. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir /tmp/run`.
+
+| figure | meaning |
+|---|---|
+| window_margin_mv | distance of the stage's common mode from the nearer window edge, worst converter |
+| window_low_mv, window_high_mv | window edges of the data converter's stage |
+| stage_cm_mv | lowest stage common mode of the three converters |
+| lv_over_vdd_mv | largest voltage across two terminals of any lv device in the converters and their loads, less vdd |
+| lv_shift_over_vdd_mv | the same for the lv devices on shp, shn and rep only |
+| duty_error_pct | worse of duty_data_pct and duty_clock_pct |
+| vcc_ma, vdd_ma | mean supply current of one converter |
+
+## Design failures
+
+**Narrow window of a single-ended stage.** The stage's output level moves with its input common mode, and the first inverter slices it at a fixed threshold. The output stops toggling below 0.33 V and above 0.81 V at typical, and the duty cycle leaves its 10% band at 0.45 V and 0.73 V. A fully differential first stage (two amplifiers with swapped inputs, then a third) was tried and gave a narrower window (0.55 V to 0.77 V) and 24% duty error at 2 GHz, so it was not kept.
+
+**Operating point with demux2.** With demux2 and the converters in one deck, the operating point failed (NaN in the bench drivers, whose bases were set by B sources, and then no convergence with plain sources either). The bench now ramps the supplies and starts with uic.
+
+**Slow start of the loop.** At power-up the sinks are off and shp, shn and rep follow the follower emitters to about 1.85 V, above vdd, until g has risen. This lasts about 14 ns at typical, because the self-biased amplifier slews g at about 35 mV/ns. Steady operation is within vdd, but the start-up stress on the sinks' drains and the stage's gates is not covered.
+
+**Overshoot at the output.** The output inverter drives a light load (one small inverter and 5 fF), and its fast edges kick the output about 30 mV to 80 mV beyond the rails through the gate-drain capacitance. That overshoot is what lv_over_vdd_mv reports, while the level-shifted nodes stay below vdd.
