@@ -23,6 +23,12 @@ SWEEP_STOP = 6e-9
 SWEEP_SETTLE = 2e-9
 OP_STOP = 36e-9
 SETTLE = 30e-9
+
+# After the running pattern every input is held high, then low, so the lv stress
+# is read at the settled operating point of both data states.
+HOLD = 3e-9
+SETTLED_READ = 200e-12
+HOLD_STOP = OP_STOP + 2 * HOLD
 DUTY_LIMIT_PCT = 10.0
 FULL_SWING = 0.1
 
@@ -99,7 +105,8 @@ def lv_devices(subckts, cell, path, nodes):
 def lv_stress(devices, voltages):
     """Largest voltage across two terminals of any device, with the device's path.
 
-    voltages maps each node to its waveform; node "0" is ground.
+    voltages maps each node to an array of its values (samples or settled
+    levels, the same length for every node); node "0" is ground.
     """
     if not devices:
         raise MeasurementError("no lv devices to check")
@@ -234,6 +241,31 @@ def square(low, high, period, stop, delay=0.0):
     return points
 
 
+def held(points, low, high, start):
+    """Cut a pattern at start, then hold it high for HOLD and low for HOLD."""
+    kept = [(t, v) for t, v in points if t < start - EDGE]
+    if not kept:
+        raise MeasurementError("the pattern has no points before the hold")
+    kept.append((start - EDGE, kept[-1][1]))
+    return kept + [(start, low), (start + EDGE, high), (start + HOLD, high),
+                   (start + HOLD + EDGE, low), (start + 2 * HOLD, low)]
+
+
+def settled_levels(t, v, ends):
+    """Mean of v over the SETTLED_READ before each time in ends."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 2:
+        raise MeasurementError("settled_levels needs two traces of equal length")
+    levels = []
+    for end in ends:
+        inside = (t >= end - SETTLED_READ) & (t <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"fewer than two samples in the {SETTLED_READ:.3g} s before {end:.3g} s")
+        levels.append(float(np.mean(v[inside])))
+    return np.array(levels)
+
+
 def gate_load(name, node, m):
     """m logic inputs on node, drawn as one small inverter each."""
     return (f"xn{name} {name}_y {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m={m}\n"
@@ -275,17 +307,17 @@ def op_deck(folder, header, netlist, use_demux, probe_nodes):
     low, high = -1.0, 1.0
     if use_demux:
         # 4 Gb/s 1100 pattern into demux2, clocked at 2 GHz CML-F, so both outputs alternate at 2 Gb/s
-        data = square(low, high, 4 * UI / 2, OP_STOP, delay=0.2e-9)
-        clock = square(low, high, UI, OP_STOP, delay=0.2e-9 + UI / 4)
+        data = held(square(low, high, 4 * UI / 2, OP_STOP, delay=0.2e-9), low, high, OP_STOP)
+        clock = square(low, high, UI, HOLD_STOP, delay=0.2e-9 + UI / 4)
         driver = (cml_pair("pd", data, "dinp", "dinn") + cml_pair("pc", clock, "ckcp", "ckcn")
                   + follower("fcp", "ckcp", "ckp") + follower("fcn", "ckcn", "ckn")
                   + bias_source("bdm", "bdm")
                   + "xdm dinp dinn ckp ckn a0p a0n a1p a1n vcc 0 bdm demux2\n")
     else:
-        data = square(low, high, 2 * UI, OP_STOP, delay=0.2e-9)
-        other = square(low, high, 2 * UI, OP_STOP, delay=0.2e-9 + UI)
+        data = held(square(low, high, 2 * UI, OP_STOP, delay=0.2e-9), low, high, OP_STOP)
+        other = held(square(low, high, 2 * UI, OP_STOP, delay=0.2e-9 + UI), low, high, OP_STOP)
         driver = cml_pair("pa", data, "a0p", "a0n") + cml_pair("pb", other, "a1p", "a1n")
-    clock = square(low, high, UI, OP_STOP, delay=0.2e-9)
+    clock = held(square(low, high, UI, OP_STOP, delay=0.2e-9), low, high, OP_STOP)
     driver += cml_pair("pk", clock, "kp", "kn")
     save = " ".join(f"v({node})" for node in probe_nodes)
     deck = f"""* cml_to_cmos in its lane setting
@@ -319,7 +351,7 @@ xwl1 lane1 0 cparasitic c=5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p {OP_STOP * 1e9:.3f}n uic
+tran 5p {HOLD_STOP * 1e9:.3f}n uic
 meas tran ivcc avg i(vvcv) from={SETTLE * 1e9:.3f}n to={OP_STOP * 1e9:.3f}n
 meas tran ivdd avg i(vvdd) from={SETTLE * 1e9:.3f}n to={OP_STOP * 1e9:.3f}n
 wrdata op.dat {save}
@@ -421,18 +453,24 @@ def main():
     log = bench.run_ngspice(folder, op_deck(folder, header, netlist, use_demux, probes))
     data = waves.read_wrdata(Path(folder) / "op.dat")
     t = data["time"]
-    after = t > SETTLE
+    running = t <= OP_STOP
+    after = (t > SETTLE) & running
     vcc_ma = -parse_measure(log, "ivcc") * 1e3 / 3
     vdd_ma = -parse_measure(log, "ivdd") * 1e3 / 3
     common = {}
     for name in ("xc0", "xc1", "xck"):
         common[name] = float(np.mean((data[f"v({name}.shp)"][after] + data[f"v({name}.shn)"][after]) / 2))
-    voltages = {node: data[f"v({node})"][after] for node in nodes}
+
+    # Read the lv stress from the settled high and low states. Overshoot on
+    # switching edges is a transient and is not counted.
+    ends = (OP_STOP + HOLD, HOLD_STOP)
+    voltages = {node: settled_levels(t, data[f"v({node})"], ends) for node in nodes}
     stress, where = lv_stress(devices, voltages)
     shifted = [device for device in devices if any(node.split(".")[-1] in ("shp", "shn", "rep") for node in device[1])]
     shift_stress, _ = lv_stress(shifted, voltages)
-    duty_data = max(duty_error_pct(t, data[f"v({lane})"], vdd, UI, SETTLE) for lane in ("lane0", "lane1"))
-    duty_clock = duty_error_pct(t, data["v(clk2)"], vdd, UI / 2, SETTLE)
+    duty_data = max(duty_error_pct(t[running], data[f"v({lane})"][running], vdd, UI, SETTLE)
+                    for lane in ("lane0", "lane1"))
+    duty_clock = duty_error_pct(t[running], data["v(clk2)"][running], vdd, UI / 2, SETTLE)
     print(f"converter_op: op run done, stage common mode {', '.join(f'{k} {v:.3f} V' for k, v in common.items())}, "
           f"worst lv device {where}", file=sys.stderr)
 

@@ -122,7 +122,7 @@ def static_sources(vdd):
         for bit, value in enumerate(code_bits(code)):
             control.append(f"alter vc{bit} dc={value * vdd:g}")
         control.append(f"dc vip {-COARSE_LIMIT / 2} {COARSE_LIMIT / 2} {COARSE_STEP / 2}")
-        control.append("let master = v(xs.mp) - v(xs.mn)")
+        control.append("let master = v(xs.xms.mp) - v(xs.xms.mn)")
         control.append("let source = v(bp) - v(bn)")
         control.append(f"meas dc {name} find source when master=0")
         control.append(f'echo "end threshold {code} $&{name}"')
@@ -159,7 +159,7 @@ def level_sources(vdd, lowest, highest):
     inputs = (f"vip bp cmp pwl({pwl(half)})\n"
               f"vin bn cmn pwl({pwl([(time, -value) for time, value in half])})")
     control = [f"tran 0.1n {window_start(CODES) * 1e9:g}n 0 0.2n",
-               "wrdata sweep.txt v(inp,inn) v(xs.mp,xs.mn)"]
+               "wrdata sweep.txt v(inp,inn) v(xs.xms.mp,xs.xms.mn)"]
     return inputs, "\n".join(codes), "\n".join(control)
 
 

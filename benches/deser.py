@@ -22,6 +22,10 @@ RST_RELEASE = 6e-9
 READ_WORDS = 18
 MAX_LATENCY = 32
 
+# Drive d and clk like the output inverters of the data and clk2 converters.
+DATA_DRIVER = ((1.5, 3), (5, 10))
+CLOCK_DRIVER = ((3, 6), (10, 20))
+
 
 def rising_edges(t, v, threshold):
     """Times where v crosses threshold upwards, by linear interpolation."""
@@ -93,15 +97,23 @@ def clock_wave(vdd, rise, cycles):
     return points
 
 
-def driver(name, source, out, size):
-    """Bench inverter chain: 1 kohm source, two inverters, the last of the given size."""
-    wn, wp = size
-    return f"""r{name} {source} {name}_a 1k
-xn{name}1 {name}_b {name}_a gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp{name}1 {name}_b {name}_a vdd_b vdd_b sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn{name}2 {out} {name}_b gnd gnd sg13_lv_nmos w={wn}u l=0.13u as={wn * 0.34:.3f}p ad={wn * 0.34:.3f}p ps={2 * wn + 0.68:.2f}u pd={2 * wn + 0.68:.2f}u
-xp{name}2 {out} {name}_b vdd_b vdd_b sg13_lv_pmos w={wp}u l=0.13u as={wp * 0.34:.3f}p ad={wp * 0.34:.3f}p ps={2 * wp + 0.68:.2f}u pd={2 * wp + 0.68:.2f}u
-"""
+def inverter(name, a, y, wn, wp):
+    """One bench inverter on vdd_b with junction areas."""
+    return (f"xn{name} {y} {a} gnd gnd sg13_lv_nmos w={wn}u l=0.13u as={wn * 0.34:.3f}p ad={wn * 0.34:.3f}p "
+            f"ps={2 * wn + 0.68:.2f}u pd={2 * wn + 0.68:.2f}u\n"
+            f"xp{name} {y} {a} vdd_b vdd_b sg13_lv_pmos w={wp}u l=0.13u as={wp * 0.34:.3f}p ad={wp * 0.34:.3f}p "
+            f"ps={2 * wp + 0.68:.2f}u pd={2 * wp + 0.68:.2f}u\n")
+
+
+def driver(name, source, out, stages):
+    """Bench inverter chain behind 1 kohm, sized (wn, wp) in um a stage, an even count."""
+    if len(stages) % 2:
+        raise MeasurementError(f"driver {name} needs an even number of stages to keep its polarity")
+    text = f"r{name} {source} {name}_0 1k\n"
+    for k, (wn, wp) in enumerate(stages):
+        y = out if k == len(stages) - 1 else f"{name}_{k + 1}"
+        text += inverter(f"{name}{k}", f"{name}_{k}", y, wn, wp)
+    return text
 
 
 def gate_load(name, node, m):
@@ -135,9 +147,9 @@ vclk clk_src 0 PWL(
 vrst rst_src 0 PWL(
 {pwl(rst_points)}
 + )
-{driver("dd", "data_src", "d", (3, 6))}
-{driver("dc", "clk_src", "clk", (3, 6))}
-{driver("dr", "rst_src", "rst", (1, 2))}
+{driver("dd", "data_src", "d", DATA_DRIVER)}
+{driver("dc", "clk_src", "clk", CLOCK_DRIVER)}
+{driver("dr", "rst_src", "rst", ((0.5, 1), (1, 2)))}
 xwd d gnd cparasitic c=5f
 xwc clk gnd cparasitic c=40f
 xwr rst gnd cparasitic c=40f

@@ -110,7 +110,7 @@ def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock):
     lines += [
         "* samplers with the DAC current at code 64",
         "xse smp smn ckp ckn dep den evp evn vcc_smp 0 b_se sampler",
-        "xso smp smn ckn ckp dop don odp odn vcc_smp 0 b_so sampler_ms",
+        "xso smp smn ckn ckp dop don odp odn vcc_smp 0 b_so bl_odd sampler_ms",
     ]
     # The DAC at code 64 as the current it draws from each emitter. The real
     # threshold_dac with both samplers stalls the operating point at slow_hot.

@@ -246,6 +246,18 @@ def capture_lanes(data, vdd, t_settle):
     return edges, lanes, min(setup), min(hold)
 
 
+def compare_lanes(sent, edges, lanes, t_start, window=64):
+    """Compare the captured lanes with the sent bits at one common latency.
+
+    The newest bit that the first capture can hold was sent just before it,
+    so the sent stream is taken from that bit and the latency searched back
+    from there over window bits.
+    """
+    start = int(np.floor((edges[0] - t_start) / UI))
+    errors, compared, latency = bits.lane_compare(sent[start:], lanes, window // 8 + 1)
+    return errors, compared, latency, start
+
+
 def decisions(data, prefix_p, prefix_n, clock_p, clock_n, t_settle):
     """Serial decisions of one sub-receiver from its even and odd sampler outputs.
 
@@ -288,7 +300,7 @@ def lane_energy(data, vcc, vdd, t0, t1, n_bits):
 STRIKE_PLACES = [
     ("tia_input", ("in_b", None), 0.0),
     ("pa2_collector", ("xlane.xsrb.xpa2.chn", "xlane.xsrb.xpa2.chp"), 25e-12),
-    ("sampler_output", ("xlane.xsrb.xse.rtp", "xlane.xsrb.xse.rtn"), None),
+    ("sampler_output", ("xlane.xsrb.evp", "xlane.xsrb.evn"), None),
 ]
 STRIKE_PEAK = 9.24e-12  # tau_a*tau_b/(tau_a-tau_b)*ln(tau_a/tau_b)
 
@@ -341,17 +353,18 @@ def report_strikes(data, sent, plan, t_start, t_settle, voted_errors, voted_bits
     prefix_p = ("xlane.eb_p", "xlane.ob_p")
     prefix_n = ("xlane.eb_n", "xlane.ob_n")
     read, serial = decisions(data, prefix_p, prefix_n, "v(xlane.xsrb.ckp)", "v(xlane.xsrb.ckn)", t_settle)
-    first = int(np.floor((read[0] - t_start) / UI))
-    start = max(0, first - 16)
+    start = int(np.floor((read[0] - t_start) / UI))
     _, _, latency = bits.compare(sent[start:], serial[:40], 24)
     offset = start - latency          # serial[i] decides sent[i + offset]
+    if offset < 0:
+        raise bench.BenchError("sub-receiver B's decisions lead the sent bits")
 
     places = 0
     worst = 0
     for item in plan:
-        index = item["bit"] - offset - 2
+        index = item["bit"] - offset
         reference = sent[offset:offset + len(serial)]
-        upset, recovery = strike.upsets(reference, serial, index, 14)
+        upset, recovery = strike.upsets(reference, serial[:len(reference)], index, 14)
         places += upset > 0
         worst = max(worst, recovery)
         print(f"{item['place']}: bit {item['bit']}, node {item['node']}, upset bits {upset}, "
@@ -409,17 +422,14 @@ def main():
 
     # lanes at the clk2 edges
     edges, lanes, setup, hold = capture_lanes(data, vdd, t_settle)
-    first = int(np.floor((edges[0] - t_start) / UI))
-    window = 64
-    start = max(0, first - window)
-    errors, compared, latency = bits.lane_compare(sent[start:], lanes, window + 8)
+    errors, compared, latency, start = compare_lanes(sent, edges, lanes, t_start)
     print(f"lanes: {len(edges)} clk2 edges, latency {latency} bits from sent bit {start}", file=sys.stderr)
 
     if args.strike:
         report_strikes(data, sent, struck, t_start, t_settle, errors, compared)
         return 0
 
-    total, blocks = lane_energy(data, vcc, vdd, t_settle, t_stop, (t_stop - t_settle) / UI)
+    total, blocks = lane_energy(data, vcc, vdd, t_settle, t_stop, int(round((t_stop - t_settle) / UI)))
 
     print(f"bit_errors = {errors}")
     print(f"bits = {compared}")

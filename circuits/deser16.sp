@@ -64,18 +64,23 @@ xp2 q rst xp vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.4
 
 .subckt deser16 d clk rst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 word_clk load vdd gnd
 * buffer the bit clock
-xck1 clk ckb vdd gnd deser16_inv wn=0.5u wp=1u         $ the only load on clk2
-xck2 ckb ck vdd gnd deser16_inv wn=2u wp=4u            $ fan-out of four to the shift register
+xck1 clk ck1 vdd gnd deser16_inv wn=0.5u wp=1u         $ the only load on clk2
+xck2 ck1 ck2 vdd gnd deser16_inv wn=1.2u wp=2.4u       $ fan-out of about three a stage
+xck3 ck2 ckb vdd gnd deser16_inv wn=3u wp=6u
+xck4 ckb ck vdd gnd deser16_inv wn=8u wp=16u           $ sixteen TSPC clock inputs and 80 um
 xwck ck gnd cparasitic c=8f                            $ along sixteen cells, 80 um
 
 * Delay d as the clock buffer delays ck, so the capture stays centred on the
 * clk pin. The chain is the clock buffer scaled by 0.3 with its load.
-xdl1 d db vdd gnd deser16_inv wn=0.15u wp=0.3u
-xdl2 db dl vdd gnd deser16_inv wn=0.6u wp=1.2u
+xdl1 d db1 vdd gnd deser16_inv wn=0.15u wp=0.3u
+xdl2 db1 db2 vdd gnd deser16_inv wn=0.36u wp=0.72u
+xdl3 db2 db3 vdd gnd deser16_inv wn=0.9u wp=1.8u
+xdl4 db3 dl vdd gnd deser16_inv wn=2.4u wp=4.8u
 xcdl dl gnd cap_cmim w=3.6u l=3.6u                     $ 20 fF, 0.3 of the ck load less one TSPC input
 
-* Retime load on the falling edge of clk. The word register then loads
-* half a period after the shift register moves, whatever the route of load.
+* Retime load on the falling edge of clk, taken after three buffer stages so
+* that ld tracks the delay of ck. The word register then loads half a period
+* after the shift register moves, whatever the route of load.
 xlr load ckb ldr vdd gnd deser16_tspc
 xld1 ldr ldb vdd gnd deser16_inv wn=1u wp=2u
 xld2 ldb ld vdd gnd deser16_inv wn=1u wp=2u            $ sixteen flops and 80 um

@@ -41,7 +41,7 @@ xrsn esn gnd gnd rppd w=1u l=0.51u $ 200 ohm, 50 mV degeneration
 xmaster ap an clkn clkp mp mn vcc gnd bl sampler_latch
 .ends sampler_front
 
-.subckt sampler_ms inp inn clkp clkn dacp dacn outp outn vcc gnd ibias
+.subckt sampler_ms inp inn clkp clkn dacp dacn outp outn vcc gnd ibias bl
 xbias ibias bl vcc gnd sampler_bias
 xfront inp inn clkp clkn dacp dacn mp mn vcc gnd bl sampler_front
 
@@ -55,12 +55,10 @@ xcclkp clkp gnd cparasitic c=4f $ clock to both latches, 40 um
 xcclkn clkn gnd cparasitic c=4f $ clock to both latches, 40 um
 .ends sampler_ms
 
+* The even sampler is the odd one with a retiming latch on its bias line, so
+* the odd sampler's subcircuit always travels with this cell's netlist
 .subckt sampler inp inn clkp clkn dacp dacn outp outn vcc gnd ibias
-xbias ibias bl vcc gnd sampler_bias
-xfront inp inn clkp clkn dacp dacn mp mn vcc gnd bl sampler_front
-
-* Pass to the slave while the clock is high
-xslave mp mn clkp clkn slp sln vcc gnd bl sampler_latch
+xms inp inn clkp clkn dacp dacn slp sln vcc gnd ibias bl sampler_ms
 
 * Retime to the falling edge
 xretime slp sln clkn clkp outp outn vcc gnd bl sampler_latch
@@ -68,6 +66,6 @@ xretime slp sln clkn clkp outp outn vcc gnd bl sampler_latch
 * Route to the voter
 xcwp outp gnd cparasitic c=8f $ 80 um
 xcwn outn gnd cparasitic c=8f $ 80 um
-xcclkp clkp gnd cparasitic c=6f $ clock to three latches, 60 um
-xcclkn clkn gnd cparasitic c=6f $ clock to three latches, 60 um
+xcclkp clkp gnd cparasitic c=2f $ clock to the third latch, 20 um
+xcclkn clkn gnd cparasitic c=2f $ clock to the third latch, 20 um
 .ends sampler

@@ -21,7 +21,7 @@ xckb ck8p ck8n ckp ckn vcc_ckb gnd b_ck clock_buffer
 
 * even sampler (third latch) and odd sampler (clock swapped)
 xse smp smn ckp ckn dep den evp evn vcc_smp gnd b_se sampler
-xso smp smn ckn ckp dop don odp odn vcc_smp gnd b_so sampler_ms
+xso smp smn ckn ckp dop don odp odn vcc_smp gnd b_so bl_odd sampler_ms
 xdace ce0 ce1 ce2 ce3 ce4 ce5 ce6 dep den vcc_smp vdd_dac gnd b_de threshold_dac
 xdaco co0 co1 co2 co3 co4 co5 co6 dop don vcc_smp vdd_dac gnd b_do threshold_dac
 

@@ -27,8 +27,10 @@ xout qb q vdd gnd word_divider_inv wn=0.3u wp=0.6u
 
 .subckt word_divider clk rst word_clk load vdd gnd
 * buffer the bit clock, both phases
-xck1 clk ckb vdd gnd word_divider_inv wn=0.5u wp=1u     $ the only load on clk2
-xck2 ckb ck vdd gnd word_divider_inv wn=1u wp=2u        $ nine TSPC cells
+xck1 clk ck1 vdd gnd word_divider_inv wn=0.5u wp=1u     $ the only load on clk2
+xck2 ck1 ck2 vdd gnd word_divider_inv wn=1.2u wp=2.4u   $ fan-out of about three a stage
+xck3 ck2 ckb vdd gnd word_divider_inv wn=2u wp=4u       $ the retiming cell and xck4
+xck4 ckb ck vdd gnd word_divider_inv wn=5u wp=10u       $ nine TSPC cells and 40 um
 
 * feed back through a NOR so that rst clears the ring in eight cycles
 xn1 d0 q7 gnd gnd sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ NOR pull-down

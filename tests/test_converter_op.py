@@ -110,3 +110,40 @@ def test_parse_measure_fails_when_missing_or_garbled():
         bench.parse_measure("", "ivcc")
     with pytest.raises(MeasurementError):
         bench.parse_measure("ivcc = nan\n", "ivcc")
+
+
+def test_settled_levels_ignore_the_edge_overshoot():
+    # High at 1.2 V with an 80 mV spike at its start, then low at 0 V with a spike below
+    t = np.arange(0, 6e-9, 1e-12)
+    v = np.where(t < 3e-9, VDD, 0.0)
+    v[(t > 0.1e-9) & (t < 0.15e-9)] = VDD + 0.08
+    v[(t > 3.1e-9) & (t < 3.15e-9)] = -0.08
+    levels = bench.settled_levels(t, v, (3e-9 - 1e-12, 6e-9 - 1e-12))
+    assert levels == pytest.approx([VDD, 0.0], abs=1e-9)
+
+
+def test_settled_lv_stress_is_the_worst_state():
+    # Drain-gate 1.1 V in the first state, 1.3 V in the second
+    devices = [("xm", ["d", "g", "0", "0"])]
+    voltages = {"d": np.array([1.1, 0.0]), "g": np.array([0.0, 1.3])}
+    value, where = bench.lv_stress(devices, voltages)
+    assert value == pytest.approx(1.3)
+    voltages = {"d": np.array([0.0, 1.1]), "g": np.array([1.3, 0.0])}
+    assert bench.lv_stress(devices, voltages)[0] == pytest.approx(1.3)
+    assert where == "xm"
+
+
+def test_settled_levels_reject_a_window_without_samples():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(bench.MeasurementError):
+        bench.settled_levels(t, np.zeros_like(t), (5e-9,))
+    with pytest.raises(bench.MeasurementError):
+        bench.settled_levels(t, np.zeros(3), (1e-9,))
+
+
+def test_held_pattern_ends_high_then_low():
+    points = bench.held(bench.square(-1, 1, 1e-9, 10e-9), -1, 1, 10e-9)
+    times = [p[0] for p in points]
+    assert times == sorted(times)
+    assert points[-1] == (10e-9 + 2 * bench.HOLD, -1)
+    assert points[-3] == (10e-9 + bench.HOLD, 1)

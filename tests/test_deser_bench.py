@@ -74,3 +74,12 @@ def test_data_wave_changes_only_at_bit_boundaries():
     assert points[1] == (1e-9 + 500e-12, 0.0)
     assert points[2][1] == 1.2
     assert points[3][0] == pytest.approx(1e-9 + 1500e-12)
+
+
+def test_driver_keeps_polarity_and_sizes():
+    text = deser.driver("dc", "src", "clk", ((3, 6), (10, 20)))
+    assert "rdc src dc_0 1k" in text
+    assert "xndc1 clk dc_1 gnd gnd sg13_lv_nmos w=10u" in text
+    assert "xpdc0 dc_1 dc_0 vdd_b vdd_b sg13_lv_pmos w=6u" in text
+    with pytest.raises(MeasurementError):
+        deser.driver("dc", "src", "clk", ((3, 6),))

@@ -52,7 +52,7 @@ ikn clkn 0 1.5m
 
 * Even sampler and odd sampler with the clock swapped
 xeven inp inn clkp clkn dep den oep oen vcc 0 ibe sampler
-xodd inp inn clkn clkp dop don oop oon vcc 0 ibo sampler_ms
+xodd inp inn clkn clkp dop don oop oon vcc 0 ibo blodd sampler_ms
 xde vdd 0 0 0 0 0 vdd dep den vcc vdd 0 ire threshold_dac
 xdo vdd 0 0 0 0 0 vdd dop don vcc vdd 0 iro threshold_dac
 

@@ -1,0 +1,145 @@
+"""Tests of the lane bench's own measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane  # noqa: E402
+from mazlib import bench, prbs  # noqa: E402
+
+
+def square(t, period, delay, low=0.0, high=1.2, edge=10e-12):
+    """Clock-like waveform with linear edges; rising edges at delay + k*period."""
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / edge + 0.5, 0, 1)
+    fall = np.clip((phase - period / 2) / edge + 0.5, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+def test_crossings_known_times_and_direction():
+    t = np.linspace(0, 1e-9, 10001)
+    v = square(t, 200e-12, 50e-12)
+    rising = lane.crossings(t, v, 0.6, rising=True)
+    falling = lane.crossings(t, v, 0.6, rising=False)
+    assert rising[0] == pytest.approx(50e-12, abs=0.2e-12)
+    assert falling[0] == pytest.approx(150e-12, abs=0.2e-12)
+    assert len(rising) == 5 and len(falling) == 5
+
+
+def synthetic_lanes(sent, ui, lane_delay, clock_delay):
+    """Eight CMOS lanes and clk2 as the lane would give them: lane k holds
+    serial bits 8j + k, each word one word time after it was sent."""
+    t = np.linspace(0, len(sent) * ui, len(sent) * 40 + 1)
+    data = {"time": t, "v(clk2)": square(t, 8 * ui, clock_delay)}
+    for k in range(8):
+        word = sent[k::8]
+        index = np.clip(np.floor((t - lane_delay) / (8 * ui)).astype(int) - 1, 0, len(word) - 1)
+        data[f"v(lane{k})"] = 1.2 * word[index].astype(float)
+    return data
+
+
+def test_capture_lanes_zero_errors_and_setup_hold():
+    ui = lane.UI
+    sent = prbs.prbs7(8 * 60)
+    # lanes change at 0.1 ns; clk2 rises 250 ps later, at mid-word
+    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    edges, lanes, setup, hold = lane.capture_lanes(data, 1.2, 1e-9)
+    errors, compared, _, _ = lane.compare_lanes(sent, edges, lanes, 0.0)
+    assert errors == 0 and compared > 200
+    assert setup == pytest.approx(250e-12, abs=3e-12)
+    assert hold == pytest.approx(250e-12, abs=3e-12)
+
+
+def test_capture_lanes_sees_a_late_clock():
+    ui = lane.UI
+    sent = prbs.prbs7(8 * 60)
+    # clk2 only 40 ps after the lanes change: setup 40 ps, hold 460 ps
+    data = synthetic_lanes(sent, ui, 100e-12, 140e-12)
+    _, _, setup, hold = lane.capture_lanes(data, 1.2, 1e-9)
+    assert setup == pytest.approx(40e-12, abs=3e-12)
+    assert hold == pytest.approx(460e-12, abs=3e-12)
+    data = synthetic_lanes(sent, ui, 100e-12, 560e-12)
+    _, _, setup, hold = lane.capture_lanes(data, 1.2, 1e-9)
+    assert setup == pytest.approx(460e-12, abs=3e-12)
+    assert hold == pytest.approx(40e-12, abs=3e-12)
+
+
+def test_capture_lanes_swapped_lanes_give_errors():
+    ui = lane.UI
+    sent = prbs.prbs7(8 * 60)
+    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    data["v(lane2)"], data["v(lane3)"] = data["v(lane3)"], data["v(lane2)"]
+    edges, lanes, _, _ = lane.capture_lanes(data, 1.2, 1e-9)
+    errors, _, _, _ = lane.compare_lanes(sent, edges, lanes, 0.0)
+    assert errors > 20
+
+
+def test_compare_lanes_one_lane_a_word_late_gives_errors():
+    ui = lane.UI
+    sent = prbs.prbs7(8 * 60)
+    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    edges, lanes, _, _ = lane.capture_lanes(data, 1.2, 1e-9)
+    lanes[5] = np.concatenate(([0], lanes[5][:-1]))
+    errors, _, _, _ = lane.compare_lanes(sent, edges, lanes, 0.0)
+    assert errors > 20
+
+
+def test_capture_lanes_without_clock_fails():
+    ui = lane.UI
+    sent = prbs.prbs7(8 * 60)
+    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    data["v(clk2)"] = np.zeros_like(data["time"])
+    with pytest.raises(bench.BenchError):
+        lane.capture_lanes(data, 1.2, 1e-9)
+    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    del data["v(lane5)"]
+    with pytest.raises(KeyError):
+        lane.capture_lanes(data, 1.2, 1e-9)
+
+
+def test_strike_pulse_charge_and_peak():
+    times, values = lane.strike_pwl(100e-15, 1e-9)
+    charge = np.trapezoid(values, times)
+    assert charge == pytest.approx(100e-15, rel=0.02)
+    assert values.max() == pytest.approx(3.15e-3, rel=0.02)
+    assert times[np.argmax(values)] - 1e-9 == pytest.approx(lane.STRIKE_PEAK, abs=1e-12)
+    with pytest.raises(ValueError):
+        lane.strike_pwl(100e-15, 0.0)
+
+
+def test_plan_strikes_places_and_spacing():
+    sent = prbs.prbs7(200)
+    plan, sources = lane.plan_strikes(sent, 0.3e-9)
+    assert [item["place"] for item in plan] == ["tia_input", "pa2_collector", "sampler_output"]
+    assert sent[plan[0]["bit"]] == 1
+    assert plan[2]["bit"] % 2 == 0
+    assert plan[1]["bit"] - plan[0]["bit"] == lane.STRIKE_SPACING
+    assert plan[2]["bit"] - plan[1]["bit"] in (lane.STRIKE_SPACING, lane.STRIKE_SPACING + 1)
+    assert all(item["onset"] > 0 for item in plan)
+    assert len(sources) == 3
+
+
+def test_lane_energy_known_answer():
+    t = np.linspace(0, 2e-9, 201)
+    data = {"time": t, "i(vboard_vcc)": np.full_like(t, -10e-3), "i(vboard_vdd)": np.full_like(t, -5e-3)}
+    for group in lane.PROBES:
+        data[f"i(vprobe_{group})"] = np.full_like(t, 0.1e-3)
+    data["i(vprobe_vcc_vote)"] = np.full_like(t, 10e-3)
+    data["i(vprobe_vdd_des)"] = np.full_like(t, 5e-3)
+    total, blocks = lane.lane_energy(data, 2.5, 1.2, 0.0, 1e-9, 16)
+    # 25 mW and 6 mW from the boards for 1 ns over 16 bits
+    assert total == pytest.approx(31e-3 * 1e-9 / 16 * 1e12, rel=1e-3)
+    assert blocks["voters"] == pytest.approx((25e-3 + 0.12e-3) * 1e-9 / 16 * 1e12, rel=1e-3)
+    assert blocks["deserialisers_word_divider"] == pytest.approx(6e-3 * 1e-9 / 16 * 1e12, rel=1e-3)
+
+
+def test_lane_energy_wrong_sign_fails():
+    t = np.linspace(0, 2e-9, 201)
+    data = {"time": t, "i(vboard_vcc)": np.full_like(t, 10e-3), "i(vboard_vdd)": np.full_like(t, -5e-3)}
+    for group in lane.PROBES:
+        data[f"i(vprobe_{group})"] = np.full_like(t, 0.1e-3)
+    with pytest.raises(ValueError):
+        lane.lane_energy(data, 2.5, 1.2, 0.0, 1e-9, 16)

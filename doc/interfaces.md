@@ -43,7 +43,7 @@ A two-level latch takes data at CML-C on its upper pair and the clock at CML-F o
 | tia | in out ref corr vcc gnd ibias | sub-diode current through the bond wire and pad | out and ref at the gain stage's collector level, about two VBE above ground | |
 | postamp | inp inn outp outn vcc gnd ibias | PA1: tia out and ref. PA2: PA1 | CML-F (PA2 drives both samplers and the offset loop's sense) | |
 | offset_loop | inp inn corr vcc gnd ibias | PA2 outputs | correction current into the TIA replica's input | 1 MHz high-pass |
-| sampler | inp inn clkp clkn dacp dacn outp outn vcc gnd ibias | PA2 outputs (CML-F), clock CML-F | CML-C | master, slave and third latch. Samples on the rising edge of clkp − clkn, and its output changes after the falling edge |
+| sampler | inp inn clkp clkn dacp dacn outp outn vcc gnd ibias | PA2 outputs (CML-F), clock CML-F | CML-C | master, slave and third latch. Samples on the rising edge of clkp − clkn, and its output changes after the falling edge. The third latch's collectors are outp and outn |
 | sampler_ms (in sampler.sp) | same ports | same | CML-C | master and slave only. It is clocked with clkp and clkn swapped, so it samples on the falling edge, and its output changes after that falling edge too |
 | threshold_dac | code0 to code6 outp outn vcc vdd gnd iref | CMOS code (code6 is the MSB), offset binary, 64 is zero | current sinks that draw from the sampler's two input emitters (node voltage 0.3 V to 1.0 V) | static |
 | voter | ap an bp bn cp cn sel0 sel1 outp outn vcc vdd gnd ibias | three sampler outputs (CML-C), sel CMOS | CML-C | sel 0 votes, 1 to 3 pass A to C alone |
@@ -51,7 +51,7 @@ A two-level latch takes data at CML-C on its upper pair and the clock at CML-F o
 | divider2 | clkp clkn rst outp outn vcc vdd gnd ibias | clock CML-F, rst CMOS (high resets) | CML-C | divides by two, its phase fixed by rst |
 | clock_buffer | inp inn outp outn vcc gnd ibias | CML-C | CML-F | |
 | cml_to_cmos | inp inn out vcc vdd gnd ibias | CML-C | CMOS | |
-| deser16 | d clk rst q0 to q15 word_clk vdd gnd | CMOS at 2 Gb/s, clk 2 GHz | CMOS words, q0 the earliest bit | |
+| deser16 | d clk rst q0 to q15 word_clk load vdd gnd | CMOS at 2 Gb/s, clk 2 GHz, word_clk and load from word_divider | CMOS words, q0 the earliest bit | captures d on the rising edge of clk. The word changes on the falling edge of word_clk, so the logic captures it on the rising edge |
 | word_divider | clk rst word_clk load vdd gnd | 2 GHz CMOS | 125 MHz word_clk and the load strobe | |
 | bias | iref ibias0 to ibiasN vcc vdd gnd | 100 µA | 50 µA branches | |
 

@@ -4,7 +4,7 @@
 
 cml_to_cmos takes a CML-C pair (inp, inn) and gives a CMOS signal on out. Two npn13G2 followers (two emitters each, 0.25 mA an emitter) drop the inputs by one VBE, and a 2 kΩ rppd resistor under each follower drops them further to shp and shn. An lv NMOS sink under each resistor sets the current and so the size of the shift. The CMOS stage is a self-biased complementary differential amplifier on vdd (NMOS and PMOS pairs whose tails are gated by the amplifier's own bias node), followed by two inverters.
 
-The sink current comes from a replica. ibias (50 µA) is sunk in an sg13_hv_nmos diode and mirrored into 2.5 kΩ from vcc, which puts rcm at the level of a CML-C output with 0.25 V of swing. A one-emitter follower at half current with a 4 kΩ resistor copies the shift to rep. A quarter-size copy of one half of the CMOS stage, with its input tied to its own bias node, gives the stage's trip point on x. A small self-biased amplifier compares rep with x and drives the gates of the replica sink and both main sinks, so shp and shn sit at the trip point at every corner and supply. The 0.22 pF MIM capacitor on g is the dominant pole of this loop.
+The sink current comes from a replica. ibias (50 µA) is sunk in an sg13_hv_nmos diode and mirrored into 2.5 kΩ from vcc, which puts rcm at the level of a CML-C output with 0.25 V of swing. A one-emitter follower at half current with a 4 kΩ resistor copies the shift to rep. A quarter-size copy of one half of the CMOS stage, with its input tied to its own bias node, gives the stage's trip point on x. A small self-biased amplifier compares rep with x and drives the gates of the replica sink and both main sinks, so shp and shn sit at the trip point at every corner and supply. The 0.1 pF MIM capacitor on g is the dominant pole of this loop.
 
 | port | description |
 |---|---|
@@ -26,17 +26,31 @@ The duty-cycle error is |t_high − t_nominal| / 500 ps, where t_high is the mea
 
 benches/converter_op.py runs two data converters behind demux2 (clocked at 2 GHz CML-F from a bench pair with followers, 1100 data at 4 Gb/s, so both outputs alternate at 2 Gb/s) and a clk2 converter behind a bench CML-C pair at 2 GHz. The data outputs drive a copy of deser16's d input and 50 µm of route. The clk2 output drives nine clock inputs (eight deserialisers and the word divider) and 40 fF of route. Each converter gets 50 µA with 1 MΩ in parallel. If circuits/demux2.sp is missing, bench CML pairs drive the data converters.
 
-The supplies ramp from zero in 1 ns and the transient starts without an operating point. The loop settles by 16 ns, and every figure is taken from 20 ns to 26 ns. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir /tmp/run`.
+The supplies ramp from zero in 1 ns and the transient starts without an operating point. The loop settles by about 10 ns, and the running figures are taken from 30 ns to 36 ns. After 36 ns every input is held high for 3 ns and then low for 3 ns, and the lv stress is read from the mean of each node over the last 200 ps of each state. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir /tmp/run`.
 
 | figure | meaning |
 |---|---|
 | window_margin_mv | distance of the stage's common mode from the nearer window edge, worst converter |
 | window_low_mv, window_high_mv | window edges of the data converter's stage |
 | stage_cm_mv | lowest stage common mode of the three converters |
-| lv_over_vdd_mv | largest voltage across two terminals of any lv device in the converters and their loads, less vdd |
+| lv_over_vdd_mv | largest settled (DC) voltage across two terminals of any lv device in the converters and their loads, in either data state, less vdd |
 | lv_shift_over_vdd_mv | the same for the lv devices on shp, shn and rep only |
 | duty_error_pct | worse of duty_data_pct and duty_clock_pct |
 | vcc_ma, vdd_ma | mean supply current of one converter |
+
+## Results
+
+Schematic figures of benches/converter_op.py with demux2 as the driver. At slow_hot and slow_cold the bench stops with no clk2 edges, and at fast_hot ngspice stops at 5 ns, so those corners give no figures.
+
+| figure | typical | fast_cold | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| window_margin_mv | 96.7 | 165.0 | none | none | none |
+| window (V) | 0.45 to 0.73 | 0.45 to 0.83 | | | |
+| stage_cm_mv | 604 | 615 | | | |
+| lv_over_vdd_mv | 80.5 | 67.0 | | | |
+| lv_shift_over_vdd_mv | 13.3 | 6.5 | | | |
+| duty_error_pct | 9.78 (clk2) | 2.61 | | | |
+| vcc_ma, vdd_ma | 1.22, 0.23 | 1.43, 0.30 | | | |
 
 ## Design failures
 
@@ -44,6 +58,12 @@ The supplies ramp from zero in 1 ns and the transient starts without an operatin
 
 **Operating point with demux2.** With demux2 and the converters in one deck, the operating point failed (NaN in the bench drivers, whose bases were set by B sources, and then no convergence with plain sources either). The bench now ramps the supplies and starts with uic.
 
-**Slow start of the loop.** At power-up the sinks are off and shp, shn and rep follow the follower emitters to about 1.85 V, above vdd, until g has risen. This lasts about 14 ns at typical, because the self-biased amplifier slews g at about 35 mV/ns. Steady operation is within vdd, but the start-up stress on the sinks' drains and the stage's gates is not covered.
+**Slow start of the loop.** At power-up the sinks are off and shp, shn and rep follow the follower emitters to about 1.85 V, above vdd, until g has risen. With 0.22 pF on g this lasted about 14 ns at typical and more than 20 ns at slow_hot, because the self-biased amplifier slews g at 25 mV/ns to 35 mV/ns. A larger amplifier and 0.1 pF bring it to about 8 ns at slow_hot. Steady operation is within vdd, but the start-up stress on the sinks' drains and the stage's gates is not covered.
 
-**Overshoot at the output.** The output inverter drives a light load (one small inverter and 5 fF), and its fast edges kick the output about 30 mV to 80 mV beyond the rails through the gate-drain capacitance. That overshoot is what lv_over_vdd_mv reports, while the level-shifted nodes stay below vdd.
+**No clock at slow corners.** At slow_hot and slow_cold the clk2 converter does not toggle at 2 GHz. The stage's output swings only from 0.14 V to 0.78 V at slow_hot, and the inverters do not restore it into nine clock inputs and 40 fF. The data converters, which toggle at 1 GHz at most, still give full swing there. This is open.
+
+**Start-up failure at fast_hot.** The transient stops at about 5 ns at fast_hot with a time step too small at a main follower (xqn), during the power-up ramp while the level-shifted nodes are still high. This is open.
+
+**Overshoot at the output.** The output inverter drives a light load (one small inverter and 5 fF), and its fast edges kick the output about 30 mV to 80 mV beyond the rails through the gate-drain capacitance. An earlier lv_over_vdd_mv took the transient maximum and so reported this overshoot. The stress limit concerns the settled operating point, so the figure is now read in the two held data states, and edge overshoot is not counted.
+
+**Stage too slow for the 2 GHz clock.** In a bench of the stage alone (±0.1 V a side at its trip point through 2 kΩ, nine clock pins and 40 fF), the amplifier's output at slow_hot rises at only about 4 mV/ps and swings 0.09 V to 0.84 V, and its balanced level sits 33 mV below the trip point of the first inverter (0.547 V against 0.580 V). A wider amplifier does not help, because its own drain capacitance grows with it. A feedback resistor across the first inverter (rppd, 0.5 µm by 30 µm) centres the amplifier on that inverter's trip point, and with three more inverters (3/9, 9/12 and 12/24 µm) the clock toggles rail to rail with a duty error of +1.2% at slow_hot, -1.0% at fast_cold, -0.4% at typical and +0.4% at fast_hot. At slow_cold it still does not toggle, and smaller feedback resistors stop it at slow_hot too. This stage is not yet in cml_to_cmos.

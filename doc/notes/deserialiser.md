@@ -2,13 +2,13 @@
 
 ## Design
 
-Each lane has one deser16. Its 2 GHz clock (clk) goes through one small inverter at the pin and a second inverter that drives the sixteen TSPC cells of the shift register. Data enter on the rising edge of clk and move from s0 towards s15, so s15 holds the earliest bit of a word. The d input passes through a copy of the clock buffer scaled by 0.3, with a 20 fF MIM load, so d and ck are delayed alike and the capture stays centred between the clk pin's edges.
+Each lane has one deser16. Its 2 GHz clock (clk) goes through a chain of four inverters (0.5/1 µm at the pin, then 1.2/2.4, 3/6 and 8/16 µm) that drives the sixteen TSPC cells of the shift register. Data enter on the rising edge of clk and move from s0 towards s15, so s15 holds the earliest bit of a word. The d input passes through a four-inverter copy of the clock buffer scaled by 0.3, with a 20 fF MIM load, so d and ck are delayed alike and the capture stays centred between the clk pin's edges.
 
 The word register has two ranks of static cells. The capture rank is a row of master-slave flip-flops that load the shift register on the rising edge of an internal strobe (ld). The launch rank is a row of latches that are transparent while word_clk is low, so q0 to q15 change on the falling edge of word_clk and hold through its rising edge. q0 is the earliest bit. While rst is high, every q is held low.
 
-The load input is retimed inside deser16 by a TSPC cell on the falling edge of clk. ld therefore rises about half a bit after the shift register has moved, however long the route of load is. The shift register runs during reset, so the first word after reset already holds real data.
+The load input is retimed inside deser16 by a TSPC cell on the falling edge of clk, taken from the third buffer stage (ckb) so that ld tracks the delay of ck. ld therefore rises about half a bit after the shift register has moved, however long the route of load is. The shift register runs during reset, so the first word after reset already holds real data.
 
-word_divider is an 8-stage Johnson counter of TSPC cells on the 2 GHz clock. The feedback passes through a NOR with rst, so a high rst clears the ring in eight clock cycles and fixes the word phase when it is released. word_clk is the inverted output of stage 4 (125 MHz, 50% duty cycle). load is stage 0 retimed on the falling edge of clk. load rises four bit clocks before word_clk falls, so the capture rank has settled for 2 ns before the launch rank opens.
+word_divider is an 8-stage Johnson counter of TSPC cells on the 2 GHz clock, buffered by four inverters like the deserialiser's (the last one 5/10 µm). The feedback passes through a NOR with rst, so a high rst clears the ring in eight clock cycles and fixes the word phase when it is released. word_clk is the inverted output of stage 4 (125 MHz, 50% duty cycle). load is stage 0 retimed on the falling edge of clk. load rises four bit clocks before word_clk falls, so the capture rank has settled for 2 ns before the launch rank opens.
 
 | port | direction | description |
 |---|---|---|
@@ -21,15 +21,29 @@ word_divider is an 8-stage Johnson counter of TSPC cells on the 2 GHz clock. The
 
 The deser16 port order is `d clk rst q0 ... q15 word_clk load vdd gnd`. The clk pin of both cells loads clk2 with one inverter of 0.5 µm and 1 µm. The dynamic TSPC nodes are refreshed at 2 GHz, and every node that holds data for a word period is static.
 
-Internal nodes you can probe are `s0` to `s15` (shift register), `c0` to `c15` (capture rank), `ck` (buffered clock), `dl` (delayed data) and `ld` (capture strobe), for example `v(xdes.s15)`.
+Internal nodes you can probe are `s0` to `s15` (shift register), `c0` to `c15` (capture rank), `ck` (buffered clock), `ckb` (its third stage), `dl` (delayed data) and `ld` (capture strobe), for example `v(xdes.s15)`.
 
 ## Testbench
 
-benches/deser.py drives one deser16 and the word_divider from PWL sources through 1 kΩ and a two-inverter chain (3 µm and 6 µm at the output), so d and clk have the edges of a converter. The clk node also carries seven more clock inputs and 40 fF of route. Data are PRBS7 from an all-ones seed at 2 Gb/s, changing on the falling edges of the source clock. rst is released at 6 ns. The words are read at every rising edge of word_clk, the first word is skipped, and the rest (17 words, 272 bits) are compared with the sent bits at the one latency that a search over 0 to 32 bits finds. The bench prints `bit_errors`, `bits` and `energy_pj_per_bit`, which is the vdd energy of deser16 and word_divider over the compared window divided by the bits in it.
+benches/deser.py drives one deser16 and the word_divider from PWL sources through 1 kΩ and two inverters sized like the converters' output stages (1.5/3 µm and 5/10 µm for d, 3/6 µm and 10/20 µm for clk), so d and clk have the edges of a converter. The clk node also carries seven more clock inputs and 40 fF of route. Data are PRBS7 from an all-ones seed at 2 Gb/s, changing on the falling edges of the source clock. rst is released at 6 ns. The words are read at every rising edge of word_clk, the first word is skipped, and the rest (17 words, 272 bits) are compared with the sent bits at the one latency that a search over 0 to 32 bits finds. The bench prints `bit_errors`, `bits` and `energy_pj_per_bit`, which is the vdd energy of deser16 and word_divider over the compared window divided by the bits in it.
 
 Run it by hand with `python3 benches/deser.py --corner typical --rundir /tmp/run`. A run takes about 8 CPU minutes.
 
+## Results
+
+Schematic figures of benches/deser.py with the four-stage clock buffers. The slow_hot and fast_hot rows come from shorter runs (6 and 4 words with the `--words` option), so they compare fewer bits than the 256 that the row needs. At slow_cold the operating point at time zero fails (time step too small at the bench driver's input node), so that corner gives no figures. fast_hot was run with the earlier two-stage buffers and fast_cold has not been run.
+
+| corner | bit_errors | bits | energy_pj_per_bit |
+|---|---|---|---|
+| slow_hot (6 words) | 0 | 66 | 0.613 |
+| fast_hot (4 words, two-stage buffers) | 0 | 35 | 0.521 |
+| slow_cold | no operating point | | |
+
 ## Design failures
+
+**Internal clock too slow at slow_hot.** With two buffer stages, the 2/4 µm inverter driving the sixteen TSPC clock inputs swung ck only from 0.03 V to 0.76 V at slow_hot, although the clk pin swung rail to rail. The shift register then lost bits (41 errors in 82 bits). A four-stage buffer with a fan-out near three a stage replaced it, and the d delay chain was given four stages to match.
+
+**Weak bench clock driver.** The first bench drove clk through a 0.5/1 µm and a 3/6 µm inverter, which left the clk pin at 1.02 V of 1.14 V at slow_hot and stopped the Johnson counter. The bench now drives clk like the clk2 converter's output stage.
 
 **Data captured at its own edge.** The first shift register sampled d as it changed. The clock buffer delayed ck by 190 ps after the clk pin while d arrived directly, which put the data edge on the capturing edge. d now passes through a scaled copy of the clock buffer.
 

@@ -1,0 +1,63 @@
+# MAZVOTE
+
+MAZVOTE is a 16 GBd NRZ optical receiver slice for a space-grade module, on the IHP SG13G2 SiGe BiCMOS kit. The photodiode is split into three 67 fF sub-diodes. Each drives its own impedance-scaled sub-receiver, and the three decisions are voted after thresholding, so a particle strike that upsets one sub-receiver is outvoted. The voted even and odd streams are demultiplexed to eight 2 Gb/s CMOS lanes and deserialised into a 128-bit word at 125 MHz.
+
+```
+ sub-diode A ─ bond ─ pad/ESD ─ TIA ─ PA1 ─ PA2 ─┬─ sampler even + DAC ──► voter even ─ demux 1:2 ─ demux 1:2 ─ 4 × CML→CMOS ─ 4 × TSPC 1:16 ─┐
+ sub-diode B ─ (same sub-receiver) ───────────────┤        offset loop ◄──┘                                                                   ├─► 128 b @ 125 MHz
+ sub-diode C ─ (same sub-receiver) ───────────────┴─ sampler odd + DAC ───► voter odd ─ demux 1:2 ─ demux 1:2 ─ 4 × CML→CMOS ─ 4 × TSPC 1:16 ─┘
+ 8 GHz clock ─ clock buffers ─ samplers ─ ÷2 ─ 4 GHz ─ ÷2 ─ 2 GHz ─ demux, CML→CMOS (clk2) ─ TSPC ÷16 ─ 125 MHz word clock
+```
+
+The HBT circuits run from VCC = 2.5 V and the CMOS bias, DAC switches, converters and deserialisers from VDD = 1.2 V, each ±5%, from -40 to 125 °C. Every block is a hand-written SPICE subcircuit in circuits/, described in doc/interfaces.md.
+
+## Results
+
+Every figure is a schematic figure from ngspice 45 with the kit's models. No layout is drawn yet, so no figure comes from an extracted layout, and no model exists yet.
+
+| quantity | figure | specification | run |
+|---|---|---|---|
+| transistor lane, PRBS7 at 16 GBd, 100 µApp | not run: the lane's operating point does not converge yet | error-free | `make lane` |
+| threshold DAC reach, low / high | 102.4 / 101.2 mV typical, 92.1 mV worst (fast_cold) | ≥ 80 mV | benches/dac.py, every corner |
+| threshold DAC largest step | 1.615 mV typical, 1.809 mV worst (slow_hot) | ≤ 2 mV | benches/dac.py, every corner |
+| front-end input noise, 10 MHz to 12 GHz | 0.68 µA rms slow_hot, 0.82 slow_cold | ≤ 1.5 µA rms (extracted) | benches/frontend.py noise |
+| sampler-input eye, 100 µApp | 208 mVppd, 0.867 UI slow_hot | ≥ 120 mVppd, 0.55 UI (extracted) | benches/frontend.py eye |
+
+The rows still open, each with its reason and best figure, are listed in signoff/pending.
+
+## Getting started
+
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 and the sign-off command `signoff`, which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Run the typical transistor lane and print its results:
+
+```
+make deps lane
+```
+
+Run the tests:
+
+```
+make deps test
+```
+
+`.ci/run` installs what it uses, runs the tests and then `signoff run` on every configuration in signoff/.
+
+| make target | what it runs |
+|---|---|
+| lane, strike | the transistor lane with PRBS7, and the strike run, at CORNER (default typical) |
+| dac, deser, frontend | the block benches at CORNER |
+| plots | the input network's loss plot |
+| signoff | `signoff run signoff/mazvote.toml` |
+| pending | prints the open rows |
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| circuits/ | one SPICE subcircuit a block, and the sub-receiver and lane levels |
+| channel/ | the input network model: sub-diode and bond wire |
+| benches/ | ngspice benches, the command benches and the measurement library (benches/mazlib) |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | interfaces, design review, design notes and plots |
+| tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
