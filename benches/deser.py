@@ -19,6 +19,7 @@ WORD = 16
 
 # Hold reset for ten bit clocks with the clock running, so the Johnson ring is flushed.
 RST_RELEASE = 6e-9
+SUPPLY_RAMP = 0.5e-9
 READ_WORDS = 18
 MAX_LATENCY = 32
 
@@ -128,14 +129,16 @@ def write_deck(folder, header, netlist, vdd, sent, t_stop, window):
     data_delay = 1e-9
     outputs = " ".join(f"q{k}" for k in range(WORD))
     loads = "".join(gate_load(f"lq{k}", f"q{k}", 1) + f"xwq{k} q{k} gnd cparasitic c=10f\n" for k in range(WORD))
-    rst_points = [(0.0, vdd), (RST_RELEASE, vdd), (RST_RELEASE + EDGE, 0.0)]
+    rst_points = [(0.0, 0.0), (SUPPLY_RAMP, vdd), (RST_RELEASE, vdd), (RST_RELEASE + EDGE, 0.0)]
+    ramp = f"PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})"
     deck = f"""* deser16 and word_divider, PRBS7 at 2 Gb/s
 .include {header}
 .include {netlist}
 
-* supplies
-vdut vdd_dut 0 {vdd}
-vbench vdd_b 0 {vdd}
+* supplies ramped from zero
+.option rshunt=1e9
+vdut vdd_dut 0 {ramp}
+vbench vdd_b 0 {ramp}
 
 * sources with real edges
 vdata data_src 0 PWL(
@@ -166,7 +169,7 @@ xwwc word_clk gnd cparasitic c=40f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p {t_stop * 1e9:.3f}n
+tran 50p {t_stop * 1e9:.3f}n uic
 meas tran qdut integ i(vdut) from={window[0] * 1e9:.4f}n to={window[1] * 1e9:.4f}n
 linearize v(word_clk) v(load) v(clk) v(d) {" ".join(f"v(q{k})" for k in range(WORD))}
 wrdata deser.dat v(word_clk) v(load) v(clk) v(d) {" ".join(f"v(q{k})" for k in range(WORD))}

@@ -71,7 +71,7 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - The lanes and clk2 could change on the same edge at the deserialisers, so a lane slips by a bit at some corner while every row passes.
      - high
      - The lanes change on one edge of the 2 GHz clock and the deserialisers capture on the other.
-     - lane bench prints the setup and hold of all eight lanes at the loaded clk2 (rows lane_clk2_setup, lane_clk2_hold).
+     - lane bench prints the setup and hold of all eight lanes at the loaded clk2 (rows lane_clk2_setup, lane_clk2_hold), not run yet.
    * - S2
      - The word's launch edge against word_clk was undefined, so a clock-tree delay in the logic could turn into a hold failure on 128 bits.
      - high
@@ -80,5 +80,5 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - S3
      - The sampler strike hit an internal latch, while the voter is driven by the sampler's output latch.
      - high
-     - The strike hits the collector node of the even sampler's third latch, which drives the voter, at the demultiplexer's sampling instant.
-     - strike bench, place sampler_output.
+     - The strike hits the collectors of the even sampler's third latch, which are the sampler's outputs to the voter, in the latch's hold phase so that it overlaps the demultiplexer's sampling instant.
+     - strike bench, place sampler_output (not run yet, because the lane does not reach its operating point).

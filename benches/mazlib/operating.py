@@ -1,0 +1,378 @@
+"""Lane operating point from block solutions"""
+
+import math
+import re
+from pathlib import Path
+
+from . import bench
+
+# Containers expanded into their instances; every other known cell is solved whole
+CONTAINERS = ("lane_core",)
+
+# Cells that only set the photodiode network, which has no DC level of its own
+PASSIVE = ("photocurrent", "subdiode", "bondwire", "wire_segment")
+
+# Held latches start in a definite state: (high node, low node) pairs by cell
+STATE_NODES = {
+    "sampler_latch": [("qp", "qn")],
+    "demux2_latch": [("qp", "qn")],
+    "divider2": [("ap", "an"), ("outp", "outn")],
+}
+LATCH_SWING = 0.25
+
+BIAS_BRANCH = 50e-6
+BIAS_SHUNT = "1meg"
+REFERENCE = 100e-6
+
+
+class OperatingError(bench.BenchError):
+    """A block operating point that cannot be solved or read."""
+
+
+class Instance:
+    def __init__(self, name, nodes, cell, params):
+        self.name = name
+        self.nodes = nodes
+        self.cell = cell
+        self.params = params
+
+
+class Subckt:
+    def __init__(self, name, ports, params):
+        self.name = name
+        self.ports = ports
+        self.params = params
+        self.instances = []
+
+
+def _logical_lines(text):
+    """Join continuation lines and drop comments."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise OperatingError(f"continuation without a line: {raw!r}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def _split_instance(tokens):
+    """Split an x line into name, nodes, cell and parameter text."""
+    params = [t for t in tokens[1:] if "=" in t]
+    plain = [t for t in tokens[1:] if "=" not in t]
+    if not plain:
+        raise OperatingError(f"instance without a cell: {' '.join(tokens)}")
+    return Instance(tokens[0].lower(), [n.lower() for n in plain[:-1]], plain[-1].lower(), params)
+
+
+def read_subckts(text):
+    """Parse every .subckt in a netlist text into Subckt objects by name."""
+    cells = {}
+    current = None
+    for line in _logical_lines(text):
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise OperatingError(f"nested .subckt {tokens[1]}")
+            ports, params = [], []
+            for token in tokens[2:]:
+                if token.lower() == "params:" or "=" in token:
+                    params.append(token)
+                else:
+                    (params if params else ports).append(token.lower())
+            current = Subckt(tokens[1].lower(), ports, params)
+        elif head == ".ends":
+            if current is None:
+                raise OperatingError(".ends without .subckt")
+            cells[current.name] = current
+            current = None
+        elif current is not None and head.startswith("x"):
+            current.instances.append(_split_instance(tokens))
+    if current is not None:
+        raise OperatingError(f"unterminated .subckt {current.name}")
+    return cells
+
+
+def read_top_instances(text):
+    """The x lines of a deck outside any .subckt."""
+    result = []
+    depth = 0
+    for line in _logical_lines(text):
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            depth += 1
+        elif head == ".ends":
+            depth -= 1
+        elif depth == 0 and head.startswith("x"):
+            result.append(_split_instance(line.split()))
+    return result
+
+
+def read_raw(path):
+    """Node voltages of an ASCII ngspice raw file holding one operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise OperatingError(f"missing solution file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = None
+        names = []
+        values = []
+        index = 0
+        while index < len(lines):
+            line = lines[index]
+            if line.startswith("No. Variables:"):
+                count = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                for k in range(count):
+                    fields = lines[index + 1 + k].split()
+                    if int(fields[0]) != k:
+                        raise ValueError(f"variable {k} out of order")
+                    names.append((fields[1].lower(), fields[2]))
+                index += count
+            elif line.startswith("Values:"):
+                body = " ".join(lines[index + 1:]).split()
+                if int(body[0]) != 0:
+                    raise ValueError("first point is not 0")
+                values = [float(v) for v in body[1:1 + count]]
+                if len(body) != count + 1:
+                    raise ValueError("more than one point or a short record")
+                break
+            index += 1
+    except (ValueError, IndexError, TypeError) as error:
+        raise OperatingError(f"garbled solution file {path}: {error}") from error
+    if count is None or len(values) != count or len(names) != count:
+        raise OperatingError(f"garbled solution file {path}: no complete point")
+
+    voltages = {}
+    for (name, kind), value in zip(names, values):
+        if not math.isfinite(value):
+            raise OperatingError(f"{name} is not finite in {path}")
+        if kind != "voltage":
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        voltages[name] = value
+    return voltages
+
+
+def supply_level(net, vcc, vdd):
+    """Supply voltage of a net by its name, None for a signal net."""
+    if net in ("0", "gnd", "cgnd"):
+        return 0.0
+    if net.startswith(("vcc", "cvcc", "bvcc")):
+        return vcc
+    if net.startswith(("vdd", "cvdd", "bvdd")):
+        return vdd
+    return None
+
+
+def lane_boundary(vcc, vdd, code, photocurrent):
+    """Levels of the nets the lane deck drives from outside the lane at t = 0.
+
+    Voltages are plain numbers, currents into a net are ('i', amperes). The
+    clock pins start with clk8p low, from a 50 ohm source into 50 ohm to vcc.
+    """
+    levels = {"clk8p": vcc - 0.25, "clk8n": vcc, "rst": 0.0, "irefp": ("i", REFERENCE)}
+    for sampler in range(6):
+        for b in range(7):
+            levels[f"c{sampler}_{b}"] = vdd if (code >> b) & 1 else 0.0
+    for pin in ("sel_even0", "sel_even1", "sel_odd0", "sel_odd1"):
+        levels[pin] = 0.0
+    for sub in "abc":
+        levels[f"in_{sub}"] = ("i", photocurrent)
+    return levels
+
+
+def state_nodesets(cells, cell, path, nets, vcc):
+    """Nodesets that put every held latch below an instance in one state.
+
+    nets maps the cell's ports to the names they have at the top of the deck,
+    path is the instance's own prefix.
+    """
+    result = {}
+    for high, low in STATE_NODES.get(cell, []):
+        result[_resolve(high, path, nets)] = vcc
+        result[_resolve(low, path, nets)] = vcc - LATCH_SWING
+    subckt = cells.get(cell)
+    if subckt is None:
+        return result
+    for inst in subckt.instances:
+        child = cells.get(inst.cell)
+        if child is None:
+            continue
+        if len(child.ports) != len(inst.nodes):
+            raise OperatingError(f"{path}{inst.name}: {len(inst.nodes)} nodes for {len(child.ports)} ports")
+        child_nets = {port: _resolve(node, path, nets) for port, node in zip(child.ports, inst.nodes)}
+        result.update(state_nodesets(cells, inst.cell, f"{path}{inst.name}.", child_nets, vcc))
+    return result
+
+
+def _resolve(node, path, nets):
+    if node in nets:
+        return nets[node]
+    if node in ("0", "gnd!"):
+        return "0"
+    return f"{path}{node}"
+
+
+class Lane:
+    """The lane's blocks in solving order, each with its ports' top-level nets."""
+
+    def __init__(self, cells, top_instances):
+        self.cells = cells
+        self.blocks = []
+        for inst in top_instances:
+            if inst.cell in PASSIVE or inst.cell not in cells:
+                continue
+            if inst.cell in CONTAINERS:
+                self._expand(inst)
+            else:
+                self.blocks.append((inst.name, inst.cell, inst.params, list(inst.nodes)))
+
+    def _expand(self, inst):
+        subckt = self.cells[inst.cell]
+        if len(subckt.ports) != len(inst.nodes):
+            raise OperatingError(f"{inst.name}: {len(inst.nodes)} nodes for {len(subckt.ports)} ports")
+        nets = dict(zip(subckt.ports, inst.nodes))
+        for child in subckt.instances:
+            if child.cell not in self.cells or child.cell in PASSIVE:
+                continue
+            nodes = [_resolve(n, f"{inst.name}.", nets) for n in child.nodes]
+            self.blocks.append((f"{inst.name}.{child.name}", child.cell, child.params, nodes))
+
+
+def _port_line(index, net, known, boundary, vcc, vdd, bias_nets):
+    """Source lines that hold one port in its lane context; None leaves it free."""
+    pin = f"p{index}"
+    level = supply_level(net, vcc, vdd)
+    if level is not None:
+        return [f"vp{index} {pin} 0 dc {level:.6g}"], ("v", round(level, 4))
+    if net in bias_nets:
+        return ([f"ip{index} vsupply {pin} dc {BIAS_BRANCH:.6g}", f"rp{index} vsupply {pin} {BIAS_SHUNT}"],
+                ("bias",))
+    if net in boundary:
+        value = boundary[net]
+        if isinstance(value, tuple):
+            kind, amount = value
+            if kind != "i":
+                raise OperatingError(f"boundary {net}: unknown kind {kind!r}")
+            source = "vsupply" if net.startswith("iref") else "0"
+            lines = [f"ip{index} {source} {pin} dc {amount:.6g}"]
+            if source == "vsupply":
+                lines.append(f"rp{index} vsupply {pin} {BIAS_SHUNT}")
+            return lines, ("i", source, amount)
+        return [f"vp{index} {pin} 0 dc {value:.6g}"], ("v", round(value, 4))
+    if net in known:
+        return [f"vp{index} {pin} 0 dc {known[net]:.6g}"], ("v", round(known[net], 4))
+    return None, ("free",)
+
+
+def _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc):
+    lines = [f"* {cell} in its lane context", f".include {header}"]
+    lines += [f".include {path}" for path in includes]
+    lines.append(f"vsupply vsupply 0 dc {vcc:.6g}")
+    lines += port_lines
+    lines.append(f"xblk {' '.join(ports)} {cell} {' '.join(params)}".rstrip())
+    for node, value in sorted(state.items()):
+        if node != "0":
+            lines.append(f".nodeset v({node})={value:.6g}")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        f"write {name}.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def solve_block(folder, name, deck_text):
+    """Run one block deck and return its node voltages."""
+    folder = Path(folder)
+    raw = folder / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    (folder / f"{name}.sp").write_text(deck_text)
+    log = bench.run_ngspice(folder, f"{name}.sp")
+    low = log.lower()
+    if "no convergence" in low and "op simulation(s) aborted" in low or "aborted" in low and not raw.exists():
+        raise OperatingError(f"{name}: no operating point, see {folder / (name + '.log')}")
+    return read_raw(raw)
+
+
+def lane_nodesets(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp", extra_includes=()):
+    """Solve every block of the lane deck in its context; return .nodeset lines.
+
+    The deck must already be written in folder. Blocks are solved in the order
+    the deck lists them, so each block sees its drivers' solved outputs. The
+    bias block is solved last with its outputs held at the levels its loads
+    took from an ideal 50 uA source.
+    """
+    folder = Path(folder)
+    work = folder / "blocks"
+    work.mkdir(exist_ok=True)
+    root = bench.ROOT
+    header = Path(header).resolve()
+    includes = [Path(netlist).resolve(), root / "circuits" / "subreceiver.sp", *extra_includes]
+    text = "\n".join(Path(p).read_text() for p in includes) + "\n" + (root / "circuits" / "lane.sp").read_text()
+    cells = read_subckts(text)
+    lane = Lane(cells, read_top_instances((folder / deck).read_text()))
+
+    bias_blocks = [b for b in lane.blocks if b[1] == "bias"]
+    others = [b for b in lane.blocks if b[1] != "bias"]
+    bias_nets = set()
+    for _, _, _, nodes in bias_blocks:
+        bias_nets.update(n for n in nodes[1:] if supply_level(n, vcc, vdd) is None)
+
+    known = {}
+    cache = {}
+    solved = 0
+    for path, cell, params, nodes in others + bias_blocks:
+        port_lines, key, ports = [], [cell, tuple(params)], []
+        is_bias = cell == "bias"
+        for index, net in enumerate(nodes):
+            held_bias = bias_nets if not is_bias else set()
+            if is_bias and index == 0:
+                lines, spec = _port_line(index, net, {}, {net: ("i", REFERENCE)}, vcc, vdd, set())
+            else:
+                lines, spec = _port_line(index, net, known, boundary, vcc, vdd, held_bias)
+            ports.append(f"p{index}")
+            port_lines += lines or []
+            key.append(spec)
+        key = tuple(key)
+        if key not in cache:
+            state = state_nodesets(cells, cell, "xblk.", {p: f"p{i}" for i, p in enumerate(cells[cell].ports)}, vcc)
+            name = f"op{solved:02d}_{cell}"
+            solved += 1
+            print(f"operating point: {path} ({cell})", flush=True)
+            deck_text = _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc)
+            cache[key] = solve_block(work, name, deck_text)
+        _map(cache[key], path, nodes, known)
+
+    lines = [f".nodeset v({node})={value:.6g}" for node, value in sorted(known.items())]
+    return lines
+
+
+def _map(voltages, path, nodes, known):
+    """Copy one block's solution into the top-level names."""
+    for name, value in voltages.items():
+        if name.startswith("xblk."):
+            target = f"{path}.{name[5:]}"
+        elif re.fullmatch(r"p\d+", name):
+            target = nodes[int(name[1:])]
+            if supply_level(target, 0, 0) is not None:
+                continue
+        else:
+            continue
+        known.setdefault(target, value)

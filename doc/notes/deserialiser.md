@@ -31,10 +31,11 @@ Run it by hand with `python3 benches/deser.py --corner typical --rundir /tmp/run
 
 ## Results
 
-Schematic figures of benches/deser.py with the four-stage clock buffers. The slow_hot and fast_hot rows come from shorter runs (6 and 4 words with the `--words` option), so they compare fewer bits than the 256 that the row needs. At slow_cold the operating point at time zero fails (time step too small at the bench driver's input node), so that corner gives no figures. fast_hot was run with the earlier two-stage buffers and fast_cold has not been run.
+Schematic figures of benches/deser.py with the four-stage clock buffers. The typical run is the full 18 words (about 10 CPU minutes). The slow_hot and fast_hot rows come from shorter runs (6 and 4 words with the `--words` option), so they compare fewer bits than the 256 that the row needs. At slow_cold the operating point at time zero fails (time step too small at the bench driver's input node), so that corner gives no figures. fast_hot was run with the earlier two-stage buffers and fast_cold has not been run.
 
 | corner | bit_errors | bits | energy_pj_per_bit |
 |---|---|---|---|
+| typical | 0 | 259 | 0.698 |
 | slow_hot (6 words) | 0 | 66 | 0.613 |
 | fast_hot (4 words, two-stage buffers) | 0 | 35 | 0.521 |
 | slow_cold | no operating point | | |
