@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from mazlib import MeasurementError, bench, waves  # noqa: E402
+from mazlib.bench import header_vdd, parse_measure  # noqa: E402
 
 UI = 500e-12
 EDGE = 30e-12
@@ -396,28 +397,6 @@ wrdata sweep.dat {save}
     return "sweep.sp"
 
 
-def parse_measure(log, name):
-    """Value of one measure in an ngspice log, which must have run."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.IGNORECASE | re.MULTILINE)
-    if not found:
-        raise MeasurementError(f"measure {name} did not run")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise MeasurementError(f"measure {name} gave {found[-1]!r}") from None
-    if not np.isfinite(value):
-        raise MeasurementError(f"measure {name} is not finite")
-    return value
-
-
-def header_vdd(header):
-    """vdd from the corner header's .param line."""
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE)
-    if not found:
-        raise MeasurementError(f"no .param vdd in {header}")
-    return float(found.group(1))
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name when run by hand")
@@ -468,11 +447,28 @@ def main():
     stress, where = lv_stress(devices, voltages)
     shifted = [device for device in devices if any(node.split(".")[-1] in ("shp", "shn", "rep") for node in device[1])]
     shift_stress, _ = lv_stress(shifted, voltages)
-    duty_data = max(duty_error_pct(t[running], data[f"v({lane})"][running], vdd, UI, SETTLE)
-                    for lane in ("lane0", "lane1"))
-    duty_clock = duty_error_pct(t[running], data["v(clk2)"][running], vdd, UI / 2, SETTLE)
+
+    # Note each output that does not toggle. The bench fails on it only after the
+    # other figures are printed, so a failing corner still reports them.
+    failures = []
+    duty = {}
+    for node, nominal in (("lane0", UI), ("lane1", UI), ("clk2", UI / 2)):
+        trace = data[f"v({node})"][running]
+        print(f"converter_op: {node} swings {trace[t[running] > SETTLE].min():.3f} V to "
+              f"{trace[t[running] > SETTLE].max():.3f} V", file=sys.stderr)
+        try:
+            duty[node] = duty_error_pct(t[running], trace, vdd, nominal, SETTLE)
+            if not passes(t[running], trace, vdd, SETTLE, 2 * nominal):
+                failures.append(f"{node} does not toggle rail to rail")
+        except MeasurementError as error:
+            failures.append(f"{node}: {error}")
     print(f"converter_op: op run done, stage common mode {', '.join(f'{k} {v:.3f} V' for k, v in common.items())}, "
           f"worst lv device {where}", file=sys.stderr)
+    print(f"stage_cm_mv = {min(common.values()) * 1e3:.1f}")
+    print(f"lv_over_vdd_mv = {(stress - vdd) * 1e3:.1f}")
+    print(f"lv_shift_over_vdd_mv = {(shift_stress - vdd) * 1e3:.1f}")
+    print(f"vcc_ma = {vcc_ma:.3f}")
+    print(f"vdd_ma = {vdd_ma:.3f}")
 
     # Sweep the stage's common mode for its window
     levels = np.round(np.arange(0.05, vdd - 0.05 + 1e-9, SWEEP_STEP), 4)
@@ -487,14 +483,12 @@ def main():
     print(f"window_margin_mv = {margin * 1e3:.1f}")
     print(f"window_low_mv = {low * 1e3:.1f}")
     print(f"window_high_mv = {high * 1e3:.1f}")
-    print(f"stage_cm_mv = {min(common.values()) * 1e3:.1f}")
-    print(f"lv_over_vdd_mv = {(stress - vdd) * 1e3:.1f}")
-    print(f"lv_shift_over_vdd_mv = {(shift_stress - vdd) * 1e3:.1f}")
-    print(f"duty_error_pct = {max(duty_data, duty_clock):.2f}")
+    if failures:
+        raise MeasurementError("; ".join(failures))
+    duty_data = max(duty["lane0"], duty["lane1"])
+    print(f"duty_error_pct = {max(duty_data, duty['clk2']):.2f}")
     print(f"duty_data_pct = {duty_data:.2f}")
-    print(f"duty_clock_pct = {duty_clock:.2f}")
-    print(f"vcc_ma = {vcc_ma:.3f}")
-    print(f"vdd_ma = {vdd_ma:.3f}")
+    print(f"duty_clock_pct = {duty['clk2']:.2f}")
     return 0
 
 

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from mazlib import MeasurementError, bench, bits, prbs, waves  # noqa: E402
+from mazlib.bench import header_vdd, parse_measure  # noqa: E402
 
 CELLS = ["deser16", "word_divider"]
 UI = 500e-12
@@ -19,6 +20,9 @@ WORD = 16
 
 # Hold reset for ten bit clocks with the clock running, so the Johnson ring is flushed.
 RST_RELEASE = 6e-9
+
+# Ramp the supplies and start the transient without an operating point. The
+# operating point of this deck fails at slow_cold (NaN at the bench drivers).
 SUPPLY_RAMP = 0.5e-9
 READ_WORDS = 18
 MAX_LATENCY = 32
@@ -52,21 +56,6 @@ def read_words(t, outputs, edges, threshold):
         raise MeasurementError("a word clock edge lies outside the waveform")
     columns = [(np.interp(edges, t, v) > threshold).astype(np.uint8) for v in outputs]
     return np.stack(columns, axis=1).reshape(-1)
-
-
-def parse_measure(log, name):
-    """Value of one .meas result in an ngspice log, which must have run."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(log)
-    if not found:
-        raise MeasurementError(f"measure {name} did not run")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise MeasurementError(f"measure {name} gave {found[-1]!r}") from None
-    if not np.isfinite(value):
-        raise MeasurementError(f"measure {name} is not finite")
-    return value
 
 
 def pwl(times_values):
@@ -178,14 +167,6 @@ wrdata deser.dat v(word_clk) v(load) v(clk) v(d) {" ".join(f"v(q{k})" for k in r
 """
     (Path(folder) / "deser.sp").write_text(deck)
     return "deser.sp"
-
-
-def header_vdd(header):
-    """vdd from the corner header's .param line."""
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE)
-    if not found:
-        raise MeasurementError(f"no .param vdd in {header}")
-    return float(found.group(1))
 
 
 def main():

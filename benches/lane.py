@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mazlib import bench, bits, energy, prbs, strike, waves          # noqa: E402
+from mazlib import bench, bits, energy, operating, prbs, strike, waves  # noqa: E402
 from mazlib.photocurrent import levels, photocurrent_pwl, write_pwl  # noqa: E402
 
 CELLS = [
@@ -416,6 +416,13 @@ def main():
     extra = [item["other"] for item in struck if item["other"]]
     vectors = write_deck(folder, header, netlist, sent, t_start, t_stop, vcc, vdd, args.code, strikes,
                          deser_loads, extra)
+
+    # Start every node from its block's own operating point
+    i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB)
+    boundary = operating.lane_boundary(vcc, vdd, args.code, 0.5 * (i_one + i_zero))
+    nodesets = operating.lane_nodesets(folder, header, netlist, vcc, vdd, boundary)
+    deck = folder / "lane_run.sp"
+    deck.write_text(deck.read_text().replace(".options method=gear", "\n".join(nodesets) + "\n.options method=gear", 1))
     print(f"running ngspice on {n_bits} bits, {t_stop * 1e9:.2f} ns", file=sys.stderr)
     bench.run_ngspice(folder, "lane_run.sp")
     data = waves.read_wrdata(folder / "lane.dat", ["time"] + vectors)

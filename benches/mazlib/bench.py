@@ -1,9 +1,13 @@
 """Command-bench plumbing: corner header, cell netlist, run folder and ngspice."""
 
 import os
-import shutil
+import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
@@ -88,3 +92,26 @@ def run_ngspice(folder, deck_name, log_name=None, timeout_s=None):
         if "simulation interrupted" in low or "timestep too small" in low or "singular matrix" in low:
             raise BenchError(f"ngspice failed on {deck_name}: {line.strip()}")
     return log
+
+
+def parse_measure(log, name):
+    """Value of one .meas result in an ngspice log, which must have run."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(log)
+    if not found:
+        raise MeasurementError(f"measure {name} did not run")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"measure {name} gave {found[-1]!r}") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"measure {name} is not finite")
+    return value
+
+
+def header_vdd(header):
+    """vdd from the corner header's .param line."""
+    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"no .param vdd in {header}")
+    return float(found.group(1))

@@ -7,10 +7,10 @@ from pathlib import Path
 from . import bench
 
 # Containers expanded into their instances; every other known cell is solved whole
-CONTAINERS = ("lane_core",)
+CONTAINERS = ("lane_core", "subreceiver")
 
-# Cells that only set the photodiode network, which has no DC level of its own
-PASSIVE = ("photocurrent", "subdiode", "bondwire", "wire_segment")
+# Cells with no DC level of their own: the photodiode network and the pad's ESD diodes
+PASSIVE = ("photocurrent", "subdiode", "bondwire", "wire_segment", "input_pad")
 
 # Held latches start in a definite state: (high node, low node) pairs by cell
 STATE_NODES = {
@@ -188,6 +188,7 @@ def lane_boundary(vcc, vdd, code, photocurrent):
         levels[pin] = 0.0
     for sub in "abc":
         levels[f"in_{sub}"] = ("i", photocurrent)
+        levels[f"xlane.xsr{sub}.corr"] = ("i", photocurrent / 2)
     return levels
 
 
@@ -237,16 +238,21 @@ class Lane:
             else:
                 self.blocks.append((inst.name, inst.cell, inst.params, list(inst.nodes)))
 
-    def _expand(self, inst):
+    def _expand(self, inst, path="", outer=None):
         subckt = self.cells[inst.cell]
         if len(subckt.ports) != len(inst.nodes):
             raise OperatingError(f"{inst.name}: {len(inst.nodes)} nodes for {len(subckt.ports)} ports")
-        nets = dict(zip(subckt.ports, inst.nodes))
+        outer = outer or {}
+        name = f"{path}{inst.name}"
+        nets = {port: _resolve(node, path, outer) for port, node in zip(subckt.ports, inst.nodes)}
         for child in subckt.instances:
             if child.cell not in self.cells or child.cell in PASSIVE:
                 continue
-            nodes = [_resolve(n, f"{inst.name}.", nets) for n in child.nodes]
-            self.blocks.append((f"{inst.name}.{child.name}", child.cell, child.params, nodes))
+            if child.cell in CONTAINERS:
+                self._expand(child, f"{name}.", nets)
+                continue
+            nodes = [_resolve(n, f"{name}.", nets) for n in child.nodes]
+            self.blocks.append((f"{name}.{child.name}", child.cell, child.params, nodes))
 
 
 def _port_line(index, net, known, boundary, vcc, vdd, bias_nets):
@@ -258,7 +264,7 @@ def _port_line(index, net, known, boundary, vcc, vdd, bias_nets):
     if net in bias_nets:
         return ([f"ip{index} vsupply {pin} dc {BIAS_BRANCH:.6g}", f"rp{index} vsupply {pin} {BIAS_SHUNT}"],
                 ("bias",))
-    if net in boundary:
+    if net in boundary and not (isinstance(boundary[net], tuple) and net in known):
         value = boundary[net]
         if isinstance(value, tuple):
             kind, amount = value

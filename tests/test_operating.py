@@ -1,0 +1,103 @@
+"""Lane operating point tests"""
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from mazlib import bench, operating
+
+RAW = """Title: op
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(out)\tvoltage
+\t1\tv(xblk.mid)\tvoltage
+\t2\tp0\tvoltage
+\t3\ti(vsupply)\tcurrent
+Values:
+ 0\t1.5
+\t0.75
+\t2.5
+\t-1e-3
+"""
+
+CELLS = """
+.subckt half a y gnd
+xr1 a m gnd rppd w=1u l=1u
+xl m y gnd demux2_latch
+.ends half
+.subckt demux2_latch qp qn gnd
+.ends demux2_latch
+.subckt core in out vcc gnd ib
+xh in out gnd half
+xd ib out gnd half
+.ends core
+"""
+
+
+def test_raw_known_answer(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    volts = operating.read_raw(path)
+    print("read", volts)
+    assert volts == {"out": 1.5, "xblk.mid": 0.75, "p0": 2.5}
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("Values:\n 0\t1.5\n", "Values:\n 0\tnan\n"),
+    RAW.replace("\t-1e-3\n", ""),
+    RAW.replace("No. Variables: 4", "No. Variables: x"),
+    RAW.split("Values:")[0],
+    "",
+])
+def test_raw_garbled_fails(tmp_path, text):
+    path = tmp_path / "op.raw"
+    path.write_text(text)
+    with pytest.raises(operating.OperatingError):
+        operating.read_raw(path)
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(operating.OperatingError):
+        operating.read_raw(tmp_path / "none.raw")
+
+
+def test_node_map():
+    cells = operating.read_subckts(CELLS)
+    top = operating.read_top_instances("xtop pin pout vcc_a cgnd bnet core\n")
+    lane = operating.Lane(cells, top)
+    print("blocks", lane.blocks)
+    assert lane.blocks == [("xtop", "core", [], ["pin", "pout", "vcc_a", "cgnd", "bnet"])]
+
+    # map a block solution to the lane's names
+    known = {}
+    operating._map({"xblk.m": 1.1, "p0": 2.0, "p2": 0.0, "i": 3.0}, "xtop.xh", ["pin", "pout", "cgnd"], known)
+    assert known == {"xtop.xh.m": 1.1, "pin": 2.0}
+
+    # the held latch is set high on qp and low on qn
+    state = operating.state_nodesets(cells, "half", "xblk.", {"a": "p0", "y": "p1", "gnd": "p2"}, 2.5)
+    assert state == {"xblk.m": 2.5, "p1": 2.5 - operating.LATCH_SWING}
+
+
+def test_container_expands_nested():
+    cells = operating.read_subckts(CELLS + ".subckt lane_core i o vcc gnd\nxc i o vcc gnd inner core\n.ends lane_core\n")
+    lane = operating.Lane(cells, operating.read_top_instances("xlane a b vcc_x cgnd lane_core\n"))
+    assert [b[0] for b in lane.blocks] == ["xlane.xc"]
+    assert lane.blocks[0][3] == ["a", "b", "vcc_x", "cgnd", "xlane.inner"]
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"), reason="needs ngspice and the kit")
+def test_divider_deck_known_answer(tmp_path):
+    deck = "\n".join([
+        "* divider", "vsupply vsupply 0 dc 2.5", "r1 vsupply mid 1k", "r2 mid 0 3k",
+        ".control", "set filetype=ascii", "op", "write tiny.raw", "quit", ".endc", ".end", "",
+    ])
+    volts = operating.solve_block(tmp_path, "tiny", deck)
+    print("solved", volts)
+    assert volts["mid"] == pytest.approx(1.875, rel=1e-6)
+    assert volts["vsupply"] == pytest.approx(2.5)

@@ -24,7 +24,7 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | input-referred noise, 10 MHz to 12 GHz | 0.85 µA rms typical, 0.68 slow_hot, 0.82 slow_cold | at most 1.5 µA rms, extracted | benches/frontend.py noise |
 | smallest HBT tail VCE in the front end | 0.36 V (slow_cold) | at least 0.3 V | benches/frontend.py op, every corner |
 | residual offset at the sampler inputs | 1.16 mV worst (fast_hot) | at most 10 mV | benches/frontend.py op, every corner |
-| deserialiser, one lane at 2 Gb/s | 0 errors in 259 bits at typical | error-free, at least 256 bits, every corner | benches/deser.py |
+| deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each | error-free, at least 256 bits, every corner | benches/deser.py |
 | energy | about 21 pJ/bit at typical, an estimate summed by hand from the unit benches' block currents, not a lane run | at most 32 pJ/bit | unit benches |
 
 doc/plots holds the input network's loss (channel_loss.png) and the sampler-input eye of the front-end bench at typical (eye_frontend_typical.png). The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.

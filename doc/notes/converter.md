@@ -26,7 +26,7 @@ The duty-cycle error is |t_high − t_nominal| / 500 ps, where t_high is the mea
 
 benches/converter_op.py runs two data converters behind demux2 (clocked at 2 GHz CML-F from a bench pair with followers, 1100 data at 4 Gb/s, so both outputs alternate at 2 Gb/s) and a clk2 converter behind a bench CML-C pair at 2 GHz. The data outputs drive a copy of deser16's d input and 50 µm of route. The clk2 output drives nine clock inputs (eight deserialisers and the word divider) and 40 fF of route. Each converter gets 50 µA with 1 MΩ in parallel. If circuits/demux2.sp is missing, bench CML pairs drive the data converters.
 
-The supplies ramp from zero in 1 ns and the transient starts without an operating point. The loop settles by about 10 ns, and the running figures are taken from 30 ns to 36 ns. After 36 ns every input is held high for 3 ns and then low for 3 ns, and the lv stress is read from the mean of each node over the last 200 ps of each state. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir /tmp/run`.
+The supplies ramp from zero in 1 ns and the transient starts without an operating point. The loop settles by about 10 ns, and the running figures are taken from 30 ns to 36 ns. After 36 ns every input is held high for 3 ns and then low for 3 ns, and the lv stress is read from the mean of each node over the last 200 ps of each state. Each of the three outputs must toggle rail to rail (within 10% of vdd) at its own rate. The bench prints the common-mode, stress and current figures after the run in place and the window after the sweep. Only then does it exit with an error that names any output that does not toggle, so a failing corner still gives the other figures. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir /tmp/run`. A run takes 2 to 2.5 CPU minutes.
 
 | figure | meaning |
 |---|---|
@@ -40,17 +40,20 @@ The supplies ramp from zero in 1 ns and the transient starts without an operatin
 
 ## Results
 
-Schematic figures of benches/converter_op.py with demux2 as the driver. At slow_hot and slow_cold the bench stops with no clk2 edges, and at fast_hot ngspice stops at 5 ns, so those corners give no figures.
+Schematic figures of benches/converter_op.py with demux2 as the driver. At slow_hot the clk2 output stays low (0.05 V at most), and at slow_cold none of the three outputs toggles, so those corners print no duty figures and the bench fails. At fast_hot ngspice stops at 5.3 ns, so that corner gives no figures. The window margin is below the 100 mV that the converter needs at typical and slow_hot.
 
 | figure | typical | fast_cold | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| window_margin_mv | 96.7 | 165.0 | none | none | none |
-| window (V) | 0.45 to 0.73 | 0.45 to 0.83 | | | |
-| stage_cm_mv | 604 | 615 | | | |
-| lv_over_vdd_mv | 80.5 | 67.0 | | | |
-| lv_shift_over_vdd_mv | 13.3 | 6.5 | | | |
-| duty_error_pct | 9.78 (clk2) | 2.61 | | | |
-| vcc_ma, vdd_ma | 1.22, 0.23 | 1.43, 0.30 | | | |
+| window_margin_mv | 96.7 | 165.0 | 16.2 | none | none |
+| window (V) | 0.45 to 0.73 | 0.45 to 0.83 | 0.43 to 0.63 | no level passes | |
+| stage_cm_mv | 604 | 615 | 599 | 592 | |
+| lv_over_vdd_mv | 0.0 | 0.0 | 0.0 | 0.1 | |
+| lv_shift_over_vdd_mv | -4.2 | -3.8 | -3.9 | 0.1 | |
+| duty_error_pct | 9.78 (clk2) | 2.61 (clk2) | no clk2 | no output | |
+| duty_data_pct | 3.52 | 2.57 | 5.70 | no output | |
+| vcc_ma, vdd_ma | 1.22, 0.23 | 1.43, 0.30 | 1.07, 0.13 | 0.95, 0.03 | |
+
+lv_over_vdd_mv is 0.0 mV at the corners where the outputs toggle, because the largest settled voltage is that of a device from vdd to ground, and 0.1 mV at slow_cold. At slow_cold the window sweep finds no passing level at all.
 
 ## Design failures
 
@@ -60,10 +63,14 @@ Schematic figures of benches/converter_op.py with demux2 as the driver. At slow_
 
 **Slow start of the loop.** At power-up the sinks are off and shp, shn and rep follow the follower emitters to about 1.85 V, above vdd, until g has risen. With 0.22 pF on g this lasted about 14 ns at typical and more than 20 ns at slow_hot, because the self-biased amplifier slews g at 25 mV/ns to 35 mV/ns. A larger amplifier and 0.1 pF bring it to about 8 ns at slow_hot. Steady operation is within vdd, but the start-up stress on the sinks' drains and the stage's gates is not covered.
 
-**No clock at slow corners.** At slow_hot and slow_cold the clk2 converter does not toggle at 2 GHz. The stage's output swings only from 0.14 V to 0.78 V at slow_hot, and the inverters do not restore it into nine clock inputs and 40 fF. The data converters, which toggle at 1 GHz at most, still give full swing there. This is open.
+**No clock at slow corners.** At slow_hot and slow_cold the clk2 converter does not toggle at 2 GHz. The stage's output swings only from 0.14 V to 0.78 V at slow_hot, and the inverters do not restore it into nine clock inputs and 40 fF. The data converters, which toggle at 1 GHz at most, still give full swing at slow_hot but not at slow_cold. This is open.
 
-**Start-up failure at fast_hot.** The transient stops at about 5 ns at fast_hot with a time step too small at a main follower (xqn), during the power-up ramp while the level-shifted nodes are still high. This is open.
+**Start-up failure at fast_hot.** The transient stops at 5.3 ns at fast_hot with a time step too small at the follower xqn of the second data converter. The outputs of demux2 sit at vcc until about 5.3 ns and then step down, and this step is where the run fails. `.option rshunt=1e9`, `method=gear` and `reltol=0.003` each fail at the same point (5.1 ns to 5.35 ns). This is open.
 
 **Overshoot at the output.** The output inverter drives a light load (one small inverter and 5 fF), and its fast edges kick the output about 30 mV to 80 mV beyond the rails through the gate-drain capacitance. An earlier lv_over_vdd_mv took the transient maximum and so reported this overshoot. The stress limit concerns the settled operating point, so the figure is now read in the two held data states, and edge overshoot is not counted.
 
 **Stage too slow for the 2 GHz clock.** In a bench of the stage alone (±0.1 V a side at its trip point through 2 kΩ, nine clock pins and 40 fF), the amplifier's output at slow_hot rises at only about 4 mV/ps and swings 0.09 V to 0.84 V, and its balanced level sits 33 mV below the trip point of the first inverter (0.547 V against 0.580 V). A wider amplifier does not help, because its own drain capacitance grows with it. A feedback resistor across the first inverter (rppd, 0.5 µm by 30 µm) centres the amplifier on that inverter's trip point, and with three more inverters (3/9, 9/12 and 12/24 µm) the clock toggles rail to rail with a duty error of +1.2% at slow_hot, -1.0% at fast_cold, -0.4% at typical and +0.4% at fast_hot. At slow_cold it still does not toggle, and smaller feedback resistors stop it at slow_hot too. This stage is not yet in cml_to_cmos.
+
+**No output at slow_cold.** In the bench at slow_cold, lane0, lane1 and clk2 all stay at 0 V, although shp and shn swing from 0.49 V to 0.70 V about 0.596 V. In a bench of the stage alone at slow_cold, the complementary stage gives no output even with 0.4 V a side, with or without the feedback resistor. The trip point (0.57 V) is close to the threshold of both lv devices at -40 °C, and the stage stacks four devices on 1.14 V, so its current is too small.
+
+A chain of five plain inverters (2/4, 2/4, 5/10, 10/20 and 20/40 µm), with its input held at an inverter's trip point through 2 kΩ, toggles rail to rail into nine clock pins and 40 fF at 2 GHz at every corner once it gets 0.3 V a side. Its duty error is then -1.6% to -4.4%. With 0.2 V a side it toggles at slow_cold (-0.8%) and slow_hot (-4.4%), the only corners tried. With 0.15 V or less it does not keep up at slow_cold. A tailless NMOS pair with a PMOS mirror load, followed by an inverter with a feedback resistor, toggles at slow_cold with 0.1 V a side when its input sits 0.1 V to 0.2 V above an inverter's trip point, but its duty error is -10% to -13%. The fix these results point to is a gain of about two ahead of the CMOS stage. A pair driven straight from inp and inn cannot give it, because its bases sit near vcc and larger swing would saturate it. One way is an npn13G2 pair with rppd loads on the follower outputs, whose collectors feed the level shift through a second pair of followers. The bias loop then needs a replica of the pair's load drop, and the CMOS stage becomes the plain inverter chain with an inverter as its trip replica. It should get at least 0.2 V a side. This has not been built.

@@ -25,20 +25,23 @@ Internal nodes you can probe are `s0` to `s15` (shift register), `c0` to `c15` (
 
 ## Testbench
 
-benches/deser.py drives one deser16 and the word_divider from PWL sources through 1 kΩ and two inverters sized like the converters' output stages (1.5/3 µm and 5/10 µm for d, 3/6 µm and 10/20 µm for clk), so d and clk have the edges of a converter. The clk node also carries seven more clock inputs and 40 fF of route. Data are PRBS7 from an all-ones seed at 2 Gb/s, changing on the falling edges of the source clock. rst is released at 6 ns. The words are read at every rising edge of word_clk, the first word is skipped, and the rest (17 words, 272 bits) are compared with the sent bits at the one latency that a search over 0 to 32 bits finds. The bench prints `bit_errors`, `bits` and `energy_pj_per_bit`, which is the vdd energy of deser16 and word_divider over the compared window divided by the bits in it.
+benches/deser.py drives one deser16 and the word_divider from PWL sources through 1 kΩ and two inverters sized like the converters' output stages (1.5/3 µm and 5/10 µm for d, 3/6 µm and 10/20 µm for clk), so d and clk have the edges of a converter. The clk node also carries seven more clock inputs and 40 fF of route. Data are PRBS7 from an all-ones seed at 2 Gb/s, changing on the falling edges of the source clock. The supplies ramp from zero in 0.5 ns with rst rising alongside, and the transient starts without an operating point. rst is released at 6 ns. The words are read at every rising edge of word_clk, the first word is skipped, and the rest (17 words, 272 bits) are compared with the sent bits at the one latency that a search over 0 to 32 bits finds. The bench prints `bit_errors`, `bits` and `energy_pj_per_bit`, which is the vdd energy of deser16 and word_divider over the compared window divided by the bits in it.
 
-Run it by hand with `python3 benches/deser.py --corner typical --rundir /tmp/run`. A run takes about 8 CPU minutes.
+Run it by hand with `python3 benches/deser.py --corner typical --rundir /tmp/run`. A run takes 10 to 12 CPU minutes.
 
 ## Results
 
-Schematic figures of benches/deser.py with the four-stage clock buffers. The typical run is the full 18 words (about 10 CPU minutes). The slow_hot and fast_hot rows come from shorter runs (6 and 4 words with the `--words` option), so they compare fewer bits than the 256 that the row needs. At slow_cold the operating point at time zero fails (time step too small at the bench driver's input node), so that corner gives no figures. fast_hot was run with the earlier two-stage buffers and fast_cold has not been run.
+Schematic figures of benches/deser.py with the four-stage clock buffers, the full 18 words (150 ns) at every corner.
 
-| corner | bit_errors | bits | energy_pj_per_bit |
-|---|---|---|---|
-| typical | 0 | 259 | 0.698 |
-| slow_hot (6 words) | 0 | 66 | 0.613 |
-| fast_hot (4 words, two-stage buffers) | 0 | 35 | 0.521 |
-| slow_cold | no operating point | | |
+| corner | bit_errors | bits | energy_pj_per_bit | CPU time |
+|---|---|---|---|---|
+| typical | 0 | 259 | 0.699 | 8.4 min |
+| slow_hot | 0 | 258 | 0.612 | 7.8 min |
+| slow_cold | 0 | 258 | 0.609 | 10.0 min |
+| fast_hot | 0 | 259 | 0.823 | 8.2 min |
+| fast_cold | 0 | 259 | 0.796 | 11.8 min |
+
+The latency search finds 13 bits at typical and at both fast corners and 14 bits at both slow corners, because the slower word_clk edge falls one bit later there and the sent stream is aligned to it. Every corner compares at least 256 bits.
 
 ## Design failures
 
@@ -51,5 +54,7 @@ Schematic figures of benches/deser.py with the four-stage clock buffers. The typ
 **Capture strobe racing the shift register.** With load taken straight from word_divider, ld reached the capture rank 40 ps after the shift register moved, because the route of load is long and its edges are slow. deser16 now retimes load on the falling edge of clk.
 
 **Transient run twice.** ngspice in batch mode ran the transient once for the .tran line and again for `run` in the .control block, which doubled the bench time. The bench now starts the transient from the .control block only.
+
+**No operating point at slow_cold.** The bench's operating point failed at slow_cold after 3.5 minutes of stepping, with NaN at every node, first at the input of the bench data driver (dd_0), although rst was high and clk low. The bench now ramps both supplies from zero in 0.5 ns, starts the transient with `uic` and sets `.option rshunt=1e9`. The slow_cold run then completes, and the reset holds the circuit until the ring is flushed.
 
 **Operating point with rst low.** In a deck where rst was held low and d high, the operating point of deser16 failed after 5 minutes of stepping. With rst high and clk low, as in the lane and this bench, it converges. Keep rst high at time zero in any deck that contains deser16.

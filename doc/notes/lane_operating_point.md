@@ -29,6 +29,19 @@ No block was found with a node that has no DC path.
 1. Give the lane a `.nodeset` for every node, taken from operating points of each block in its lane context (each block alone with ideal sources at its neighbours' levels and 1 MΩ across its bias source). The `demux2` case above shows that a full nodeset converges in the direct iteration.
 2. Set every held latch's outputs to a defined state in that nodeset, so that no latch starts metastable.
 
+## Nodesets from block solutions
+
+benches/mazlib/operating.py solves every block of the lane deck alone in its lane context and returns a `.nodeset` line for every node of the lane. The lane and sub-receiver subcircuits are expanded, so the blocks are the leaf cells (the TIA, each post-amplifier, each sampler, each demultiplexer and so on), and the input pad is left out because it only holds ESD diodes. Supplies are ideal sources, each bias pin gets an ideal 50 µA with 1 MΩ across it, and every other input is held by a source at the level its driver reached in an earlier solve. The offset loop is broken at `corr`, which the TIA sees as a current of half the photocurrent, because that balances its half-scale replica. The bias block is solved last with its outputs held at the levels its loads took. Every held latch starts its block solve from a nodeset with qp at vcc and qn 0.25 V below it. Blocks with the same cell, parameters and port levels are solved once and copied, so the full lane needs 20 block solves.
+
+| deck (typical) | result |
+| --- | --- |
+| one sub-receiver as a block, 1 MΩ across its bias sources | every DC method fails, transient operating point fails (timestep too small) after 2.3 CPU minutes |
+| the 20 leaf-block decks | all converge, in 16 s together, 14 of them only through gmin stepping |
+| whole lane with the 6025 nodesets | no operating point after 5 CPU minutes, stopped |
+| lane with the deserialisers replaced by their input inverters, 3120 nodesets | no operating point after 5 CPU minutes, stopped |
+
+A nodeset only holds its node during the first iterations, so a block that needs gmin stepping on its own can still fail the lane's direct iteration from an exact start. The remaining steps are to solve each block a second time from its own nodesets to confirm that it converges in the direct iteration, to raise `itl1`, and to check in the lane log which method is running when it stalls.
+
 ## Transient cost
 
 A supply-ramp transient of the whole lane with `uic` reached 0.74 ns in 8 CPU minutes, with the eight deserialisers and the word divider in the deck. The deserialiser bench alone costs about 1.5 CPU seconds a bit for one deser16, so eight of them would dominate a 336-bit lane run. The lane bench should load clk2 and the lanes with the deserialisers' input stages and book the deserialisers' energy from a separate run of one deser16 and the word divider at the same corner.
