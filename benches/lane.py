@@ -67,10 +67,10 @@ def parse():
     return parser.parse_args()
 
 
-def strike_pwl(q, onset, tau_a=STRIKE_TAU_A, tau_b=STRIKE_TAU_B, points=160):
+def strike_pwl(q, onset, tau_a=STRIKE_TAU_A, tau_b=STRIKE_TAU_B, points=80):
     """Double-exponential strike current as PWL points, starting at onset."""
     span = 8 * tau_a
-    t = np.concatenate(([0.0], np.geomspace(0.05e-12, span, points)))
+    t = np.concatenate(([0.0], np.geomspace(0.25e-12, span, points)))
     i = q / (tau_a - tau_b) * (np.exp(-t / tau_a) - np.exp(-t / tau_b))
     times = np.concatenate(([0.0], onset + t, [onset + span + 1e-12]))
     values = np.concatenate(([0.0], i, [0.0]))
@@ -80,7 +80,7 @@ def strike_pwl(q, onset, tau_a=STRIKE_TAU_A, tau_b=STRIKE_TAU_B, points=160):
 
 
 def pwl_text(times, values):
-    return " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
+    return " ".join(f"{t:.12e} {v:.6e}" for t, v in zip(times, values))
 
 
 def write_deck(folder, header, netlist, sent, t_start, t_stop, vcc, vdd, code, strikes, deser_loads,
@@ -296,11 +296,12 @@ def lane_energy(data, vcc, vdd, t0, t1, n_bits):
 
 # Strike places in sub-receiver B. Each entry: name, node pair (struck node for
 # a '1' bit first), and the delay from the photocurrent bit centre to the
-# moment the strike must peak at that place.
+# moment the strike must peak at that place. The sampler's outputs are ports
+# of the sub-receiver, so they are reached by their lane-level names.
 STRIKE_PLACES = [
     ("tia_input", ("in_b", None), 0.0),
     ("pa2_collector", ("xlane.xsrb.xpa2.chn", "xlane.xsrb.xpa2.chp"), 25e-12),
-    ("sampler_output", ("xlane.xsrb.evp", "xlane.xsrb.evn"), None),
+    ("sampler_output", ("xlane.eb_p", "xlane.eb_n"), None),
 ]
 STRIKE_PEAK = 9.24e-12  # tau_a*tau_b/(tau_a-tau_b)*ln(tau_a/tau_b)
 

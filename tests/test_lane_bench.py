@@ -143,3 +143,10 @@ def test_lane_energy_wrong_sign_fails():
         data[f"i(vprobe_{group})"] = np.full_like(t, 0.1e-3)
     with pytest.raises(ValueError):
         lane.lane_energy(data, 2.5, 1.2, 0.0, 1e-9, 16)
+
+
+def test_strike_pwl_text_keeps_time_increasing():
+    times, values = lane.strike_pwl(100e-15, 8.6263e-9)
+    numbers = [float(x) for x in lane.pwl_text(times, values).split()]
+    written = np.array(numbers[0::2])
+    assert np.all(np.diff(written) > 0)

@@ -24,11 +24,6 @@ The first Newton iteration starts with every node at 0 V. A bias input is the dr
 
 No block was found with a node that has no DC path.
 
-## Next steps
-
-1. Give the lane a `.nodeset` for every node, taken from operating points of each block in its lane context (each block alone with ideal sources at its neighbours' levels and 1 MΩ across its bias source). The `demux2` case above shows that a full nodeset converges in the direct iteration.
-2. Set every held latch's outputs to a defined state in that nodeset, so that no latch starts metastable.
-
 ## Nodesets from block solutions
 
 benches/mazlib/operating.py solves every block of the lane deck alone in its lane context and returns a `.nodeset` line for every node of the lane. The lane and sub-receiver subcircuits are expanded, so the blocks are the leaf cells (the TIA, each post-amplifier, each sampler, each demultiplexer and so on), and the input pad is left out because it only holds ESD diodes. Supplies are ideal sources, each bias pin gets an ideal 50 µA with 1 MΩ across it, and every other input is held by a source at the level its driver reached in an earlier solve. The offset loop is broken at `corr`, which the TIA sees as a current of half the photocurrent, because that balances its half-scale replica. The bias block is solved last with its outputs held at the levels its loads took. Every held latch starts its block solve from a nodeset with qp at vcc and qn 0.25 V below it. Blocks with the same cell, parameters and port levels are solved once and copied, so the full lane needs 20 block solves.
@@ -40,7 +35,15 @@ benches/mazlib/operating.py solves every block of the lane deck alone in its lan
 | whole lane with the 6025 nodesets | no operating point after 5 CPU minutes, stopped |
 | lane with the deserialisers replaced by their input inverters, 3120 nodesets | no operating point after 5 CPU minutes, stopped |
 
-A nodeset only holds its node during the first iterations, so a block that needs gmin stepping on its own can still fail the lane's direct iteration from an exact start. The remaining steps are to solve each block a second time from its own nodesets to confirm that it converges in the direct iteration, to raise `itl1`, and to check in the lane log which method is running when it stalls.
+The lane bench now writes these nodesets into its deck before every run. With them and `.options itl1=1000 rshunt=1e9` added by hand, the whole lane was still in its direct iteration after 25 minutes at typical, and was stopped there.
+
+A nodeset only holds its node during the first iterations, so a block that needs gmin stepping on its own can still fail the lane's direct iteration from an exact start.
+
+## Next steps
+
+1. Solve each block a second time from its own nodesets and confirm that it converges in the direct iteration, starting with divider2 and clock_buffer, which passed only through gmin stepping.
+2. Run the lane with unbuffered output (`stdbuf -o0`) to see which method is running when it stalls, and time one Newton iteration of the whole lane.
+3. Replace the eight deserialisers in the lane deck by their input stages, which removes about half of the lane's nodes.
 
 ## Transient cost
 
