@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from mazlib import MeasurementError, bench, waves  # noqa: E402
-from mazlib.bench import header_vdd, parse_measure  # noqa: E402
+from mazlib.bench import parse_measure  # noqa: E402
 
 UI = 500e-12
 EDGE = 30e-12
@@ -412,7 +412,7 @@ def main():
     text = Path(netlist).read_text()
     subckts = read_subckts(text)
     use_demux = "demux2" in subckts
-    vdd = bench.supply("vdd", header_vdd(header))
+    _, vdd = bench.corner_supplies(header)
     print(f"converter_op: corner {corner}, vdd {vdd} V, driver {'demux2' if use_demux else 'bench CML pair'}",
           file=sys.stderr)
 

@@ -2,7 +2,6 @@
 """One-lane deserialiser bench: PRBS7 at 2 Gb/s into deser16 and word_divider."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from mazlib import MeasurementError, bench, bits, prbs, waves  # noqa: E402
-from mazlib.bench import header_vdd, parse_measure  # noqa: E402
+from mazlib.bench import parse_measure  # noqa: E402
 
 CELLS = ["deser16", "word_divider"]
 UI = 500e-12
@@ -178,7 +177,7 @@ def main():
 
     # Prepare the run
     header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
-    vdd = bench.supply("vdd", header_vdd(header))
+    _, vdd = bench.corner_supplies(header)
 
     # Stop after the last word clock edge. The first edge comes 12 bit clocks after reset.
     words = args.words

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -26,7 +25,15 @@ TOTAL_UAPP = 100.0
 EXTINCTION_DB = 6.0
 SUBDIODES = 3
 BIAS_CURRENT = 50e-6
-PA2_PARAMETERS = "rload=150 rfeed=600 rtail1=159 rtail2=52"
+def pa2_parameters():
+    """PA2's subcircuit parameters as the sub-receiver sets them."""
+    text = (bench.ROOT / "circuits" / "subreceiver.sp").read_text()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] == "xpa2":
+            return " ".join(word for word in words if "=" in word)
+    raise bench.BenchError("no xpa2 in circuits/subreceiver.sp")
+
 DAC_HALF_CURRENT = 64 * 2.5e-6
 NOISE_BAND = (10e6, 12e9)
 MIDBAND = 1e9
@@ -53,22 +60,6 @@ NOISE_GROUPS = {
     "feedback": lambda name: name.startswith("n.xtia.xrf.") or ".xtia.xcf." in name,
     "pa1": lambda name: ".xpa1." in name,
 }
-
-
-def corner_supplies(header):
-    """Corner vcc and vdd from the environment under signoff, else from the header's .param lines."""
-    values = {}
-    for match in re.finditer(r"^\s*\.param\s+(.*)$", Path(header).read_text(), re.IGNORECASE | re.MULTILINE):
-        for key, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", match.group(1)):
-            values[key.lower()] = value
-    try:
-        vcc = bench.supply("vcc", float(values["vcc"]) if "vcc" in values else None)
-        vdd = bench.supply("vdd", float(values["vdd"]) if "vdd" in values else None)
-    except ValueError:
-        raise bench.BenchError(f"unparsed vcc or vdd in {header}") from None
-    if vcc is None or vdd is None:
-        raise bench.BenchError(f"no vcc and vdd for this corner in {header} or the environment")
-    return vcc, vdd
 
 
 def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock):
@@ -102,7 +93,7 @@ def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock):
         "* front end",
         "xtia in tout tref corr vcc_tia 0 b_tia tia",
         "xpa1 tout tref p1p p1n vcc_pa1 0 b_pa1 postamp",
-        f"xpa2 p1p p1n smp smn vcc_pa2 0 b_pa2 postamp {PA2_PARAMETERS}",
+        f"xpa2 p1p p1n smp smn vcc_pa2 0 b_pa2 postamp {pa2_parameters()}",
         "xofs smp smn corr vcc_ofs 0 b_ofs offset_loop",
         "xwire_smp smp 0 cparasitic c=6f",
         "xwire_smn smn 0 cparasitic c=6f",
@@ -374,7 +365,7 @@ def main(argv=None):
         header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        vcc, vdd = corner_supplies(header)
+        vcc, vdd = bench.corner_supplies(header)
         print(f"frontend {args.mode}: corner {corner}, vcc {vcc} V, vdd {vdd} V", file=sys.stderr)
         run = {"op": run_op, "noise": run_noise, "eye": run_eye, "ac": run_ac}[args.mode]
         run(header, netlist, folder, vcc, vdd)

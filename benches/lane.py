@@ -23,8 +23,8 @@ TOTAL_UAPP = 100.0
 EXTINCTION_DB = 6.0
 
 # Sampling phase: the even sampler's clock edge falls this far after the centre
-# of an even bit's photocurrent. It covers the front end's delay and was set on
-# the typical lane.
+# of an even bit's photocurrent. It is an estimate of the front end's delay less
+# the clock buffer's, not yet set on a lane run.
 DATA_PHASE = 40e-12
 
 # Package: 0.5 nH and 0.2 ohm a pin
@@ -397,8 +397,7 @@ def clk2_loads(full=True):
 def main():
     args = parse()
     header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
-    vcc = bench.supply("vcc", {"typical": 2.5}.get(corner, 2.5))
-    vdd = bench.supply("vdd", 1.2)
+    vcc, vdd = bench.corner_supplies(header)
     print(f"lane bench at {corner}: vcc {vcc} V, vdd {vdd} V, {'strike run' if args.strike else 'PRBS7 run'}",
           file=sys.stderr)
 

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import frontend  # noqa: E402
 from mazlib import MeasurementError  # noqa: E402
+from mazlib import bench  # noqa: E402
 from mazlib.bench import BenchError  # noqa: E402
 
 
@@ -74,7 +75,7 @@ def test_corner_supplies_from_header(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     header = tmp_path / "header.spice"
     header.write_text("* slow_hot\n.temp 125\n.param vdd=1.14\n.param vcc = 2.375\n")
-    assert frontend.corner_supplies(header) == (2.375, 1.14)
+    assert bench.corner_supplies(header) == (2.375, 1.14)
 
 
 def test_corner_supplies_missing_vcc_fails(tmp_path, monkeypatch):
@@ -83,4 +84,4 @@ def test_corner_supplies_missing_vcc_fails(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     with pytest.raises(BenchError):
-        frontend.corner_supplies(header)
+        bench.corner_supplies(header)

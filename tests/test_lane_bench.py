@@ -41,11 +41,18 @@ def synthetic_lanes(sent, ui, lane_delay, clock_delay):
     return data
 
 
+SENT = prbs.prbs7(8 * 60)
+
+
+def lanes_with_clock(clock_delay):
+    """Synthetic lanes changing at 0.1 ns, with clk2 rising clock_delay in."""
+    return synthetic_lanes(SENT, lane.UI, 100e-12, clock_delay)
+
+
 def test_capture_lanes_zero_errors_and_setup_hold():
-    ui = lane.UI
-    sent = prbs.prbs7(8 * 60)
-    # lanes change at 0.1 ns; clk2 rises 250 ps later, at mid-word
-    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    sent = SENT
+    # clk2 rises 250 ps after the lanes change, at mid-word
+    data = lanes_with_clock(350e-12)
     edges, lanes, setup, hold = lane.capture_lanes(data, 1.2, 1e-9)
     errors, compared, _, _ = lane.compare_lanes(sent, edges, lanes, 0.0)
     assert errors == 0 and compared > 200
@@ -54,23 +61,20 @@ def test_capture_lanes_zero_errors_and_setup_hold():
 
 
 def test_capture_lanes_sees_a_late_clock():
-    ui = lane.UI
-    sent = prbs.prbs7(8 * 60)
     # clk2 only 40 ps after the lanes change: setup 40 ps, hold 460 ps
-    data = synthetic_lanes(sent, ui, 100e-12, 140e-12)
+    data = lanes_with_clock(140e-12)
     _, _, setup, hold = lane.capture_lanes(data, 1.2, 1e-9)
     assert setup == pytest.approx(40e-12, abs=3e-12)
     assert hold == pytest.approx(460e-12, abs=3e-12)
-    data = synthetic_lanes(sent, ui, 100e-12, 560e-12)
+    data = lanes_with_clock(560e-12)
     _, _, setup, hold = lane.capture_lanes(data, 1.2, 1e-9)
     assert setup == pytest.approx(460e-12, abs=3e-12)
     assert hold == pytest.approx(40e-12, abs=3e-12)
 
 
 def test_capture_lanes_swapped_lanes_give_errors():
-    ui = lane.UI
-    sent = prbs.prbs7(8 * 60)
-    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    sent = SENT
+    data = lanes_with_clock(350e-12)
     data["v(lane2)"], data["v(lane3)"] = data["v(lane3)"], data["v(lane2)"]
     edges, lanes, _, _ = lane.capture_lanes(data, 1.2, 1e-9)
     errors, _, _, _ = lane.compare_lanes(sent, edges, lanes, 0.0)
@@ -78,9 +82,8 @@ def test_capture_lanes_swapped_lanes_give_errors():
 
 
 def test_compare_lanes_one_lane_a_word_late_gives_errors():
-    ui = lane.UI
-    sent = prbs.prbs7(8 * 60)
-    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    sent = SENT
+    data = lanes_with_clock(350e-12)
     edges, lanes, _, _ = lane.capture_lanes(data, 1.2, 1e-9)
     lanes[5] = np.concatenate(([0], lanes[5][:-1]))
     errors, _, _, _ = lane.compare_lanes(sent, edges, lanes, 0.0)
@@ -88,13 +91,11 @@ def test_compare_lanes_one_lane_a_word_late_gives_errors():
 
 
 def test_capture_lanes_without_clock_fails():
-    ui = lane.UI
-    sent = prbs.prbs7(8 * 60)
-    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    data = lanes_with_clock(350e-12)
     data["v(clk2)"] = np.zeros_like(data["time"])
     with pytest.raises(bench.BenchError):
         lane.capture_lanes(data, 1.2, 1e-9)
-    data = synthetic_lanes(sent, ui, 100e-12, 350e-12)
+    data = lanes_with_clock(350e-12)
     del data["v(lane5)"]
     with pytest.raises(KeyError):
         lane.capture_lanes(data, 1.2, 1e-9)

@@ -109,9 +109,18 @@ def parse_measure(log, name):
     return value
 
 
-def header_vdd(header):
-    """vdd from the corner header's .param line."""
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE)
-    if not found:
-        raise MeasurementError(f"no .param vdd in {header}")
-    return float(found.group(1))
+
+def corner_supplies(header):
+    """Corner vcc and vdd from the environment under signoff, else from the header's .param lines."""
+    values = {}
+    for match in re.finditer(r"^\s*\.param\s+(.*)$", Path(header).read_text(), re.IGNORECASE | re.MULTILINE):
+        for key, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", match.group(1)):
+            values[key.lower()] = value
+    try:
+        vcc = supply("vcc", float(values["vcc"]) if "vcc" in values else None)
+        vdd = supply("vdd", float(values["vdd"]) if "vdd" in values else None)
+    except ValueError:
+        raise BenchError(f"unparsed vcc or vdd in {header}") from None
+    if vcc is None or vdd is None:
+        raise BenchError(f"no vcc and vdd for this corner in {header} or the environment")
+    return vcc, vdd
