@@ -17,21 +17,41 @@ UI = 500e-12
 EDGE = 30e-12
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-# The sweep drives each side 0.1 V about its common mode, the class minimum of 0.2 V single-ended.
-SWEEP_SIDE = 0.1
+# The window sweep drives the signal path at its pins with the class minimum of
+# 0.2 V single-ended, so the gain stage's own swing reaches the CMOS stage.
+SWEEP_SWING = 0.2
 SWEEP_STEP = 0.02
-SWEEP_STOP = 6e-9
-SWEEP_SETTLE = 2e-9
-OP_STOP = 36e-9
-SETTLE = 30e-9
+SWEEP_REACH = 0.32
+SWEEP_STOP = 4.5e-9
+SWEEP_SETTLE = 1.5e-9
 
-# After the running pattern every input is held high, then low, so the lv stress
-# is read at the settled operating point of both data states.
+# Every input is held still until START, as the lane's reset holds its dividers,
+# and the converters' reference currents are read just before it.
+START = 20e-9
+REF_READ = 1e-9
+REF_LIMIT_PCT = 2.0
+SETTLE = 30e-9
+OP_STOP = 36e-9
+
+# At fast_hot demux2 stops at a clock edge with a 5 ps maximum step (NaN in its
+# tail's self-heating), even with no converter in the deck. It runs with 2 ps.
+MAX_STEP = 2e-12
+
+# After the running pattern every input is held high, then low, so the swing of
+# the chain's input is read at the settled operating point of both data states.
 HOLD = 3e-9
 SETTLED_READ = 200e-12
+
+# Each hold ends with the next input edge, which reaches the converters through
+# demux2 at once, so the settled read stops short of it.
+SETTLED_GAP = 100e-12
 HOLD_STOP = OP_STOP + 2 * HOLD
 DUTY_LIMIT_PCT = 10.0
 FULL_SWING = 0.1
+
+# Device currents compared between the cold start and a DC solve
+REFERENCES = {"replica": "@n.{0}.xms.nsg13_lv_nmos[ids]", "tail": "@n.{0}.xpath.xmt.nsg13_hv_nmos[ids]"}
+CONVERTERS = ("xc0", "xc1", "xck")
 
 
 # Netlist reading
@@ -223,6 +243,60 @@ def window_margin(levels, passed, operating):
     return nearest, nearest, -abs(operating - nearest)
 
 
+def ordered_window(levels, passed):
+    """Sort measured levels with their results and drop levels within 1 mV of the one below."""
+    levels = np.asarray(levels, dtype=float)
+    passed = np.asarray(passed, dtype=bool)
+    if levels.size != passed.size or not np.all(np.isfinite(levels)):
+        raise MeasurementError("levels must be finite and match the results")
+    order = np.argsort(levels, kind="stable")
+    levels, passed = levels[order], passed[order]
+    keep = np.concatenate([[True], np.diff(levels) > 1e-3])
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError("fewer than two distinct levels")
+    return levels[keep], passed[keep]
+
+
+def gates_for_levels(gates, levels, targets):
+    """Sink gate voltage for each target stage level, by interpolation of a DC map.
+
+    The map's levels must fall strictly as the gate voltage rises. Targets outside
+    the map are left out. Returns (gates, targets) for the targets inside.
+    """
+    gates = np.asarray(gates, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if gates.size != levels.size or gates.size < 2:
+        raise MeasurementError("gate map needs two points at least, one level each")
+    if not (np.all(np.isfinite(gates)) and np.all(np.isfinite(levels))):
+        raise MeasurementError("gate map is not finite")
+    order = np.argsort(gates)
+    gates, levels = gates[order], levels[order]
+    if np.any(np.diff(gates) <= 0) or np.any(np.diff(levels) >= 0):
+        raise MeasurementError("stage level must fall strictly as the sink gate rises")
+    targets = np.asarray(targets, dtype=float)
+    inside = targets[(targets >= levels[-1]) & (targets <= levels[0])]
+    return np.interp(inside, levels[::-1], gates[::-1]), inside
+
+
+def reference_error(started, solved):
+    """Worst relative difference between started and solved currents, in percent, and its name.
+
+    started and solved map the same names to currents; a solved current must be positive.
+    """
+    if not solved or set(started) != set(solved):
+        raise MeasurementError("started and solved currents must name the same devices")
+    worst = (-1.0, None)
+    for name in sorted(solved):
+        reference = float(solved[name])
+        value = float(started[name])
+        if not (np.isfinite(reference) and np.isfinite(value)) or reference <= 0:
+            raise MeasurementError(f"no usable current for {name}")
+        error = abs(value - reference) / reference * 100
+        if error > worst[0]:
+            worst = (error, name)
+    return worst
+
+
 # Decks
 
 def pwl(points):
@@ -239,6 +313,20 @@ def square(low, high, period, stop, delay=0.0):
         start = delay + k * period
         points += [(start, low), (start + EDGE, high), (start + period / 2, high), (start + period / 2 + EDGE, low)]
         k += 1
+    return points
+
+
+def bursts(low, high, period, spans, phase=0.0):
+    """Square wave that runs only inside each (start, stop) span and rests low between them.
+
+    Each burst starts at its span's start plus phase and holds only whole periods.
+    """
+    points = [(0.0, low)]
+    for begin, end in spans:
+        if end <= begin or begin < points[-1][0]:
+            raise MeasurementError("spans must rise and must not overlap")
+        count = int(np.floor((end - begin - phase) / period + 1e-9))
+        points += square(low, high, period, begin + phase + (count - 0.5) * period, delay=begin + phase)[1:]
     return points
 
 
@@ -308,19 +396,23 @@ def op_deck(folder, header, netlist, use_demux, probe_nodes):
     low, high = -1.0, 1.0
     if use_demux:
         # 4 Gb/s 1100 pattern into demux2, clocked at 2 GHz CML-F, so both outputs alternate at 2 Gb/s
-        data = held(square(low, high, 4 * UI / 2, OP_STOP, delay=0.2e-9), low, high, OP_STOP)
-        clock = square(low, high, UI, HOLD_STOP, delay=0.2e-9 + UI / 4)
+        data = held(square(low, high, 4 * UI / 2, OP_STOP, delay=START), low, high, OP_STOP)
+        # The clock rests through the last third of each hold, so the read
+        # states are static and clock feedthrough does not enter them.
+        spans = [(START, OP_STOP + 2 * HOLD / 3), (OP_STOP + HOLD, OP_STOP + 5 * HOLD / 3)]
+        clock = bursts(low, high, UI, spans, phase=UI / 4)
         driver = (cml_pair("pd", data, "dinp", "dinn") + cml_pair("pc", clock, "ckcp", "ckcn")
                   + follower("fcp", "ckcp", "ckp") + follower("fcn", "ckcn", "ckn")
                   + bias_source("bdm", "bdm")
                   + "xdm dinp dinn ckp ckn a0p a0n a1p a1n vcc 0 bdm demux2\n")
     else:
-        data = held(square(low, high, 2 * UI, OP_STOP, delay=0.2e-9), low, high, OP_STOP)
-        other = held(square(low, high, 2 * UI, OP_STOP, delay=0.2e-9 + UI), low, high, OP_STOP)
+        data = held(square(low, high, 2 * UI, OP_STOP, delay=START), low, high, OP_STOP)
+        other = held(square(low, high, 2 * UI, OP_STOP, delay=START + UI), low, high, OP_STOP)
         driver = cml_pair("pa", data, "a0p", "a0n") + cml_pair("pb", other, "a1p", "a1n")
-    clock = held(square(low, high, UI, OP_STOP, delay=0.2e-9), low, high, OP_STOP)
+    clock = held(square(low, high, UI, OP_STOP, delay=START), low, high, OP_STOP)
     driver += cml_pair("pk", clock, "kp", "kn")
-    save = " ".join(f"v({node})" for node in probe_nodes)
+    currents = [pattern.format(name) for name in CONVERTERS for pattern in REFERENCES.values()]
+    save = " ".join([f"v({node})" for node in probe_nodes] + currents)
     deck = f"""* cml_to_cmos in its lane setting
 .include {header}
 .include {netlist}
@@ -352,10 +444,12 @@ xwl1 lane1 0 cparasitic c=5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p {HOLD_STOP * 1e9:.3f}n uic
+save {save} i(vvcv) i(vvdd)
+tran 5p {HOLD_STOP * 1e9:.3f}n 0 {MAX_STEP * 1e12:.1f}p uic
 meas tran ivcc avg i(vvcv) from={SETTLE * 1e9:.3f}n to={OP_STOP * 1e9:.3f}n
 meas tran ivdd avg i(vvdd) from={SETTLE * 1e9:.3f}n to={OP_STOP * 1e9:.3f}n
 wrdata op.dat {save}
+rusage
 .endc
 .end
 """
@@ -363,38 +457,153 @@ wrdata op.dat {save}
     return "op.sp"
 
 
-def sweep_deck(folder, header, netlist, vdd, levels):
-    """Stage copies at each common mode in levels, written as sweep.sp."""
-    signal = square(-SWEEP_SIDE, SWEEP_SIDE, 2 * UI, SWEEP_STOP, delay=0.2e-9)
+def reference_deck(folder, header, netlist):
+    """DC solve of one converter with its inputs held, written as reference.sp."""
+    lets = "\n".join(f"let {key}_ua = {pattern.format('x1')} * 1e6" for key, pattern in REFERENCES.items())
+    deck = f"""* cml_to_cmos reference solve
+.include {header}
+.include {netlist}
+
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+vinp inp 0 {{vcc}}
+vinn inn 0 {{vcc-0.25}}
+{bias_source("b1", "ib1")}x1 inp inn out vcc vdd 0 ib1 cml_to_cmos
+
+.control
+op
+{lets}
+print {" ".join(f"{key}_ua" for key in REFERENCES)}
+.endc
+.end
+"""
+    (Path(folder) / "reference.sp").write_text(deck)
+    return "reference.sp"
+
+
+def stress_deck(folder, header, netlist, nodes):
+    """DC solve of two converters held in opposite states with their clock loads, written as stress.sp."""
+    deck = f"""* cml_to_cmos settled stress
+.include {header}
+.include {netlist}
+
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+vvdb vdd_b 0 {{vdd}}
+vhi hi 0 {{vcc}}
+vlo lo 0 {{vcc-0.25}}
+{bias_source("bh", "ibh")}{bias_source("bl", "ibl")}xh hi lo outh vcc vdd 0 ibh cml_to_cmos
+xl lo hi outl vcc vdd 0 ibl cml_to_cmos
+{gate_load("lh", "outh", 9)}{gate_load("ll", "outl", 9)}
+* start the references near their diode voltage
+.nodeset v(ibh)=0.95 v(ibl)=0.95
+
+.control
+op
+{chr(10).join(f"print v({node})" for node in nodes)}
+.endc
+.end
+"""
+    (Path(folder) / "stress.sp").write_text(deck)
+    return "stress.sp"
+
+
+def parse_voltages(log, nodes):
+    """Node voltages printed one a line as 'v(node) = value' in an ngspice log."""
+    voltages = {}
+    for node in nodes:
+        voltages[node] = np.array([parse_measure(log, f"v({node})")])
+    return voltages
+
+
+def map_deck(folder, header, netlist, vdd):
+    """DC sweep of the sink gate of two signal-path copies held in opposite states, written as map.sp."""
+    deck = f"""* cml_to_cmos stage level against sink gate
+.include {header}
+.include {netlist}
+
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+vhi hi 0 {{vcc}}
+vlo lo 0 {{vcc-{SWEEP_SWING}}}
+vg g 0 0
+{bias_source("b1", "nb")}xref hi lo oref vcc vdd 0 nb cml_to_cmos
+
+* Start the reference near its diode voltage. From 0 V the first Newton step
+* puts gmin alone under the 50 uA source, and gmin stepping then fails.
+.nodeset v(nb)=0.95
+xa hi lo oa vcc vdd 0 nb g cml_to_cmos_path
+xb lo hi ob vcc vdd 0 nb g cml_to_cmos_path
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vg 0.35 {vdd:.3f} 2m
+wrdata map.dat v(xa.sh) v(xb.sh)
+.endc
+.end
+"""
+    (Path(folder) / "map.sp").write_text(deck)
+    return "map.sp"
+
+
+def sweep_deck(folder, header, netlist, data_gates, clock_gates):
+    """Signal-path copies at fixed sink gates, data and clock, written as sweep.sp."""
+    low, high = -SWEEP_SWING / 2, SWEEP_SWING / 2
+    data = square(low, high, 2 * UI, SWEEP_STOP, delay=0.2e-9)
+    clock = square(low, high, UI, SWEEP_STOP, delay=0.2e-9)
     copies = []
-    for k, level in enumerate(levels):
-        copies.append(
-            f"bp{k} sp{k} 0 v={level:.4f}+v(sig)\nbn{k} sn{k} 0 v={level:.4f}-v(sig)\n"
-            f"rp{k} sp{k} ip{k} 2k\nrn{k} sn{k} in{k} 2k\n"
-            f"xs{k} ip{k} in{k} o{k} vdd 0 cml_to_cmos_receiver\n"
-            + gate_load(f"ld{k}", f"o{k}", 1) + f"xw{k} o{k} 0 cparasitic c=5f\n")
-    save = " ".join(f"v(o{k})" for k in range(len(levels)))
+    saves = []
+    for kind, gates, (inp, inn), load, wire in (("d", data_gates, ("dp", "dn"), 1, "5f"),
+                                                ("k", clock_gates, ("kp", "kn"), 9, "40f")):
+        for k, gate in enumerate(gates):
+            name = f"{kind}{k}"
+            copies.append(f"vg{name} g{name} 0 {gate:.5f}\n"
+                          f"x{name} {inp} {inn} o{name} vcc vdd 0 nb g{name} cml_to_cmos_path\n"
+                          + gate_load(f"l{name}", f"o{name}", load) + f"xw{name} o{name} 0 cparasitic c={wire}\n")
+            saves += [f"v(o{name})", f"v(x{name}.sh)"]
     deck = f"""* cml_to_cmos stage window
 .include {header}
 .include {netlist}
 
+vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 vvdb vdd_b 0 {{vdd}}
-vsig sig 0 PWL(
-{pwl(signal)}
+vm m 0 {{vcc-{SWEEP_SWING / 2}}}
+vdp dp m PWL(
+{pwl(data)}
 + )
+vdn m dn PWL(
+{pwl(data)}
++ )
+vkp kp m PWL(
+{pwl(clock)}
++ )
+vkn m kn PWL(
+{pwl(clock)}
++ )
+{bias_source("b1", "nb")}xref vcc m oref vcc vdd 0 nb cml_to_cmos
+.nodeset v(nb)=0.95
 
 {"".join(copies)}
 .control
 set wr_singlescale
 set wr_vecnames
+save {" ".join(saves)}
 tran 2p {SWEEP_STOP * 1e9:.3f}n
-wrdata sweep.dat {save}
+wrdata sweep.dat {" ".join(saves)}
+rusage
 .endc
 .end
 """
     (Path(folder) / "sweep.sp").write_text(deck)
     return "sweep.sp"
+
+
+def cpu_seconds(log):
+    """CPU seconds that ngspice's rusage reports, or None."""
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    return float(found[-1]) if found else None
 
 
 def main():
@@ -403,7 +612,7 @@ def main():
     parser.add_argument("--rundir", help="run folder when run by hand")
     args = parser.parse_args()
 
-    # Prepare the run; demux2 drives the data converters when its file is there
+    # Prepare the run. demux2 drives the data converters when its file is there
     root = Path(__file__).resolve().parents[1]
     cells = ["cml_to_cmos"]
     if (root / "circuits" / "demux2.sp").is_file():
@@ -416,17 +625,9 @@ def main():
     print(f"converter_op: corner {corner}, vdd {vdd} V, driver {'demux2' if use_demux else 'bench CML pair'}",
           file=sys.stderr)
 
-    # List the lv devices of the converters and of the load on their outputs
-    devices = []
-    for name, nodes in (("xc0", ["a0p", "a0n", "lane0"]), ("xc1", ["a1p", "a1n", "lane1"]), ("xck", ["kp", "kn", "clk2"])):
-        devices += lv_devices(subckts, "cml_to_cmos", name, nodes + ["vcc_cv", "vdd", "0", f"ib{name[-1]}"])
-    for lane in ("0", "1"):
-        devices += [(f"xnin{lane}", [f"lane{lane}_y", f"lane{lane}", "0", "0"]),
-                    (f"xpin{lane}", [f"lane{lane}_y", f"lane{lane}", "vdd_b", "vdd_b"])]
-    devices += [("xnlck", ["lck_y", "clk2", "0", "0"]), ("xplck", ["lck_y", "clk2", "vdd_b", "vdd_b"])]
-    nodes = sorted({node for _, terminals in devices for node in terminals if node != "0"})
-    probes = nodes + [f"xc{k}.{side}" for k in "01" for side in ("shp", "shn")] + ["xck.shp", "xck.shn"]
-    probes = list(dict.fromkeys(probes))
+    # Probe the chain inputs and the outputs
+    stage = {name: f"{name}.xpath.sh" for name in CONVERTERS}
+    probes = list(stage.values()) + ["lane0", "lane1", "clk2"]
 
     # Run the converters in place
     log = bench.run_ngspice(folder, op_deck(folder, header, netlist, use_demux, probes))
@@ -436,17 +637,12 @@ def main():
     after = (t > SETTLE) & running
     vcc_ma = -parse_measure(log, "ivcc") * 1e3 / 3
     vdd_ma = -parse_measure(log, "ivdd") * 1e3 / 3
-    common = {}
-    for name in ("xc0", "xc1", "xck"):
-        common[name] = float(np.mean((data[f"v({name}.shp)"][after] + data[f"v({name}.shn)"][after]) / 2))
+    common = {name: float(np.mean(data[f"v({node})"][after])) for name, node in stage.items()}
+    print(f"converter_op: op run done, {cpu_seconds(log)} CPU s", file=sys.stderr)
 
-    # Read the lv stress from the settled high and low states. Overshoot on
-    # switching edges is a transient and is not counted.
-    ends = (OP_STOP + HOLD, HOLD_STOP)
-    voltages = {node: settled_levels(t, data[f"v({node})"], ends) for node in nodes}
-    stress, where = lv_stress(devices, voltages)
-    shifted = [device for device in devices if any(node.split(".")[-1] in ("shp", "shn", "rep") for node in device[1])]
-    shift_stress, _ = lv_stress(shifted, voltages)
+    # Read the swing of sh from the settled high and low states
+    ends = (OP_STOP + HOLD - SETTLED_GAP, HOLD_STOP - SETTLED_GAP)
+    sides = {name: float(np.ptp(settled_levels(t, data[f"v({node})"], ends)) / 2) for name, node in stage.items()}
 
     # Note each output that does not toggle. The bench fails on it only after the
     # other figures are printed, so a failing corner still reports them.
@@ -462,27 +658,81 @@ def main():
                 failures.append(f"{node} does not toggle rail to rail")
         except MeasurementError as error:
             failures.append(f"{node}: {error}")
-    print(f"converter_op: op run done, stage common mode {', '.join(f'{k} {v:.3f} V' for k, v in common.items())}, "
-          f"worst lv device {where}", file=sys.stderr)
+    print(f"converter_op: stage common mode {', '.join(f'{k} {v:.3f} V' for k, v in common.items())}",
+          file=sys.stderr)
+
+    # Read the lv stress from a DC solve of both input states. Overshoot on
+    # switching edges is a transient and is not counted, and a transient hold
+    # keeps slow thermal and clock-feedthrough tails of tens of microvolts.
+    settled = []
+    for name, nodes in (("xh", ["hi", "lo", "outh"]), ("xl", ["lo", "hi", "outl"])):
+        settled += lv_devices(subckts, "cml_to_cmos", name, nodes + ["vcc", "vdd", "0", f"ib{name[-1]}"])
+    for state in "hl":
+        settled += [(f"xnl{state}", [f"l{state}_y", f"out{state}", "0", "0"]),
+                    (f"xpl{state}", [f"l{state}_y", f"out{state}", "vdd_b", "vdd_b"])]
+    dc_nodes = sorted({node for _, terminals in settled for node in terminals if node != "0"})
+    log = bench.run_ngspice(folder, stress_deck(folder, header, netlist, dc_nodes))
+    voltages = parse_voltages(log, dc_nodes)
+    stress, where = lv_stress(settled, voltages)
+    shifted = [device for device in settled if any(node.split(".")[-1] in ("sh", "rep") for node in device[1])]
+    shift_stress, _ = lv_stress(shifted, voltages)
+    print(f"converter_op: stress solve done, worst lv device {where}", file=sys.stderr)
     print(f"stage_cm_mv = {min(common.values()) * 1e3:.1f}")
+    print(f"stage_side_mv = {min(sides.values()) * 1e3:.1f}")
     print(f"lv_over_vdd_mv = {(stress - vdd) * 1e3:.1f}")
     print(f"lv_shift_over_vdd_mv = {(shift_stress - vdd) * 1e3:.1f}")
     print(f"vcc_ma = {vcc_ma:.3f}")
     print(f"vdd_ma = {vdd_ma:.3f}")
 
-    # Sweep the stage's common mode for its window
-    levels = np.round(np.arange(0.05, vdd - 0.05 + 1e-9, SWEEP_STEP), 4)
-    bench.run_ngspice(folder, sweep_deck(folder, header, netlist, vdd, levels))
+    # Compare the reference currents after the cold start with a DC solve
+    log = bench.run_ngspice(folder, reference_deck(folder, header, netlist))
+    solved = {key: parse_measure(log, f"{key}_ua") for key in REFERENCES}
+    still = (t > START - REF_READ) & (t < START)
+    worst = (-1.0, None)
+    for name in CONVERTERS:
+        started = {key: float(np.mean(data[pattern.format(name)][still])) * 1e6
+                   for key, pattern in REFERENCES.items()}
+        error, which = reference_error(started, solved)
+        print(f"converter_op: {name} after start {', '.join(f'{k} {v:.2f} uA' for k, v in started.items())}",
+              file=sys.stderr)
+        if error > worst[0]:
+            worst = (error, f"{name} {which}")
+    print(f"converter_op: DC solve {', '.join(f'{k} {v:.2f} uA' for k, v in solved.items())}", file=sys.stderr)
+    print(f"ref_replica_ua = {solved['replica']:.2f}")
+    print(f"ref_tail_ua = {solved['tail']:.2f}")
+    print(f"ref_start_error_pct = {worst[0]:.2f}")
+    if worst[0] > REF_LIMIT_PCT:
+        failures.append(f"{worst[1]} is {worst[0]:.1f}% from its DC solve after the cold start")
+
+    # Map the stage level against the sink gate, then run copies at 20 mV steps
+    bench.run_ngspice(folder, map_deck(folder, header, netlist, vdd))
+    mapped = waves.read_wrdata(Path(folder) / "map.dat")
+    middle = (mapped["v(xa.sh)"] + mapped["v(xb.sh)"]) / 2
+    centre = np.round(np.mean(list(common.values())) / SWEEP_STEP) * SWEEP_STEP
+    targets = centre + SWEEP_STEP * np.arange(-round(SWEEP_REACH / SWEEP_STEP), round(SWEEP_REACH / SWEEP_STEP) + 1)
+    gates, targets = gates_for_levels(mapped["v-sweep"], middle, targets)
+    log = bench.run_ngspice(folder, sweep_deck(folder, header, netlist, gates, gates))
     sweep = waves.read_wrdata(Path(folder) / "sweep.dat")
-    results = [passes(sweep["time"], sweep[f"v(o{k})"], vdd, SWEEP_SETTLE, 2 * UI) for k in range(len(levels))]
-    margins = [window_margin(levels, results, level) for level in common.values()]
-    low, high, _ = margins[0]
-    margin = min(item[2] for item in margins)
-    print(f"converter_op: sweep done, window {low:.3f} V to {high:.3f} V", file=sys.stderr)
+    ts = sweep["time"]
+    late = ts > SWEEP_SETTLE
+    windows = {}
+    for kind, period in (("d", 2 * UI), ("k", UI)):
+        levels = [float(np.mean(sweep[f"v(x{kind}{k}.sh)"][late])) for k in range(len(gates))]
+        results = [passes(ts, sweep[f"v(o{kind}{k})"], vdd, SWEEP_SETTLE, period) for k in range(len(gates))]
+        windows[kind] = ordered_window(levels, results)
+    print(f"converter_op: sweep done, {len(gates)} levels a kind, {cpu_seconds(log)} CPU s", file=sys.stderr)
+    margins = {name: window_margin(*windows["k" if name == "xck" else "d"], level) for name, level in common.items()}
+    margin = min(item[2] for item in margins.values())
+    for kind, (levels, results) in windows.items():
+        if results[0] or results[-1]:
+            print(f"converter_op: the {'clock' if kind == 'k' else 'data'} window reaches the end of the sweep, "
+                  f"so its margin is a lower bound", file=sys.stderr)
 
     print(f"window_margin_mv = {margin * 1e3:.1f}")
-    print(f"window_low_mv = {low * 1e3:.1f}")
-    print(f"window_high_mv = {high * 1e3:.1f}")
+    print(f"window_low_mv = {margins['xc0'][0] * 1e3:.1f}")
+    print(f"window_high_mv = {margins['xc0'][1] * 1e3:.1f}")
+    print(f"clock_window_low_mv = {margins['xck'][0] * 1e3:.1f}")
+    print(f"clock_window_high_mv = {margins['xck'][1] * 1e3:.1f}")
     if failures:
         raise MeasurementError("; ".join(failures))
     duty_data = max(duty["lane0"], duty["lane1"])

@@ -17,7 +17,7 @@ UI = 500e-12
 EDGE = 30e-12
 WORD = 16
 
-# Hold reset for ten bit clocks with the clock running, so the Johnson ring is flushed.
+# Release reset after ten bit clocks, once the supplies and the bench drivers have settled.
 RST_RELEASE = 6e-9
 
 # Ramp the supplies and start the transient without an operating point. The
@@ -29,6 +29,15 @@ MAX_LATENCY = 32
 # Drive d and clk like the output inverters of the data and clk2 converters.
 DATA_DRIVER = ((1.5, 3), (5, 10))
 CLOCK_DRIVER = ((3, 6), (10, 20))
+RESET_DRIVER = ((0.5, 1), (1, 2))
+
+# Start the bad-ring case in a state outside the sixteen Johnson states, with
+# the clock held, as the stopped dividers hold clk2 during reset. The clock
+# starts 1 ns after rst is released.
+RING = 8
+BAD_RING = "10100000"
+CLOCK_START = RST_RELEASE + 1e-9
+PERIOD_TOLERANCE = UI / 4
 
 
 def rising_edges(t, v, threshold):
@@ -77,13 +86,134 @@ def data_wave(sent, vdd, delay):
     return points
 
 
-def clock_wave(vdd, rise, cycles):
-    """Square wave with its rising edges at rise + k*UI."""
-    points = [(0.0, 0.0)]
+def clock_wave(vdd, rise, cycles, start=0.0, held=0):
+    """Square wave with its rising edges at rise + k*UI, held at level held (0 or 1) before start."""
+    if held not in (0, 1):
+        raise MeasurementError(f"held clock level must be 0 or 1, got {held!r}")
+    points = [(0.0, vdd * held)]
+    level = held
     for k in range(cycles):
-        start = rise + k * UI
-        points += [(start, 0.0), (start + EDGE, vdd), (start + UI / 2, vdd), (start + UI / 2 + EDGE, 0.0)]
+        edge = rise + k * UI
+        for time, new in ((edge, 1), (edge + UI / 2, 0)):
+            if time >= start and new != level:
+                points += [(time, vdd * level), (time + EDGE, vdd * new)]
+                level = new
     return points
+
+
+def ring_pattern(pattern):
+    """Ring state as a uint8 array from a string of RING zeros and ones, q0 first."""
+    if len(pattern) != RING or any(c not in "01" for c in pattern):
+        raise MeasurementError(f"ring pattern must be {RING} characters of 0 and 1, got {pattern!r}")
+    return np.array([int(c) for c in pattern], dtype=np.uint8)
+
+
+def tspc_state(q, d, ck):
+    """Logic levels of one TSPC cell that holds q with d at its input and its clock at ck."""
+    if ck:
+        # n2 evaluated at the last rising edge, n1 pulled down by a high d since
+        n1 = int(not q and not d)
+        n2 = q
+    else:
+        n1 = int(not d)
+        n2 = 1
+    return {"q": q, "qb": int(not q), "n1": n1, "n2": n2, "x1": int(not d)}
+
+
+def held_state(pattern, clock, load):
+    """Logic level of each divider and bench node for a ring frozen in pattern, rst high, clock held."""
+    ring = ring_pattern(pattern)
+    if clock not in (0, 1) or load not in (0, 1):
+        raise MeasurementError(f"clock and load levels must be 0 or 1, got {clock!r} and {load!r}")
+    nodes = {"dc_0": clock, "dc_1": 1 - clock, "clk": clock,
+             "xdiv.ck1": 1 - clock, "xdiv.ck2": clock, "xdiv.ckb": 1 - clock, "xdiv.ck": clock,
+             "dr_0": 1, "dr_1": 0, "rst": 1, "xdiv.d0": 0}
+
+    # Ring stages, d0 held low by the NOR with rst
+    for j in range(RING):
+        d = 0 if j == 0 else int(ring[j - 1])
+        cell = tspc_state(int(ring[j]), d, clock)
+        nodes[f"xdiv.q{j}"] = cell.pop("q")
+        nodes.update({f"xdiv.xj{j}.{name}": level for name, level in cell.items()})
+
+    # Retiming cell of load, clocked by ckb
+    cell = tspc_state(load, int(ring[0]), 1 - clock)
+    nodes["xdiv.lr"] = cell.pop("q")
+    nodes.update({f"xdiv.xr0.{name}": level for name, level in cell.items()})
+    nodes.update({"xdiv.lb": 1 - load, "load": load})
+
+    # Word clock buffer, the inverse of q4
+    q4 = int(ring[4])
+    nodes.update({"xdiv.wa": 1 - q4, "xdiv.wc": q4, "word_clk": 1 - q4})
+    return nodes
+
+
+def johnson_next(state):
+    """Next state of the ring: q0 takes the inverse of q7, every other stage the one before."""
+    state = np.asarray(state, dtype=np.uint8)
+    return np.concatenate(([1 - state[-1]], state[:-1])).astype(np.uint8)
+
+
+def is_johnson(state):
+    """True for the sixteen states of a Johnson ring: ones then zeros, or zeros then ones."""
+    changes = np.count_nonzero(np.diff(np.asarray(state, dtype=int)))
+    return bool(changes <= 1)
+
+
+def ring_errors(states):
+    """Count ring samples that are wrong.
+
+    states holds one row of RING bits per sample, q0 first. The first sample,
+    taken at the release of rst, must be all zeros. Every later one must be a
+    Johnson state and the successor of the sample before it.
+    """
+    states = np.asarray(states)
+    if states.ndim != 2 or states.shape[1] != RING or states.shape[0] == 0:
+        raise MeasurementError(f"ring states must be rows of {RING} bits, got shape {states.shape}")
+    if not np.all((states == 0) | (states == 1)):
+        raise MeasurementError("ring states hold values other than 0 and 1")
+    errors = int(np.any(states[0]))
+    for before, after in zip(states[:-1], states[1:]):
+        if not is_johnson(after) or not np.array_equal(after, johnson_next(before)):
+            errors += 1
+    return errors
+
+
+def ring_sample_times(release, rises, falls):
+    """The release time, then the first falling clock edge after each rising edge that follows release."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    for name, edges in (("rises", rises), ("falls", falls)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError(f"clock {name} must be finite and strictly increasing")
+    times = [release]
+    for rise in rises[rises > release]:
+        later = falls[falls > rise]
+        if later.size:
+            times.append(later[0])
+    return np.array(times)
+
+
+def word_clock_period_errors(edges, period, tolerance, t_start, t_stop):
+    """Count gaps that break a train of one edge every period between t_start and t_stop.
+
+    Every interval between consecutive edges must be period within tolerance.
+    The first edge must come within period + tolerance of t_start, and the last
+    edge must lie within period + tolerance of t_stop. With no edge at all the
+    whole span is one error.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("word clock edges must be finite and strictly increasing")
+    if not period > 0 or not 0 <= tolerance < period / 2 or not t_stop > t_start:
+        raise MeasurementError(f"bad period {period}, tolerance {tolerance} or span {t_start} .. {t_stop}")
+    edges = edges[(edges > t_start) & (edges < t_stop)]
+    if edges.size == 0:
+        return 1
+    errors = int(np.count_nonzero(np.abs(np.diff(edges) - period) > tolerance))
+    errors += int(edges[0] - t_start > period + tolerance)
+    errors += int(t_stop - edges[-1] > period + tolerance)
+    return errors
 
 
 def inverter(name, a, y, wn, wp):
@@ -111,36 +241,61 @@ def gate_load(name, node, m):
             f"xp{name} {name}_y {node} vdd_b vdd_b sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m={m}\n")
 
 
-def write_deck(folder, header, netlist, vdd, sent, t_stop, window):
-    """Write deser.sp and return its name."""
+def write_deck(folder, header, netlist, vdd, sent, t_stop, window, held=None):
+    """Write deser.sp and return its name.
+
+    With held None the supplies ramp from zero with the clock running. With
+    held 0 or 1 the supplies are up from the start, the ring starts in BAD_RING
+    with the clock held at that level, and the clock starts at CLOCK_START.
+    """
     clock_rise = 1e-9 + UI / 2
     data_delay = 1e-9
     outputs = " ".join(f"q{k}" for k in range(WORD))
     loads = "".join(gate_load(f"lq{k}", f"q{k}", 1) + f"xwq{k} q{k} gnd cparasitic c=10f\n" for k in range(WORD))
-    rst_points = [(0.0, 0.0), (SUPPLY_RAMP, vdd), (RST_RELEASE, vdd), (RST_RELEASE + EDGE, 0.0)]
-    ramp = f"PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})"
+    vectors = ["v(word_clk)", "v(load)", "v(clk)", "v(d)"] + [f"v(q{k})" for k in range(WORD)]
+    if held is None:
+        rst_points = [(0.0, 0.0), (SUPPLY_RAMP, vdd), (RST_RELEASE, vdd), (RST_RELEASE + EDGE, 0.0)]
+        supplies = f"""* supplies ramped from zero
+.option rshunt=1e9
+vdut vdd_dut 0 PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})
+vbench vdd_b 0 PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})"""
+        clock = clock_wave(vdd, clock_rise, int(t_stop / UI) + 2)
+        initial = ""
+    else:
+        rst_points = [(0.0, vdd), (RST_RELEASE, vdd), (RST_RELEASE + EDGE, 0.0)]
+        supplies = f"""* supplies up from the start, so the ring holds its initial state
+.option rshunt=1e9
+vdut vdd_dut 0 {vdd}
+vbench vdd_b 0 {vdd}"""
+        clock = clock_wave(vdd, clock_rise, int(t_stop / UI) + 2, CLOCK_START, held)
+        nodes = held_state(BAD_RING, held, 1)
+
+        # Start the supply nodes at their value too. With uic they would step
+        # at the first time point and couple into the ring's nodes.
+        nodes.update({"vdd_dut": 1, "vdd_b": 1})
+        lines = [f"v({name})={vdd * level:.4g}" for name, level in nodes.items()]
+        initial = "* ring outside the Johnson states, load high\n" + "\n".join(
+            ".ic " + " ".join(lines[start:start + 4]) for start in range(0, len(lines), 4)) + "\n"
+        vectors += ["v(rst)", "v(xdiv.ck)"] + [f"v(xdiv.q{j})" for j in range(RING)]
     deck = f"""* deser16 and word_divider, PRBS7 at 2 Gb/s
 .include {header}
 .include {netlist}
 
-* supplies ramped from zero
-.option rshunt=1e9
-vdut vdd_dut 0 {ramp}
-vbench vdd_b 0 {ramp}
+{supplies}
 
 * sources with real edges
 vdata data_src 0 PWL(
 {pwl(data_wave(sent, vdd, data_delay))}
 + )
 vclk clk_src 0 PWL(
-{pwl(clock_wave(vdd, clock_rise, int(t_stop / UI) + 2))}
+{pwl(clock)}
 + )
 vrst rst_src 0 PWL(
 {pwl(rst_points)}
 + )
 {driver("dd", "data_src", "d", DATA_DRIVER)}
 {driver("dc", "clk_src", "clk", CLOCK_DRIVER)}
-{driver("dr", "rst_src", "rst", ((0.5, 1), (1, 2)))}
+{driver("dr", "rst_src", "rst", RESET_DRIVER)}
 xwd d gnd cparasitic c=5f
 xwc clk gnd cparasitic c=40f
 xwr rst gnd cparasitic c=40f
@@ -153,14 +308,14 @@ xdiv clk rst word_clk load vdd_dut gnd word_divider
 {gate_load("lck", "clk", 7)}{gate_load("lld", "load", 7)}{gate_load("lwc", "word_clk", 8)}xwld load gnd cparasitic c=40f
 xwwc word_clk gnd cparasitic c=40f
 {loads}
-
+{initial}
 .control
 set wr_singlescale
 set wr_vecnames
 tran 50p {t_stop * 1e9:.3f}n uic
 meas tran qdut integ i(vdut) from={window[0] * 1e9:.4f}n to={window[1] * 1e9:.4f}n
-linearize v(word_clk) v(load) v(clk) v(d) {" ".join(f"v(q{k})" for k in range(WORD))}
-wrdata deser.dat v(word_clk) v(load) v(clk) v(d) {" ".join(f"v(q{k})" for k in range(WORD))}
+linearize {" ".join(vectors)}
+wrdata deser.dat {" ".join(vectors)}
 .endc
 .end
 """
@@ -168,34 +323,74 @@ wrdata deser.dat v(word_clk) v(load) v(clk) v(d) {" ".join(f"v(q{k})" for k in r
     return "deser.sp"
 
 
+def ring_figures(data, vdd, t_start, t_stop):
+    """Ring and word clock figures of the bad-ring case, and the ring states found, from its wrdata vectors."""
+    t = data["time"]
+    ck = data["v(xdiv.ck)"]
+    releases = rising_edges(t, -data["v(rst)"], -vdd / 2)
+    if releases.size != 1:
+        raise MeasurementError(f"rst falls {releases.size} times, expected once")
+    times = ring_sample_times(releases[0], rising_edges(t, ck, vdd / 2), rising_edges(t, -ck, -vdd / 2))
+    ring = [data[f"v(xdiv.q{j})"] for j in range(RING)]
+    states = np.stack([(np.interp(times, t, v) > vdd / 2).astype(np.uint8) for v in ring], axis=1)
+    edges = rising_edges(t, data["v(word_clk)"], vdd / 2)
+    figures = {
+        "ring_errors": ring_errors(states),
+        "ring_states": states.shape[0],
+        "word_clk_period_errors": word_clock_period_errors(edges, WORD * UI, PERIOD_TOLERANCE, t_start, t_stop),
+        "word_clk_edges": int(np.count_nonzero((edges > t_start) & (edges < t_stop))),
+    }
+    return figures, states
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name when run by hand")
     parser.add_argument("--rundir", help="run folder when run by hand")
     parser.add_argument("--words", type=int, default=READ_WORDS, help="words to simulate, the first is not compared")
+    parser.add_argument("--case", choices=("power_up", "bad_ring"), default="power_up",
+                        help="power_up ramps the supplies with the clock running; bad_ring starts the ring "
+                             f"in {BAD_RING} with the clock held during reset")
+    parser.add_argument("--hold", choices=("low", "high"), default="low",
+                        help="clock level held during reset in the bad_ring case")
     args = parser.parse_args()
+    held = None if args.case == "power_up" else int(args.hold == "high")
 
     # Prepare the run
     header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
     _, vdd = bench.corner_supplies(header)
 
-    # Stop after the last word clock edge. The first edge comes 12 bit clocks after reset.
+    # Stop after the last word clock edge. The first edge comes 12 bit clocks after
+    # reset, or after the clock starts in the bad-ring case.
     words = args.words
-    first_edge = RST_RELEASE + 12 * UI
+    first_edge = (RST_RELEASE if held is None else CLOCK_START) + 12 * UI
     t_stop = first_edge + (words - 1) * WORD * UI + 2e-9
     n_bits = int(t_stop / UI) + 4
     sent = prbs.prbs7(n_bits, 0x7F)
     window = (first_edge + WORD * UI / 2, t_stop)
-    print(f"deser: corner {corner}, vdd {vdd} V, {n_bits} bits sent, run folder {folder}", file=sys.stderr)
+    print(f"deser: corner {corner}, case {args.case}, vdd {vdd} V, {n_bits} bits sent, run folder {folder}",
+          file=sys.stderr)
+    if held is not None:
+        print(f"deser: ring starts in {BAD_RING}, clock held {args.hold} until {CLOCK_START * 1e9:.2f} ns",
+              file=sys.stderr)
 
     # Simulate
-    deck = write_deck(folder, header, netlist, vdd, sent, t_stop, window)
+    deck = write_deck(folder, header, netlist, vdd, sent, t_stop, window, held)
     log = bench.run_ngspice(folder, deck)
     print("deser: simulation done", file=sys.stderr)
 
-    # Read the words at each rising edge of word_clk after the first words
+    # Check the ring from the release of rst, bad-ring case only
     data = waves.read_wrdata(Path(folder) / "deser.dat")
     t = data["time"]
+    if held is not None:
+        figures, states = ring_figures(data, vdd, CLOCK_START, t_stop)
+        first = "".join(str(b) for b in states[0])
+        last = "".join(str(b) for b in states[-1])
+        print(f"deser: ring {first} at release, {last} after {states.shape[0] - 1} clocks", file=sys.stderr)
+        for name, value in figures.items():
+            print(f"{name} = {value}")
+
+    # Read the words at each rising edge of word_clk after the first words
     edges = rising_edges(t, data["v(word_clk)"], vdd / 2)
     edges = edges[edges > window[0]]
     if edges.size < 2:

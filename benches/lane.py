@@ -2,6 +2,9 @@
 """Transistor lane bench: PRBS7 through the whole lane, and the strike run."""
 
 import argparse
+import json
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,28 +12,47 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mazlib import bench, bits, energy, operating, prbs, strike, waves  # noqa: E402
-from mazlib.photocurrent import levels, photocurrent_pwl, write_pwl  # noqa: E402
+from mazlib import MeasurementError, bench, bits, energy, operating, prbs, strike, waves  # noqa: E402
+from mazlib.eye import eye_opening  # noqa: E402
+from mazlib.photocurrent import corner_pwl, levels  # noqa: E402
 
 CELLS = [
     "input_pad", "tia", "postamp", "offset_loop", "sampler", "threshold_dac", "voter",
     "demux2", "divider2", "clock_buffer", "cml_to_cmos", "deser16", "word_divider", "bias",
 ]
+DECK = bench.ROOT / "benches" / "lane.sp"
+START_DECK = bench.ROOT / "benches" / "lane_start.sp"
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 TOTAL_UAPP = 100.0
 EXTINCTION_DB = 6.0
+SUBRECEIVERS = "abc"
 
-# Sampling phase: the even sampler's clock edge falls this far after the centre
-# of an even bit's photocurrent. It is an estimate of the front end's delay less
-# the clock buffer's, not yet set on a lane run.
+# Sub-receiver instances that the closed front-end solve holds
+FRONT_END = ("xpad", "xtia", "xpa1", "xpa2", "xofs", "xw_smp", "xw_smn")
+
+# Start: the run begins at the operating point with the clock held and rst
+# high, the clock starts, rst is released once the dividers are clocked, and
+# data follow the held average photocurrent.
+T_CLOCK = 0.5e-9
+RELEASE_DELAY = 0.5e-9
+T_DATA = 2.5e-9
+EDGE_RAMP = 2e-12
+
+# Sampling phase: the even sampler's clock edge falls this far after the
+# centre of an even bit's photocurrent, an estimate of the front end's delay
+# less the clock buffer's.
 DATA_PHASE = 40e-12
 
-# Package: 0.5 nH and 0.2 ohm a pin
-PINS = {"vcc": 4, "vdd": 2, "gnd": 6}
-PIN_L = 0.5e-9
-PIN_R = 0.2
+# Settledness before the first compared bit
+BIAS_TOLERANCE = 0.02
+RESIDUAL_LIMIT = 10e-3
+REFERENCE_LIMIT = 5e-3
+CHECK_WINDOW = 1e-9
+
+# Demultiplexer sampling margins: at least a fifth of the bit on either side
+MARGIN_SHARE = 0.2
 
 # Supply groups of lane_core, booked by block
 VCC_GROUPS = [
@@ -64,6 +86,10 @@ def parse():
     parser.add_argument("--rundir")
     parser.add_argument("--bits", type=int, default=None, help="PRBS7 bits sent")
     parser.add_argument("--code", type=int, default=64, help="DAC code of every sampler")
+    # With 5 ps or more the first Newton solve of a step that lands on a
+    # divider's or converter's fast edge can go tens of volts off, VBIC's
+    # self-heating returns NaN and the run stops.
+    parser.add_argument("--max-step", type=float, default=2e-12, help="largest transient step, s")
     return parser.parse_args()
 
 
@@ -83,131 +109,235 @@ def pwl_text(times, values):
     return " ".join(f"{t:.12e} {v:.6e}" for t, v in zip(times, values))
 
 
-def write_deck(folder, header, netlist, sent, t_start, t_stop, vcc, vdd, code, strikes, deser_loads,
-               extra_nodes=()):
-    """Write the lane deck and its stimulus files; return the saved vector names."""
-    root = bench.ROOT
-    i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB)
-    times, currents = photocurrent_pwl(sent, UI, i_one, i_zero, t_start)
-    write_pwl(folder / "photocurrent.sp", times, currents)
+def timing(n_bits):
+    """Start and data times of a run with n_bits sent."""
+    # clock edge a data phase after the centre of an even bit
+    first_edge = T_DATA + UI / 2 + DATA_PHASE
+    t_clock = first_edge - np.ceil((first_edge - T_CLOCK) / CLOCK_PERIOD) * CLOCK_PERIOD
+    return {
+        "t_clock": t_clock - 10e-12,
+        "t_release": t_clock + RELEASE_DELAY,
+        "t_data": T_DATA,
+        "t_stop": T_DATA + n_bits * UI,
+    }
 
-    code_bits = [(code >> b) & 1 for b in range(7)]
-    lines = [
-        "* MAZVOTE transistor lane",
+
+def unused_branches():
+    """Vectors of the bias block's branches that circuits/lane.sp ties to a supply."""
+    cells = operating.read_subckts((bench.ROOT / "circuits" / "lane.sp").read_text())
+    for inst in cells["lane_core"].instances:
+        if inst.cell == "bias":
+            outputs = inst.nodes[1:1 + operating.BIAS_BRANCHES]
+            return {"@" + operating.BRANCH_DEVICE.format(path=f"xlane.{inst.name}", k=k)
+                    for k, net in enumerate(outputs) if operating.supply_level(net, 1.0, 1.0) is not None}
+    raise bench.BenchError("no bias block in circuits/lane.sp")
+
+
+def start_solve(folder, vcc, iph_average):
+    """Solve one front end with its loop closed, and the bias block; return its node voltages."""
+    lines = []
+    for line in (bench.ROOT / "circuits" / "subreceiver.sp").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in FRONT_END:
+            lines.append(" ".join("0" if w == "gnd" else "vcc" if w == "vcc_afe" else w for w in words))
+    if len(lines) != len(FRONT_END):
+        raise bench.BenchError("the front end's instances were not all found in circuits/subreceiver.sp")
+    (folder / "lane_start_frontend.sp").write_text("\n".join(lines) + "\n")
+    (folder / "lane_start_values.sp").write_text(
+        f".param vcc_chip={vcc:.6g}\n.param iph_average={iph_average:.6e}\n")
+    raw = folder / "lane_start.raw"
+    if raw.exists():
+        raw.unlink()
+    log = bench.run_ngspice(folder, str(START_DECK), "lane_start.log")
+    residual = bench.parse_measure(log, "v(smp)-v(smn)")
+    if abs(residual) > RESIDUAL_LIMIT:
+        raise bench.BenchError(f"the front end's own solve leaves {residual * 1e3:.2f} mV at the sampler")
+    return operating.read_raw(raw)
+
+
+def lane_nodes(front_end, sub):
+    """Lane names of the front-end solve's nodes for sub-receiver sub."""
+    names = {}
+    for name, value in front_end.items():
+        if "#" in name:
+            continue
+        if name == "in":
+            target = f"in_{sub}"
+        elif name == "anode":
+            target = f"pd_{sub}"
+        elif name.startswith("xbond."):
+            target = f"xbw_{sub}.{name[6:]}"
+        elif name.startswith("xdiode."):
+            target = f"xpd_{sub}.{name[7:]}"
+        elif name in ("tout", "tref", "corr", "p1p", "p1n", "smp", "smn") or name.startswith(
+                tuple(f"{inst}." for inst in FRONT_END)):
+            target = f"xlane.xsr{sub}.{name}"
+        else:
+            continue
+        names[target] = value
+    return names
+
+
+def start_nodesets(known, front_end, vcc, vdd, iph_average):
+    """Starting value of every lane node the solves reach: (.nodeset lines, levels).
+
+    The blocks solved alone give most nodes. The closed front-end solve
+    replaces the front ends' nodes, because a block solve leaves the offset
+    loop open and its integrator saturated. Supply, package and stimulus
+    nets take their drive levels.
+    """
+    levels = {node: value for node, value in known.items() if "#" not in node}
+    for sub in SUBRECEIVERS:
+        levels.update(lane_nodes(front_end, sub))
+        levels[f"phv_{sub}"] = levels[f"phf_{sub}"] = iph_average * 1e6
+        levels[f"pdk_{sub}"] = vcc
+    # The board nets carry only a source and inductors, so they have no
+    # diagonal matrix entry for a nodeset, which KLU can't add.
+    for node in ("cvcc", "pdbias", *(f"pk_vcc{k}" for k in range(4)), *VCC_GROUPS):
+        levels[node] = vcc
+    for node in ("cvdd", "one", "rsts", "rst", *(f"pk_vdd{k}" for k in range(2)), *VDD_GROUPS, "vdd_des"):
+        levels[node] = vdd
+    for node in ("cgnd", *(f"pk_gnd{k}" for k in range(6))):
+        levels[node] = 0.0
+    levels["clksp"] = vcc - 0.5
+    levels["clksn"] = vcc
+
+    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(levels.items())], levels
+
+
+def write_start(folder, netlist, known, front_end, vcc, vdd, iph_average):
+    """Write lane_nodesets.sp and lane_start_control.sp; return the devices started off."""
+    lines, levels = start_nodesets(known, front_end, vcc, vdd, iph_average)
+    (folder / "lane_nodesets.sp").write_text("* lane starting values, written by benches/lane.py\n"
+                                            + "\n".join(lines) + "\n")
+    text = "\n".join(Path(path).read_text() for path in (
+        netlist, bench.ROOT / "circuits" / "subreceiver.sp", bench.ROOT / "circuits" / "lane.sp"))
+    cells = operating.read_subckts(text)
+    devices = operating.npn_instances(cells, operating.read_top_instances(DECK.read_text()))
+    off = operating.cut_off(devices, levels, vcc, vdd)
+    control = [".control"] + [f"alter @q.{path}.qnpn13g2[off]=1" for path in off] + [".endc"]
+    (folder / "lane_start_control.sp").write_text(
+        "* HBTs that the block solves leave cut off start off, written by benches/lane.py\n"
+        + "\n".join(control) + "\n")
+    return off
+
+
+def code_lines(code):
+    """Drivers of the 42 code pins: every sampler at one code."""
+    if not 0 <= code <= 127:
+        raise ValueError(f"code {code} is outside 0 .. 127")
+    lines = []
+    for sampler in range(6):
+        for b in range(7):
+            pin = f"c{sampler}_{b}"
+            lines.append(f"r{pin} {'one' if (code >> b) & 1 else '0'} {pin} 1k")
+    return lines
+
+
+def saved_vectors(references, strikes, extra_nodes):
+    """Vectors the run writes, by their ngspice names."""
+    nodes = [f"lane{k}" for k in range(8)] + ["clk2", "cvcc", "cvdd", "cgnd"]
+    for sub in SUBRECEIVERS:
+        nodes += [f"xlane.xsr{sub}.smp", f"xlane.xsr{sub}.smn", f"xlane.xsr{sub}.tref",
+                  f"xlane.e{sub}_p", f"xlane.e{sub}_n", f"xlane.o{sub}_p", f"xlane.o{sub}_n"]
+    nodes += ["xlane.xsra.ckp", "xlane.xsra.ckn", "xlane.xsrb.ckp", "xlane.xsrb.ckn"]
+    nodes += ["xlane.ve_p", "xlane.ve_n", "xlane.vo_p", "xlane.vo_n",
+              "xlane.k4p", "xlane.k4n", "xlane.k2p", "xlane.k2n"]
+    nodes += [f"xlane.{s}{k}{p}" for s in "eo" for k in "01" for p in "pn"]
+    nodes += [node for node, _, _ in strikes] + list(extra_nodes)
+    currents = ["vboard_vcc", "vboard_vdd"] + [f"vprobe_{group}" for group in PROBES]
+    return ([f"v({node})" for node in dict.fromkeys(nodes)] + [f"i({source})" for source in currents]
+            + sorted(references))
+
+
+def write_stimulus(folder, sent, times, code, strikes, vectors, max_step, vcc, vdd):
+    """Write lane_stimulus.sp: timing, photocurrent, codes, strikes, start values and the run."""
+    i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB)
+    t_pwl, i_pwl = corner_pwl(sent, UI, i_one, i_zero, times["t_data"], EDGE_RAMP)
+    lines = ["* lane stimulus, written by benches/lane.py"]
+    lines += [f".param {name}={value:.6e}" for name, value in times.items()]
+    lines += [f".param vcc_board={vcc:.6g} vdd_board={vdd:.6g}"]
+
+    # photocurrent in uA as a voltage, the same into every sub-diode
+    points = " ".join(f"{t:.6e} {i * 1e6:.5f}" for t, i in zip(t_pwl, i_pwl))
+    for sub in SUBRECEIVERS:
+        lines.append(f"vph_{sub} phv_{sub} 0 pwl({points})")
+
+    lines += code_lines(code)
+    for index, (node, times_s, values_s) in enumerate(strikes):
+        lines.append(f"istrike{index} {node} cgnd pwl({pwl_text(times_s, values_s)})")
+    lines.append(f".tran 1p {times['t_stop']:.6e} 0 {max_step:.3e}")
+    lines.append(".save " + " ".join(vectors))
+    (folder / "lane_stimulus.sp").write_text("\n".join(lines) + "\n")
+
+
+def write_setup(folder, header, netlist):
+    root = bench.ROOT
+    (folder / "lane_setup.sp").write_text("\n".join([
+        "* lane setup, written by benches/lane.py",
         f".include {header}",
         f".include {netlist}",
         f".include {root / 'channel' / 'input_network.sp'}",
         f".include {root / 'circuits' / 'subreceiver.sp'}",
         f".include {root / 'circuits' / 'lane.sp'}",
-        ".include photocurrent.sp",
-        "",
-        "* board supplies and photodiode bias",
-        f"vboard_vcc bvcc 0 dc {vcc}",
-        f"vboard_vdd bvdd 0 dc {vdd}",
-        f"vpd pdbias 0 dc {vcc}",
-    ]
+    ]) + "\n")
 
-    # package pins
-    for net, board, chip in (("vcc", "bvcc", "cvcc"), ("vdd", "bvdd", "cvdd"), ("gnd", "0", "cgnd")):
-        for pin in range(PINS[net]):
-            lines.append(f"lpk_{net}{pin} {board} pk_{net}{pin} {PIN_L}")
-            lines.append(f"rpk_{net}{pin} pk_{net}{pin} {chip} {PIN_R}")
 
-    # on-chip supply groups, each through a current probe
-    for group in VCC_GROUPS:
-        lines.append(f"vprobe_{group} cvcc {group} dc 0")
-    for group in VDD_GROUPS:
-        lines.append(f"vprobe_{group} cvdd {group} dc 0")
+def read_run(path):
+    """The run's vectors, also under their v() and i() names."""
+    data = waves.read_wrdata(path)
+    for name in list(data):
+        if name.endswith("#branch"):
+            data[f"i({name[:-7]})"] = data[name]
+        elif name != "time" and not name.startswith("@"):
+            data[f"v({name})"] = data[name]
+    return data
 
-    # sub-diodes and bond wires
-    for sub in "abc":
-        lines += [
-            f"xph_{sub} pdk_{sub} pd_{sub} photocurrent",
-            f"xpd_{sub} pd_{sub} pdk_{sub} subdiode",
-            f"rpdk_{sub} pdk_{sub} pdbias 1",
-            f"xbw_{sub} pd_{sub} in_{sub} bondwire",
-        ]
 
-    # 8 GHz clock from a 50 ohm source
-    first_edge = t_start + UI / 2 + DATA_PHASE
-    first_edge -= np.floor(first_edge / CLOCK_PERIOD) * CLOCK_PERIOD
-    edge = 20e-12
-    high = CLOCK_PERIOD / 2 - edge
-    lo, hi = vcc - 0.5, vcc
-    lines += [
-        f"vclkp clksp 0 pulse({lo} {hi} {first_edge - edge / 2:.4e} {edge} {edge} {high:.4e} {CLOCK_PERIOD:.4e})",
-        f"vclkn clksn 0 pulse({hi} {lo} {first_edge - edge / 2:.4e} {edge} {edge} {high:.4e} {CLOCK_PERIOD:.4e})",
-        "rclkp clksp clk8p 50",
-        "rclkn clksn clk8n 50",
-    ]
+def window_mean(t, v, t0, t1):
+    """Mean of v over t0 .. t1 by the trapezoid rule."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasurementError(f"window {t0:.4g} .. {t1:.4g} lies outside the run {t[0]:.4g} .. {t[-1]:.4g}")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    vv = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))
 
-    # reference current, reset, codes and selects
-    lines += [
-        "iref cvcc irefp dc 100u",
-        "riref cvcc irefp 1meg",
-        "vrst rsts 0 pwl(0 0 10p {v} 600p {v} 640p 0)".format(v=vdd),
-        "rrst rsts rst 1k",
-        f"vone one 0 dc {vdd}",
-    ]
-    code_pins = []
-    for sampler in range(6):
-        for b in range(7):
-            pin = f"c{sampler}_{b}"
-            code_pins.append(pin)
-            lines.append(f"r{pin} {'one' if code_bits[b] else '0'} {pin} 1k")
-    for pin in ("sel_even0", "sel_even1", "sel_odd0", "sel_odd1"):
-        lines.append(f"r{pin} 0 {pin} 1k")
 
-    # the lane
-    supplies = [
-        "vcc_afe_a", "vcc_smp_a", "vcc_ckb_a", "vdd_dac_a",
-        "vcc_afe_b", "vcc_smp_b", "vcc_ckb_b", "vdd_dac_b",
-        "vcc_afe_c", "vcc_smp_c", "vcc_ckb_c", "vdd_dac_c",
-        "vcc_vote", "vdd_vote", "vcc_dmx", "vcc_clk", "vdd_clk", "vcc_cnv", "vdd_cnv",
-        "vcc_bias", "vdd_bias", "cgnd",
-    ]
-    lines.append(
-        "xlane in_a in_b in_c clk8p clk8n irefp rst " + " ".join(code_pins)
-        + " sel_even0 sel_even1 sel_odd0 sel_odd1"
-        + " lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 clk2 "
-        + " ".join(supplies) + " lane_core"
-    )
+def settledness(data, static_window, running_window, solved, steady_window):
+    """Figures of the lane's state before the first compared bit.
 
-    # deserialiser loads on the lanes and clk2
-    lines += deser_loads
-
-    # strikes
-    for index, (node, times_s, values_s) in enumerate(strikes):
-        lines.append(f"istrike{index} {node} cgnd pwl({pwl_text(times_s, values_s)})")
-
-    probes = [f"i(vprobe_{g})" for g in PROBES]
-    vectors = (
-        [f"v(lane{k})" for k in range(8)] + ["v(clk2)"]
-        + [f"v(xlane.{n})" for n in ("ea_p", "ea_n", "eb_p", "eb_n", "oa_p", "oa_n", "ob_p", "ob_n",
-                                     "ve_p", "ve_n", "vo_p", "vo_n")]
-        + ["v(xlane.xsra.smp)", "v(xlane.xsra.smn)", "v(xlane.xsrb.smp)", "v(xlane.xsrb.smn)",
-           "v(xlane.xsra.ckp)", "v(xlane.xsra.ckn)", "v(xlane.xsrb.ckp)", "v(xlane.xsrb.ckn)",
-           "v(cvcc)", "v(cvdd)", "i(vboard_vcc)", "i(vboard_vdd)"]
-        + probes
-        + [f"v({node})" for node, _, _ in strikes]
-        + [f"v({node})" for node in extra_nodes]
-    )
-    lines += [
-        "",
-        ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran 1p {t_stop:.4e} 0 2p",
-        "wrdata lane.dat " + " ".join(vectors),
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    (folder / "lane_run.sp").write_text("\n".join(lines) + "\n")
-    return vectors
+    Returns (reference_error, branch_error, residual, tref_error). Each
+    block's bias reference current is compared with its block's own solve in
+    static_window, before the clock starts, because a clocked block's
+    reference moves with its switching; every bias branch current with the
+    bias block's own solve in running_window, just before data; the residual
+    at every sampler input in running_window; and every TIA reference in
+    running_window with its mean over steady_window. Currents are relative
+    errors, the rest volts, each the worst of its group.
+    """
+    t = data["time"]
+    if not any(".xbias.xbr" in vector for vector in solved) or all(".xbias.xbr" in v for v in solved):
+        raise MeasurementError("the block solves lack the bias branches or the block references")
+    errors = {"reference": 0.0, "branch": 0.0}
+    for vector, expected in solved.items():
+        if vector not in data:
+            raise MeasurementError(f"the run did not write {vector}")
+        if not expected > 0:
+            raise MeasurementError(f"block solve of {vector} gave {expected}")
+        group = "branch" if ".xbias.xbr" in vector else "reference"
+        window = running_window if group == "branch" else static_window
+        errors[group] = max(errors[group], abs(window_mean(t, data[vector], *window) / expected - 1.0))
+    residual = 0.0
+    reference = 0.0
+    for sub in SUBRECEIVERS:
+        p, n = data[f"v(xlane.xsr{sub}.smp)"], data[f"v(xlane.xsr{sub}.smn)"]
+        residual = max(residual, abs(window_mean(t, p - n, *running_window)))
+        tref = data[f"v(xlane.xsr{sub}.tref)"]
+        steady = window_mean(t, tref, *steady_window)
+        reference = max(reference, abs(window_mean(t, tref, *running_window) - steady))
+    return errors["reference"], errors["branch"], residual, reference
 
 
 def crossings(t, v, level, rising=True):
@@ -220,6 +350,27 @@ def crossings(t, v, level, rising=True):
 
 def all_crossings(t, v, level):
     return np.sort(np.concatenate((crossings(t, v, level, True), crossings(t, v, level, False))))
+
+
+def sampling_margin(t, data_diff, clock_diff, t_from, sample_rising=True):
+    """Smallest times from a data transition to the next sampling edge and from it to the next transition.
+
+    Returns (setup, hold) over the sampling edges after t_from that have a
+    data transition on either side.
+    """
+    edges = crossings(t, clock_diff, 0.0, rising=sample_rising)
+    edges = edges[edges > t_from]
+    changes = all_crossings(t, data_diff, 0.0)
+    setup, hold = [], []
+    for edge in edges:
+        before = changes[changes <= edge]
+        after = changes[changes > edge]
+        if len(before) and len(after) and before[-1] > t_from:
+            setup.append(edge - before[-1])
+            hold.append(after[0] - edge)
+    if not setup:
+        raise MeasurementError("no sampling edge with a data transition on either side")
+    return min(setup), min(hold)
 
 
 def capture_lanes(data, vdd, t_settle):
@@ -284,12 +435,14 @@ def lane_energy(data, vcc, vdd, t0, t1, n_bits):
     t = data["time"]
     total = energy.energy_pj_per_bit(t, -data["i(vboard_vcc)"], np.full_like(t, vcc), t0, t1, n_bits)
     total += energy.energy_pj_per_bit(t, -data["i(vboard_vdd)"], np.full_like(t, vdd), t0, t1, n_bits)
+    # A group may draw nothing (the bias block's vdd pin), so the groups are
+    # integrated signed, and only the board totals are checked for sign.
     blocks = {}
     for name, groups in BLOCKS.items():
         value = 0.0
         for group in groups:
             volts = vcc if group.startswith("vcc") else vdd
-            value += energy.energy_pj_per_bit(t, data[f"i(vprobe_{group})"], np.full_like(t, volts), t0, t1, n_bits)
+            value += volts * energy._integral(t, data[f"i(vprobe_{group})"], t0, t1) / n_bits * 1e12
         blocks[name] = value
     return total, blocks
 
@@ -380,18 +533,42 @@ def report_strikes(data, sent, plan, t_start, t_settle, voted_errors, voted_bits
     print(f"recovery_ui = {worst}")
 
 
-def clk2_loads(full=True):
-    """The eight deserialisers and the word divider on the lanes and clk2.
+# Words of the deser run that books the deserialisers' energy at the corner
+DESER_WORDS = 5
 
-    They take their vdd through their own probe, so the lane books their
-    energy with clk2 loaded as on chip.
-    """
-    lines = ["vprobe_vdd_des cvdd vdd_des dc 0",
-             "xwdiv clk2 rst word_clk load vdd_des cgnd word_divider"]
-    for k in range(8):
-        outputs = " ".join(f"q{k}_{b}" for b in range(16))
-        lines.append(f"xdes{k} lane{k} clk2 rst {outputs} word_clk load vdd_des cgnd deser16")
-    return lines
+
+def start_deser(folder, corner):
+    """Start the one-lane deserialiser run at the same corner, for its energy."""
+    command = [sys.executable, str(bench.ROOT / "benches" / "deser.py"), "--words", str(DESER_WORDS)]
+    env = dict(os.environ)
+    if env.get("SIGNOFF_DIR"):
+        env["SIGNOFF_DIR"] = str(folder / "deser")
+    else:
+        command += ["--corner", corner, "--rundir", str(folder / "deser")]
+    (folder / "deser").mkdir(exist_ok=True)
+    return subprocess.Popen(command, env=env, cwd=bench.ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True)
+
+
+def deser_energy(process):
+    """Energy per bit of one deser16 with the word divider, from its run's output."""
+    out, err = process.communicate()
+    if process.returncode != 0:
+        raise bench.BenchError(f"the deserialiser run failed: {err.strip().splitlines()[-1] if err.strip() else ''}")
+    return bench.parse_measure(out, "energy_pj_per_bit")
+
+
+def cost(log, n_bits):
+    """Time points, iterations and CPU seconds of the run from ngspice's rusage."""
+    found = {}
+    for key, label in (("points", "Transient timepoints"), ("iterations", "Transient iterations"),
+                       ("seconds", "Transient analysis time")):
+        for line in log.splitlines():
+            if line.strip().startswith(label):
+                found[key] = float(line.split("=")[1])
+    if len(found) != 3:
+        raise bench.BenchError("the run's log has no rusage figures")
+    return {key: value / n_bits for key, value in found.items()} | {"total_seconds": found["seconds"]}
 
 
 def main():
@@ -401,58 +578,136 @@ def main():
     print(f"lane bench at {corner}: vcc {vcc} V, vdd {vdd} V, {'strike run' if args.strike else 'PRBS7 run'}",
           file=sys.stderr)
 
-    n_bits = args.bits or (176 if args.strike else 336)
+    deser = None if args.strike else start_deser(folder, corner)
+    try:
+        return run(args, header, netlist, folder, corner, vcc, vdd, deser)
+    finally:
+        if deser is not None and deser.poll() is None:
+            deser.kill()
+            deser.communicate()
+
+
+def run(args, header, netlist, folder, corner, vcc, vdd, deser):
+    n_bits = args.bits or (192 if args.strike else 336)
+    if n_bits < 64:
+        raise bench.BenchError(f"{n_bits} bits are too few for the start check's steady window, send 64 or more")
     sent = prbs.prbs7(n_bits, seed=0x7F)
-    t_start = 0.3e-9
-    t_stop = t_start + n_bits * UI
-    t_settle = 3.5e-9
-
-    strikes = []
-    struck = []
-    if args.strike:
-        struck, strikes = plan_strikes(sent, t_start)
-
-    deser_loads = clk2_loads()
-    extra = [item["other"] for item in struck if item["other"]]
-    vectors = write_deck(folder, header, netlist, sent, t_start, t_stop, vcc, vdd, args.code, strikes,
-                         deser_loads, extra)
-
-    # Start every node from its block's own operating point
+    times = timing(n_bits)
     i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB)
-    boundary = operating.lane_boundary(vcc, vdd, args.code, 0.5 * (i_one + i_zero))
-    nodesets = operating.lane_nodesets(folder, header, netlist, vcc, vdd, boundary)
-    deck = folder / "lane_run.sp"
-    deck.write_text(deck.read_text().replace(".options method=gear", "\n".join(nodesets) + "\n.options method=gear", 1))
-    print(f"running ngspice on {n_bits} bits, {t_stop * 1e9:.2f} ns", file=sys.stderr)
-    bench.run_ngspice(folder, "lane_run.sp")
-    data = waves.read_wrdata(folder / "lane.dat", ["time"] + vectors)
+    write_setup(folder, header, netlist)
+
+    # Solve every block alone, then the front end with its loop closed
+    iph_average = 0.5 * (i_one + i_zero)
+    print("solving every block alone", file=sys.stderr)
+    boundary = operating.lane_boundary(vcc, vdd, args.code, iph_average, rst=vdd)
+    known, solved = operating.solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, DECK)
+    for vector in unused_branches():
+        del solved[vector]
+    print("solving the front end with its loop closed", file=sys.stderr)
+    front_end = start_solve(folder, vcc, iph_average)
+    off = write_start(folder, netlist, known, front_end, vcc, vdd, iph_average)
+    print(f"starting values written, {len(off)} HBTs started off", file=sys.stderr)
+
+    strikes, plan = [], []
+    if args.strike:
+        plan, strikes = plan_strikes(sent, times["t_data"])
+    extra = [item["other"] for item in plan if item["other"]]
+    vectors = saved_vectors(solved, strikes, extra)
+    write_stimulus(folder, sent, times, args.code, strikes, vectors, args.max_step, vcc, vdd)
+
+    (folder / "lane_run.json").write_text(json.dumps({"corner": corner, "times": times, "strikes": plan}, indent=1))
+    print(f"running the lane: {n_bits} bits, {times['t_stop'] * 1e9:.2f} ns", file=sys.stderr)
+    log = bench.run_ngspice(folder, str(DECK), "lane.log")
+    data = read_run(folder / "lane.dat")
+    spent = cost(log, n_bits)
+    print(f"cost: {spent['total_seconds']:.0f} CPU s, {spent['points']:.1f} time points and "
+          f"{spent['iterations']:.1f} iterations a bit", file=sys.stderr)
+
+    # Prove the start before any bit is compared
+    t_data = times["t_data"]
+    static = (times["t_clock"] - 0.3e-9, times["t_clock"] - 0.05e-9)
+    running = (t_data - CHECK_WINDOW, t_data)
+    steady = (t_data + 2e-9, data["time"][-1])
+    reference_error, branch_error, residual, tref_error = settledness(data, static, running, solved, steady)
+    print(f"start: block references {reference_error * 100:.2f}%, bias branches {branch_error * 100:.2f}%, "
+          f"residual {residual * 1e3:.2f} mV, TIA reference {tref_error * 1e3:.2f} mV", file=sys.stderr)
+    print(f"start_reference_error_pct = {reference_error * 100:.3f}")
+    print(f"start_branch_error_pct = {branch_error * 100:.3f}")
+    print(f"start_residual_mv = {residual * 1e3:.3f}")
+    print(f"start_tia_reference_mv = {tref_error * 1e3:.3f}")
+    if max(reference_error, branch_error) > BIAS_TOLERANCE or residual > RESIDUAL_LIMIT \
+            or tref_error > REFERENCE_LIMIT:
+        raise bench.BenchError("the lane was not settled before the first compared bit")
 
     # lanes at the clk2 edges
+    t_settle = t_data + 1.5e-9
     edges, lanes, setup, hold = capture_lanes(data, vdd, t_settle)
-    errors, compared, latency, start = compare_lanes(sent, edges, lanes, t_start)
+    errors, compared, latency, start = compare_lanes(sent, edges, lanes, t_data)
     print(f"lanes: {len(edges)} clk2 edges, latency {latency} bits from sent bit {start}", file=sys.stderr)
 
     if args.strike:
-        report_strikes(data, sent, struck, t_start, t_settle, errors, compared)
+        report_strikes(data, sent, plan, t_data, t_settle, errors, compared)
         return 0
-
-    total, blocks = lane_energy(data, vcc, vdd, t_settle, t_stop, int(round((t_stop - t_settle) / UI)))
 
     print(f"bit_errors = {errors}")
     print(f"bits = {compared}")
     print(f"input_uapp = {TOTAL_UAPP}")
     print(f"baud_gbd = {1e-9 / UI:.3f}")
-    print(f"energy_pj_per_bit = {total:.3f}")
-    for name, value in blocks.items():
-        print(f"energy_{name}_pj_per_bit = {value:.3f}")
     print(f"clk2_setup_ps = {setup * 1e12:.1f}")
     print(f"clk2_hold_ps = {hold * 1e12:.1f}")
+    print(f"cpu_s_per_bit = {spent['seconds']:.2f}")
+    print(f"points_per_bit = {spent['points']:.1f}")
+    print(f"iterations_per_bit = {spent['iterations']:.1f}")
+
+    # A figure that can't be measured is left unprinted, so its row fails
+    t = data["time"]
+    t_end = t[-1]
+    failed = []
+    try:
+        level1 = [sampling_margin(t, data[f"v(xlane.v{s}_p)"] - data[f"v(xlane.v{s}_n)"],
+                                  data["v(xlane.k4p)"] - data["v(xlane.k4n)"], t_settle, rising)
+                  for s in "eo" for rising in (True, False)]
+        level2 = [sampling_margin(t, data[f"v(xlane.{s}{k}p)"] - data[f"v(xlane.{s}{k}n)"],
+                                  data["v(xlane.k2p)"] - data["v(xlane.k2n)"], t_settle, rising)
+                  for s in "eo" for k in "01" for rising in (True, False)]
+        print(f"demux1_margin_ui = {min(min(pair) for pair in level1) / (2 * UI):.3f}")
+        print(f"demux2_margin_ui = {min(min(pair) for pair in level2) / (4 * UI):.3f}")
+    except MeasurementError as error:
+        failed.append(f"demultiplexer margins: {error}")
+
+    # sampler-input eyes
+    try:
+        openings = [eye_opening(t, data[f"v(xlane.xsr{sub}.smp)"] - data[f"v(xlane.xsr{sub}.smn)"],
+                                UI, t_settle, t_end) for sub in SUBRECEIVERS]
+        print(f"eye_height_mvppd = {min(o[0] for o in openings) * 1e3:.1f}")
+        print(f"eye_width_ui = {min(o[1] for o in openings):.3f}")
+    except MeasurementError as error:
+        failed.append(f"sampler-input eye: {error}")
+
+    # The lane deck holds only the deserialisers' first stages. Their energy
+    # comes from the one-lane run, whose figure is one deser16 and the word
+    # divider per 2 Gb/s bit: eight deserialisers at 16 Gb/s give the same
+    # figure, with the word divider counted eight times over.
+    try:
+        total, blocks = lane_energy(data, vcc, vdd, t_settle, t_end, int(round((t_end - t_settle) / UI)))
+        loads = blocks.pop("deserialisers_word_divider")
+        blocks["deserialiser_first_stages_in_lane"] = loads
+        blocks["deserialisers_word_divider"] = deser_energy(deser)
+        total += blocks["deserialisers_word_divider"] - loads
+        print(f"energy_pj_per_bit = {total:.3f}")
+        for name, value in blocks.items():
+            print(f"energy_{name}_pj_per_bit = {value:.3f}")
+    except (MeasurementError, bench.BenchError, ValueError) as error:
+        failed.append(f"energy: {error}")
+
+    for text in failed:
+        print(f"not measured, its row fails: {text}", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.BenchError, ValueError, FileNotFoundError) as error:
+    except (bench.BenchError, MeasurementError, ValueError, FileNotFoundError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -19,9 +19,11 @@ xofs smp smn corr vcc_afe gnd b_ofs offset_loop
 * local 8 GHz clock buffer
 xckb ck8p ck8n ckp ckn vcc_ckb gnd b_ck clock_buffer
 
-* even sampler (third latch) and odd sampler (clock swapped)
-xse smp smn ckp ckn dep den evp evn vcc_smp gnd b_se sampler
-xso smp smn ckn ckp dop don odp odn vcc_smp gnd b_so bl_odd sampler_ms
+* Even sampler (third latch) and odd sampler (clock swapped). The TIA
+* inverts, so the samplers take PA2's outputs swapped, and a sub-diode's
+* light on gives a high evp, odp and lane.
+xse smn smp ckp ckn dep den evp evn vcc_smp gnd b_se sampler
+xso smn smp ckn ckp dop don odp odn vcc_smp gnd b_so bl_odd sampler_ms
 xdace ce0 ce1 ce2 ce3 ce4 ce5 ce6 dep den vcc_smp vdd_dac gnd b_de threshold_dac
 xdaco co0 co1 co2 co3 co4 co5 co6 dop don vcc_smp vdd_dac gnd b_do threshold_dac
 

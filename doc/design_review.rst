@@ -82,3 +82,58 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - high
      - The strike hits the collectors of the even sampler's third latch, which are the sampler's outputs to the voter, in the latch's hold phase so that it overlaps the demultiplexer's sampling instant.
      - strike bench, place sampler_output (not run yet, because the lane does not reach its operating point).
+   * - L1
+     - The assembled lane has no working start: every DC method fails, and a power-up from zero leaves the offset loops unsettled for microseconds.
+     - high
+     - The lane starts from its DC operating point, found by a plain Newton iteration from starting values on every node: the blocks solved alone, one front end solved with its offset loop closed, and the cut-off HBTs of the dividers' reset latch started off. Each run proves its start before the first compared bit. Every try is recorded in the lane operating-point note.
+     - lane and strike benches (start_reference_error_pct, start_branch_error_pct, start_residual_mv, start_tia_reference_mv, the run fails beyond 2%, 10 mV or 5 mV); tests/test_lane_start.py starts the deck cold through a planted patch and sees the start check fail.
+   * - L2
+     - The lane deck held the eight deserialisers and the word divider, and its PWL photocurrent put a breakpoint every picosecond of each edge.
+     - high
+     - The lane deck ends at the converters, loaded by the deserialisers' first stages. Their energy comes from a deserialiser run at the same corner in the same command. Each edge of the photocurrent has two PWL corners and is shaped by an RC of the sub-diode's transit time in the bench.
+     - lane bench, which prints its time points, Newton iterations and CPU seconds a bit from ngspice's rusage.
+   * - L3
+     - The eye and noise benches replace the threshold DACs with ideal 160 µA sinks.
+     - high
+     - The real threshold_dac, started as the lane is.
+     - Not built yet; the eye and noise rows stay pending.
+   * - L4
+     - The converter gives no clk2 at the slow corners and has 96.7 mV of window margin at typical.
+     - high
+     - An HBT gain stage ahead of the level shift, and an inverter chain whose trip point a replica inverter sets.
+     - converter_op bench at every corner (converter_window, converter_lv_stress, converter_duty); the window margin stays open, see the converter note.
+   * - L5
+     - The beta-helper bias references were never shown to start from zero.
+     - medium
+     - Each block bench starts its bias reference from a cold start at every corner.
+     - converter_op bench prints its reference current after a cold start; the other block benches are not extended yet.
+   * - L6
+     - The benches were built line by line in Python.
+     - medium
+     - New benches are plain ngspice decks with .include and .param, and Python writes stimulus files and reads results.
+     - benches/lane.sp and benches/lane_start.sp.
+   * - L7
+     - rst stops the dividers, so a word-divider ring that powers up outside its Johnson states stays outside them.
+     - high
+     - Every ring stage and the load retiming cell are cleared statically by rst.
+     - deser bench, case bad_ring, at every corner with the clock held low and high.
+   * - L8
+     - The demultiplexers may sample within a gate delay of their input's transition.
+     - high
+     - The dividers' clock phases are to be chosen so that each level samples mid-bit. Not done yet: a typical lane run on the schematic, with the earlier converter, gave 0.008 of the bit at the first level and 0.043 at the second, although every lane carried its bits without error.
+     - lane bench, rows lane_demux1_margin and lane_demux2_margin (a fifth of the bit at that level on either side), pending.
+   * - L9
+     - A linear model cannot match the limiting PA2.
+     - high
+     - A limiter fitted from a DC sweep of PA1 and PA2 at each corner.
+     - The model is not built yet (row model_agreement).
+   * - L10
+     - A shared bias line would spread the DAC step.
+     - medium
+     - The DACs keep a current mirrored from iref at their own density under any bias change.
+     - The bias distribution is unchanged, so the dac rows at every corner cover it.
+   * - L11
+     - The energy table did not match the circuits.
+     - medium
+     - Each block is booked with its own supply probe, and the README's energy table comes from the lane run.
+     - lane bench, which prints the energy of each block group and the deserialisers' from their run.

@@ -147,3 +147,88 @@ def test_held_pattern_ends_high_then_low():
     assert times == sorted(times)
     assert points[-1] == (10e-9 + 2 * bench.HOLD, -1)
     assert points[-3] == (10e-9 + bench.HOLD, 1)
+
+
+def test_ordered_window_sorts_and_drops_repeats():
+    levels, passed = bench.ordered_window([0.60, 0.40, 0.5005, 0.50], [True, False, True, False])
+    assert levels == pytest.approx([0.40, 0.50, 0.60])
+    assert list(passed) == [False, False, True]
+    with pytest.raises(MeasurementError):
+        bench.ordered_window([0.4, np.nan], [True, True])
+    with pytest.raises(MeasurementError):
+        bench.ordered_window([0.4, 0.5], [True])
+    with pytest.raises(MeasurementError):
+        bench.ordered_window([0.4, 0.4], [True, True])
+
+
+def test_gates_for_levels_inverts_a_falling_map_in_either_order():
+    # level = 1.5 - 1.5 * gate, so 0.6 V needs 0.6 V on the gate
+    gates = np.linspace(0.2, 0.9, 8)
+    levels = 1.5 - 1.5 * gates
+    found, kept = bench.gates_for_levels(gates, levels, [0.6, 0.3, 2.0])
+    assert kept == pytest.approx([0.6, 0.3])
+    assert found == pytest.approx([0.6, 0.8])
+    found, _ = bench.gates_for_levels(gates[::-1], levels[::-1], [0.6, 0.3])
+    assert found == pytest.approx([0.6, 0.8])
+
+
+def test_gates_for_levels_rejects_a_garbled_map():
+    gates = np.linspace(0.2, 0.9, 8)
+    levels = 1.5 - 1.5 * gates
+    levels[3] = levels[1]
+    with pytest.raises(MeasurementError):
+        bench.gates_for_levels(gates, levels, [0.6])
+    with pytest.raises(MeasurementError):
+        bench.gates_for_levels(gates[:1], levels[:1], [0.6])
+    with pytest.raises(MeasurementError):
+        bench.gates_for_levels(gates, np.full(8, np.nan), [0.6])
+
+
+def test_reference_error_takes_the_worst_current_in_either_order():
+    solved = {"replica": 100.0, "tail": 400.0}
+    assert bench.reference_error({"replica": 101.0, "tail": 380.0}, solved) == (pytest.approx(5.0), "tail")
+    assert bench.reference_error({"replica": 90.0, "tail": 404.0}, solved) == (pytest.approx(10.0), "replica")
+    assert bench.reference_error({"tail": 404.0, "replica": 90.0}, dict(reversed(solved.items())))[1] == "replica"
+
+
+def test_reference_error_rejects_garbled_currents():
+    with pytest.raises(MeasurementError):
+        bench.reference_error({"replica": 100.0}, {"replica": 0.0})
+    with pytest.raises(MeasurementError):
+        bench.reference_error({"replica": np.nan}, {"replica": 100.0})
+    with pytest.raises(MeasurementError):
+        bench.reference_error({"replica": 100.0}, {"tail": 100.0})
+    with pytest.raises(MeasurementError):
+        bench.reference_error({}, {})
+
+
+def test_cpu_seconds_reads_rusage():
+    assert bench.cpu_seconds("Total analysis time (seconds) = 69.5004\n") == pytest.approx(69.5004)
+    assert bench.cpu_seconds("no rusage here") is None
+
+
+def test_bursts_run_whole_periods_inside_each_span():
+    points = bench.bursts(-1, 1, 0.5e-9, [(0.0, 1.6e-9), (3e-9, 4.5e-9)], phase=0.125e-9)
+    times = [point[0] for point in points]
+    assert times == sorted(times)
+    rises = [time for (time, value), (_, before) in zip(points[1:], points) if value == 1 and before == -1]
+    assert rises == pytest.approx([0.155e-9, 0.655e-9, 3.155e-9, 3.655e-9])
+    assert points[-1] == (pytest.approx(3.905e-9), -1)
+
+
+def test_bursts_reject_overlapping_spans():
+    with pytest.raises(MeasurementError):
+        bench.bursts(-1, 1, 0.5e-9, [(0.0, 2e-9), (1e-9, 3e-9)])
+    with pytest.raises(MeasurementError):
+        bench.bursts(-1, 1, 0.5e-9, [(2e-9, 1e-9)])
+
+
+def test_parse_voltages_reads_each_node():
+    log = "v(xh.xpath.sh) = 2.710181e-01\nv(outh) = 1.140000e+00\n"
+    voltages = bench.parse_voltages(log, ["outh", "xh.xpath.sh"])
+    assert voltages["xh.xpath.sh"] == pytest.approx([0.2710181])
+    assert voltages["outh"] == pytest.approx([1.14])
+    with pytest.raises(MeasurementError):
+        bench.parse_voltages(log, ["outl"])
+    with pytest.raises(MeasurementError):
+        bench.parse_voltages("v(outh) = nan\n", ["outh"])

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
-from mazlib import bench, prbs  # noqa: E402
+from mazlib import MeasurementError, bench, prbs  # noqa: E402
 
 
 def square(t, period, delay, low=0.0, high=1.2, edge=10e-12):
@@ -151,3 +151,110 @@ def test_strike_pwl_text_keeps_time_increasing():
     numbers = [float(x) for x in lane.pwl_text(times, values).split()]
     written = np.array(numbers[0::2])
     assert np.all(np.diff(written) > 0)
+
+
+def test_window_mean_known_answer_and_bounds():
+    t = np.linspace(0, 1e-9, 1001)
+    v = 2.0 * t / 1e-9
+    assert lane.window_mean(t, v, 0.2e-9, 0.6e-9) == pytest.approx(0.8, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        lane.window_mean(t, v, 0.8e-9, 1.2e-9)
+
+
+def start_data(residual_a=1e-3, residual_b=-2e-3, tref_drift=0.0, reference_scale=1.0, branch_scale=1.0):
+    """A settled-looking run: flat sampler inputs, references and bias currents."""
+    t = np.linspace(0, 40e-9, 4001)
+    data = {"time": t}
+    for sub, residual in zip("abc", (residual_a, residual_b, 0.0)):
+        data[f"v(xlane.xsr{sub}.smp)"] = np.full_like(t, 1.5 + residual)
+        data[f"v(xlane.xsr{sub}.smn)"] = np.full_like(t, 1.5)
+        data[f"v(xlane.xsr{sub}.tref)"] = 1.6 + tref_drift * (t < 20e-9)
+    reference = "@q.xlane.xsra.xtia.xqref.qnpn13g2[ic]"
+    divider = "@n.xlane.xdiv1.xmref.nsg13_hv_nmos[ids]"
+    branch = "@n.xlane.xbias.xbr3.xmcas.nsg13_hv_pmos[ids]"
+    solved = {reference: 49e-6, divider: 50e-6, branch: 50.2e-6}
+    # the reference is read before the clock starts at 5 ns, the branch before data at 20 ns
+    data[reference] = np.where(t < 5e-9, 49e-6 * reference_scale, 30e-6)
+    data[divider] = np.where(t < 5e-9, 50e-6, 41e-6)
+    data[branch] = np.where(t < 5e-9, 10e-6, 50.2e-6 * branch_scale)
+    return data, solved
+
+
+WINDOWS = ((4e-9, 4.9e-9), (19e-9, 20e-9), None, (22e-9, 40e-9))
+
+
+def settle(data, solved):
+    static, running, _, steady = WINDOWS
+    return lane.settledness(data, static, running, solved, steady)
+
+
+def test_settledness_known_answer():
+    data, solved = start_data()
+    reference, branch, residual, tref = settle(data, solved)
+    assert reference == pytest.approx(0.0, abs=1e-9)
+    assert branch == pytest.approx(0.0, abs=1e-9)
+    assert residual == pytest.approx(2e-3, rel=1e-6)
+    assert tref == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settledness_takes_the_worst_in_either_order():
+    data, solved = start_data(residual_a=-7e-3, residual_b=3e-3)
+    assert settle(data, solved)[2] == pytest.approx(7e-3, rel=1e-6)
+    data, solved = start_data(residual_a=3e-3, residual_b=7e-3)
+    assert settle(data, solved)[2] == pytest.approx(7e-3, rel=1e-6)
+
+
+def test_settledness_sees_low_currents_and_a_drifting_reference():
+    data, solved = start_data(reference_scale=0.96, branch_scale=1.03, tref_drift=8e-3)
+    reference, branch, _, tref = settle(data, solved)
+    assert reference == pytest.approx(0.04, rel=1e-6)
+    assert branch == pytest.approx(0.03, rel=1e-6)
+    assert tref == pytest.approx(8e-3, rel=1e-2)
+
+
+def test_settledness_fails_without_its_vectors():
+    data, solved = start_data()
+    del data["@n.xlane.xdiv1.xmref.nsg13_hv_nmos[ids]"]
+    with pytest.raises(MeasurementError):
+        settle(data, solved)
+    data, solved = start_data()
+    with pytest.raises(MeasurementError):
+        settle(data, {key: value for key, value in solved.items() if ".xbias.xbr" not in key})
+    data, solved = start_data()
+    with pytest.raises(MeasurementError):
+        settle(data, {key: 0.0 for key in solved})
+
+
+def test_sampling_margin_known_answer_and_edge():
+    t = np.linspace(0, 4e-9, 40001)
+    # data changes every 250 ps at 100 ps + k 250 ps; clock rises every 250 ps at 160 ps + k 250 ps
+    data = square(t, 500e-12, 100e-12, -0.2, 0.2, edge=5e-12)
+    clock = square(t, 250e-12, 160e-12, -0.2, 0.2, edge=5e-12)
+    setup, hold = lane.sampling_margin(t, data, clock, 0.5e-9, sample_rising=True)
+    assert setup == pytest.approx(60e-12, abs=2e-12)
+    assert hold == pytest.approx(190e-12, abs=2e-12)
+    setup, hold = lane.sampling_margin(t, data, clock, 0.5e-9, sample_rising=False)
+    assert setup == pytest.approx(185e-12, abs=2e-12)
+    assert hold == pytest.approx(65e-12, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        lane.sampling_margin(t, np.full_like(t, 0.2), clock, 0.5e-9)
+
+
+def test_code_lines_bits():
+    lines = lane.code_lines(65)
+    assert "rc0_0 one c0_0 1k" in lines and "rc5_6 one c5_6 1k" in lines
+    assert "rc2_1 0 c2_1 1k" in lines
+    assert len(lines) == 42
+    with pytest.raises(ValueError):
+        lane.code_lines(128)
+
+
+def test_cost_reads_rusage_and_fails_without_it():
+    log = ("Transient iterations = 2000\nTransient timepoints = 1000\n"
+           "Transient analysis time = 50.5\n")
+    spent = lane.cost(log, 100)
+    assert spent["points"] == pytest.approx(10.0)
+    assert spent["iterations"] == pytest.approx(20.0)
+    assert spent["seconds"] == pytest.approx(0.505)
+    with pytest.raises(bench.BenchError):
+        lane.cost("Transient timepoints = 1000\n", 100)

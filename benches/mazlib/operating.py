@@ -20,8 +20,27 @@ STATE_NODES = {
 }
 LATCH_SWING = 0.25
 
+# Each block's bias reference device, whose current shows that its bias is up
+REFERENCE_DEVICES = {
+    "tia": "q.{path}.xqref.qnpn13g2[ic]",
+    "postamp": "q.{path}.xqref.qnpn13g2[ic]",
+    "sampler": "q.{path}.xms.xbias.xqref.qnpn13g2[ic]",
+    "sampler_ms": "q.{path}.xbias.xqref.qnpn13g2[ic]",
+    "threshold_dac": "q.{path}.xqref.qnpn13g2[ic]",
+    "offset_loop": "n.{path}.xmref.nsg13_hv_nmos[ids]",
+    "voter": "n.{path}.xmref.nsg13_hv_nmos[ids]",
+    "demux2": "n.{path}.xmref.nsg13_hv_nmos[ids]",
+    "divider2": "n.{path}.xmref.nsg13_hv_nmos[ids]",
+    "clock_buffer": "n.{path}.xmref.nsg13_hv_nmos[ids]",
+    "cml_to_cmos": "n.{path}.xmb.nsg13_hv_nmos[ids]",
+    "bias": "n.{path}.xmn0.nsg13_hv_nmos[ids]",
+}
+
 BIAS_BRANCH = 50e-6
-BIAS_SHUNT = "1meg"
+# The shunt across each ideal bias source keeps a pin from running away in
+# the first Newton iterations. 1 Gohm moves the pin current by under 3 nA,
+# so a block's own solve is at its design current.
+BIAS_SHUNT = "1g"
 REFERENCE = 100e-6
 
 
@@ -174,13 +193,13 @@ def supply_level(net, vcc, vdd):
     return None
 
 
-def lane_boundary(vcc, vdd, code, photocurrent):
+def lane_boundary(vcc, vdd, code, photocurrent, rst=0.0):
     """Levels of the nets the lane deck drives from outside the lane at t = 0.
 
     Voltages are plain numbers, currents into a net are ('i', amperes). The
     clock pins start with clk8p low, from a 50 ohm source into 50 ohm to vcc.
     """
-    levels = {"clk8p": vcc - 0.25, "clk8n": vcc, "rst": 0.0, "irefp": ("i", REFERENCE)}
+    levels = {"clk8p": vcc - 0.25, "clk8n": vcc, "rst": rst, "irefp": ("i", REFERENCE)}
     for sampler in range(6):
         for b in range(7):
             levels[f"c{sampler}_{b}"] = vdd if (code >> b) & 1 else 0.0
@@ -281,6 +300,25 @@ def _port_line(index, net, known, boundary, vcc, vdd, bias_nets):
     return None, ("free",)
 
 
+# The bias block's branch outputs, whose cascode devices carry each branch's current
+BIAS_BRANCHES = 52
+BRANCH_DEVICE = "n.{path}.xbr{k}.xmcas.nsg13_hv_pmos[ids]"
+
+
+def reference_vector(cell, path):
+    """ngspice vector of the reference device's current of a block at path, None if it has none."""
+    template = REFERENCE_DEVICES.get(cell)
+    return None if template is None else "@" + template.format(path=path)
+
+
+def probe_vectors(cell, path):
+    """Currents a block solve reports: its reference device and, for the bias block, every branch."""
+    vectors = [reference_vector(cell, path)] if cell in REFERENCE_DEVICES else []
+    if cell == "bias":
+        vectors += ["@" + BRANCH_DEVICE.format(path=path, k=k) for k in range(BIAS_BRANCHES)]
+    return vectors
+
+
 def _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc):
     lines = [f"* {cell} in its lane context", f".include {header}"]
     lines += [f".include {path}" for path in includes]
@@ -296,6 +334,7 @@ def _block_deck(name, header, includes, cell, params, port_lines, ports, state, 
         "set filetype=ascii",
         "op",
         f"write {name}.raw",
+        *[f"print {vector}" for vector in probe_vectors(cell, "xblk")],
         "quit",
         ".endc",
         ".end",
@@ -303,8 +342,12 @@ def _block_deck(name, header, includes, cell, params, port_lines, ports, state, 
     return "\n".join(lines) + "\n"
 
 
-def solve_block(folder, name, deck_text):
-    """Run one block deck and return its node voltages."""
+def solve_block(folder, name, deck_text, probes=()):
+    """Run one block deck and return its node voltages.
+
+    Each of probes (vectors the deck prints) is also returned, under its own
+    name with the block's prefix xblk.
+    """
     folder = Path(folder)
     raw = folder / f"{name}.raw"
     if raw.exists():
@@ -314,11 +357,24 @@ def solve_block(folder, name, deck_text):
     low = log.lower()
     if "no convergence" in low and "op simulation(s) aborted" in low or "aborted" in low and not raw.exists():
         raise OperatingError(f"{name}: no operating point, see {folder / (name + '.log')}")
-    return read_raw(raw)
+    voltages = read_raw(raw)
+    for vector in probes:
+        voltages[vector] = bench.parse_measure(log, vector)
+    return voltages
 
 
 def lane_nodesets(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp", extra_includes=()):
-    """Solve every block of the lane deck in its context; return .nodeset lines.
+    """Solve every block of the lane deck in its context; return .nodeset lines."""
+    known, _ = solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck, extra_includes)
+    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(known.items())]
+
+
+def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp", extra_includes=()):
+    """Solve every block of the lane deck in its context.
+
+    Returns (voltages, references): the solved voltage of every lane node,
+    and the current of each block's bias reference device by its lane
+    vector name (see reference_vector).
 
     The deck must already be written in folder. Blocks are solved in the order
     the deck lists them, so each block sees its drivers' solved outputs. The
@@ -342,6 +398,7 @@ def lane_nodesets(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp
         bias_nets.update(n for n in nodes[1:] if supply_level(n, vcc, vdd) is None)
 
     known = {}
+    references = {}
     cache = {}
     solved = 0
     for path, cell, params, nodes in others + bias_blocks:
@@ -363,11 +420,12 @@ def lane_nodesets(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp
             solved += 1
             print(f"operating point: {path} ({cell})", flush=True)
             deck_text = _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc)
-            cache[key] = solve_block(work, name, deck_text)
+            cache[key] = solve_block(work, name, deck_text, probe_vectors(cell, "xblk"))
         _map(cache[key], path, nodes, known)
+        for solved_vector, lane_vector in zip(probe_vectors(cell, "xblk"), probe_vectors(cell, path)):
+            references[lane_vector] = cache[key][solved_vector]
 
-    lines = [f".nodeset v({node})={value:.6g}" for node, value in sorted(known.items())]
-    return lines
+    return known, references
 
 
 def _map(voltages, path, nodes, known):
@@ -382,3 +440,44 @@ def _map(voltages, path, nodes, known):
         else:
             continue
         known.setdefault(target, value)
+
+
+def npn_instances(cells, top_instances):
+    """Every npn13G2 below the top instances: (instance path, (collector, base, emitter) nets)."""
+    found = []
+
+    def walk(cell, path, nets):
+        for inst in cells[cell].instances:
+            nodes = [_resolve(node, path, nets) for node in inst.nodes]
+            if inst.cell == "npn13g2":
+                found.append((f"{path}{inst.name}", tuple(nodes[:3])))
+            elif inst.cell in cells:
+                child = cells[inst.cell]
+                if len(child.ports) != len(nodes):
+                    raise OperatingError(f"{path}{inst.name}: {len(nodes)} nodes for {len(child.ports)} ports")
+                walk(inst.cell, f"{path}{inst.name}.", dict(zip(child.ports, nodes)))
+
+    for inst in top_instances:
+        if inst.cell in cells:
+            child = cells[inst.cell]
+            walk(inst.cell, f"{inst.name}.", dict(zip(child.ports, inst.nodes)))
+    return found
+
+
+def cut_off(devices, voltages, vcc, vdd, limit=0.25):
+    """Instance paths of the npn13G2 whose base-emitter voltage is below limit.
+
+    Such a device does not converge from ngspice's junction starting guess,
+    so the lane starts it with the instance flag off.
+    """
+    result = []
+    for path, (_, base, emitter) in devices:
+        levels = []
+        for net in (base, emitter):
+            level = supply_level(net, vcc, vdd) if net not in voltages else voltages[net]
+            if level is None:
+                raise OperatingError(f"no solved level for {net} of {path}")
+            levels.append(level)
+        if levels[0] - levels[1] < limit:
+            result.append(path)
+    return result

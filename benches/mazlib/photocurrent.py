@@ -130,3 +130,38 @@ def write_pwl(path, times, currents, name="photocurrent"):
     lines += [f"+ {t:.9e} {i:.9e}" for t, i in zip(times, currents)]
     lines += ["+ )", f".ends {name}", ""]
     Path(path).write_text("\n".join(lines))
+
+
+def corner_pwl(bits, ui, i_one, i_zero, t_start, ramp, initial=None):
+    """Return (times, currents) of an NRZ current with two PWL corners an edge.
+
+    The current sits at initial (the average of i_one and i_zero unless given)
+    until t_start and then takes each bit's level for one ui, moving
+    linearly over ramp at the start of every bit whose level differs from the
+    one before. A bench shapes it further with its own filter, so the PWL
+    adds only two breakpoints an edge.
+    """
+    values = _check_bits(bits)
+    ui = _positive(ui, "ui")
+    ramp = _positive(ramp, "ramp")
+    if ramp >= ui:
+        raise ValueError(f"ramp {ramp!r} must be shorter than ui {ui!r}")
+    i_one = _finite(i_one, "i_one")
+    i_zero = _finite(i_zero, "i_zero")
+    t_start = _finite(t_start, "t_start")
+    if t_start <= 0:
+        raise ValueError(f"t_start must be positive, got {t_start!r}")
+    level = 0.5 * (i_one + i_zero) if initial is None else _finite(initial, "initial")
+
+    times = [0.0]
+    currents = [level]
+    for index, bit in enumerate(values):
+        target = i_one if bit else i_zero
+        if target != level:
+            begin = t_start + index * ui
+            times += [begin, begin + ramp]
+            currents += [level, target]
+            level = target
+    times.append(t_start + len(values) * ui)
+    currents.append(level)
+    return np.array(times), np.array(currents)

@@ -13,19 +13,21 @@ The HBT circuits run from VCC = 2.5 V and the CMOS bias, DAC switches, converter
 
 ## Results
 
-Every figure below is a schematic figure from ngspice 45 with the kit's models, run on this machine. No layout is drawn yet, so no figure comes from an extracted layout, and no model exists yet. The transistor lane does not yet reach its DC operating point (doc/notes/lane_operating_point.md), so the rows that the lane measures have no figure.
+Every figure below is a schematic figure from ngspice 45 with the kit's models, run on this machine. No layout is drawn yet, so no figure comes from an extracted layout, and no model exists yet. The transistor lane starts from its DC operating point, found from the blocks' own solves, and proves its start in every run before the first compared bit (doc/notes/lane_operating_point.md).
 
 | quantity | figure | specification | run |
 |---|---|---|---|
-| transistor lane, PRBS7 at 16 GBd, 100 µApp | no figure: the lane's operating point does not converge | error-free, at least 254 bits | benches/lane.py |
+| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | see "Lane runs" below | error-free, at least 254 bits | benches/lane.py |
 | threshold DAC reach, low / high | 102.4 / 101.2 mV typical, 92.1 mV worst (fast_cold) | at least 80 mV | benches/dac.py, every corner |
 | threshold DAC largest step | 1.615 mV typical, 1.809 mV worst (slow_hot) | at most 2 mV | benches/dac.py, every corner |
 | sampler-input eye, 100 µApp | 266 mVppd, 0.89 UI typical; 208 mVppd, 0.87 UI slow_hot; 301 mVppd, 0.87 UI slow_cold | at least 120 mVppd and 0.55 UI, extracted | benches/frontend.py eye, 254 bits |
 | input-referred noise, 10 MHz to 12 GHz | 0.85 µA rms typical, 0.68 slow_hot, 0.82 slow_cold | at most 1.5 µA rms, extracted | benches/frontend.py noise |
 | smallest HBT tail VCE in the front end | 0.36 V (slow_cold) | at least 0.3 V | benches/frontend.py op, every corner |
 | residual offset at the sampler inputs | 1.16 mV worst (fast_hot) | at most 10 mV | benches/frontend.py op, every corner |
-| deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each | error-free, at least 256 bits, every corner | benches/deser.py |
-| energy | about 21 pJ/bit at typical, an estimate summed by hand from the unit benches' block currents, not a lane run | at most 32 pJ/bit | unit benches |
+| deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each; also from a word-divider ring started outside its Johnson states | error-free, at least 256 bits, every corner | benches/deser.py, both cases |
+| converter window margin | 124.9 mV typical, 47.7 slow_hot, 42.0 slow_cold, 155.3 fast_hot, 127.8 fast_cold (open at the slow corners) | at least 100 mV | benches/converter_op.py |
+| converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | benches/converter_op.py |
+| energy | see "Lane runs" below | at most 32 pJ/bit | benches/lane.py with benches/deser.py |
 
 doc/plots holds the input network's loss (channel_loss.png) and the sampler-input eye of the front-end bench at typical (eye_frontend_typical.png). The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
 

@@ -2,23 +2,42 @@
 
 ## Design
 
-cml_to_cmos takes a CML-C pair (inp, inn) and gives a CMOS signal on out. Two npn13G2 followers (two emitters each, 0.25 mA an emitter) drop the inputs by one VBE, and a 2 kΩ rppd resistor under each follower drops them further to shp and shn. An lv NMOS sink under each resistor sets the current and so the size of the shift. The CMOS stage is a self-biased complementary differential amplifier on vdd (NMOS and PMOS pairs whose tails are gated by the amplifier's own bias node), followed by two inverters.
+cml_to_cmos takes a CML-C pair (inp, inn) and gives a CMOS signal on out. The signal path (cml_to_cmos_path) has four parts:
 
-The sink current comes from a replica. ibias (50 µA) is sunk in an sg13_hv_nmos diode and mirrored into 2.5 kΩ from vcc, which puts rcm at the level of a CML-C output with 0.25 V of swing. A one-emitter follower at half current with a 4 kΩ resistor copies the shift to rep. A quarter-size copy of one half of the CMOS stage, with its input tied to its own bias node, gives the stage's trip point on x. A small self-biased amplifier compares rep with x and drives the gates of the replica sink and both main sinks, so shp and shn sit at the trip point at every corner and supply. The 0.1 pF MIM capacitor on g is the dominant pole of this loop.
+1. Two one-emitter npn13G2 followers (0.1 mA each) drop the inputs by one VBE.
+2. A limiting npn13G2 pair on a 0.45 mA tail switches its current between two 1.5 kΩ rppd loads, so its collectors swing 0.68 V at typical, about twice the 0.25 V CML-C input and more than three times the 0.2 V class minimum.
+3. A two-emitter follower on the collector cn of the device driven by inp, then a 2.5 kΩ rppd shift resistor to sh, bypassed by 400 fF of MIM for the edges. An lv NMOS sink on sh, whose gate g the replica loop drives, sets the current and so the size of the shift.
+4. A chain of five plain inverters from sh to out.
+
+The sink current comes from a replica loop that holds sh at the trip point of the chain's first inverter. Its parts are:
+
+| part | function |
+|---|---|
+| xmb | sinks ibias (50 µA) in an sg13_hv_nmos diode, about 0.85 V to 1.0 V over the corners. Every hv mirror of the block copies it |
+| xrr1, xrr2, xmr, xrd | 150 µA in 1.5 loads from vcc, so rl sits at the collectors' mid level. xrd brings the mirror xmr to the tail's drain voltage |
+| xqr, xrs1, xrs2, xms | a one-emitter follower and twice the shift resistor at half the current, so rep sits at the mid level of sh |
+| xtrip | a copy of the chain's first inverter with its input on its output, which gives the trip point on x |
+| xamp, xcg | a self-biased complementary amplifier compares rep with x and drives g. The 0.1 pF MIM capacitor on g is the loop's dominant pole |
+
+Because the pair limits, its collectors' levels do not depend on the input common mode, so the replica needs no copy of the input. The loop's amplifier has a finite gain and the chain's window is not centred on its trip point, so xrr2 is 57 mV short of half a load. That puts the running common mode near the centre of the measured windows, which lie 10 mV to 45 mV below the trip point.
 
 | port | description |
 |---|---|
 | inp, inn | CML-C input, taken only by HBT bases |
 | out | CMOS output, follows inp |
-| vcc | 2.5 V, followers, replica and the ibias mirror |
-| vdd | 1.2 V, sinks, CMOS stage and inverters |
-| ibias | 50 µA sunk in the hv NMOS diode (about 1 V) |
+| vcc | 2.5 V, followers, gain stage and replica |
+| vdd | 1.2 V, sinks, loop amplifier and inverters |
+| ibias | 50 µA sunk in the hv NMOS diode |
 
-The only nodes that reach lv devices are shp, shn and rep, and they sit near 0.62 V with 0.1 V to 0.125 V of swing, so the lv devices stay within vdd in steady operation. The level-shift nodes are `shp`, `shn` and `rep`, the loop output is `g` and the trip reference is `x`, for example `v(xcv0.shp)`.
+The nodes you will want to probe are `xpath.sh` (the chain's input), `rep`, `x` and `g`, for example `v(xcv0.xpath.sh)`. Only sh, rep and the chain reach lv devices from the vcc side, and they stay below vdd in steady operation. The hv devices carry the follower sinks and the tail, whose drains sit between 0.6 V and 1.95 V.
+
+The followers xqs and xqr have their bases fed from the 1.5 kΩ loads or their replica, which the project counts as a high impedance, so they must stay under 1.4 V collector to emitter. xrc (0.8 kΩ) in the collector of xqs, and twice that in xqr's, take up part of the 0.68 V swing. At fast_hot, where the shift current is highest, the same drop forward-biases the base-collector junction of xqs by 0.31 V when cn is high.
 
 ## Window and duty cycle
 
-The window is the range of input common mode of the CMOS stage over which its output (after the inverters) still toggles rail to rail within 10% of vdd and keeps its high time within 10% of the 500 ps bit. It is found by a sweep of copies of the stage in 20 mV steps, each driven with 0.1 V a side (the 0.2 V single-ended class minimum) of alternating data at 2 Gb/s through 2 kΩ. The margin is the distance from the stage's measured common mode to the nearer window edge.
+The window is the range of the chain's input common mode over which the converter's output still toggles rail to rail within 10% of vdd and keeps its high time within 10% of the 500 ps bit. Because the gain stage is now part of the converter, the window is measured on the whole signal path, driven at its pins with the class minimum of 0.2 V single-ended, so the chain gets the swing that the gain stage makes of the weakest legal input. Copies of cml_to_cmos_path are each held at one sink gate voltage, which a DC map of the stage level against the gate chooses for 20 mV steps within ±0.32 V of the operating common mode, and the common mode of each copy is read as the mean of its sh. Two windows are found: the data window at 2 Gb/s alternating data with the deserialiser's d input and 5 fF as load, and the clock window at 2 GHz with nine clock inputs and 40 fF. The data converters are measured against the data window and the clk2 converter against the clock window. A window that reaches the end of the sweep is reported, because its margin is then only a lower bound.
+
+The earlier definition drove copies of the CMOS stage alone with 0.1 V a side through 2 kΩ, which would leave out the gain stage and the level shift's edges, and it had no clock window. The new one is stricter on both counts.
 
 The duty-cycle error is |t_high − t_nominal| / 500 ps, where t_high is the mean time above vdd/2. t_nominal is 500 ps for alternating data at 2 Gb/s and 250 ps for the 2 GHz clock. The bench prints the larger of the two as duty_error_pct.
 
@@ -26,51 +45,93 @@ The duty-cycle error is |t_high − t_nominal| / 500 ps, where t_high is the mea
 
 benches/converter_op.py runs two data converters behind demux2 (clocked at 2 GHz CML-F from a bench pair with followers, 1100 data at 4 Gb/s, so both outputs alternate at 2 Gb/s) and a clk2 converter behind a bench CML-C pair at 2 GHz. The data outputs drive a copy of deser16's d input and 50 µm of route. The clk2 output drives nine clock inputs (eight deserialisers and the word divider) and 40 fF of route. Each converter gets 50 µA with 1 MΩ in parallel. If circuits/demux2.sp is missing, bench CML pairs drive the data converters.
 
-The supplies ramp from zero in 1 ns and the transient starts without an operating point. The loop settles by about 10 ns, and the running figures are taken from 30 ns to 36 ns. After 36 ns every input is held high for 3 ns and then low for 3 ns, and the lv stress is read from the mean of each node over the last 200 ps of each state. Each of the three outputs must toggle rail to rail (within 10% of vdd) at its own rate. The bench prints the common-mode, stress and current figures after the run in place and the window after the sweep. Only then does it exit with an error that names any output that does not toggle, so a failing corner still gives the other figures. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir /tmp/run`. A run takes 2 to 2.5 CPU minutes.
+The supplies ramp from zero in 1 ns and the transient starts without an operating point, with every input held still until 20 ns, as the lane's reset holds its dividers. The reference currents of each converter (the replica sink, which the loop sets, and the tail, which the hv mirror sets) are read from 19 ns to 20 ns and compared with a DC solve of one converter with its inputs held. They must agree within 2%. The patterns start at 20 ns, and the running figures are taken from 30 ns to 36 ns. After 36 ns every input is held high for 3 ns and then low for 3 ns, with the demux2 clock at rest through the last third of each hold, and the swing of sh is read from the mean over 200 ps that end 100 ps before the next input edge. Each of the three outputs must toggle rail to rail (within 10% of vdd) at its own rate.
+
+The lv stress is read from a DC solve of two converters held in opposite input states (inp at vcc and inn 0.25 V below, then swapped), each loaded by nine clock inputs. This is the settled operating point itself, so neither edge overshoot nor the slow tails of a transient hold enter it.
+
+The transient runs with a 2 ps maximum step. At fast_hot, demux2 with its bench drivers stops at a clock edge with a 5 ps step even with no converter in the deck (see the design failures), and it runs with 2 ps.
+
+The bench prints the figures after the run in place, the reference check and the window after the sweep. Only then does it exit with an error that names any output that does not toggle or any reference that did not start, so a failing corner still gives the other figures. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir build/converter/typical`. A corner takes 5.5 to 6 CPU minutes, about 2 for the transient and 3 to 4 for the window sweep.
 
 | figure | meaning |
 |---|---|
 | window_margin_mv | distance of the stage's common mode from the nearer window edge, worst converter |
-| window_low_mv, window_high_mv | window edges of the data converter's stage |
+| window_low_mv, window_high_mv | data window edges about the first data converter |
+| clock_window_low_mv, clock_window_high_mv | clock window edges about the clk2 converter |
 | stage_cm_mv | lowest stage common mode of the three converters |
-| lv_over_vdd_mv | largest settled (DC) voltage across two terminals of any lv device in the converters and their loads, in either data state, less vdd |
-| lv_shift_over_vdd_mv | the same for the lv devices on shp, shn and rep only |
+| stage_side_mv | smallest settled half swing of sh, in the held states |
+| lv_over_vdd_mv | largest DC voltage across two terminals of any lv device in the converters and their loads, in either input state, less vdd |
+| lv_shift_over_vdd_mv | the same for the lv devices on sh and rep only |
+| ref_replica_ua, ref_tail_ua | DC solve of the reference currents |
+| ref_start_error_pct | largest difference between a reference current after the cold start and its DC solve |
 | duty_error_pct | worse of duty_data_pct and duty_clock_pct |
-| vcc_ma, vdd_ma | mean supply current of one converter |
+| vcc_ma, vdd_ma | mean supply current of one converter while running |
 
 ## Results
 
-Schematic figures of benches/converter_op.py with demux2 as the driver. At slow_hot the clk2 output stays low (0.05 V at most), and at slow_cold none of the three outputs toggles, so those corners print no duty figures and the bench fails. At fast_hot ngspice stops at 5.3 ns, so that corner gives no figures. The window margin is below the 100 mV that the converter needs at typical and slow_hot.
+Schematic figures of benches/converter_op.py with demux2 as the driver. Every output toggles rail to rail at every corner, the fast_hot run starts, and the references reach their DC solve from the cold start. The window margin meets 100 mV at typical, fast_hot and fast_cold and falls short at slow_hot and slow_cold (see the design failures).
 
-| figure | typical | fast_cold | slow_hot | slow_cold | fast_hot |
+| figure | typical | slow_hot | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| window_margin_mv | 96.7 | 165.0 | 16.2 | none | none |
-| window (V) | 0.45 to 0.73 | 0.45 to 0.83 | 0.43 to 0.63 | no level passes | |
-| stage_cm_mv | 604 | 615 | 599 | 592 | |
-| lv_over_vdd_mv | 0.0 | 0.0 | 0.0 | 0.1 | |
-| lv_shift_over_vdd_mv | -4.2 | -3.8 | -3.9 | 0.1 | |
-| duty_error_pct | 9.78 (clk2) | 2.61 (clk2) | no clk2 | no output | |
-| duty_data_pct | 3.52 | 2.57 | 5.70 | no output | |
-| vcc_ma, vdd_ma | 1.22, 0.23 | 1.43, 0.30 | 1.07, 0.13 | 0.95, 0.03 | |
+| window_margin_mv | 124.9 | 47.7 | 42.0 | 155.3 | 127.8 |
+| data window (V) | 0.476 to 0.732 | 0.449 to 0.674 | 0.486 to 0.637 | 0.503 to 0.827 | 0.497 to 0.790 |
+| clock window (V) | 0.482 to 0.744 | 0.490 to 0.646 | 0.516 to 0.612 | 0.507 to 0.834 | 0.522 to 0.800 |
+| stage common mode, data and clk2 (V) | 0.606, 0.615 | 0.587, 0.598 | 0.557, 0.570 | 0.671, 0.678 | 0.661, 0.654 |
+| stage_side_mv | 292 | 310 | 309 | 271 | 264 |
+| lv_over_vdd_mv | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lv_shift_over_vdd_mv | −0.2 | −0.2 | 0.0 | −10.3 | −0.9 |
+| duty_data_pct, duty_clock_pct | 0.77, 1.45 | 2.05, 3.56 | 0.71, 1.69 | 0.71, 1.45 | 2.22, 1.37 |
+| vcc_ma, vdd_ma | 1.29, 0.78 | 1.22, 0.70 | 1.15, 0.67 | 1.47, 1.00 | 1.39, 0.90 |
+| replica after start, DC solve (µA) | 156.53, 156.56 | 135.33, 135.23 | 115.56, 115.62 | 209.26, 209.22 | 186.05, 186.12 |
+| tail after start, DC solve (µA) | 461.40, 461.88 | 459.42, 461.00 | 446.69, 447.04 | 474.56, 475.63 | 465.29, 465.48 |
+| ref_start_error_pct | 0.10 | 0.34 | 0.19 | 0.22 | 0.04 |
+| CPU s (transient, sweep, whole bench) | 120, 184, 307 | 91, 164, 262 | 91, 141, 240 | 130, 194, 329 | 121, 193, 318 |
 
-lv_over_vdd_mv is 0.0 mV at the corners where the outputs toggle, because the largest settled voltage is that of a device from vdd to ground, and 0.1 mV at slow_cold. At slow_cold the window sweep finds no passing level at all.
+lv_over_vdd_mv is 0.0 mV because the largest DC voltage is that of a device from vdd to ground. The nearest window edge is the data window's upper edge at typical, fast_hot and fast_cold, and the clock window's upper edge at slow_hot and slow_cold. In a DC solve the followers xqs stay at or below 1.38 V collector to emitter (slow_cold), the gain stage's devices below 1.77 V with their bases on the followers' emitters, and the input followers at one VBE. At typical a converter takes 4.2 mW.
 
 ## Design failures
 
-**Narrow window of a single-ended stage.** The stage's output level moves with its input common mode, and the first inverter slices it at a fixed threshold. The output stops toggling below 0.33 V and above 0.81 V at typical, and the duty cycle leaves its 10% band at 0.45 V and 0.73 V. A fully differential first stage (two amplifiers with swapped inputs, then a third) was tried and gave a narrower window (0.55 V to 0.77 V) and 24% duty error at 2 GHz, so it was not kept.
+**Narrow window of a single-ended stage.** The first stage was a self-biased complementary differential amplifier followed by two inverters. Its output level moves with its input common mode, and the first inverter slices it at a fixed threshold. The output stops toggling below 0.33 V and above 0.81 V at typical, and the duty cycle leaves its 10% band at 0.45 V and 0.73 V. A fully differential first stage (two amplifiers with swapped inputs, then a third) was tried and gave a narrower window (0.55 V to 0.77 V) and 24% duty error at 2 GHz, so it was not kept.
 
-**Operating point with demux2.** With demux2 and the converters in one deck, the operating point failed (NaN in the bench drivers, whose bases were set by B sources, and then no convergence with plain sources either). The bench now ramps the supplies and starts with uic.
+**Operating point with demux2.** With demux2 and the converters in one deck, the operating point failed (NaN in the bench drivers, whose bases were set by B sources, and then no convergence with plain sources either). The bench ramps the supplies and starts with uic.
 
-**Slow start of the loop.** At power-up the sinks are off and shp, shn and rep follow the follower emitters to about 1.85 V, above vdd, until g has risen. With 0.22 pF on g this lasted about 14 ns at typical and more than 20 ns at slow_hot, because the self-biased amplifier slews g at 25 mV/ns to 35 mV/ns. A larger amplifier and 0.1 pF bring it to about 8 ns at slow_hot. Steady operation is within vdd, but the start-up stress on the sinks' drains and the stage's gates is not covered.
+**Slow start of the loop.** At power-up the sinks are off and sh and rep follow the follower emitters above vdd until g has risen. The self-biased amplifier slews g at 25 mV/ns to 35 mV/ns, and 0.1 pF on g brings the start to about 8 ns. Steady operation is within vdd, but the start-up stress on the sinks' drains and the chain's input is not covered.
 
-**No clock at slow corners.** At slow_hot and slow_cold the clk2 converter does not toggle at 2 GHz. The stage's output swings only from 0.14 V to 0.78 V at slow_hot, and the inverters do not restore it into nine clock inputs and 40 fF. The data converters, which toggle at 1 GHz at most, still give full swing at slow_hot but not at slow_cold. This is open.
+**Overshoot at the output.** The output inverter's fast edges kick the output about 30 mV to 80 mV beyond the rails through the gate-drain capacitance. The stress limit concerns the settled operating point, so the figure is read from a DC solve of both input states, and edge overshoot is not counted.
 
-**Start-up failure at fast_hot.** The transient stops at 5.3 ns at fast_hot with a time step too small at the follower xqn of the second data converter. The outputs of demux2 sit at vcc until about 5.3 ns and then step down, and this step is where the run fails. `.option rshunt=1e9`, `method=gear` and `reltol=0.003` each fail at the same point (5.1 ns to 5.35 ns). This is open.
+**First complementary stage: no clock at slow corners, no output at slow_cold.** With the complementary stage, clk2 did not toggle at slow_hot (its amplifier swung 0.14 V to 0.78 V) or slow_cold, and at slow_cold no output toggled, because the trip point (0.57 V) is close to the threshold of both lv devices at -40 °C and the stage stacks four devices on 1.14 V. A feedback resistor across the first inverter centred the amplifier and gave a clock at slow_hot but not at slow_cold. A chain of five plain inverters, with its input held at an inverter's trip point, toggled at every corner with 0.3 V a side and at the slow corners with 0.2 V a side. This led to the gain stage and the inverter chain described above.
 
-**Overshoot at the output.** The output inverter drives a light load (one small inverter and 5 fF), and its fast edges kick the output about 30 mV to 80 mV beyond the rails through the gate-drain capacitance. An earlier lv_over_vdd_mv took the transient maximum and so reported this overshoot. The stress limit concerns the settled operating point, so the figure is now read in the two held data states, and edge overshoot is not counted.
+**Start-up failure at fast_hot.** The first converter's run stopped at 5.3 ns at fast_hot ("timestep too small" after "The temperature limiting function received NaN"), naming the converter's follower xqn. The cause is not in the converter, which was only the device named when the Newton solve failed. With every converter removed from the deck, demux2 and its bench drivers stop at the same time, 5.3475 ns, naming demux2's tail xqt, and with self-heating off on every HBT they stop there at demux2's node pgate. Holding the clock still lets the run pass. With the clock started at 15 ns, after demux2's bias had settled, the run stopped 0.65 ns later, so the clock edges at fast_hot cause it and not the bias start. The run passes with a maximum step of 1 ps or 2 ps, and `method=gear` fails earlier (5.1 ns), so it is a Newton solve in demux2's latch at a clock edge that fails or not with the step history. `.option rshunt=1e9` and `reltol=0.003` had failed as well. The bench now runs with a 2 ps maximum step, which costs about twice the time points, and any deck with demux2 at fast_hot needs the same until demux2 converges with the usual step.
 
-**Stage too slow for the 2 GHz clock.** In a bench of the stage alone (±0.1 V a side at its trip point through 2 kΩ, nine clock pins and 40 fF), the amplifier's output at slow_hot rises at only about 4 mV/ps and swings 0.09 V to 0.84 V, and its balanced level sits 33 mV below the trip point of the first inverter (0.547 V against 0.580 V). A wider amplifier does not help, because its own drain capacitance grows with it. A feedback resistor across the first inverter (rppd, 0.5 µm by 30 µm) centres the amplifier on that inverter's trip point, and with three more inverters (3/9, 9/12 and 12/24 µm) the clock toggles rail to rail with a duty error of +1.2% at slow_hot, -1.0% at fast_cold, -0.4% at typical and +0.4% at fast_hot. At slow_cold it still does not toggle, and smaller feedback resistors stop it at slow_hot too. This stage is not yet in cml_to_cmos.
+**Replica load current.** The first replica put 100 µA into two loads with the hv mirror's drain at about 2.2 V, while the tail's drain sits at 0.6 V to 1.2 V. Channel-length modulation made the replica current 7% high, and the stage sat 21 mV to 31 mV above the trip point. A resistor in the mirror's drain brings it to the tail's drain voltage, and the offset fell to 9 mV to 23 mV in a DC solve. In the running converters the common mode still sat above the centre of the measured windows, which moved with each change of the chain and of the bypass capacitor, so xrr2 was shortened by 57 mV in four steps.
 
-**No output at slow_cold.** In the bench at slow_cold, lane0, lane1 and clk2 all stay at 0 V, although shp and shn swing from 0.49 V to 0.70 V about 0.596 V. In a bench of the stage alone at slow_cold, the complementary stage gives no output even with 0.4 V a side, with or without the feedback resistor. The trip point (0.57 V) is close to the threshold of both lv devices at -40 °C, and the stage stacks four devices on 1.14 V, so its current is too small.
+**Swing lost in the shift sink.** With a 0.4 mA tail and 1.24 kΩ loads, the sink's output conductance took 0.1 V of the 0.46 V swing at sh (the lv NMOS current rose 44 µA over the 0.36 V swing at fast_hot), leaving 0.18 V a side at fast_hot and 0.19 V at typical. Longer sinks helped little (0.195 V at fast_hot with 8 µm by 1 µm), because the lv NMOS keeps a high output conductance even at 3 µm. The tail went to 0.45 mA and the loads to 1.5 kΩ, which gives 0.26 V to 0.32 V a side. The larger swing put xqs at 1.56 V collector to emitter at slow_cold, so xrc was added. A first try of xrc with the smaller swing (0.6 kΩ) forward-biased xqs's base-collector junction by 0.24 V at fast_hot, where the shift current is highest, and 0.8 kΩ now gives 1.39 V at slow_cold and 0.31 V forward at fast_hot.
 
-A chain of five plain inverters (2/4, 2/4, 5/10, 10/20 and 20/40 µm), with its input held at an inverter's trip point through 2 kΩ, toggles rail to rail into nine clock pins and 40 fF at 2 GHz at every corner once it gets 0.3 V a side. Its duty error is then -1.6% to -4.4%. With 0.2 V a side it toggles at slow_cold (-0.8%) and slow_hot (-4.4%), the only corners tried. With 0.15 V or less it does not keep up at slow_cold. A tailless NMOS pair with a PMOS mirror load, followed by an inverter with a feedback resistor, toggles at slow_cold with 0.1 V a side when its input sits 0.1 V to 0.2 V above an inverter's trip point, but its duty error is -10% to -13%. The fix these results point to is a gain of about two ahead of the CMOS stage. A pair driven straight from inp and inn cannot give it, because its bases sit near vcc and larger swing would saturate it. One way is an npn13G2 pair with rppd loads on the follower outputs, whose collectors feed the level shift through a second pair of followers. The bias loop then needs a replica of the pair's load drop, and the CMOS stage becomes the plain inverter chain with an inverter as its trip replica. It should get at least 0.2 V a side. This has not been built.
+**Chain duty cycle at slow_cold.** With PMOS twice NMOS in every inverter, the clk2 duty error at slow_cold was 13% (high time 185 ps), because the path to a rising output, through three PMOS, took 50 ps longer than the path to a falling one. PMOS three times NMOS brought it to 1.7% at slow_cold and 2.8% to 4.5% at the other corners in a bench of one converter.
+
+**Slow tail on the chain's input.** With 30 fF across the shift resistor, sh took 70% of each step at once and the rest with a time constant of several hundred picoseconds, and the first inverter's delay followed that tail. 100 fF cut the data duty error at ±50 mV of offset at slow_cold from 37% and 20% to 23% and 16%, and 400 fF, which passes about 95% of each step, widened the windows by a further half (see the table under the next entry). 600 fF gave no more. The remaining tail is a data-dependent shift of sh of about 5% of its swing.
+
+**Window of the inverter chain.** This is open at the slow corners. The clock windows are 96 mV wide at slow_cold and 156 mV at slow_hot, centred 6 mV and 30 mV below the clk2 converter's common mode, so the margin is 42 mV and 48 mV there (see Results). The kept chain with 100 fF across the shift resistor and xrr2 25 mV short gave 83 mV at typical, 51 mV at slow_hot, 28 mV at slow_cold, 98 mV at fast_hot and 91 mV at fast_cold. With 400 fF and xrr2 40 mV short it gave 112 mV, 36 mV, 27 mV and 144 mV at the first four. The cause is the first inverter's delay, which depends steeply on how far its input swings beyond its trip point. At slow_cold the trip point (0.58 V) sits close to both lv thresholds on 1.14 V, so 100 mV of common-mode offset removes about a third of the overdrive on one edge and adds it to the other. Each change below was measured on the whole path at the class minimum input, as the data duty error at offsets from the trip point:
+
+| chain or change | typical, −100 mV and +100 mV | slow_cold |
+|---|---|---|
+| 2/6, 2/6, 5/15, 10/30, 20/60, 30 fF across the shift resistor, 0.24 V a side | | −50 mV: 37%, +50 mV: 20%, clock fails at +7 mV |
+| the same with 100 fF | 21%, 22% (9%, 10% at ±50 mV) | −50 mV: 23%, +50 mV: 16% |
+| the same with 1.5 kΩ loads, 0.29 V a side | 14%, 17% | −40 mV: 14%, +64 mV: 14% |
+| 2/6, 1/3, 3/9, 8/24, 20/60 | 7%, 16%, centred 30 mV low | −93 mV: 18%, +116 mV: 27% |
+| 2/6, 0.5/1.5, 2/6, 6/18, 20/60 | 0%, 19%, centred 90 mV low | −93 mV: 4%, +116 mV: 32% |
+| 2/6, 1.2/2.8, 2.6/9.4, 9/23, 18/62 | 14%, 9%, centred 30 mV high | |
+| 2/6, 1.4/2.6, 2.4/9.6, 10/22, 16/64 | 20%, 3%, centred 80 mV high | |
+| 2/6, 1.1/2.9, 2.8/9.2, 8.5/23.5, 19/61 (kept) | 11%, 12% | −93 mV: 23%, +116 mV: 22% |
+| the same with 200 fF across the shift resistor | 7% at −109 mV, 10% at +111 mV | −85 mV: 10%, +77 mV: 12% |
+| the same with 300 fF | 8% at −136 mV, 12% at +132 mV | |
+| the same with 400 fF (kept) | 5% at −117 mV, 10% at +112 mV | −95 mV: 9%, +57 mV: 10%, clock 12% at −82 mV and 8% at +32 mV |
+| the same with 600 fF | | −94 mV: 8%, +97 mV: 15%, clock as with 400 fF |
+
+Two more attempts were made in a bench of the chain alone, fed from ideal sources with 30 ps edges. A pseudo-differential first stage (inverters on both sides, cross-coupled by inverters of a quarter of their size) gave 10%, 7% at typical and 22%, 13% at slow_cold with 0.25 V a side, not enough to be worth a second follower and sink. With 0.4 V a side the plain chain still gave 13% at −100 mV at slow_cold. That swing does not fit, because the sink needs about 0.25 V on sh at its low level and the trip point at slow_cold is 0.58 V. A window of ±100 mV at the slow corners needs a first stage whose delay depends far less on its overdrive than an inverter's does on 1.14 V, and that is outside a plain inverter chain.
+
+**lv stress read at the next edge.** lv_over_vdd_mv read 0.1 mV at slow_cold, as it had with the first converter. The 200 ps read window ended on the next input edge, which reaches the converters at once through demux2, and demux2's clock kept running through the holds, so its feedthrough kicked the first inverter's output up to 0.7 mV above vdd. With the read ending 100 ps before the edge and the clock at rest, the first inverter's low output still read −0.05 mV, a tail of the hold, while a DC solve gives +0.8 µV. The stress is now read from a DC solve of both input states.
+
+**Reference read too early.** With the patterns starting at 15 ns, the tail current after the cold start was still 1% to 1.6% low, because the 50 µA reference charges about 0.6 pF of hv gates and then settles with a time constant of about 2 ns. The inputs are now held until 20 ns, and the currents agree within 0.4%.
+
+**DC map from zero.** The map's first operating point, with a whole converter and two path copies, failed gmin stepping with a singular matrix at typical, because from 0 V the 50 µA source sees only gmin. A nodeset of 0.95 V on the reference node starts it.

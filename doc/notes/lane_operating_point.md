@@ -1,50 +1,71 @@
 # Lane operating point
 
-## What failed
+## How the lane starts
 
-Every block reaches its operating point in its own unit bench, but the assembled lane (circuits/lane.sp with three sub-receivers, the package model and the eight deserialisers, as benches/lane.py writes it) does not. At typical, ngspice's direct iteration, dynamic gmin stepping, true gmin stepping and source stepping all fail, and the transient operating point that follows did not finish within 15 CPU minutes. The message "The temperature limiting function received NaN" is printed in the first iteration. Because every transient must start at the operating point (the offset loop has a 1 MHz corner), the lane bench gives no figure, and every row it measures stays in signoff/pending.
+The lane bench starts the whole transistor lane from its DC operating point, found by a plain Newton iteration (itl1 = 100, no gmin or source stepping, ngspice's transient operating point off) from starting values on every node. The clock is held with clk8p low, rst is high and every sub-diode carries its average photocurrent, so the operating point is a true DC state with every bias up and every offset loop at its null. The transient then runs from that point. The clock starts at about 0.44 ns, rst is released 0.5 ns later, and data follow from 2.5 ns.
 
-The smallest failing deck is one `demux2` (scale 1) with ideal sources and an ideal 50 µA into its `ibias` pin.
+The starting values come from three sources, all solved in the same command at the corner it is given:
 
-## Cause found so far
+1. Every leaf block solved alone in its lane context (benches/mazlib/operating.py), with an ideal 50 µA into each bias pin, rst high and code 64. These 24 small decks take about 20 s.
+2. One sub-receiver's front end (TIA, PA1, PA2 and the offset loop) with the loop closed, and the bias block, solved together (benches/lane_start.sp). A block solve leaves the offset loop open and its integrator saturated, and the lane's Newton iteration produces NaN from there. The closed solve gives the loop's null directly.
+3. Supply, package and stimulus nets at their drive levels.
 
-The first Newton iteration starts with every node at 0 V. A bias input is the drain of an NMOS diode or the collector of an HBT reference, and at 0 V that device conducts almost nothing, so the current source driving the pin sees little more than gmin. The first solution puts the pin at a very large voltage, the devices driven from it carry huge currents on the next iteration, and the HBT self-heating node receives NaN. Each restart begins from the same state and fails the same way. A second source is likely: every HBT starts near its critical base-emitter voltage and drives tens of milliamperes into any collector node fed only by a current source (`nref` in `demux2` and `voter`).
+Every npn13G2 whose base-emitter voltage in these solves is below 0.25 V is started with the instance flag `off`. Such a device does not converge from ngspice's junction starting guess, even alone with fixed terminals. In the lane these are the devices of the dividers' first latch, which rst holds cut off.
 
-| deck (typical) | result |
-| --- | --- |
-| `demux2` with an ideal 50 µA into `ibias` | every DC method fails |
-| the same with 1 MΩ across the source, as in its unit bench | converges by true gmin stepping |
-| the same with `.option rshunt=1e9` | converges, but two held latches sit at their metastable point (outputs equal within 0.2 mV) |
-| the same with `.nodeset` on every node | converges in the direct iteration |
-| the bias block with each branch loaded by its block's input device | converges in about 1 s |
-| whole lane, plain | all DC methods fail, transient operating point stopped at 15 CPU minutes |
-| whole lane, `.option rshunt=1e9` | all DC methods fail, transient operating point stopped at 10 CPU minutes |
-| whole lane, `rshunt=1e9` and 1 MΩ across every bias branch | true gmin stepping still running after 10 CPU minutes, stopped |
-| whole lane with bias-branch nodesets from the pre-pass above | NaN still printed, stopped unfinished |
+## Proof in every run
 
-No block was found with a node that has no DC path.
+Before the first compared bit, the bench checks the state over the last nanosecond before data start, with the clock running. The run fails when any check fails.
 
-## Nodesets from block solutions
+| check | limit |
+|---|---|
+| current of every block's bias reference device against the same device in its block's own solve | within 2% |
+| differential DC at every sampler input | within 10 mV |
+| every TIA reference against its mean over the compared bits | within 5 mV |
 
-benches/mazlib/operating.py solves every block of the lane deck alone in its lane context and returns a `.nodeset` line for every node of the lane. The lane and sub-receiver subcircuits are expanded, so the blocks are the leaf cells (the TIA, each post-amplifier, each sampler, each demultiplexer and so on), and the input pad is left out because it only holds ESD diodes. Supplies are ideal sources, each bias pin gets an ideal 50 µA with 1 MΩ across it, and every other input is held by a source at the level its driver reached in an earlier solve. The offset loop is broken at `corr`, which the TIA sees as a current of half the photocurrent, because that balances its half-scale replica. The bias block is solved last with its outputs held at the levels its loads took. Every held latch starts its block solve from a nodeset with qp at vcc and qn 0.25 V below it. Blocks with the same cell, parameters and port levels are solved once and copied, so the full lane needs 20 block solves.
+The bench prints start_bias_error_pct, start_residual_mv and start_reference_mv.
 
-| deck (typical) | result |
-| --- | --- |
-| one sub-receiver as a block, 1 MΩ across its bias sources | every DC method fails, transient operating point fails (timestep too small) after 2.3 CPU minutes |
-| the 20 leaf-block decks | all converge, in 16 s together, 14 of them only through gmin stepping |
-| whole lane with the 6025 nodesets | no operating point after 5 CPU minutes, stopped |
-| lane with the deserialisers replaced by their input inverters, 3120 nodesets | no operating point after 5 CPU minutes, stopped |
+## Methods tried
 
-The lane bench now writes these nodesets into its deck before every run. With them and `.options itl1=1000 rshunt=1e9` added by hand, the whole lane was still in its direct iteration after 25 minutes at typical, and was stopped there.
+Each method below was run on the lane deck at typical, from the three sub-diodes to the eight converter outputs and clk2, loaded by the deserialisers' first stages. CPU seconds are ngspice's own analysis time. Each run used one thread.
 
-A nodeset only holds its node during the first iterations, so a block that needs gmin stepping on its own can still fail the lane's direct iteration from an exact start.
+### DC operating point with per-block starting values
 
-## Next steps
+| attempt | what was set | CPU s | iterations | result |
+|---|---|---|---|---|
+| 1 | plain op, static stimulus, itl1 = 100, then 10 gmin steps, then 10 source steps | 19.4 | 404 | NaN in VBIC's self-heating in the first Newton iteration; gmin stepping failed at 1e-2, source stepping at 0% |
+| 1b | the same, each stepping method alone from a clean start | 13.8 | 323 | gmin stepping reached 1e-3, NaN at 1e-4; source stepping failed at 0% |
+| 2 | 97 nodesets on the bias network from a solve of the bias block with its loads | 91.5 | 429 | NaN in the plain iteration; gmin failed at 1e-4; source stepping failed at 0% |
+| 3 | 3137 nodesets from 22 leaf-block solves, gmin in half decades, then source stepping | 867, then stopped at 889 | 339 | plain iteration did not converge in 101 iterations; gmin NaN at 3.2e-4; source stepping stopped unfinished |
+| 4a | bias nodesets with ngspice's default stepping, 100 iterations a step | 814 | 3213 | gmin stepping stalled near 1e-4 |
+| 4 | nodesets on every node from a lane solve with the offset loops held open at their null (found by four solves stepping the loop current), eight cut-off HBTs started off, itl1 = 100, no stepping | 59 | 13 | converged; residual -0.90 mV, every bias branch 50.17 µA, every held latch decided |
 
-1. Solve each block a second time from its own nodesets and confirm that it converges in the direct iteration, starting with divider2 and clock_buffer, which passed only through gmin stepping.
-2. Run the lane with unbuffered output (`stdbuf -o0`) to see which method is running when it stalls, and time one Newton iteration of the whole lane.
-3. Replace the eight deserialisers in the lane deck by their input stages, which removes about half of the lane's nodes.
+Attempt 4 is the method the bench now uses, with the closed front-end solve in place of the open-loop null search. A nodeset costs about 3.8 ms an iteration while ngspice holds it, so 3300 nodesets make one iteration take seconds. A current-fed node left without a nodeset went to 52 V.
 
-## Transient cost
+### ngspice's transient operating point
 
-A supply-ramp transient of the whole lane with `uic` reached 0.74 ns in 8 CPU minutes, with the eight deserialisers and the word divider in the deck. The deserialiser bench alone costs about 1.5 CPU seconds a bit for one deser16, so eight of them would dominate a 336-bit lane run. The lane bench should load clk2 and the lanes with the deserialisers' input stages and book the deserialisers' energy from a separate run of one deser16 and the word divider at the same corner.
+ngspice 45 ignores a `.optran` line without a message, so each attempt set the method with the `optran` command. The clock was held, rst high, and the photocurrent at its average.
+
+| attempt | solver | optran settings | CPU s | iterations | result |
+|---|---|---|---|---|---|
+| a1 | KLU | 0 0 0 10n 10u 100n | 5.9 | 15 | singular matrix at an rppd node of a clock buffer, then VBIC NaN at the TIA's bias reference |
+| a2 | Sparse, iref and photocurrent as controlled sources | 0 0 0 10n 10u 100n | 59 | 1212 | VBIC NaN at the TIA's bias reference |
+| a3 | KLU, no ramp | 0 0 0 2n 10u 0 | 38 | 1537 | time step too small at the clk2 converter's follower |
+| a4 | KLU, trtol = 1 | 0 0 0 1n 8u 0 | 68 | 2899 | the same |
+
+Short decks showed why. With a ramp, independent current sources end the optran far below their value (1 mA ends at 0.49 µA with a 100 ns ramp). Time-dependent sources keep their t = 0 value during the optran, so the supplies can't be ramped by a PWL. The optran returns its last time point, not a DC solution. And from cold, each offset loop's integrator slews at 0.21 V/µs, so the residual at the sampler is within 10 mV only after about 5.5 µs.
+
+### Staged transient from zero
+
+The supplies were ramped from zero with `uic`, the clock held and the photocurrent at its average.
+
+| run | what was set | CPU s | result |
+|---|---|---|---|
+| power-up, nothing held | 5 ns supply ramp, rst high throughout, 400 ns | 288 | ran to the end; bias branches up after about 150 ns (1 pF gate lines charged by 50 µA, and about 7 pF of mirror gates in each clock buffer and divider); residual still -132 mV at 400 ns, because the loops need microseconds |
+| `.ic` on the slow nodes | loop integrators, filters, TIA references and bias lines given their solved values at t = 0 | 3 | failed at the first time point: with the supplies at zero the set nodes forward-biased junctions (PA1's input at 1.6 V) |
+| slow nodes held | bench sources behind switches held the slow nodes and every bias pin at their solved levels during a 5 ns ramp and released them at 8 ns | 145 | failed at 12.16 ns ("timestep too small" at the clk2 converter's follower, after a NaN in VBIC's self-heating) as the second divider started; the same with KLU or Sparse, gear or trap, itl4 = 200, and with self-heating off on every HBT; 20 ns of ramp failed the same way at 20 ns |
+
+The stop was a step-size failure, not a circuit fault. With a 5 ps largest step, or with chgtol = 1e-16 in place of the default 1e-14, the same deck ran past it. The default charge tolerance lets the step grow across the fast edges of the small followers until a Newton iteration diverges.
+
+## Cost
+
+The lane log prints the time points, Newton iterations and CPU seconds a bit from ngspice's rusage.
