@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 RUN ?= build/run
 
-.PHONY: all deps test lane strike deser dac frontend plots signoff pending clean
+.PHONY: all deps test lane strike deser dac frontend plots lane-plots signoff pending clean
 
 all: test
 
@@ -35,6 +35,11 @@ frontend:
 
 plots:
 	$(PYTHON) channel/loss.py --out doc/plots/channel_loss.png --rundir $(RUN)/channel_loss
+
+# Eye and strike plots from the lane and strike runs above
+lane-plots:
+	$(PYTHON) benches/plot_lane.py $(RUN)/lane_$(CORNER) --out doc/plots/eye_lane_$(CORNER).png
+	$(PYTHON) benches/plot_lane.py $(RUN)/strike_$(CORNER) --strike --out doc/plots/strike_$(CORNER).png
 
 signoff:
 	signoff run signoff/mazvote.toml

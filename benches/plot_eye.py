@@ -15,6 +15,19 @@ from mazlib.eye import eye_opening   # noqa: E402
 from mazlib.waves import read_wrdata  # noqa: E402
 
 
+def fold(axis, t, v, start, stop, ui):
+    """Plot v from start to stop folded two UI a trace; return the trace count."""
+    grid = np.arange(start, stop, ui / 64)
+    samples = np.interp(grid, t, v)
+    per_trace = 128
+    phase = np.arange(per_trace) / 64
+    traces = len(samples) // per_trace
+    for index in range(traces):
+        axis.plot(phase, samples[index * per_trace:(index + 1) * per_trace] * 1e3,
+                  color="tab:blue", linewidth=0.4, alpha=0.4)
+    return traces
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="wrdata file")
@@ -29,18 +42,8 @@ def main():
     t, v = data["time"], data[args.vector]
     height, width = eye_opening(t, v, args.ui, args.start)
 
-    # Fold two UI per trace on a fine grid
-    keep = t >= args.start
-    t, v = t[keep], v[keep]
-    grid = np.arange(t[0], t[-1], args.ui / 64)
-    samples = np.interp(grid, t, v)
-    per_trace = 128
-    traces = len(samples) // per_trace
-    phase = np.arange(per_trace) / 64
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for index in range(traces):
-        axis.plot(phase, samples[index * per_trace:(index + 1) * per_trace] * 1e3,
-                  color="tab:blue", linewidth=0.4, alpha=0.4)
+    traces = fold(axis, t, v, args.start, t[-1], args.ui)
     axis.set_xlabel("time (UI)")
     axis.set_ylabel("differential (mV)")
     axis.set_title(f"{args.title}\nheight {height * 1e3:.0f} mVppd, width {width:.2f} UI", fontsize=9)

@@ -13,6 +13,7 @@ import numpy as np               # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lane import UI, read_run  # noqa: E402
+from plot_eye import fold  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
 
 
@@ -22,15 +23,8 @@ def eye(data, times, sub, title, out):
     start = times["t_data"] + 1.5e-9
     height, width = eye_opening(t, v, UI, start, t[-1])
 
-    # fold two UI a trace on a fine grid
-    grid = np.arange(start, t[-1], UI / 64)
-    samples = np.interp(grid, t, v)
-    per_trace = 128
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    phase = np.arange(per_trace) / 64
-    for index in range(len(samples) // per_trace):
-        axis.plot(phase, samples[index * per_trace:(index + 1) * per_trace] * 1e3,
-                  color="tab:blue", linewidth=0.4, alpha=0.4)
+    fold(axis, t, v, start, t[-1], UI)
     axis.set_xlabel("time (UI)")
     axis.set_ylabel("differential (mV)")
     axis.set_title(f"{title}\nheight {height * 1e3:.0f} mVppd, width {width:.2f} UI", fontsize=9)

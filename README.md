@@ -17,7 +17,12 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 
 | quantity | figure | specification | run |
 |---|---|---|---|
-| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | see "Lane runs" below | error-free, at least 254 bits | benches/lane.py |
+| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 294 bits at the eight converter outputs | error-free, at least 254 bits | lane bench |
+| transistor lane at the other corners | no figure at slow_hot and fast_hot: the lane's operating point does not converge there | error-free at every corner, extracted front end | lane bench |
+| strike run, 100 fC at three places in sub-receiver B, typical | 1 voted error in 150 bits (at the PA2-collector strike); 2 of 3 places upset; longest recovery 6 UI | 0 voted errors, 3 places upset, recovery at most 10 UI | strike bench |
+| sampler-input eye in the lane, typical | 264 mVppd, 0.93 UI | | lane bench |
+| demultiplexer sampling margins, typical | 0.009 of the bit (first level), 0.042 (second level) | at least 0.2 | lane bench |
+| clk2 setup and hold at the deserialiser clock pins, typical | 229 ps and 247 ps | at least 50 ps | lane bench |
 | threshold DAC reach, low / high | 102.4 / 101.2 mV typical, 92.1 mV worst (fast_cold) | at least 80 mV | benches/dac.py, every corner |
 | threshold DAC largest step | 1.615 mV typical, 1.809 mV worst (slow_hot) | at most 2 mV | benches/dac.py, every corner |
 | sampler-input eye, 100 µApp | 266 mVppd, 0.89 UI typical; 208 mVppd, 0.87 UI slow_hot; 301 mVppd, 0.87 UI slow_cold | at least 120 mVppd and 0.55 UI, extracted | benches/frontend.py eye, 254 bits |
@@ -27,9 +32,27 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each; also from a word-divider ring started outside its Johnson states | error-free, at least 256 bits, every corner | benches/deser.py, both cases |
 | converter window margin | 124.9 mV typical, 47.7 slow_hot, 42.0 slow_cold, 155.3 fast_hot, 127.8 fast_cold (open at the slow corners) | at least 100 mV | benches/converter_op.py |
 | converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | benches/converter_op.py |
-| energy | see "Lane runs" below | at most 32 pJ/bit | benches/lane.py with benches/deser.py |
+| energy | 21.6 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | lane bench with its deserialiser run |
 
-doc/plots holds the input network's loss (channel_loss.png) and the sampler-input eye of the front-end bench at typical (eye_frontend_typical.png). The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
+The lane and strike figures come from `signoff run signoff/mazvote.toml` on a clean clone of this revision, benches lane and strike at typical (benches/lane.py). A transient of this length proves no low error rate: it shows 294 bits without error, and ngspice's devices are silent in a transient.
+
+## Lane runs
+
+The lane bench starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md). At typical its bias reference currents were within 0.37% of the blocks' own solves, the residual at the sampler inputs was 0.95 mV and the TIA references were within 0.01 mV of their steady value. The run took 2104 CPU s for 336 bits, 6.3 CPU s a bit with 45 time points and 163 Newton iterations a bit, against an aim of 2 CPU s a bit. Its largest time step is 2 ps, because larger steps stop the run at the dividers' fast edges.
+
+| block group | energy at typical (pJ/bit) |
+|---|---|
+| TIA, post-amplifiers, offset loops | 4.57 |
+| samplers and threshold DACs | 3.11 |
+| voters | 1.51 |
+| demultiplexers | 3.87 |
+| clock buffers and dividers | 5.33 |
+| CML-to-CMOS converters | 2.08 |
+| bias | 0.40 |
+| deserialisers and word divider (one-lane run, word divider counted eight times) | 0.70 |
+| total from both board supplies | 21.58 |
+
+doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's three places (strike_typical.png), all at typical. The last two were drawn by benches/plot_lane.py from the lane and strike runs above. The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
 
 ## Getting started
 
@@ -54,6 +77,7 @@ make deps test
 | lane, strike | the transistor lane with PRBS7, and the strike run, at CORNER (default typical) |
 | dac, deser, frontend | the block benches at CORNER |
 | plots | the input network's loss plot |
+| lane-plots | the lane's eye and the strike plot from the lane and strike runs at CORNER |
 | signoff | `signoff run signoff/mazvote.toml` |
 | pending | prints the open rows |
 

@@ -64,8 +64,24 @@ The supplies were ramped from zero with `uic`, the clock held and the photocurre
 | `.ic` on the slow nodes | loop integrators, filters, TIA references and bias lines given their solved values at t = 0 | 3 | failed at the first time point: with the supplies at zero the set nodes forward-biased junctions (PA1's input at 1.6 V) |
 | slow nodes held | bench sources behind switches held the slow nodes and every bias pin at their solved levels during a 5 ns ramp and released them at 8 ns | 145 | failed at 12.16 ns ("timestep too small" at the clk2 converter's follower, after a NaN in VBIC's self-heating) as the second divider started; the same with KLU or Sparse, gear or trap, itl4 = 200, and with self-heating off on every HBT; 20 ns of ramp failed the same way at 20 ns |
 
-The stop was a step-size failure, not a circuit fault. With a 5 ps largest step, or with chgtol = 1e-16 in place of the default 1e-14, the same deck ran past it. The default charge tolerance lets the step grow across the fast edges of the small followers until a Newton iteration diverges.
+The stop was a step-size failure, not a circuit fault. The largest step was 20 ps. On the step that landed on the first divider's first fast edge (25 V/ns to 32 V/ns), the first Newton solve put that divider's outputs tens of volts off (+39.8 V and -32.5 V), the HBTs' self-heating nodes swung by hundreds of kelvin, VBIC returned NaN, and every smaller retry failed from the same iterate. With a 5 ps largest step, or with chgtol = 1e-16 in place of the default 1e-14, the same deck ran past the stop. No node left the supply range by more than 0.5 V at any accepted time point.
+
+### Largest time step on the DC-started lane
+
+The DC start removed the holds but not the step-size failure. With a 20 ps largest step the run stopped 34 ps after the clock started, and with 5 ps it stopped at 4.67 ns, in each case at the clk2 converter's follower after a NaN in VBIC's self-heating.
+
+| run (typical, 96 bits) | CPU s | result |
+|---|---|---|
+| 5 ps, KLU, 336 bits | 343 | stopped at 4.67 ns |
+| 5 ps, Sparse | 585 | stopped at 4.67 ns |
+| 5 ps, maxord = 1 | 184 | stopped at 1.16 ns |
+| 5 ps, reltol = 1e-4 | 500 | ran to the end, 60 time points a bit |
+| 2 ps | 442 | ran to the end, 56 time points a bit |
+
+The lane runs with a 2 ps largest step. KLU can't hold a nodeset on a node that only the internal terminals of rppd resistors reach (the middle of the converter's replica shift, for example), so the lane uses the default solver.
 
 ## Cost
 
-The lane log prints the time points, Newton iterations and CPU seconds a bit from ngspice's rusage.
+## Other corners
+
+The same start was run by `signoff run` at every corner. The block solves and the closed front-end solve converged at all five. The lane's own Newton iteration from those values failed at slow_hot and fast_hot, where nine HBTs of the dividers' reset latch were started off (seven or eight elsewhere), so those corners give no figure yet; the strike run at slow_hot failed the same way. Finding why, and starting the hot corners, is the next step for the every-corner rows.
