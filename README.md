@@ -18,7 +18,7 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | quantity | figure | specification | run |
 |---|---|---|---|
 | transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 294 bits at the eight converter outputs | error-free, at least 254 bits | lane bench |
-| transistor lane at the other corners | no figure at slow_hot and fast_hot: the lane's operating point does not converge there | error-free at every corner, extracted front end | lane bench |
+| transistor lane at the other corners | no figure yet: the operating point does not converge at slow_hot and fast_hot, and at slow_cold and fast_cold the lane runs but fails its start check (block references 3.2% and 5.0% from their own solves, against 2%) | error-free at every corner, extracted front end | lane bench |
 | strike run, 100 fC at three places in sub-receiver B, typical | 1 voted error in 150 bits (at the PA2-collector strike); 2 of 3 places upset; longest recovery 6 UI | 0 voted errors, 3 places upset, recovery at most 10 UI | strike bench |
 | sampler-input eye in the lane, typical | 264 mVppd, 0.93 UI | | lane bench |
 | demultiplexer sampling margins, typical | 0.009 of the bit (first level), 0.042 (second level) | at least 0.2 | lane bench |

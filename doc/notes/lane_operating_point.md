@@ -84,4 +84,4 @@ The lane runs with a 2 ps largest step. KLU can't hold a nodeset on a node that 
 
 ## Other corners
 
-The same start was run by `signoff run` at every corner. The block solves and the closed front-end solve converged at all five. The lane's own Newton iteration from those values failed at slow_hot and fast_hot, where nine HBTs of the dividers' reset latch were started off (seven or eight elsewhere), so those corners give no figure yet; the strike run at slow_hot failed the same way. Finding why, and starting the hot corners, is the next step for the every-corner rows.
+The same start was run by `signoff run` at every corner. The block solves and the closed front-end solve converged at all five. The lane's own Newton iteration from those values failed at slow_hot and fast_hot, where nine HBTs of the dividers' reset latch were started off (seven or eight elsewhere), so those corners give no figure yet; the strike run at slow_hot failed the same way. At slow_cold and fast_cold the lane ran to the end (2522 and 2545 CPU s) but failed its start check: the bias branches were within 0.26% and 0.33% of the bias block's own solve, the residual within 1.22 mV, but the worst block reference current was 3.18% and 4.98% from its block's solve with 50 µA, against 2%. Finding which references move, and starting the hot corners, is the next step for the every-corner rows.
