@@ -457,16 +457,15 @@ rusage
     return "op.sp"
 
 
+def dc_head(title, header, netlist):
+    """Title, includes and the two supplies that every held-input deck of this bench starts with."""
+    return f"* {title}\n.include {header}\n.include {netlist}\n\nvvcc vcc 0 {{vcc}}\nvvdd vdd 0 {{vdd}}\n"
+
+
 def reference_deck(folder, header, netlist):
     """DC solve of one converter with its inputs held, written as reference.sp."""
     lets = "\n".join(f"let {key}_ua = {pattern.format('x1')} * 1e6" for key, pattern in REFERENCES.items())
-    deck = f"""* cml_to_cmos reference solve
-.include {header}
-.include {netlist}
-
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-vinp inp 0 {{vcc}}
+    deck = dc_head("cml_to_cmos reference solve", header, netlist) + f"""vinp inp 0 {{vcc}}
 vinn inn 0 {{vcc-0.25}}
 {bias_source("b1", "ib1")}x1 inp inn out vcc vdd 0 ib1 cml_to_cmos
 
@@ -483,13 +482,7 @@ print {" ".join(f"{key}_ua" for key in REFERENCES)}
 
 def stress_deck(folder, header, netlist, nodes):
     """DC solve of two converters held in opposite states with their clock loads, written as stress.sp."""
-    deck = f"""* cml_to_cmos settled stress
-.include {header}
-.include {netlist}
-
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-vvdb vdd_b 0 {{vdd}}
+    deck = dc_head("cml_to_cmos settled stress", header, netlist) + f"""vvdb vdd_b 0 {{vdd}}
 vhi hi 0 {{vcc}}
 vlo lo 0 {{vcc-0.25}}
 {bias_source("bh", "ibh")}{bias_source("bl", "ibl")}xh hi lo outh vcc vdd 0 ibh cml_to_cmos
@@ -518,13 +511,7 @@ def parse_voltages(log, nodes):
 
 def map_deck(folder, header, netlist, vdd):
     """DC sweep of the sink gate of two signal-path copies held in opposite states, written as map.sp."""
-    deck = f"""* cml_to_cmos stage level against sink gate
-.include {header}
-.include {netlist}
-
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-vhi hi 0 {{vcc}}
+    deck = dc_head("cml_to_cmos stage level against sink gate", header, netlist) + f"""vhi hi 0 {{vcc}}
 vlo lo 0 {{vcc-{SWEEP_SWING}}}
 vg g 0 0
 {bias_source("b1", "nb")}xref hi lo oref vcc vdd 0 nb cml_to_cmos
@@ -562,13 +549,7 @@ def sweep_deck(folder, header, netlist, data_gates, clock_gates):
                           f"x{name} {inp} {inn} o{name} vcc vdd 0 nb g{name} cml_to_cmos_path\n"
                           + gate_load(f"l{name}", f"o{name}", load) + f"xw{name} o{name} 0 cparasitic c={wire}\n")
             saves += [f"v(o{name})", f"v(x{name}.sh)"]
-    deck = f"""* cml_to_cmos stage window
-.include {header}
-.include {netlist}
-
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-vvdb vdd_b 0 {{vdd}}
+    deck = dc_head("cml_to_cmos stage window", header, netlist) + f"""vvdb vdd_b 0 {{vdd}}
 vm m 0 {{vcc-{SWEEP_SWING / 2}}}
 vdp dp m PWL(
 {pwl(data)}

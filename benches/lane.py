@@ -442,7 +442,7 @@ def lane_energy(data, vcc, vdd, t0, t1, n_bits):
         value = 0.0
         for group in groups:
             volts = vcc if group.startswith("vcc") else vdd
-            value += volts * energy._integral(t, data[f"i(vprobe_{group})"], t0, t1) / n_bits * 1e12
+            value += volts * energy.integral(t, data[f"i(vprobe_{group})"], t0, t1) / n_bits * 1e12
         blocks[name] = value
     return total, blocks
 

@@ -182,6 +182,7 @@ xcm8 kb8 kc8 vdd_des cgnd word_divider_inv wn=1.2u wp=2.4u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* direct iteration only, with no transient-operating-point fallback
 optran 1 0 0 0 10u 0
 run
 wrdata lane.dat allv alli

@@ -5,7 +5,7 @@ import numpy as np
 from . import MeasurementError, check_trace
 
 
-def _integral(t, y, t0, t1):
+def integral(t, y, t0, t1):
     # Trapezoid over [t0, t1] with the end values interpolated
     inside = (t > t0) & (t < t1)
     times = np.concatenate(([t0], t[inside], [t1]))
@@ -38,7 +38,7 @@ def energy_pj_per_bit(t, i_supply, v_supply, t0, t1, bits):
     if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
         raise MeasurementError(f"bit count must be a positive integer, got {bits!r}")
 
-    energy = _integral(t, voltage * current, t0, t1)
+    energy = integral(t, voltage * current, t0, t1)
     if not energy > 0:
         raise MeasurementError(
             f"supply energy is {energy * 1e12:.4g} pJ, check the sign of the current and the probe")
