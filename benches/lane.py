@@ -86,10 +86,10 @@ def parse():
     parser.add_argument("--rundir")
     parser.add_argument("--bits", type=int, default=None, help="PRBS7 bits sent")
     parser.add_argument("--code", type=int, default=64, help="DAC code of every sampler")
-    # With 5 ps or more the first Newton solve of a step that lands on a
-    # divider's or converter's fast edge can go tens of volts off, VBIC's
-    # self-heating returns NaN and the run stops.
-    parser.add_argument("--max-step", type=float, default=2e-12, help="largest transient step, s")
+    # Keep the largest step at 5 ps or below. At 10 ps, even with lane.sp's
+    # chgtol and trtol, VBIC's self-heating returned NaN at the clk2
+    # converter's follower 1.2 ns in and the run stopped.
+    parser.add_argument("--max-step", type=float, default=5e-12, help="largest transient step, s")
     return parser.parse_args()
 
 
@@ -178,13 +178,14 @@ def lane_nodes(front_end, sub):
     return names
 
 
-def start_nodesets(known, front_end, vcc, vdd, iph_average):
+def start_nodesets(known, front_end, vcc, vdd, iph_average, unheld=()):
     """Starting value of every lane node the solves reach: (.nodeset lines, levels).
 
     The blocks solved alone give most nodes. The closed front-end solve
     replaces the front ends' nodes, because a block solve leaves the offset
     loop open and its integrator saturated. Supply, package and stimulus
-    nets take their drive levels.
+    nets take their drive levels. Nodes in unheld keep their level but get
+    no .nodeset line.
     """
     levels = {node: value for node, value in known.items() if "#" not in node}
     for sub in SUBRECEIVERS:
@@ -202,18 +203,24 @@ def start_nodesets(known, front_end, vcc, vdd, iph_average):
     levels["clksp"] = vcc - 0.5
     levels["clksn"] = vcc
 
-    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(levels.items())], levels
+    return [f".nodeset v({node})={value:.6g}" for node, value in sorted(levels.items())
+            if node not in unheld], levels
 
 
 def write_start(folder, netlist, known, front_end, vcc, vdd, iph_average):
     """Write lane_nodesets.sp and lane_start_control.sp; return the devices started off."""
-    lines, levels = start_nodesets(known, front_end, vcc, vdd, iph_average)
-    (folder / "lane_nodesets.sp").write_text("* lane starting values, written by benches/lane.py\n"
-                                            + "\n".join(lines) + "\n")
     text = "\n".join(Path(path).read_text() for path in (
         netlist, bench.ROOT / "circuits" / "subreceiver.sp", bench.ROOT / "circuits" / "lane.sp"))
     cells = operating.read_subckts(text)
-    devices = operating.npn_instances(cells, operating.read_top_instances(DECK.read_text()))
+    top = operating.read_top_instances(DECK.read_text())
+
+    # Leave out the nets that only resistor ends reach. KLU can't hold a
+    # nodeset there, and the first iteration sets them from their neighbours.
+    unheld = operating.resistor_end_nets(cells, top)
+    lines, levels = start_nodesets(known, front_end, vcc, vdd, iph_average, unheld)
+    (folder / "lane_nodesets.sp").write_text("* lane starting values, written by benches/lane.py\n"
+                                            + "\n".join(lines) + "\n")
+    devices = operating.npn_instances(cells, top)
     off = operating.cut_off(devices, levels, vcc, vdd)
     control = [".control"] + [f"alter @q.{path}.qnpn13g2[off]=1" for path in off] + [".endc"]
     (folder / "lane_start_control.sp").write_text(
@@ -410,20 +417,25 @@ def compare_lanes(sent, edges, lanes, t_start, window=64):
 
 
 def decisions(data, prefix_p, prefix_n, clock_p, clock_n, t_settle):
-    """Serial decisions of one sub-receiver from its even and odd sampler outputs.
+    """Serial decisions of one sub-receiver, read where the voted data are sampled.
 
-    Both outputs change after the falling edge of the sub-receiver's clock, so
-    each pair is read one clock half-period after that edge.
+    The first demultiplexer level samples the voted even and odd streams at
+    every edge of its clock, and the voter passes the sampler outputs
+    straight on, so each edge reads one even and one odd decision.
     """
     t = data["time"]
-    clock = data[clock_p] - data[clock_n]
-    falls = crossings(t, clock, 0.0, rising=False)
-    falls = falls[(falls > t_settle) & (falls < t[-1] - CLOCK_PERIOD)]
-    if len(falls) < 8:
-        raise bench.BenchError("too few sampler clock edges")
-    read = falls + CLOCK_PERIOD / 2
-    even = bits.sample(t, data[f"v({prefix_p[0]})"] - data[f"v({prefix_n[0]})"], read[0], CLOCK_PERIOD, len(read))
-    odd = bits.sample(t, data[f"v({prefix_p[1]})"] - data[f"v({prefix_n[1]})"], read[0], CLOCK_PERIOD, len(read))
+    for name in (clock_p, clock_n, f"v({prefix_p[0]})", f"v({prefix_n[0]})",
+                 f"v({prefix_p[1]})", f"v({prefix_n[1]})"):
+        if name not in data:
+            raise MeasurementError(f"no vector {name} for the sub-receiver's decisions")
+    read = all_crossings(t, data[clock_p] - data[clock_n], 0.0)
+    read = read[(read > t_settle) & (read < t[-1] - CLOCK_PERIOD)]
+    if len(read) < 8:
+        raise bench.BenchError("too few first-level sampling edges")
+    if np.any(np.abs(np.diff(read) - CLOCK_PERIOD) > 0.2 * CLOCK_PERIOD):
+        raise MeasurementError("the first-level sampling edges are not one clock period apart")
+    even = np.interp(read, t, data[f"v({prefix_p[0]})"] - data[f"v({prefix_n[0]})"]) > 0
+    odd = np.interp(read, t, data[f"v({prefix_p[1]})"] - data[f"v({prefix_n[1]})"]) > 0
     serial = np.empty(2 * len(read), dtype=np.uint8)
     serial[0::2] = even
     serial[1::2] = odd
@@ -479,9 +491,10 @@ def plan_strikes(sent, t_start, charge=STRIKE_Q):
         other = None if node_zero is None else (node_zero if node == node_one else node_one)
         centre = t_start + (bit + 0.5) * UI
         if delay is None:
-            # third latch: hold phase begins one clock period after the
-            # sampling edge of this even bit
-            onset = centre + DATA_PHASE + CLOCK_PERIOD + 5e-12
+            # Peak as the third latch closes on this even bit, one clock
+            # period after its sampling edge, so the latch keeps what the
+            # strike left through its hold phase.
+            onset = centre + DATA_PHASE + CLOCK_PERIOD - STRIKE_PEAK
         else:
             onset = centre + delay - STRIKE_PEAK
         times, values = strike_pwl(charge, onset)
@@ -506,7 +519,7 @@ def report_strikes(data, sent, plan, t_start, t_settle, voted_errors, voted_bits
 
     prefix_p = ("xlane.eb_p", "xlane.ob_p")
     prefix_n = ("xlane.eb_n", "xlane.ob_n")
-    read, serial = decisions(data, prefix_p, prefix_n, "v(xlane.xsrb.ckp)", "v(xlane.xsrb.ckn)", t_settle)
+    read, serial = decisions(data, prefix_p, prefix_n, "v(xlane.k4p)", "v(xlane.k4n)", t_settle)
     start = int(np.floor((read[0] - t_start) / UI))
     _, _, latency = bits.compare(sent[start:], serial[:40], 24)
     offset = start - latency          # serial[i] decides sent[i + offset]

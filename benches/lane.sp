@@ -171,9 +171,14 @@ xcm8 kb8 kc8 vdd_des cgnd word_divider_inv wn=1.2u wp=2.4u
 * The operating point is a plain Newton iteration from the nodesets, with
 * no gmin or source stepping: from these starting values the direct
 * iteration converges, and the stepping methods run for many minutes and fail.
-* The default solver is used: KLU can't hold a nodeset on a node that only
-* resistors' internal terminals reach.
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 itl1=100 itl2=100 gminsteps=0 srcsteps=0
+* KLU factors the matrix faster than the default solver. It can't hold a
+* nodeset on a net that only resistor ends reach, so lane.py writes none there.
+* chgtol is 1e-16 so that the truncation error of the small charges in the
+* dividers and converters limits the step at their fast edges. With the
+* default 1e-14 a 5 ps step could land on such an edge, VBIC's self-heating
+* returned NaN and the run stopped. trap with trtol = 40 then takes about a
+* third fewer iterations than gear with a 2 ps step and the default chgtol.
+.options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 itl1=100 itl2=100 gminsteps=0 srcsteps=0 chgtol=1e-16 trtol=40
 
 * devices started off, written with the nodesets
 .include lane_start_control.sp
@@ -186,7 +191,7 @@ set wr_vecnames
 optran 1 0 0 0 10u 0
 run
 wrdata lane.dat allv alli
-rusage time totiter traniter tranpoints tranaccepts trantime
+rusage time totiter traniter tranpoints accept rejected trantime
 quit
 .endc
 .end

@@ -27,8 +27,12 @@ xqhb2 outp outn holdb gnd npn13G2 Nx=1
 xrbp vcc outp gnd rppd w=2u l=1.1u
 xrbn vcc outn gnd rppd w=2u l=1.1u
 
-* reset steals the tail of latch A and pulls ap low
+* reset steals both tails and pulls ap and outp low
+* Clearing latch B too gives the divider one state at either level of the
+* held clock. With only latch A cleared, a clock held with latch B opaque
+* left latch B at its balanced point in the lane's DC start.
 xqrst ap clear taila gnd npn13G2 Nx=1   $ base near vcc clears any clock level
+xqrstb outp clear tailb gnd npn13G2 Nx=1   $ the state latch B takes from a cleared latch A
 
 * invert rst on vdd
 xmrstp rstb rst vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=0.88p ad=0.76p ps=6.96u pd=4.76u   $ drives the 16 um hv gate in about 30 ps

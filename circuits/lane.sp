@@ -41,10 +41,15 @@ xve ea_p ea_n eb_p eb_n ec_p ec_n sel_even0 sel_even1 ve_p ve_n vcc_vote vdd_vot
 xvo oa_p oa_n ob_p ob_n oc_p oc_n sel_odd0 sel_odd1 vo_p vo_n vcc_vote vdd_vote gnd b28 voter
 
 * clock path: 8 GHz to 4 GHz to 2 GHz
+* The voted data change about 20 ps after the samplers' falling clock edge,
+* and so does k4 when xdiv1 toggles on that edge. xdiv1 therefore toggles on
+* the other edge, which puts each k4 edge half an 8 Gb/s bit away from the
+* voted data's transitions, and xdiv2 takes k4 so that k2 sits half a
+* 4 Gb/s bit away from the first level's outputs.
 xck8 clk8p clk8n k8p k8n vcc_clk gnd b29 clock_buffer
-xdiv1 k8p k8n rst d4p d4n vcc_clk vdd_clk gnd b30 divider2
+xdiv1 k8n k8p rst d4p d4n vcc_clk vdd_clk gnd b30 divider2
 xck4 d4p d4n k4p k4n vcc_clk gnd b31 clock_buffer
-xdiv2 k4n k4p rst d2p d2n vcc_clk vdd_clk gnd b32 divider2
+xdiv2 k4p k4n rst d2p d2n vcc_clk vdd_clk gnd b32 divider2
 xck2 d2p d2n k2p k2n vcc_clk gnd b33 clock_buffer
 
 * first-level demultiplexers, 8 to 4 Gb/s

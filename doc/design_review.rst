@@ -31,7 +31,7 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - A strike with a 100 ps time constant upsets only the TIA input, so the strike run shows one upset place of three.
      - high
      - τ_α = 20 ps and τ_β = 5 ps (3.15 mA peak), struck at each place's high-impedance node. A place that holds at 100 fC is also struck with its critical charge.
-     - strike bench (rows strike_upsets, strike_voted_errors, strike_recovery).
+     - strike bench (rows strike_upsets, strike_voted_errors, strike_recovery): at typical all three places upset sub-receiver B at 100 fC, so no critical-charge strike was needed there.
    * - R5
      - Calibration on live PRBS stops anywhere, and an offset beyond reach still finds a crossing.
      - high
@@ -80,8 +80,8 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - S3
      - The sampler strike hit an internal latch, while the voter is driven by the sampler's output latch.
      - high
-     - The strike hits the collectors of the even sampler's third latch, which are the sampler's outputs to the voter, in the latch's hold phase so that it overlaps the demultiplexer's sampling instant.
-     - strike bench, place sampler_output (not run yet, because the lane does not reach its operating point).
+     - The strike hits the collectors of the even sampler's third latch, which are the sampler's outputs to the voter, peaking as the latch closes, so that the latch holds the struck state through the demultiplexer's sampling instant. The struck sub-receiver's decisions are read at the first demultiplexer level's sampling edges.
+     - strike bench, place sampler_output: at typical it upset one decision of sub-receiver B and recovered in 1 UI, with no voted error.
    * - L1
      - The assembled lane has no working start: every DC method fails, and a power-up from zero leaves the offset loops unsettled for microseconds.
      - high
@@ -91,7 +91,7 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - The lane deck held the eight deserialisers and the word divider, and its PWL photocurrent put a breakpoint every picosecond of each edge.
      - high
      - The lane deck ends at the converters, loaded by the deserialisers' first stages. Their energy comes from a deserialiser run at the same corner in the same command. Each edge of the photocurrent has two PWL corners and is shaped by an RC of the sub-diode's transit time in the bench.
-     - lane bench, which prints its time points, Newton iterations and CPU seconds a bit from ngspice's rusage.
+     - lane bench, which prints its time points, Newton iterations and CPU seconds a bit from ngspice's rusage. With KLU, trap, a 5 ps largest step, chgtol = 1e-16 and trtol = 40 a typical run took 1.88 CPU s a bit over 336 bits, against the aim of 2.
    * - L3
      - The eye and noise benches replace the threshold DACs with ideal 160 µA sinks.
      - high
@@ -120,8 +120,8 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - L8
      - The demultiplexers may sample within a gate delay of their input's transition.
      - high
-     - The dividers' clock phases are to be chosen so that each level samples mid-bit. Not done yet: a typical lane run on the schematic, with the earlier converter, gave 0.008 of the bit at the first level and 0.043 at the second, although every lane carried its bits without error.
-     - lane bench, rows lane_demux1_margin and lane_demux2_margin (a fifth of the bit at that level on either side), pending.
+     - The first divider is clocked from the other 8 GHz edge, which moves the 4 GHz edges half an 8 Gb/s bit away from the voted data's changes, and the second divider takes the 4 GHz clock in the phase that puts the 2 GHz edges half a 4 Gb/s bit from the first level's changes. The divider's reset now clears both latches, so its held state does not depend on the clock level. Before the change a typical lane run gave 0.009 of the bit at the first level and 0.042 at the second; after it, 0.490 and 0.441, and the strike run at typical had no voted error.
+     - lane bench, rows lane_demux1_margin and lane_demux2_margin (a fifth of the bit at that level on either side), met at typical and pending at the corners that give no lane figure yet; strike bench, row strike_voted_errors.
    * - L9
      - A linear model cannot match the limiting PA2.
      - high

@@ -123,6 +123,46 @@ def test_plan_strikes_places_and_spacing():
     assert len(sources) == 3
 
 
+def decision_data(bits_sent, change_after):
+    """k4 with an edge every clock period from 0.5 ns, and sampler outputs
+    holding an even and an odd bit each, changing change_after past each edge."""
+    period = lane.CLOCK_PERIOD
+    t = np.linspace(0, 0.5e-9 + period * (len(bits_sent) // 2 + 2), 20001)
+    data = {"time": t,
+            "v(xlane.k4p)": square(t, 2 * period, 0.5e-9, -0.2, 0.2),
+            "v(xlane.k4n)": np.zeros_like(t)}
+    index = np.clip(np.floor((t - 0.5e-9 - change_after) / period).astype(int), 0, len(bits_sent) // 2 - 1)
+    for name, offset in (("eb", 0), ("ob", 1)):
+        level = 0.3 * (2.0 * bits_sent[2 * index + offset] - 1.0)
+        data[f"v(xlane.{name}_p)"] = level
+        data[f"v(xlane.{name}_n)"] = -level
+    return data
+
+
+def test_decisions_read_at_every_first_level_edge():
+    sent = prbs.prbs7(80)
+    # outputs change 20 ps after an edge, so edge k reads pair k - 1
+    data = decision_data(sent, 20e-12)
+    read, serial = lane.decisions(data, ("xlane.eb_p", "xlane.ob_p"), ("xlane.eb_n", "xlane.ob_n"),
+                                  "v(xlane.k4p)", "v(xlane.k4n)", 0.4e-9)
+    assert np.diff(read) == pytest.approx(np.full(len(read) - 1, lane.CLOCK_PERIOD), abs=0.3e-12)
+    assert read[0] == pytest.approx(0.5e-9, abs=0.5e-12)
+    assert list(serial[2:40]) == list(sent[0:38])
+    # changing just before the edges moves every decision one pair on
+    early = decision_data(sent, -20e-12)
+    _, shifted = lane.decisions(early, ("xlane.eb_p", "xlane.ob_p"), ("xlane.eb_n", "xlane.ob_n"),
+                                "v(xlane.k4p)", "v(xlane.k4n)", 0.4e-9)
+    assert list(shifted[0:38]) == list(sent[0:38])
+
+
+def test_decisions_fail_without_their_vectors():
+    data = decision_data(prbs.prbs7(40), 20e-12)
+    del data["v(xlane.ob_n)"]
+    with pytest.raises(MeasurementError):
+        lane.decisions(data, ("xlane.eb_p", "xlane.ob_p"), ("xlane.eb_n", "xlane.ob_n"),
+                       "v(xlane.k4p)", "v(xlane.k4n)", 0.4e-9)
+
+
 def test_lane_energy_known_answer():
     t = np.linspace(0, 2e-9, 201)
     data = {"time": t, "i(vboard_vcc)": np.full_like(t, -10e-3), "i(vboard_vdd)": np.full_like(t, -5e-3)}

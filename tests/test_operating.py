@@ -91,8 +91,25 @@ def test_container_expands_nested():
     assert lane.blocks[0][3] == ["a", "b", "vcc_x", "cgnd", "xlane.inner"]
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"), reason="needs ngspice and the kit")
+def test_resistor_end_nets_and_devices():
+    cells = operating.read_subckts(
+        ".subckt shift a b gnd\nxr1 a m gnd rppd w=1u l=1u\nxr2 m b gnd rppd w=1u l=1u\n"
+        "xq b a gnd gnd npn13G2 Nx=1\n.ends shift\n")
+    top = operating.read_top_instances("xs in out cgnd shift\nxc out cgnd cparasitic c=1f\n")
+
+    # only the middle of the two resistors has no other device on it
+    assert operating.resistor_end_nets(cells, top) == {"xs.m"}
+    assert operating.npn_instances(cells, top) == [("xs.xq", ("out", "in", "cgnd"))]
+
+
+def need_ngspice():
+    # A missing simulator or kit fails the test, never skips it
+    if not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"):
+        pytest.fail("ngspice and the kit under PDK_ROOT are needed")
+
+
 def test_divider_deck_known_answer(tmp_path):
+    need_ngspice()
     deck = "\n".join([
         "* divider", "vsupply vsupply 0 dc 2.5", "r1 vsupply mid 1k", "r2 mid 0 3k",
         ".control", "set filetype=ascii", "op", "write tiny.raw", "quit", ".endc", ".end", "",
@@ -101,3 +118,26 @@ def test_divider_deck_known_answer(tmp_path):
     print("solved", volts)
     assert volts["mid"] == pytest.approx(1.875, rel=1e-6)
     assert volts["vsupply"] == pytest.approx(2.5)
+
+
+def test_operating_point_reached_after_a_singular_first_iteration():
+    stepped = "Warning: singular matrix:  check node n1\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    failed = ("Warning: singular matrix:  check node n1\nWarning: Dynamic gmin stepping failed\n"
+              "Warning: True gmin stepping failed\nWarning: source stepping failed\n")
+    late = "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node n2\n"
+    assert operating.operating_point_reached("Doing analysis at TEMP = 27\n")
+    assert operating.operating_point_reached(stepped)
+    assert not operating.operating_point_reached(failed)
+    # a stepping that finished before the last singular matrix does not count
+    assert not operating.operating_point_reached(late)
+
+
+def test_floating_node_solved_by_stepping(tmp_path):
+    need_ngspice()
+    deck = "\n".join([
+        "* floating middle node", "vsupply a 0 dc 1", "c1 a m 1p", "c2 m 0 1p", "r1 a b 1k", "r2 b 0 1k",
+        ".control", "set filetype=ascii", "op", "write float.raw", "quit", ".endc", ".end", "",
+    ])
+    volts = operating.solve_block(tmp_path, "float", deck)
+    print("solved", volts)
+    assert volts["b"] == pytest.approx(0.5, rel=1e-6)

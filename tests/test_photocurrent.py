@@ -136,8 +136,9 @@ def test_write_pwl_rejects_bad_waveforms(tmp_path):
         write_pwl(tmp_path / "d.inc", [0.0, 1e-12], [1e-6, 2e-6], name="two words")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_reads_the_stimulus(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
     print("ngspice replays the stimulus into 1 ohm")
     bits = [0, 1, 1, 0, 1, 0, 0, 0]
     times, currents = photocurrent_pwl(bits, UI, I_ONE, I_ZERO, 100e-12, None)

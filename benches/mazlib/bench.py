@@ -66,11 +66,12 @@ def supply(name, default):
     return float(value) if value else default
 
 
-def run_ngspice(folder, deck_name, log_name=None, timeout_s=None):
+def run_ngspice(folder, deck_name, log_name=None, timeout_s=None, tolerate=()):
     """Run one ngspice deck in batch mode, one thread, in its folder.
 
     Returns the log text. Raises BenchError when ngspice fails or reports an
-    error that voids the run.
+    error that voids the run. A caller that checks the result itself may
+    name messages in tolerate (lower case) that it judges on its own.
     """
     folder = Path(folder)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -89,8 +90,9 @@ def run_ngspice(folder, deck_name, log_name=None, timeout_s=None):
         raise BenchError(f"ngspice exited {result.returncode} on {deck_name}, see {folder / log_name}")
     for line in log.splitlines():
         low = line.lower()
-        if "simulation interrupted" in low or "timestep too small" in low or "singular matrix" in low:
-            raise BenchError(f"ngspice failed on {deck_name}: {line.strip()}")
+        for message in ("simulation interrupted", "timestep too small", "singular matrix"):
+            if message in low and message not in tolerate:
+                raise BenchError(f"ngspice failed on {deck_name}: {line.strip()}")
     return log
 
 

@@ -342,6 +342,24 @@ def _block_deck(name, header, includes, cell, params, port_lines, ports, state, 
     return "\n".join(lines) + "\n"
 
 
+# Messages with which ngspice ends a stepping method that found the solution
+STEPPING_DONE = ("gmin stepping completed", "source stepping completed", "transient op finished successfully")
+
+
+def operating_point_reached(log):
+    """Whether an operating point run ended in a solution.
+
+    A singular matrix in the first Newton iteration is only fatal when no
+    stepping method finished after it. A block solve only gives starting
+    values, which the lane's own iteration and start check then prove.
+    """
+    low = log.lower()
+    if "singular matrix" not in low:
+        return True
+    tail = low[low.rindex("singular matrix"):]
+    return any(done in tail for done in STEPPING_DONE)
+
+
 def solve_block(folder, name, deck_text, probes=()):
     """Run one block deck and return its node voltages.
 
@@ -353,11 +371,16 @@ def solve_block(folder, name, deck_text, probes=()):
     if raw.exists():
         raw.unlink()
     (folder / f"{name}.sp").write_text(deck_text)
-    log = bench.run_ngspice(folder, f"{name}.sp")
+    log = bench.run_ngspice(folder, f"{name}.sp", tolerate=("singular matrix",))
     low = log.lower()
     if "no convergence" in low and "op simulation(s) aborted" in low or "aborted" in low and not raw.exists():
         raise OperatingError(f"{name}: no operating point, see {folder / (name + '.log')}")
+    if not operating_point_reached(log):
+        raise OperatingError(f"{name}: singular matrix and no stepping finished, see {folder / (name + '.log')}")
     voltages = read_raw(raw)
+    bad = [node for node, value in voltages.items() if not math.isfinite(value)]
+    if bad:
+        raise OperatingError(f"{name}: {len(bad)} node voltages are not finite, {bad[0]} first")
     for vector in probes:
         voltages[vector] = bench.parse_measure(log, vector)
     return voltages
@@ -442,26 +465,53 @@ def _map(voltages, path, nodes, known):
         known.setdefault(target, value)
 
 
-def npn_instances(cells, top_instances):
-    """Every npn13G2 below the top instances: (instance path, (collector, base, emitter) nets)."""
+def device_instances(cells, top_instances):
+    """Every kit device below the top instances: (instance path, cell, nets)."""
     found = []
 
     def walk(cell, path, nets):
         for inst in cells[cell].instances:
             nodes = [_resolve(node, path, nets) for node in inst.nodes]
-            if inst.cell == "npn13g2":
-                found.append((f"{path}{inst.name}", tuple(nodes[:3])))
-            elif inst.cell in cells:
+            if inst.cell in cells:
                 child = cells[inst.cell]
                 if len(child.ports) != len(nodes):
                     raise OperatingError(f"{path}{inst.name}: {len(nodes)} nodes for {len(child.ports)} ports")
                 walk(inst.cell, f"{path}{inst.name}.", dict(zip(child.ports, nodes)))
+            else:
+                found.append((f"{path}{inst.name}", inst.cell, nodes))
 
     for inst in top_instances:
         if inst.cell in cells:
             child = cells[inst.cell]
             walk(inst.cell, f"{inst.name}.", dict(zip(child.ports, inst.nodes)))
+        else:
+            found.append((inst.name, inst.cell, list(inst.nodes)))
     return found
+
+
+def npn_instances(cells, top_instances):
+    """Every npn13G2 below the top instances: (instance path, (collector, base, emitter) nets)."""
+    return [(path, tuple(nodes[:3])) for path, cell, nodes in device_instances(cells, top_instances)
+            if cell == "npn13g2"]
+
+
+# Kit resistors on the r3_cmc model
+R3_RESISTORS = ("rppd", "rsil", "rhigh")
+
+
+def resistor_end_nets(cells, top_instances):
+    """Nets that only the end terminals of kit resistors reach.
+
+    The compiled r3_cmc model puts nothing on the diagonal of an end
+    terminal's row, so such a net has no diagonal matrix entry, and KLU can't
+    add one for a nodeset. Only subcircuit instances are counted; the lane's
+    cells hold no primitive elements.
+    """
+    ends = {}
+    for _, cell, nodes in device_instances(cells, top_instances):
+        for index, net in enumerate(nodes):
+            ends.setdefault(net, set()).add(cell in R3_RESISTORS and index < 2)
+    return {net for net, kinds in ends.items() if kinds == {True}}
 
 
 def cut_off(devices, voltages, vcc, vdd, limit=0.25):

@@ -17,12 +17,12 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 
 | quantity | figure | specification | run |
 |---|---|---|---|
-| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 294 bits at the eight converter outputs | error-free, at least 254 bits | lane bench |
-| transistor lane at the other corners | no figure yet: the operating point does not converge at slow_hot and fast_hot, and at slow_cold and fast_cold the lane runs but fails its start check (block references 3.2% and 5.0% from their own solves, against 2%) | error-free at every corner, extracted front end | lane bench |
-| strike run, 100 fC at three places in sub-receiver B, typical | 1 voted error in 150 bits (at the PA2-collector strike); 2 of 3 places upset; longest recovery 6 UI | 0 voted errors, 3 places upset, recovery at most 10 UI | strike bench |
-| sampler-input eye in the lane, typical | 264 mVppd, 0.93 UI | | lane bench |
-| demultiplexer sampling margins, typical | 0.009 of the bit (first level), 0.042 (second level) | at least 0.2 | lane bench |
-| clk2 setup and hold at the deserialiser clock pins, typical | 229 ps and 247 ps | at least 50 ps | lane bench |
+| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 284 bits at the eight converter outputs | error-free, at least 254 bits | benches/lane.py |
+| transistor lane at the other corners | slow_cold: 0 errors in 75 bits (130 sent), start check passed. slow_hot and fast_hot: the lane's operating point does not converge | error-free at every corner, extracted front end | benches/lane.py --bits 130 |
+| strike run, 100 fC at three places in sub-receiver B, typical | 0 voted errors in 140 bits; 3 of 3 places upset (3, 1 and 1 decisions); longest recovery 6 UI | 0 voted errors, 3 places upset, recovery at most 10 UI | benches/lane.py --strike |
+| sampler-input eye in the lane, typical | 264 mVppd, 0.94 UI | | benches/lane.py |
+| demultiplexer sampling margins, typical | 0.482 of the bit (first level), 0.442 (second level) | at least 0.2 | benches/lane.py |
+| clk2 setup and hold at the deserialiser clock pins, typical | 232 ps and 249 ps | at least 50 ps | benches/lane.py |
 | threshold DAC reach, low / high | 102.4 / 101.2 mV typical, 92.1 mV worst (fast_cold) | at least 80 mV | benches/dac.py, every corner |
 | threshold DAC largest step | 1.615 mV typical, 1.809 mV worst (slow_hot) | at most 2 mV | benches/dac.py, every corner |
 | sampler-input eye, 100 µApp | 266 mVppd, 0.89 UI typical; 208 mVppd, 0.87 UI slow_hot; 301 mVppd, 0.87 UI slow_cold | at least 120 mVppd and 0.55 UI, extracted | benches/frontend.py eye, 254 bits |
@@ -32,13 +32,13 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each; also from a word-divider ring started outside its Johnson states | error-free, at least 256 bits, every corner | benches/deser.py, both cases |
 | converter window margin | 124.9 mV typical, 47.7 slow_hot, 42.0 slow_cold, 155.3 fast_hot, 127.8 fast_cold (open at the slow corners) | at least 100 mV | benches/converter_op.py |
 | converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | benches/converter_op.py |
-| energy | 21.6 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | lane bench with its deserialiser run |
+| energy | 21.5 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | benches/lane.py with its deserialiser run |
 
-The lane and strike figures come from `signoff run signoff/mazvote.toml` on a clean clone of this revision, benches lane and strike at typical (benches/lane.py). A transient of this length proves no low error rate: it shows 294 bits without error, and ngspice's devices are silent in a transient.
+The lane and strike figures come from benches/lane.py at typical on this revision, the PRBS7 run with its 336 bits sent and the strike run with its 192, as `signoff run` sends them. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
 ## Lane runs
 
-The lane bench starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md). At typical its bias reference currents were within 0.37% of the blocks' own solves, the residual at the sampler inputs was 0.95 mV and the TIA references were within 0.01 mV of their steady value. The run took 2104 CPU s for 336 bits, 6.3 CPU s a bit with 45 time points and 163 Newton iterations a bit, against an aim of 2 CPU s a bit. Its largest time step is 2 ps, because larger steps stop the run at the dividers' fast edges.
+The lane bench starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md). At typical its bias reference currents were within 0.37% of the blocks' own solves, the residual at the sampler inputs was 1.02 mV and the TIA references were within 0.01 mV of their steady value. The run took 1.88 CPU s a bit over its 336 bits, with 26 time points and 106 Newton iterations a bit, against an aim of 2 CPU s a bit. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). The strike run took 330 CPU s for its 192 bits.
 
 | block group | energy at typical (pJ/bit) |
 |---|---|
@@ -46,11 +46,12 @@ The lane bench starts the whole transistor lane from its DC operating point and 
 | samplers and threshold DACs | 3.11 |
 | voters | 1.51 |
 | demultiplexers | 3.87 |
-| clock buffers and dividers | 5.33 |
+| clock buffers and dividers | 5.28 |
 | CML-to-CMOS converters | 2.08 |
 | bias | 0.40 |
+| deserialisers' first stages in the lane deck | 0.02 |
 | deserialisers and word divider (one-lane run, word divider counted eight times) | 0.70 |
-| total from both board supplies | 21.58 |
+| total from both board supplies | 21.53 |
 
 doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's three places (strike_typical.png), all at typical. The last two were drawn by benches/plot_lane.py from the lane and strike runs above. The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
 

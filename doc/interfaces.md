@@ -59,4 +59,4 @@ Lane k of the eight takes voted stream k mod 2 (0 is even), first-level demux ou
 
 ## Clock path
 
-The 8 GHz clock enters on clk8p and clk8n, each terminated on chip by 50 Ω of rppd to vcc, and the bench drives it from a 50 Ω source, so the pins sit at CML-C. Clock buffers in parallel on the pins give CML-F clocks to the samplers and to the first divider. Each divider's CML-C output goes through a clock buffer to the demultiplexers of its rate, and the second divider's output also feeds the clk2 converter.
+The 8 GHz clock enters on clk8p and clk8n, each terminated on chip by 50 Ω of rppd to vcc, and the bench drives it from a 50 Ω source, so the pins sit at CML-C. Clock buffers in parallel on the pins give CML-F clocks to the samplers and to the first divider. Each divider's CML-C output goes through a clock buffer to the demultiplexers of its rate, and the second divider's output also feeds the clk2 converter. The voted streams change about 20 ps after the samplers' falling clock edge. The first divider is clocked from the other edge of the 8 GHz clock, so the 4 GHz clock's edges fall half an 8 Gb/s bit after those changes, and the second divider takes the 4 GHz clock with the phase that puts the 2 GHz clock's edges half a 4 Gb/s bit from the first level's output changes. The lane prints both levels' sampling margins.

@@ -10,7 +10,7 @@ The clock pins are not terminated inside the buffer, because several buffers sit
 
 The divider (`divider2 clkp clkn rst outp outn vcc vdd gnd ibias`) is two HBT latches in a loop with 1.4 mA tails and 178 Ω loads. Latch A is transparent while clkp is high and takes the inverted output, and latch B is transparent while clkn is high and drives outp and outn directly at CML-C. The tails are sg13_hv_nmos mirrors, since an HBT tail does not fit under the clock pair at slow_cold.
 
-While rst is high, a reset transistor takes the whole tail of latch A and pulls its output low, so latch B follows and the output is held with outp below outn. After rst falls, outp rises about 10 ps after the first falling edge of clkp − clkn that comes at least the reset recovery time after rst crosses vdd/2. A falling edge closer to the release than that is skipped and the output rises one clock period later. The recovery time is set by the vdd-to-vcc level shift and is given per corner below.
+While rst is high, two reset transistors take the whole tails of both latches and pull ap and outp low, so the output is held with outp below outn at either level of the clock. After rst falls, outp rises about 10 ps after the first falling edge of clkp − clkn that comes at least the reset recovery time after rst crosses vdd/2. A falling edge closer to the release than that is skipped and the output rises one clock period later. The recovery time is set by the vdd-to-vcc level shift and is given per corner below.
 
 The level shift is a cross-coupled sg13_hv pair behind an sg13_lv inverter on vdd, so it draws no static current. The lv devices see only vdd and rst.
 
@@ -53,5 +53,9 @@ The divider divided correctly at every frequency run (2, 8, 9.6, 16 and 32 GHz) 
 **Slow reset release.** With a 4 µm pull-down on the reset base, the release took about one clock period and the output edge was two clock edges late at every phase. The pull-down was widened to 16 µm and the rst inverter doubled, which brought the recovery time to the figures above.
 
 **Divider tail current low.** The latch tails sit at 0.5 V drain while the reference diode sits at 0.9 V, so 28 mirror units gave 1.24 mA instead of 1.4 mA. The tails were raised to 32 units.
+
+**Latch B balanced in the lane's DC start.** The first reset cleared latch A only. That held the output only while the clock was held with latch B transparent. When the lane's first divider was clocked from the other edge (see the lane's clock phases in the interfaces note), the held clock left latch B opaque, and the lane's DC start put it at its balanced point. The lane then moved away from that point during the static window, and the start check found the next clock buffer's and divider's references 2.4% and 2.9% from their block solves. A second reset transistor now clears latch B to the state that a cleared latch A gives it, and the start check came back to 0.37%.
+
+**Settling of the clock bench.** The divider's figures in the table were read from 2 to 3 ns, with the earlier reset that cleared latch A only. The tail mirrors' gate line, charged by the 50 µA reference, is still rising then. In a 12 ns run of the same bench at typical, the reference device carried 42 µA at 2 to 3 ns and 47 µA at 11 to 12 ns with the earlier reset, and 34 µA and 44 µA with the present one, and the divider's current was 2.64 mA against 2.98 mA with the earlier reset. The table's divider swing and current are therefore about 10% low, and the bench has not been rerun to its settled state with the present reset. The lane starts from its DC operating point and proves its references settled, so its figures are not affected.
 
 **Control-script vectors lost between analyses.** In ngspice a vector set with `let` belongs to the current plot, and each new analysis opens a new plot, so loop counters and failure counts vanished inside a frequency loop. The benches keep them as shell variables (`set`) instead.

@@ -10,6 +10,8 @@ The starting values come from three sources, all solved in the same command at t
 2. One sub-receiver's front end (TIA, PA1, PA2 and the offset loop) with the loop closed, and the bias block, solved together (benches/lane_start.sp). A block solve leaves the offset loop open and its integrator saturated, and the lane's Newton iteration produces NaN from there. The closed solve gives the loop's null directly.
 3. Supply, package and stimulus nets at their drive levels.
 
+The nets that only the end terminals of kit resistors reach get no starting value. In the lane these are rr and rm in the replica of each of the nine converters, 18 nets. ngspice solves the lane with KLU, and the compiled r3_cmc model of rppd gives such a net no diagonal matrix entry, which KLU can't add for a nodeset. The first iteration sets each of them from its neighbours through the two resistors.
+
 Every npn13G2 whose base-emitter voltage in these solves is below 0.25 V is started with the instance flag `off`. Such a device does not converge from ngspice's junction starting guess, even alone with fixed terminals. In the lane these are the devices of the dividers' first latch, which rst holds cut off.
 
 ## Proof in every run
@@ -22,7 +24,7 @@ Before the first compared bit, the bench checks the state over the last nanoseco
 | differential DC at every sampler input | within 10 mV |
 | every TIA reference against its mean over the compared bits | within 5 mV |
 
-The bench prints start_bias_error_pct, start_residual_mv and start_reference_mv.
+The bench prints start_reference_error_pct, start_branch_error_pct, start_residual_mv and start_tia_reference_mv.
 
 ## Methods tried
 
@@ -77,11 +79,74 @@ The DC start removed the holds but not the step-size failure. With a 20 ps large
 | 5 ps, maxord = 1 | 184 | stopped at 1.16 ns |
 | 5 ps, reltol = 1e-4 | 500 | ran to the end, 60 time points a bit |
 | 2 ps | 442 | ran to the end, 56 time points a bit |
+| 5 ps, chgtol = 1e-16 | 476 | ran to the end, 69 time points and 244 iterations a bit, 1259 of 6605 points rejected |
+| 2 ps, minbreak = 2 ps | 677 | 45 time points but 338 iterations a bit; passed the stop time and stopped with a negative step |
+| 2 ps, trap | 416 | ran to the end, 56 time points and 197 iterations a bit; one bit error |
+| 5 ps, chgtol = 1e-16, trtol = 20 | 321 | ran to the end, 44 time points and 166 iterations a bit |
+| 5 ps, chgtol = 1e-16, trtol = 20, trap | 262 | ran to the end, 38 time points and 147 iterations a bit |
+| 5 ps, chgtol = 1e-16, trtol = 40, trap | 273 | ran to the end, 31 time points and 125 iterations a bit |
+| 4 ps, chgtol = 1e-16, trtol = 40, trap | 357 | ran to the end, 36 time points and 138 iterations a bit |
+| 10 ps, chgtol = 1e-16, trtol = 40, trap | 85 | stopped at 1.17 ns, at the clk2 converter's follower |
 
-The lane runs with a 2 ps largest step. KLU can't hold a nodeset on a node that only the internal terminals of rppd resistors reach (the middle of the converter's replica shift, for example), so the lane uses the default solver.
+The rows from 5 ps with chgtol = 1e-16 on were run with the default solver, before the demultiplexers' clock phases were changed. With chgtol = 1e-16 the truncation error of the small device charges sets the step at the fast edges, and no step of the 5 ps run reached 5 ps. Raising trtol and using trap then lengthen the steps between edges.
+
+The lane runs with a 5 ps largest step, trap, chgtol = 1e-16 and trtol = 40. Against the 2 ps gear run its figures agreed as below.
+
+| figure | 2 ps, gear | 5 ps, trap, chgtol = 1e-16, trtol = 40 |
+|---|---|---|
+| eye height, mVppd | 264.2 | 264.2 |
+| eye width, UI | 0.935 | 0.936 |
+| bit errors | 0 of 54 | 0 of 54 |
+| energy, pJ a bit | 20.918 | 20.918 |
+| demux1 and demux2 margins, ps | 1.1, 10.4 | 1.5, 11.0 |
+| clk2 setup and hold, ps | 229.2, 251.5 | 229.1, 251.5 |
+
+A 96-bit run stops at the lane compare, because its 72 captured bits are fewer than the 79-bit latency search needs, so these figures were read from each run's waveforms with a 63-bit search. CPU seconds varied with the machine's load from 18.6 to 26.9 ms an iteration, so the iteration count is the steadier measure of cost. With the earlier clock phases the first demultiplexer level sampled the voter outputs within 1 to 2 ps of their transitions, and runs a few tenths of a picosecond apart could decide those bits differently: the 2 ps trap run gave its bit error that way.
+
+### KLU in place of the default solver
+
+With `.options klu` and every nodeset as before, the operating point stopped before its first iteration with "The needed element doesn't exist in the matrix, but KLU mode cannot create a new element. Please specify an existing element for .nodeset", then "doAnalyses: out of memory". The message names no node. A search over the 3458 nodesets, solving groups of them alone, found the 18 replica nets rr and rm of the nine converters. Two rppd in series with a nodeset on their middle fail the same way in a deck of their own, and pass with a 1e-18 F capacitor on that node, which adds the diagonal entry. The lane leaves those 18 nodesets out instead, so its netlist is unchanged.
+
+| run (typical) | solver | CPU s | time points | iterations | result |
+|---|---|---|---|---|---|
+| operating point alone, every nodeset | KLU | 0.1 | | 0 | stopped: no matrix element for a nodeset |
+| operating point alone, every nodeset | Sparse | 12.5 | | 16 | converged |
+| operating point alone, 18 nodesets left out | KLU | 7.3 | | 15 | converged; all 11071 node voltages within 0.5 µV of Sparse's |
+| lane, 96 bits | Sparse | 415 | 5401 | 19062 | ran to the end, start check passed |
+| lane, 96 bits, 18 nodesets left out | KLU | 300 | 5401 | 19062 | the same time points; every saved node voltage within 1.4 µV of Sparse's |
+| lane, 336 bits | Sparse | 1119 | 15262 | 54623 | ran to the end, start check passed, no bit errors in 294 |
+| lane, 336 bits, 18 nodesets left out | KLU | 823 | 15262 | 54623 | the same time points; every figure the bench prints the same as Sparse's |
+
+CPU seconds are ngspice's transient analysis time, or its total analysis time for an operating point alone. KLU takes the same time points and Newton iterations as Sparse; it saves time in the matrix factorisation.
 
 ## Cost
 
+The lane uses KLU with trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40. At typical over 336 bits, with the present clock phases, it costs 1.88 CPU s a bit, with 26 time points and 106 Newton iterations a bit, and 2.61 CPU s a bit with KLU, gear and a 2 ps step. Both runs gave 0 errors in 284 bits, an eye of 263.9 mVppd and 0.935 UI, and 21.531 pJ a bit. The strike run took 330 CPU s for its 192 bits with the present settings and 651 CPU s with gear and a 2 ps step, with the same upsets and no voted error in either.
+
+With the earlier clock phases and gear at 2 ps, KLU cost 2.45 CPU s a bit over 336 bits against 3.33 with the default solver, with the same time points and iterations. Every figure the bench prints agreed between the two solvers to the digits printed.
+
+| figure | Sparse | KLU |
+|---|---|---|
+| cpu_s_per_bit | 3.33 | 2.45 |
+| points_per_bit | 45.4 | 45.4 |
+| iterations_per_bit | 162.6 | 162.6 |
+| bit_errors (of 294) | 0 | 0 |
+| eye_height_mvppd | 263.7 | 263.7 |
+| eye_width_ui | 0.934 | 0.934 |
+| energy_pj_per_bit | 21.579 | 21.579 |
+
+A 96-bit run costs more a bit (3.13 CPU s with KLU, 4.32 with Sparse), because the start takes a larger share of it. It is also too short for the bench's bit comparison: its 9 clk2 edges give 72 bits against a latency search of 79 bits, so the bench stops after the start check.
+
 ## Other corners
 
-The same start was run by `signoff run` at every corner. The block solves and the closed front-end solve converged at all five. The lane's own Newton iteration from those values failed at slow_hot and fast_hot, where nine HBTs of the dividers' reset latch were started off (seven or eight elsewhere), so those corners give no figure yet; the strike run at slow_hot failed the same way. At slow_cold and fast_cold the lane ran to the end (2522 and 2545 CPU s) but failed its start check: the bias branches were within 0.26% and 0.33% of the bias block's own solve, the residual within 1.22 mV, but the worst block reference current was 3.18% and 4.98% from its block's solve with 50 µA, against 2%. Finding which references move, and starting the hot corners, is the next step for the every-corner rows.
+An earlier run of the same start by `signoff run` at every corner, with the first divider reset, converged in every block solve and in the closed front-end solve. The lane's own Newton iteration failed at slow_hot and fast_hot, and at slow_cold and fast_cold the lane ran to the end but failed its start check, with the worst block reference current 3.18% and 4.98% from its block's solve.
+
+Both dividers' latches are now cleared by rst (doc/notes/clocking.md, Design failures met). With that reset, KLU and the 5 ps trap settings, these runs of `benches/lane.py --bits 130` were made:
+
+| corner | start | result |
+|---|---|---|
+| slow_cold | block references 0.26%, bias branches 0.26%, residual 1.35 mV, TIA reference 0.01 mV | 0 errors in 75 bits, 2.07 CPU s a bit |
+| slow_hot | the converter's block solve met a singular matrix in its first iteration and finished by gmin stepping; the lane's Newton iteration did not converge in 100 iterations (13 HBTs started off) | no figure |
+| fast_hot | the lane's Newton iteration did not converge in 100 iterations (18 HBTs started off) | no figure |
+
+The block solves now accept an operating point that ngspice reaches by a stepping method after a singular first iteration, because they only give starting values, which the lane's own iteration and start check then prove. Finding why the lane's iteration does not converge at the hot corners is the next step for the every-corner rows.
