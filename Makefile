@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 RUN ?= build/run
 
-.PHONY: all deps test lane strike deser dac frontend plots lane-plots signoff pending clean
+.PHONY: all deps test lane strike deser dac frontend logic plots lane-plots signoff pending clean
 
 all: test
 
@@ -33,6 +33,10 @@ frontend:
 	  $(PYTHON) benches/frontend.py $$mode --corner $(CORNER) --rundir $(RUN)/frontend_$${mode}_$(CORNER) || exit 1; \
 	done
 
+# Logic bench on the lane model, and the Icarus reset test
+logic:
+	$(PYTHON) benches/logic.py --rundir $(RUN)/logic
+
 plots:
 	$(PYTHON) channel/loss.py --out doc/plots/channel_loss.png --rundir $(RUN)/channel_loss
 
@@ -49,3 +53,6 @@ pending:
 
 clean:
 	rm -rf build
+
+include rtl/rtl.mk
+include model/model.mk

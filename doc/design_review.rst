@@ -36,12 +36,12 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - Calibration on live PRBS stops anywhere, and an offset beyond reach still finds a crossing.
      - high
      - The sequencer waits for an unmodulated input before calibration. offset_cal checks that the crossing is steep.
-     - Logic bench, not built yet.
+     - logic bench (rows logic_failures, logic_unreachable_offset): calibration with PRBS7 and with PRBS31 present flags input_modulated and leaves the codes, a +30 mV offset is trimmed within one code, and a +250 mV offset ends in the flagged time-out on constant light and with PRBS31 present.
    * - R6
      - With the third latch in the odd sampler, the pairs at the voters are (2m−1, 2m) and the lanes never hold bits 8q to 8q+7 together.
      - high
      - The third latch is in the even sampler, and lane k is stream k mod 2, first-level output ⌊k/2⌋ mod 2, second-level output ⌊k/4⌋.
-     - lane bench (row prbs_typical) compares word bit 8j+k from lane k at one latency common to all lanes. The logic bench's divider-phase cases are not built yet.
+     - lane bench (row prbs_typical) compares word bit 8j+k from lane k at one latency common to all lanes. The logic bench (row logic_failures) locks PRBS7 and PRBS31 with no errors from all four divider reset phases of the model, and stepping code0 moves only sub-receiver A's even positions.
    * - R7
      - The demultiplexer's output shifted by one or two VBE falls outside any single CMOS input stage, and above VDD at some corners.
      - high
@@ -56,12 +56,12 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - The checker never drops lock, and an all-zero stream locks with no errors.
      - medium
      - Lock needs a nonzero seed and error-free words, and drops after consecutive bad words.
-     - Logic bench, not built yet.
+     - logic bench (row logic_failures): lock drops on an all-zero stream, on a large offset at every sampler and on a change to PRBS31 without a mode write, an all-zero stream never locks, the mode write relocks, and lock holds through a full scan. The planted fault checker_lock_stuck must fail the row.
    * - R10
      - At 100 µApp the eye is beyond the DAC's reach, so a scan finds no edge.
      - medium
      - Scans run at about 30 µApp, and an error-free end code is flagged as beyond reach.
-     - Logic bench on the model, not built yet.
+     - logic bench on the model (row logic_failures): at 30 µApp a scan finds both edges within 2 codes of the model's eye, and a scan that ends inside the eye is flagged beyond reach. With the model's limiter the eye at 100 µApp no longer reaches past the DAC (a full scan on the test parameters found clean codes 21 to 109), so the flag is shown with an end code inside the eye rather than at 100 µApp.
    * - R11
      - The energy figure left out the deserialisers.
      - medium

@@ -1,0 +1,19 @@
+// Reset synchroniser
+
+module reset_synchroniser (
+    input  logic clk,
+    input  logic rst_n,
+    output logic reset_n
+);
+
+    logic [1:0] stages;
+
+    // Assert at once, release on the second clock edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) stages <= 2'b00;
+        else        stages <= {stages[0], 1'b1};
+    end
+
+    assign reset_n = stages[1];
+
+endmodule

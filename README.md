@@ -13,7 +13,7 @@ The HBT circuits run from VCC = 2.5 V and the CMOS bias, DAC switches, converter
 
 ## Results
 
-Every figure below is a schematic figure from ngspice 45 with the kit's models, run on this machine. No layout is drawn yet, so no figure comes from an extracted layout, and no model exists yet. The transistor lane starts from its DC operating point, found from the blocks' own solves, and proves its start in every run before the first compared bit (doc/notes/lane_operating_point.md).
+Every figure below is a schematic figure from ngspice 45 with the kit's models, run on this machine, except the logic bench's, which come from the real-number lane model in Verilator with fixed test parameters. No layout is drawn yet, so no figure comes from an extracted layout. The transistor lane starts from its DC operating point, found from the blocks' own solves, and proves its start in every run before the first compared bit (doc/notes/lane_operating_point.md).
 
 | quantity | figure | specification | run |
 |---|---|---|---|
@@ -33,6 +33,7 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | converter window margin | 124.9 mV typical, 47.7 slow_hot, 42.0 slow_cold, 155.3 fast_hot, 127.8 fast_cold (open at the slow corners) | at least 100 mV | benches/converter_op.py |
 | converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | benches/converter_op.py |
 | energy | 21.5 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | benches/lane.py with its deserialiser run |
+| logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | benches/logic.py, model with fixed test parameters |
 
 The lane and strike figures come from benches/lane.py at typical on this revision, the PRBS7 run with its 336 bits sent and the strike run with its 192, as `signoff run` sends them. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
@@ -57,7 +58,7 @@ doc/plots holds the input network's loss (channel_loss.png), the sampler-input e
 
 ## Getting started
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 and the sign-off command `signoff`, which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11, Verilator 5, Icarus Verilog, Yosys and the sign-off command `signoff`, which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the typical transistor lane and print its results:
 
@@ -77,6 +78,7 @@ make deps test
 |---|---|
 | lane, strike | the transistor lane with PRBS7, and the strike run, at CORNER (default typical) |
 | dac, deser, frontend | the block benches at CORNER |
+| logic | the logic bench on the lane model and the logic's reset test |
 | plots | the input network's loss plot |
 | lane-plots | the lane's eye and the strike plot from the lane and strike runs at CORNER |
 | signoff | `signoff run signoff/mazvote.toml` |
@@ -89,6 +91,9 @@ make deps test
 | circuits/ | one SPICE subcircuit a block, and the sub-receiver and lane levels |
 | channel/ | the input network model: sub-diode and bond wire |
 | benches/ | ngspice benches, the command benches and the measurement library (benches/mazlib) |
+| rtl/ | the logic in SystemVerilog: PRBS checker, registers, sequencer, offset calibration, margin scan (register map in doc/registers.md) |
+| model/ | the real-number lane model in SystemVerilog, run in Verilator |
+| tb/ | the logic's Icarus unit benches, its reset test and the logic bench on the lane model |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | interfaces, design review, design notes and plots |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
