@@ -146,7 +146,10 @@ Both dividers' latches are now cleared by rst (doc/notes/clocking.md, Design fai
 | corner | start | result |
 |---|---|---|
 | slow_cold | block references 0.26%, bias branches 0.26%, residual 1.35 mV, TIA reference 0.01 mV | 0 errors in 75 bits, 2.07 CPU s a bit |
+| fast_cold | block references 2.83% (threshold DACs), bias branches 0.33%, residual 1.28 mV, TIA reference 0.02 mV | start check failed, no figure |
 | slow_hot | the converter's block solve met a singular matrix in its first iteration and finished by gmin stepping; the lane's Newton iteration did not converge in 100 iterations (13 HBTs started off) | no figure |
 | fast_hot | the lane's Newton iteration did not converge in 100 iterations (18 HBTs started off) | no figure |
 
-The block solves now accept an operating point that ngspice reaches by a stepping method after a singular first iteration, because they only give starting values, which the lane's own iteration and start check then prove. Finding why the lane's iteration does not converge at the hot corners is the next step for the every-corner rows.
+At fast_cold the same run failed its start check: the threshold DACs' references were 2.87% below their own solves and the converters' 1.8% above. The block solve of the first-level demultiplexer had put its held latches at their balanced point (m0, s0 and out0 all at 2.510 V, with vcc at 2.625 V), although its starting values held each latch in one state, and the lane's DC solve kept that point. In the transient the latches resolved within 0.07 ns and four lanes switched at 0.24 ns. That step rang the package and decoupling of vdd (about ±15 mV near 1 GHz), and the DAC references, whose switches are on vdd, swung between 46 and 51 µA inside the static window. Holding the clock 1 ns longer (static window ending 1.39 ns into the run) did not help: the DAC references were still 2.87% low, because the ringing decays over several nanoseconds. A block solve that first forces each held latch into one state and then releases it is the next step at fast_cold.
+
+The block solves now accept an operating point that ngspice reaches by a stepping method after a singular first iteration, because they only give starting values, which the lane's own iteration and start check then prove. At fast_hot the lane's operating point alone did not converge with itl1 = 400 either (548 CPU s, VBIC's self-heating returned NaN in an early iteration), nor with ngspice's gmin and source stepping allowed. Finding why the lane's iteration does not converge at the hot corners is the next step for the every-corner rows.
