@@ -141,3 +141,18 @@ def test_floating_node_solved_by_stepping(tmp_path):
     volts = operating.solve_block(tmp_path, "float", deck)
     print("solved", volts)
     assert volts["b"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_balanced_pairs_finds_only_balanced_latches():
+    text = "\n".join([
+        ".subckt demux2_latch dp dn cp cn qp qn vcc gnd rail", "r1 vcc qp 1k", ".ends",
+        ".subckt pair a b c d out0p out0n out1p out1n vcc gnd rail",
+        "xl1 a b c d out0p out0n vcc gnd rail demux2_latch",
+        "xl2 a b c d m1p m1n vcc gnd rail demux2_latch", ".ends", "",
+    ])
+    cells = operating.read_subckts(text)
+    voltages = {"p4": 2.51, "p5": 2.51, "xblk.m1p": 2.625, "xblk.m1n": 2.39}
+    assert operating.balanced_pairs(cells, "pair", voltages, 2.625) == [("p4", "p5")]
+    # the worst pair in either order of the two outputs
+    voltages.update({"p4": 2.40, "p5": 2.62, "xblk.m1p": 2.50, "xblk.m1n": 2.52})
+    assert operating.balanced_pairs(cells, "pair", voltages, 2.625) == [("xblk.m1p", "xblk.m1n")]

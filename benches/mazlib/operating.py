@@ -235,6 +235,39 @@ def state_nodesets(cells, cell, path, nets, vcc):
     return result
 
 
+# A latch pair closer than this is at its balanced point
+BALANCE_LIMIT = 0.05
+
+
+def balanced_pairs(cells, cell, voltages, vcc):
+    """Latch output pairs of a block solve that sit at their balanced point.
+
+    A block solve that falls back to gmin stepping can end with a held latch
+    balanced, which the transient then resolves, upsetting the start.
+    """
+    pairs = []
+    for high, low in _state_pairs(cells, cell, "xblk.", {p: f"p{i}" for i, p in enumerate(cells[cell].ports)}):
+        if high in voltages and low in voltages and abs(voltages[high] - voltages[low]) < BALANCE_LIMIT:
+            pairs.append((high, low))
+    return pairs
+
+
+def _state_pairs(cells, cell, path, nets):
+    pairs = []
+    for high, low in STATE_NODES.get(cell, []):
+        pairs.append((_resolve(high, path, nets), _resolve(low, path, nets)))
+    subckt = cells.get(cell)
+    if subckt is None:
+        return pairs
+    for inst in subckt.instances:
+        child = cells.get(inst.cell)
+        if child is None or len(child.ports) != len(inst.nodes):
+            continue
+        child_nets = {port: _resolve(node, path, nets) for port, node in zip(child.ports, inst.nodes)}
+        pairs += _state_pairs(cells, inst.cell, f"{path}{inst.name}.", child_nets)
+    return pairs
+
+
 def _resolve(node, path, nets):
     if node in nets:
         return nets[node]
@@ -443,7 +476,20 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
             solved += 1
             print(f"operating point: {path} ({cell})", flush=True)
             deck_text = _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc)
-            cache[key] = solve_block(work, name, deck_text, probe_vectors(cell, "xblk"))
+            result = solve_block(work, name, deck_text, probe_vectors(cell, "xblk"))
+
+            # Solve again from a decided state if a latch came out balanced
+            balanced = balanced_pairs(cells, cell, result, vcc)
+            if balanced:
+                print(f"operating point: {path} ({cell}) again, {len(balanced)} latches balanced", flush=True)
+                driven = {line.split()[1] for line in port_lines if line.startswith("vp")}
+                start = {node: value for node, value in result.items()
+                         if "#" not in node and not node.startswith("@") and node not in driven}
+                for high, low in balanced:
+                    start[high], start[low] = vcc, vcc - LATCH_SWING
+                deck_text = _block_deck(name + "b", header, includes, cell, params, port_lines, ports, start, vcc)
+                result = solve_block(work, name + "b", deck_text, probe_vectors(cell, "xblk"))
+            cache[key] = result
         _map(cache[key], path, nodes, known)
         for solved_vector, lane_vector in zip(probe_vectors(cell, "xblk"), probe_vectors(cell, path)):
             references[lane_vector] = cache[key][solved_vector]

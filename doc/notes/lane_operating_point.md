@@ -12,6 +12,8 @@ The starting values come from three sources, all solved in the same command at t
 
 The nets that only the end terminals of kit resistors reach get no starting value. In the lane these are rr and rm in the replica of each of the nine converters, 18 nets. ngspice solves the lane with KLU, and the compiled r3_cmc model of rppd gives such a net no diagonal matrix entry, which KLU can't add for a nodeset. The first iteration sets each of them from its neighbours through the two resistors.
 
+A block solve that leaves a latch balanced (its outputs within 50 mV) is solved again from a decided state of that latch, because the transient would resolve it after the start and upset the start check.
+
 Every npn13G2 whose base-emitter voltage in these solves is below 0.25 V is started with the instance flag `off`. Such a device does not converge from ngspice's junction starting guess, even alone with fixed terminals. In the lane these are the devices of the dividers' first latch, which rst holds cut off.
 
 ## Proof in every run
@@ -146,10 +148,10 @@ Both dividers' latches are now cleared by rst (doc/notes/clocking.md, Design fai
 | corner | start | result |
 |---|---|---|
 | slow_cold | block references 0.26%, bias branches 0.26%, residual 1.35 mV, TIA reference 0.01 mV | 0 errors in 75 bits, 2.07 CPU s a bit |
-| fast_cold | block references 2.83% (threshold DACs), bias branches 0.33%, residual 1.28 mV, TIA reference 0.02 mV | start check failed, no figure |
+| fast_cold | before the latch re-solve: block references 2.83% (threshold DACs), start check failed. With it: block references 0.32%, bias branches 0.33%, residual 1.23 mV, TIA reference 0.02 mV | 0 errors in 86 bits, 2.10 CPU s a bit |
 | slow_hot | the converter's block solve met a singular matrix in its first iteration and finished by gmin stepping; the lane's Newton iteration did not converge in 100 iterations (13 HBTs started off) | no figure |
 | fast_hot | the lane's Newton iteration did not converge in 100 iterations (18 HBTs started off) | no figure |
 
-At fast_cold the same run failed its start check: the threshold DACs' references were 2.87% below their own solves and the converters' 1.8% above. The block solve of the first-level demultiplexer had put its held latches at their balanced point (m0, s0 and out0 all at 2.510 V, with vcc at 2.625 V), although its starting values held each latch in one state, and the lane's DC solve kept that point. In the transient the latches resolved within 0.07 ns and four lanes switched at 0.24 ns. That step rang the package and decoupling of vdd (about ±15 mV near 1 GHz), and the DAC references, whose switches are on vdd, swung between 46 and 51 µA inside the static window. Holding the clock 1 ns longer (static window ending 1.39 ns into the run) did not help: the DAC references were still 2.87% low, because the ringing decays over several nanoseconds. A block solve that first forces each held latch into one state and then releases it is the next step at fast_cold.
+At fast_cold the same run failed its start check: the threshold DACs' references were 2.87% below their own solves and the converters' 1.8% above. The block solve of the first-level demultiplexer had put its held latches at their balanced point (m0, s0 and out0 all at 2.510 V, with vcc at 2.625 V), although its starting values held each latch in one state, and the lane's DC solve kept that point. In the transient the latches resolved within 0.07 ns and four lanes switched at 0.24 ns. That step rang the package and decoupling of vdd (about ±15 mV near 1 GHz), and the DAC references, whose switches are on vdd, swung between 46 and 51 µA inside the static window. Holding the clock 1 ns longer (static window ending 1.39 ns into the run) did not help: the DAC references were still 2.87% low, because the ringing decays over several nanoseconds. The demultiplexer's block solve had failed its direct iteration and ended by gmin stepping, which leaves a symmetric latch balanced. A block solve whose latch pair comes out within 50 mV is now solved again, with every node started from the first solution and each balanced pair started decided. The direct iteration then converges to the decided state (at fast_cold m0 at 2.625 and 2.396 V), and the lane passed its start check there. At the hot corners the same re-solve decided the balanced latches of the samplers and demultiplexers, but the lane's own Newton iteration still did not converge.
 
 The block solves now accept an operating point that ngspice reaches by a stepping method after a singular first iteration, because they only give starting values, which the lane's own iteration and start check then prove. At fast_hot the lane's operating point alone did not converge with itl1 = 400 either (548 CPU s, VBIC's self-heating returned NaN in an early iteration), nor with ngspice's gmin and source stepping allowed. Finding why the lane's iteration does not converge at the hot corners is the next step for the every-corner rows.
