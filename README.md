@@ -18,7 +18,7 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | quantity | figure | specification | run |
 |---|---|---|---|
 | transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 284 bits at the eight converter outputs | error-free, at least 254 bits | benches/lane.py |
-| transistor lane at the other corners | slow_cold: 0 errors in 75 bits (130 sent), start check passed. slow_hot and fast_hot: the lane's operating point does not converge | error-free at every corner, extracted front end | benches/lane.py --bits 130 |
+| transistor lane at the other corners | slow_cold: 0 errors in 75 bits, fast_cold: 0 errors in 86 bits (130 sent, start check passed at both). slow_hot and fast_hot: the lane's operating point does not converge | error-free at every corner, extracted front end | benches/lane.py --bits 130 |
 | strike run, 100 fC at three places in sub-receiver B, typical | 0 voted errors in 140 bits; 3 of 3 places upset (3, 1 and 1 decisions); longest recovery 6 UI | 0 voted errors, 3 places upset, recovery at most 10 UI | benches/lane.py --strike |
 | sampler-input eye in the lane, typical | 264 mVppd, 0.94 UI | | benches/lane.py |
 | demultiplexer sampling margins, typical | 0.482 of the bit (first level), 0.442 (second level) | at least 0.2 | benches/lane.py |
