@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 RUN ?= build/run
 
-.PHONY: all deps test lane strike deser dac frontend logic plots lane-plots signoff pending clean
+.PHONY: all deps test lane strike deser dac offset frontend logic plots lane-plots signoff pending clean
 
 all: test
 
@@ -27,6 +27,10 @@ deser:
 
 dac:
 	$(PYTHON) benches/dac.py --corner $(CORNER) --rundir $(RUN)/dac_$(CORNER)
+
+# Sampler offset over 20 mismatch samples, as the offset rows run it
+offset:
+	signoff sim signoff/mazvote.toml offset --samples 20 -j 2
 
 frontend:
 	for mode in op noise eye; do \

@@ -82,6 +82,11 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - high
      - The strike hits the collectors of the even sampler's third latch, which are the sampler's outputs to the voter, peaking as the latch closes, so that the latch holds the struck state through the demultiplexer's sampling instant. The struck sub-receiver's decisions are read at the first demultiplexer level's sampling edges.
      - strike bench, place sampler_output: at typical it upset one decision of sub-receiver B and recovered in 1 UI, with no voted error.
+   * - S4
+     - The sampler keeps about 1.5 mV of its last decision in the master, so its threshold after a one and after a zero differ by 3.4 mV (2.7 to 4.9 mV over 20 mismatch samples), about two DAC steps. A calibration that counts ones at a quiet DC input sees that band as a dead zone.
+     - medium
+     - None in the circuit yet. The offset bench measures the threshold as the middle of the band. The lane model has no hysteresis, so the logic bench does not show the dead zone; the noise at the sampler input (about 16 mV rms at typical in the fit) is several times the band and dithers the calibration through it.
+     - offset bench (rows offset_trimmed, offset_untrimmed), which prints hysteresis_mv.
    * - L1
      - The assembled lane has no working start: every DC method fails, and a power-up from zero leaves the offset loops unsettled for microseconds.
      - high

@@ -23,6 +23,7 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | sampler-input eye in the lane, typical | 264 mVppd, 0.94 UI | | benches/lane.py |
 | demultiplexer sampling margins, typical | 0.482 of the bit (first level), 0.442 (second level) | at least 0.2 | benches/lane.py |
 | clk2 setup and hold at the deserialiser clock pins, typical | 232 ps and 249 ps | at least 50 ps | benches/lane.py |
+| sampler input offset, 20 mismatch samples, typical | 2.6 mV mean, 8.7 mV sigma at code 64 (−8.5 to 28.5 mV); after trim 0.47 mV mean, 1.00 mV worst | after trim at most 6 mV | bench offset, 20 samples |
 | threshold DAC reach, low / high | 102.4 / 101.2 mV typical, 92.1 mV worst (fast_cold) | at least 80 mV | benches/dac.py, every corner |
 | threshold DAC largest step | 1.615 mV typical, 1.809 mV worst (slow_hot) | at most 2 mV | benches/dac.py, every corner |
 | sampler-input eye, 100 µApp | 266 mVppd, 0.89 UI typical; 208 mVppd, 0.87 UI slow_hot; 301 mVppd, 0.87 UI slow_cold | at least 120 mVppd and 0.55 UI, extracted | benches/frontend.py eye, 254 bits |
@@ -78,6 +79,7 @@ make deps test
 |---|---|
 | lane, strike | the transistor lane with PRBS7, and the strike run, at CORNER (default typical) |
 | dac, deser, frontend | the block benches at CORNER |
+| offset | the sampler offset bench over 20 mismatch samples, through signoff |
 | logic | the logic bench on the lane model and the logic's reset test |
 | plots | the input network's loss plot |
 | lane-plots | the lane's eye and the strike plot from the lane and strike runs at CORNER |

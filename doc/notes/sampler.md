@@ -45,6 +45,44 @@ The capture figures come from `benches/unit/sampler_tb.sp`, run in a folder that
 | fast_hot | 36 | 0 | 0.240 | 8.0 | 6.8 |
 | slow_cold | 36 | 0 | 0.280 | 9.3 | 4.0 |
 
+## Input offset
+
+The offset bench (benches/offset.sp, bench offset) measures the even sampler's input-referred offset with its DAC, one mismatch sample an ngspice run. The rows offset_untrimmed and offset_trimmed take its figures over 20 fixed-seed samples at typical, and `signoff sim signoff/mazvote.toml offset --samples 20 -j 2` runs it as signoff does. The input comes through a copy of the post-amplifier's output followers from a 50 Ω source, the 8 GHz clock comes from a 50 Ω source with 20 ps edges through the clock buffer, and a voter input pair loads the outputs. The bench's own transistors draw no mismatch, so only the cells' devices move the threshold.
+
+Each step of the search is one transient: it holds one input level and one code, starts from its operating point with the clock running, and reads four decisions. The source steps 10 mV above the level and back, then 10 mV below and back, so near the threshold the second decision takes the level after a one and the fourth after a zero. A bisection of each edge gives the level at which the decision after a one turns and the level at which the decision after a zero turns. The threshold is their mean, which is where a level held among random decisions gives half ones, and the bench reads it at the sampler's pins from the operating point at that level.
+
+The trim search runs at zero input: a binary search over the code, then a walk to the neighbouring codes that stops where the threshold changes sign and keeps the code whose threshold lies nearer zero. The bench prints untrimmed_mv (the signed threshold at code 64), trimmed_mv (the magnitude of the threshold at the kept code), trim_code, hysteresis_mv (the distance between the two edges at code 64) and trials (the transients of the search).
+
+| typical, 20 samples | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| threshold at code 64 (mV) | 2.61 | 8.73 | −8.51 | 28.54 |
+| residual after trim (mV) | 0.47 | 0.29 | 0.11 | 1.00 |
+| trim code | 62.3 | 5.6 | 46 | 69 |
+| hysteresis at code 64 (mV) | 3.52 | 0.54 | 2.69 | 4.93 |
+
+Without mismatch the threshold at code 64 is −0.095 mV, the trim keeps code 64 with 0.091 mV, and the hysteresis is 3.37 mV. A sample takes 58 to 64 transients and under a CPU minute and a half: 38 to 61 CPU s without mismatch, measured with time as the shared machine's load changed, and 50 to 84 s of ngspice's elapsed time across the 20 samples.
+
+A copy of the bench with a 10 mV source in series with one sampler input checks the measurement. The threshold, read on the followers' side of that source, moved by 10.0 mV the right way in every case, and the trim still ended within half a step:
+
+| sample | threshold at code 64, as built / +10 mV on inp / +10 mV on inn (mV) | trim code, same order | residual after trim, same order (mV) |
+|---|---|---|---|
+| no mismatch | −0.095 / −10.101 / +9.911 | 64 / 70 / 58 | 0.091 / 0.486 / 0.365 |
+| 1 | 1.868 / −8.138 / 11.874 | 61 / 69 / 55 | 0.681 / 0.543 / 0.226 |
+| 2 | 7.638 / −2.344 / 17.644 | 58 / 66 / 52 | 0.349 / 0.694 / 0.152 |
+| 3 | 2.246 / −7.736 / 12.252 | 63 / 69 / 57 | 0.107 / 0.195 / 0.136 |
+
+**Hysteresis.** The master's 62.5 ps track phase does not clear the last decision: about 1.5 mV of it is left at the master's output when the next sample is taken. Without mismatch the edges lie at −1.78 mV and +1.59 mV at the source, so a level between them repeats whatever came before. The width depends a little on the steps around the level, because a step leaves its own memory at the input stage, but its middle moves by less than 0.05 mV:
+
+| steps around the level (mV) | edge after a one, at the source (mV) | edge after a zero, at the source (mV) | threshold at the pins (mV) |
+|---|---|---|---|
+| ±5 | −1.88 | +1.73 | −0.071 |
+| ±10 | −1.78 | +1.59 | −0.095 |
+| ±20 | −1.54 | +1.29 | −0.118 |
+
+The band is about twice the DAC step. A calibration that counts ones at a DC input would see it as a dead zone, and would find the middle only with noise at the sampler input or with steps like the bench's.
+
+**Mismatch model.** The kit draws one emitter-area factor with 10% sigma for each npn13G2 instance, whatever its Nx, and the copies of an instance with m share that draw. The latch tails and the DAC's 16-unit segments therefore match no better in these samples than a single emitter does, and the untrimmed spread is pessimistic for them.
+
 ## Design failures
 
 **MOS unit sinks.** An sg13_lv_nmos sink (W = 2 µm, L = 4 µm) changed its current by 15% between 0.3 V and 1.0 V of drain voltage, which is the range of the emitter nodes over the corners. That alone would move the step by up to 8% between corners. The sinks were changed to degenerated npn13G2 devices, which hold their current within 0.3% from 0.2 V to 1.1 V.
@@ -58,3 +96,11 @@ The capture figures come from `benches/unit/sampler_tb.sp`, run in a folder that
 **Time step too small.** With code and input edges of 0.1 ns to 0.5 ns, the slow_hot run stopped with "timestep too small" at a code change. Edges of 2 ns, first-order gear and a 1 GΩ shunt on every node let all five corners finish. The bench's own followers and loads run without self-heating for the same reason.
 
 **Ramp readings.** Reading the threshold from an input ramp left a lag of up to 0.3 mV and step noise of ±0.1 mV at slow_hot. The input now steps through three settled levels, 2.5 mV apart, around each code's predicted threshold, and a line through them gives the crossing.
+
+**First decision as the threshold.** The offset bench first took a run's first decision, which has no decision before it, as memoryless. The slave latch starts at its balanced operating point, however, and in a mismatch sample it drifts toward its own offset before the first clock edge, so the first decision carried part of the hysteresis: over the 20 samples its threshold differed from the mean of the two edges by up to 2.2 mV. The bench now steps the input around the level to set each decision's history.
+
+**Large steps around the level.** With steps of 200 mV to set the history, a decision at zero input after a one came out zero: the large step left more memory at the input stage than the last decision did. Steps of 10 mV set the history without that.
+
+**Operating point at some codes.** With guesses only for the analog nodes, codes 48 and 56 to 63 needed gmin stepping in some samples, and codes 48 and 56 failed outright in one with 1 GΩ shunts. The bench now also sets the decoder's binary and thermometer lines from the code, and every run of the 20 samples solves without gmin stepping.
+
+**Time step too small at the first clock edge.** Runs within about 0.1 mV of a threshold stopped at the first clock edge in two of 20 samples with 1 GΩ shunts on every node, and still did with the bench's followers and loads without self-heating. Shunts of 100 MΩ let them pass.
