@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 RUN ?= build/run
 
-.PHONY: all deps test lane strike deser dac offset frontend logic plots lane-plots signoff pending clean
+.PHONY: all deps test lane strike deser dac offset frontend model-fit logic plots lane-plots signoff pending clean
 
 all: test
 
@@ -36,6 +36,10 @@ frontend:
 	for mode in op noise eye; do \
 	  $(PYTHON) benches/frontend.py $$mode --corner $(CORNER) --rundir $(RUN)/frontend_$${mode}_$(CORNER) || exit 1; \
 	done
+
+# Sub-receiver model parameters and the eye check against the transistors
+model-fit:
+	$(PYTHON) benches/model_fit.py --corner $(CORNER) --rundir $(RUN)/model_fit_$(CORNER)
 
 # Logic bench on the lane model, and the Icarus reset test
 logic:

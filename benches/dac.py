@@ -300,27 +300,9 @@ def run_ngspice(rundir, deck, log_name):
     return text
 
 
-def main():
-    parser = argparse.ArgumentParser(description="threshold of every DAC code at one corner")
-    parser.add_argument("--corner", help="corner name, for a run by hand")
-    parser.add_argument("--rundir", help="run folder, for a run by hand")
-    args = parser.parse_args()
-
-    # Find the corner files
-    if args.corner or args.rundir:
-        if not (args.corner and args.rundir):
-            parser.error("--corner and --rundir go together")
-        corner = args.corner
-        rundir = Path(args.rundir).resolve()
-        rundir.mkdir(parents=True, exist_ok=True)
-        header = corner_header(corner, rundir)
-        netlist = corner_netlist(rundir)
-    else:
-        corner = os.environ["SIGNOFF_CORNER"]
-        rundir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-
+def measure(corner, header, netlist, rundir):
+    """Threshold of every code at the sampler input, in volts; also written to dac_steps.log."""
+    rundir = Path(rundir)
     vcc = header_param(header, "vcc")
     vdd = header_param(header, "vdd")
     # Guess the operating point from VBE at 1 mA, which the fast_hot
@@ -352,7 +334,7 @@ def main():
 
     # Find each threshold
     thresholds = thresholds_from_sweep(*read_sweep(sweep))
-    results, steps = figures(thresholds)
+    _, steps = figures(thresholds)
     log(f"threshold at code 64 is {thresholds[64] * 1e3:.3f} mV")
 
     # Keep every step with its code
@@ -363,6 +345,31 @@ def main():
             out.write(f"{code:3d} {thresholds[code] * 1e3:9.3f} {step}\n")
     log(f"steps written to {rundir / 'dac_steps.log'}")
 
+    return thresholds
+
+
+def main():
+    parser = argparse.ArgumentParser(description="threshold of every DAC code at one corner")
+    parser.add_argument("--corner", help="corner name, for a run by hand")
+    parser.add_argument("--rundir", help="run folder, for a run by hand")
+    args = parser.parse_args()
+
+    # Find the corner files
+    if args.corner or args.rundir:
+        if not (args.corner and args.rundir):
+            parser.error("--corner and --rundir go together")
+        corner = args.corner
+        rundir = Path(args.rundir).resolve()
+        rundir.mkdir(parents=True, exist_ok=True)
+        header = corner_header(corner, rundir)
+        netlist = corner_netlist(rundir)
+    else:
+        corner = os.environ["SIGNOFF_CORNER"]
+        rundir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+
+    results, _ = figures(measure(corner, header, netlist, rundir))
     for name, value in results.items():
         print(f"{name} = {value:.3f}")
 

@@ -425,7 +425,8 @@ def lane_nodesets(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp
     return [f".nodeset v({node})={value:.6g}" for node, value in sorted(known.items())]
 
 
-def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp", extra_includes=()):
+def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp", extra_includes=(),
+                      bias_nets=()):
     """Solve every block of the lane deck in its context.
 
     Returns (voltages, references): the solved voltage of every lane node,
@@ -435,7 +436,8 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
     The deck must already be written in folder. Blocks are solved in the order
     the deck lists them, so each block sees its drivers' solved outputs. The
     bias block is solved last with its outputs held at the levels its loads
-    took from an ideal 50 uA source.
+    took from an ideal 50 uA source. Nets named in bias_nets are fed 50 uA
+    as the bias block's outputs are, for a deck that feeds its bias pins itself.
     """
     folder = Path(folder)
     work = folder / "blocks"
@@ -449,7 +451,7 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
 
     bias_blocks = [b for b in lane.blocks if b[1] == "bias"]
     others = [b for b in lane.blocks if b[1] != "bias"]
-    bias_nets = set()
+    bias_nets = set(bias_nets)
     for _, _, _, nodes in bias_blocks:
         bias_nets.update(n for n in nodes[1:] if supply_level(n, vcc, vdd) is None)
 

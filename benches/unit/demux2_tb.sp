@@ -1,7 +1,9 @@
 * Demultiplexer unit testbench
+* Run it in a folder that holds corner.sp (benches/corner_header.sh CORNER) and
+* circuits.sp (a copy of circuits/demux2.sp).
 
 .include corner.sp
-.include ../../circuits/demux2.sp
+.include circuits.sp
 
 .param delta_ps=0 t0=200p
 

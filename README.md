@@ -79,6 +79,7 @@ make deps test
 |---|---|
 | lane, strike | the transistor lane with PRBS7, and the strike run, at CORNER (default typical) |
 | dac, deser, frontend | the block benches at CORNER |
+| model-fit | the sub-receiver's model parameters and the model-against-transistor eye check at CORNER |
 | offset | the sampler offset bench over 20 mismatch samples, through signoff |
 | logic | the logic bench on the lane model and the logic's reset test |
 | plots | the input network's loss plot |
