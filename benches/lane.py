@@ -571,6 +571,35 @@ def deser_energy(process):
     return bench.parse_measure(out, "energy_pj_per_bit")
 
 
+def start_model_fit(folder, corner):
+    """Start the sub-receiver model fit at the same corner, for the model's eye."""
+    command = [sys.executable, str(bench.ROOT / "benches" / "model_fit.py")]
+    env = dict(os.environ)
+    if env.get("SIGNOFF_DIR"):
+        env["SIGNOFF_DIR"] = str(folder / "model_fit")
+    else:
+        command += ["--corner", corner, "--rundir", str(folder / "model_fit")]
+    (folder / "model_fit").mkdir(exist_ok=True)
+    return subprocess.Popen(command, env=env, cwd=bench.ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True)
+
+
+def model_eye(process):
+    """Sampler-input eye height of the fitted model at the lane's photocurrent, volts."""
+    out, err = process.communicate()
+    if process.returncode != 0:
+        raise bench.BenchError(f"the model fit failed: {err.strip().splitlines()[-1] if err.strip() else ''}")
+    return bench.parse_measure(out, f"eye_model_{TOTAL_UAPP:g}uapp_mv") * 1e-3
+
+
+def model_error(model, lane_heights):
+    """Worst error of the model's eye height against each sub-receiver's eye in the lane, percent."""
+    heights = np.asarray(lane_heights, float)
+    if heights.size == 0 or not np.all(heights > 0) or not model > 0:
+        raise MeasurementError(f"eye heights must be positive, got model {model} and lane {list(heights)}")
+    return float(np.max(np.abs(model - heights) / heights) * 100)
+
+
 def cost(log, n_bits):
     """Time points, iterations and CPU seconds of the run from ngspice's rusage."""
     found = {}
@@ -592,15 +621,17 @@ def main():
           file=sys.stderr)
 
     deser = None if args.strike else start_deser(folder, corner)
+    fit = None if args.strike else start_model_fit(folder, corner)
     try:
-        return run(args, header, netlist, folder, corner, vcc, vdd, deser)
+        return run(args, header, netlist, folder, corner, vcc, vdd, deser, fit)
     finally:
-        if deser is not None and deser.poll() is None:
-            deser.kill()
-            deser.communicate()
+        for process in (deser, fit):
+            if process is not None and process.poll() is None:
+                process.kill()
+                process.communicate()
 
 
-def run(args, header, netlist, folder, corner, vcc, vdd, deser):
+def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     n_bits = args.bits or (192 if args.strike else 336)
     if n_bits < 64:
         raise bench.BenchError(f"{n_bits} bits are too few for the start check's steady window, send 64 or more")
@@ -689,6 +720,7 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser):
         failed.append(f"demultiplexer margins: {error}")
 
     # sampler-input eyes
+    openings = []
     try:
         openings = [eye_opening(t, data[f"v(xlane.xsr{sub}.smp)"] - data[f"v(xlane.xsr{sub}.smn)"],
                                 UI, t_settle, t_end) for sub in SUBRECEIVERS]
@@ -696,6 +728,15 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser):
         print(f"eye_width_ui = {min(o[1] for o in openings):.3f}")
     except MeasurementError as error:
         failed.append(f"sampler-input eye: {error}")
+
+    # model against transistor eye
+    if fit is not None:
+        try:
+            model = model_eye(fit)
+            print(f"model_eye_height_mvppd = {model * 1e3:.1f}")
+            print(f"model_error_pct = {model_error(model, [o[0] for o in openings]):.2f}")
+        except (MeasurementError, bench.BenchError) as error:
+            failed.append(f"model agreement: {error}")
 
     # The lane deck holds only the deserialisers' first stages. Their energy
     # comes from the one-lane run, whose figure is one deser16 and the word

@@ -298,3 +298,14 @@ def test_cost_reads_rusage_and_fails_without_it():
     assert spent["seconds"] == pytest.approx(0.505)
     with pytest.raises(bench.BenchError):
         lane.cost("Transient timepoints = 1000\n", 100)
+
+
+def test_model_error_takes_the_worst_sub_receiver():
+    assert lane.model_error(0.30, [0.25, 0.30, 0.30]) == pytest.approx(20.0)
+    assert lane.model_error(0.20, [0.30, 0.25]) == pytest.approx(100 / 3)
+    # the same worst in either order
+    assert lane.model_error(0.28, [0.26, 0.30]) == lane.model_error(0.28, [0.30, 0.26])
+    with pytest.raises(MeasurementError):
+        lane.model_error(0.3, [])
+    with pytest.raises(MeasurementError):
+        lane.model_error(0.3, [0.0, 0.3])

@@ -13,7 +13,7 @@ The HBT circuits run from VCC = 2.5 V and the CMOS bias, DAC switches, converter
 
 ## Results
 
-Every figure below is a schematic figure from ngspice 45 with the kit's models, run on this machine, except the logic bench's, which come from the real-number lane model in Verilator with fixed test parameters. No layout is drawn yet, so no figure comes from an extracted layout. The transistor lane starts from its DC operating point, found from the blocks' own solves, and proves its start in every run before the first compared bit (doc/notes/lane_operating_point.md).
+Every figure below is a schematic figure from ngspice 45 with the kit's models, run on this machine, except the logic bench's, which come from the real-number lane model in Verilator with fixed test parameters, and the sensitivity, which the budget estimates from the model fitted to the schematic. No layout is drawn yet, so no figure comes from an extracted layout. The transistor lane starts from its DC operating point, found from the blocks' own solves, and proves its start in every run before the first compared bit (doc/notes/lane_operating_point.md).
 
 | quantity | figure | specification | run |
 |---|---|---|---|
@@ -34,6 +34,9 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | converter window margin | 124.9 mV typical, 47.7 slow_hot, 42.0 slow_cold, 155.3 fast_hot, 127.8 fast_cold (open at the slow corners) | at least 100 mV | benches/converter_op.py |
 | converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | benches/converter_op.py |
 | energy | 21.5 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | benches/lane.py with its deserialiser run |
+| model against the transistor lane, sampler-input eye at 100 µApp, typical | model 268.0 mVppd against the lane's 264.5, 1.35% | at most 20% | benches/lane.py --bits 130 with its model fit |
+| model against a transistor sub-receiver, sampler-input eye | worst 12.8% typical, 16.7% slow_hot, 10.8% slow_cold, 9.6% fast_hot, 16.0% fast_cold, each at 30 µApp; at 100 µApp 0.5% to 9.6% | | benches/model_fit.py, every corner |
+| sensitivity for a voted error rate of 1e-12 (model estimate) | 26.0 µApp typical, 35.1 slow_hot, 26.0 slow_cold, with the fitted noise (0.85, 0.69 and 0.82 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit; the model's eye reads 11% to 17% high near 30 µApp | at most 45 µApp (stretch) | budget/budget.py on the fitted parameters |
 | logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | benches/logic.py, model with fixed test parameters |
 
 The lane and strike figures come from benches/lane.py at typical on this revision, the PRBS7 run with its 336 bits sent and the strike run with its 192, as `signoff run` sends them. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
@@ -96,6 +99,7 @@ make deps test
 | benches/ | ngspice benches, the command benches and the measurement library (benches/mazlib) |
 | rtl/ | the logic in SystemVerilog: PRBS checker, registers, sequencer, offset calibration, margin scan (register map in doc/registers.md) |
 | model/ | the real-number lane model in SystemVerilog, run in Verilator |
+| budget/ | the noise, error-rate, sensitivity and energy budget (numpy and scipy) |
 | tb/ | the logic's Icarus unit benches, its reset test and the logic bench on the lane model |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | interfaces, design review, design notes and plots |
