@@ -85,7 +85,9 @@ def parse():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--rundir")
     parser.add_argument("--bits", type=int, default=None, help="PRBS7 bits sent")
-    parser.add_argument("--code", type=int, default=64, help="DAC code of every sampler")
+    parser.add_argument("--code", type=int, default=None,
+                        help="DAC code of every sampler, in place of the codes that the logic finds on the fitted "
+                             "model (the strike run takes 64)")
     # Keep the largest step at 5 ps or below. At 10 ps, even with lane.sp's
     # chgtol and trtol, VBIC's self-heating returned NaN at the clk2
     # converter's follower 1.2 ns in and the run stopped.
@@ -230,14 +232,17 @@ def write_start(folder, netlist, known, front_end, vcc, vdd, iph_average):
 
 
 def code_lines(code):
-    """Drivers of the 42 code pins: every sampler at one code."""
-    if not 0 <= code <= 127:
-        raise ValueError(f"code {code} is outside 0 .. 127")
+    """Drivers of the 42 code pins: one code for every sampler, or six codes in sampler order."""
+    codes = [code] * 6 if isinstance(code, int) else list(code)
+    if len(codes) != 6:
+        raise ValueError(f"{len(codes)} codes for 6 samplers")
     lines = []
-    for sampler in range(6):
+    for sampler, value in enumerate(codes):
+        if not 0 <= value <= 127:
+            raise ValueError(f"code {value} is outside 0 .. 127")
         for b in range(7):
             pin = f"c{sampler}_{b}"
-            lines.append(f"r{pin} {'one' if (code >> b) & 1 else '0'} {pin} 1k")
+            lines.append(f"r{pin} {'one' if (value >> b) & 1 else '0'} {pin} 1k")
     return lines
 
 
@@ -584,12 +589,31 @@ def start_model_fit(folder, corner):
                             text=True)
 
 
-def model_eye(process):
+def model_eye(fit_output):
     """Sampler-input eye height of the fitted model at the lane's photocurrent, volts."""
+    return bench.parse_measure(fit_output, f"eye_model_{TOTAL_UAPP:g}uapp_mv") * 1e-3
+
+
+def finish_model_fit(process):
+    """Wait for the model fit and return its output."""
     out, err = process.communicate()
     if process.returncode != 0:
         raise bench.BenchError(f"the model fit failed: {err.strip().splitlines()[-1] if err.strip() else ''}")
-    return bench.parse_measure(out, f"eye_model_{TOTAL_UAPP:g}uapp_mv") * 1e-3
+    return out
+
+
+def logic_codes(folder):
+    """Six DAC codes that the logic finds on the model fitted at this corner, and how many it found."""
+    params = folder / "model_fit" / "model_params.txt"
+    command = [sys.executable, str(bench.ROOT / "benches" / "find_codes.py"), str(params),
+               "--rundir", str(folder / "find_codes")]
+    result = subprocess.run(command, cwd=bench.ROOT, capture_output=True, text=True)
+    (folder / "find_codes.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = result.stderr.strip().splitlines()[-1] if result.stderr.strip() else ""
+        raise bench.BenchError(f"the logic found no codes on the model: {tail}")
+    codes = [int(bench.parse_measure(result.stdout, f"code{k}")) for k in range(6)]
+    return codes, int(bench.parse_measure(result.stdout, "codes_found"))
 
 
 def model_error(model, lane_heights):
@@ -621,7 +645,7 @@ def main():
           file=sys.stderr)
 
     deser = None if args.strike else start_deser(folder, corner)
-    fit = None if args.strike else start_model_fit(folder, corner)
+    fit = None if args.strike or args.code is not None else start_model_fit(folder, corner)
     try:
         return run(args, header, netlist, folder, corner, vcc, vdd, deser, fit)
     finally:
@@ -640,10 +664,18 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB)
     write_setup(folder, header, netlist)
 
+    # Find the codes with the logic on the model fitted at this corner
+    codes, found, fit_output = (64 if args.code is None else args.code), None, None
+    if fit is not None:
+        print("waiting for the model fit, then finding the codes", file=sys.stderr)
+        fit_output = finish_model_fit(fit)
+        codes, found = logic_codes(folder)
+        print(f"codes {' '.join(str(code) for code in codes)}, {found} found by the logic", file=sys.stderr)
+
     # Solve every block alone, then the front end with its loop closed
     iph_average = 0.5 * (i_one + i_zero)
     print("solving every block alone", file=sys.stderr)
-    boundary = operating.lane_boundary(vcc, vdd, args.code, iph_average, rst=vdd)
+    boundary = operating.lane_boundary(vcc, vdd, codes, iph_average, rst=vdd)
     known, solved = operating.solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, DECK)
     for vector in unused_branches():
         del solved[vector]
@@ -657,7 +689,7 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
         plan, strikes = plan_strikes(sent, times["t_data"])
     extra = [item["other"] for item in plan if item["other"]]
     vectors = saved_vectors(solved, strikes, extra)
-    write_stimulus(folder, sent, times, args.code, strikes, vectors, args.max_step, vcc, vdd)
+    write_stimulus(folder, sent, times, codes, strikes, vectors, args.max_step, vcc, vdd)
 
     (folder / "lane_run.json").write_text(json.dumps({"corner": corner, "times": times, "strikes": plan}, indent=1))
     print(f"running the lane: {n_bits} bits, {times['t_stop'] * 1e9:.2f} ns", file=sys.stderr)
@@ -730,9 +762,13 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
         failed.append(f"sampler-input eye: {error}")
 
     # model against transistor eye
-    if fit is not None:
+    if found is not None:
+        print(f"logic_codes = {found}")
+        for k, code in enumerate(codes):
+            print(f"code{k} = {code}")
+    if fit_output is not None:
         try:
-            model = model_eye(fit)
+            model = model_eye(fit_output)
             print(f"model_eye_height_mvppd = {model * 1e3:.1f}")
             print(f"model_error_pct = {model_error(model, [o[0] for o in openings]):.2f}")
         except (MeasurementError, bench.BenchError) as error:

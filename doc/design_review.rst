@@ -35,8 +35,8 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - R5
      - Calibration on live PRBS stops anywhere, and an offset beyond reach still finds a crossing.
      - high
-     - The sequencer waits for an unmodulated input before calibration. offset_cal checks that the crossing is steep.
-     - logic bench (rows logic_failures, logic_unreachable_offset): calibration with PRBS7 and with PRBS31 present flags input_modulated and leaves the codes, a +30 mV offset is trimmed within one code, and a +250 mV offset ends in the flagged time-out on constant light and with PRBS31 present.
+     - The sequencer waits for an unmodulated input before calibration. offset_cal checks that the crossing is steep: under 10% ones 28 codes above it and over 90% 28 codes below. The window was 12 codes as first planned, but the noise fitted at the sampler input (9.8 codes rms at typical, 15.1 at slow_cold) then flagged every sampler as modulated, and the logic found no code on the fitted model at typical, slow_cold and fast_cold. 28 codes is 1.85 sigma of the largest fitted noise.
+     - logic bench (rows logic_failures, logic_unreachable_offset): calibration with PRBS7 and with PRBS31 present flags input_modulated and leaves the codes, a +30 mV offset is trimmed within one code, and a +250 mV offset ends in the flagged time-out on constant light and with PRBS31 present; benches/find_codes.py finds all six codes on the model fitted at each of the five corners.
    * - R6
      - With the third latch in the odd sampler, the pairs at the voters are (2m−1, 2m) and the lanes never hold bits 8q to 8q+7 together.
      - high

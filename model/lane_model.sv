@@ -61,11 +61,12 @@ module lane_model (
         if (!$value$plusargs("model_params=%s", parameter_path))
             $fatal(1, "lane model: no parameter file, give +model_params=FILE");
         read_parameters(parameter_path, scalars, dac_threshold_v);
-        sample_point = pulse_peak(scalars[POLE1_HZ], scalars[POLE2_HZ], scalars[DELAY_S]);
+        sample_point = pulse_peak(scalars[POLE_HZ], scalars[POLE_Q], scalars[DELAY_S]);
         first_rise   = 4'(sample_point + 1);
         $display("lane model: parameters from %s", parameter_path);
-        $display("lane model: gain %g ohm, poles %g and %g Hz, delay %g s, limit %g V",
-                 scalars[GAIN_OHM], scalars[POLE1_HZ], scalars[POLE2_HZ], scalars[DELAY_S], scalars[LIMIT_V]);
+        $display("lane model: gain %g ohm, pole pair %g Hz at Q %g, delay %g s, limit %g V of order %g",
+                 scalars[GAIN_OHM], scalars[POLE_HZ], scalars[POLE_Q], scalars[DELAY_S], scalars[LIMIT_V],
+                 scalars[LIMIT_ORDER]);
         $display("lane model: offset %g V, noise %g V rms, DAC step %g V, thresholds %g to %g V",
                  scalars[OFFSET_V], scalars[NOISE_V_RMS], scalars[DAC_STEP_V],
                  dac_threshold_v[0], dac_threshold_v[DAC_CODES - 1]);
@@ -122,10 +123,11 @@ module lane_model (
             .current_a             (current_a),
             .mean_a                (mean_a),
             .gain_ohm              (scalars[GAIN_OHM]),
-            .pole1_hz              (scalars[POLE1_HZ]),
-            .pole2_hz              (scalars[POLE2_HZ]),
+            .pole_hz               (scalars[POLE_HZ]),
+            .pole_q                (scalars[POLE_Q]),
             .delay_s               (scalars[DELAY_S]),
             .limit_v               (scalars[LIMIT_V]),
+            .limit_order           (scalars[LIMIT_ORDER]),
             .offset_v              (scalars[OFFSET_V]),
             .noise_v_rms           (scalars[NOISE_V_RMS]),
             .dac_threshold_v       (dac_threshold_v),

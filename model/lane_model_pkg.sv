@@ -13,31 +13,59 @@ package lane_model_pkg;
     localparam int  DAC_CODES        = 128;
     localparam real PI               = 3.14159265358979323846;
 
-    // Scalar keys of the parameter file
+    // Scalar keys of the parameter file, those the model uses first
     localparam int GAIN_OHM    = 0;
-    localparam int POLE1_HZ    = 1;
-    localparam int POLE2_HZ    = 2;
+    localparam int POLE_HZ     = 1;
+    localparam int POLE_Q      = 2;
     localparam int DELAY_S     = 3;
     localparam int LIMIT_V     = 4;
-    localparam int OFFSET_V    = 5;
-    localparam int NOISE_V_RMS = 6;
-    localparam int DAC_STEP_V  = 7;
-    localparam int SCALAR_KEYS = 8;
+    localparam int LIMIT_ORDER = 5;
+    localparam int OFFSET_V    = 6;
+    localparam int NOISE_V_RMS = 7;
+    localparam int DAC_STEP_V  = 8;
+    localparam int USED_KEYS   = 9;
+
+    // Further keys of the model fit, read and checked as numbers but not used
+    localparam int SUBRECEIVER_COPIES = 9;
+    localparam int PHOTOCURRENT_SHARE = 10;
+    localparam int SCALAR_KEYS        = 27;
 
     // Largest mean DAC step error against dac_step_v
     localparam real STEP_TOLERANCE = 0.1;
 
+    // Largest error of a six-digit photocurrent_share
+    localparam real SHARE_TOLERANCE = 1e-5;
+
     function automatic string scalar_name(int key);
         case (key)
-            GAIN_OHM:    return "gain_ohm";
-            POLE1_HZ:    return "pole1_hz";
-            POLE2_HZ:    return "pole2_hz";
-            DELAY_S:     return "delay_s";
-            LIMIT_V:     return "limit_v";
-            OFFSET_V:    return "offset_v";
-            NOISE_V_RMS: return "noise_v_rms";
-            DAC_STEP_V:  return "dac_step_v";
-            default:     return "";
+            GAIN_OHM:           return "gain_ohm";
+            POLE_HZ:            return "pole_hz";
+            POLE_Q:             return "pole_q";
+            DELAY_S:            return "delay_s";
+            LIMIT_V:            return "limit_v";
+            LIMIT_ORDER:        return "limit_order";
+            OFFSET_V:           return "offset_v";
+            NOISE_V_RMS:        return "noise_v_rms";
+            DAC_STEP_V:         return "dac_step_v";
+            SUBRECEIVER_COPIES: return "subreceiver_copies";
+            PHOTOCURRENT_SHARE: return "photocurrent_share";
+            11:                 return "linear_fit_error";
+            12:                 return "linear_fit_error_max";
+            13:                 return "linear_ac_error";
+            14:                 return "midband_ohm";
+            15:                 return "limit_fit_error_v";
+            16:                 return "limit_fit_error_max_v";
+            17:                 return "limit_range_v";
+            18:                 return "scan_photocurrent_a";
+            19:                 return "offset_scan_v";
+            20:                 return "noise_input_a_rms";
+            21:                 return "noise_low_hz";
+            22:                 return "noise_high_hz";
+            23:                 return "sampler_clock_to_output_s";
+            24:                 return "demux1_clock_to_output_s";
+            25:                 return "demux2_clock_to_output_s";
+            26:                 return "dac_step_max_v";
+            default:            return "";
         endcase
     endfunction
 
@@ -154,23 +182,31 @@ package lane_model_pkg;
         end
         $fclose(file);
 
-        // Check that every key is present
-        for (int k = 0; k < SCALAR_KEYS; k++)
+        // Check that every key the model uses is present
+        for (int k = 0; k < USED_KEYS; k++)
             if (!scalar_seen[k]) $fatal(1, "model parameters: %s has no %s", path, scalar_name(k));
         for (int k = 0; k < DAC_CODES; k++)
             if (!table_seen[k]) $fatal(1, "model parameters: %s has no dac_threshold_v_%0d", path, k);
 
         // Check ranges
         if (!(scalars[GAIN_OHM] > 0.0)) $fatal(1, "model parameters: gain_ohm must be positive");
-        if (!(scalars[POLE1_HZ] > 0.0) || !(scalars[POLE2_HZ] > 0.0))
-            $fatal(1, "model parameters: pole1_hz and pole2_hz must be positive");
+        if (!(scalars[POLE_HZ] > 0.0)) $fatal(1, "model parameters: pole_hz must be positive");
+        if (!(scalars[POLE_Q] > 0.0)) $fatal(1, "model parameters: pole_q must be positive");
         if (!(scalars[DELAY_S] >= 0.0) || scalars[DELAY_S] > MAX_DELAY_POINTS * GRID_STEP_S)
             $fatal(1, "model parameters: delay_s must lie in 0 to %g s", MAX_DELAY_POINTS * GRID_STEP_S);
         if (!(scalars[LIMIT_V] > 0.0)) $fatal(1, "model parameters: limit_v must be positive");
+        if (!(scalars[LIMIT_ORDER] > 0.0)) $fatal(1, "model parameters: limit_order must be positive");
         if (!(scalars[OFFSET_V] > -1.0 && scalars[OFFSET_V] < 1.0))
             $fatal(1, "model parameters: offset_v must lie within 1 V of zero");
         if (!(scalars[NOISE_V_RMS] >= 0.0)) $fatal(1, "model parameters: noise_v_rms must not be negative");
         if (!(scalars[DAC_STEP_V] > 0.0)) $fatal(1, "model parameters: dac_step_v must be positive");
+
+        // Check the sub-receiver count where the fit gives it
+        if (scalar_seen[SUBRECEIVER_COPIES] && scalars[SUBRECEIVER_COPIES] != 3.0)
+            $fatal(1, "model parameters: subreceiver_copies must be 3");
+        if (scalar_seen[PHOTOCURRENT_SHARE] && (scalars[PHOTOCURRENT_SHARE] > 1.0 / 3.0 + SHARE_TOLERANCE
+                                                || scalars[PHOTOCURRENT_SHARE] < 1.0 / 3.0 - SHARE_TOLERANCE))
+            $fatal(1, "model parameters: photocurrent_share must be one third");
 
         // Check the DAC table rises and matches its mean step
         for (int k = 1; k < DAC_CODES; k++)
@@ -183,27 +219,49 @@ package lane_model_pkg;
                    mean_step, scalars[DAC_STEP_V], int'(STEP_TOLERANCE * 100));
     endtask
 
-    // Step the two-pole cascade over h seconds with its input held
-    // x1' = w1 (u - x1), x2' = w2 (x1 - x2), exact for a constant u.
-    function automatic void hold_step(input real w1, input real w2, input real h,
-                                      output real phi11, output real phi21, output real phi22,
+    // Step the pole pair over h seconds with its input held
+    // x1' = w0 x2, x2' = w0 (u - x1) - (w0 / q) x2, with the output x1; exact for a constant u.
+    // exp(A h) = exp(-sigma h) (c I + s (A + sigma I)), with c and s from cosh or cos.
+    function automatic void hold_step(input real w0, input real q, input real h,
+                                      output real phi11, output real phi12,
+                                      output real phi21, output real phi22,
                                       output real gamma1, output real gamma2);
-        real a1;
-        real a2;
-        a1 = $exp(-w1 * h);
-        a2 = $exp(-w2 * h);
-        phi11  = a1;
-        phi22  = a2;
-        gamma1 = 1.0 - a1;
+        real sigma;
+        real argument;
+        real root;
+        real c;
+        real s;
+        real decay;
+        sigma    = w0 / (2.0 * q);
+        argument = (sigma * sigma - w0 * w0) * h * h;
 
-        // Take the repeated-pole limit when the poles nearly coincide
-        if ((w2 - w1) > 1e-9 * w1 || (w1 - w2) > 1e-9 * w1) begin
-            phi21  = w2 * (a1 - a2) / (w2 - w1);
-            gamma2 = 1.0 - (w2 * a1 - w1 * a2) / (w2 - w1);
+        // Take the series near critical damping
+        if (argument > 1e-6) begin
+            root = $sqrt(argument);
+            c    = $cosh(root);
+            s    = h * $sinh(root) / root;
+        end else if (argument < -1e-6) begin
+            root = $sqrt(-argument);
+            c    = $cos(root);
+            s    = h * $sin(root) / root;
         end else begin
-            phi21  = w1 * h * a1;
-            gamma2 = 1.0 - (1.0 + w1 * h) * a1;
+            c    = 1.0 + argument / 2.0 + argument * argument / 24.0;
+            s    = h * (1.0 + argument / 6.0 + argument * argument / 120.0);
         end
+        decay  = $exp(-sigma * h);
+        phi11  = decay * (c + sigma * s);
+        phi12  = decay * w0 * s;
+        phi21  = -decay * w0 * s;
+        phi22  = decay * (c - sigma * s);
+        gamma1 = 1.0 - phi11;
+        gamma2 = -phi21;
+    endfunction
+
+    // Limit with a knee of adjustable sharpness
+    function automatic real knee(input real linear, input real limit_v, input real order);
+        real ratio;
+        ratio = (linear < 0.0 ? -linear : linear) / limit_v;
+        return linear / $pow(1.0 + $pow(ratio, order), 1.0 / order);
     endfunction
 
     // Split a delay into whole grid points and a fraction of one
@@ -221,23 +279,21 @@ package lane_model_pkg;
     endfunction
 
     // Find the grid point where the response to one bit, starting at point 0, peaks
-    function automatic int pulse_peak(real pole1_hz, real pole2_hz, real delay_s);
-        real w1;
-        real w2;
+    function automatic int pulse_peak(real pole_hz, real pole_q, real delay_s);
+        real w0;
         real fraction;
         int  whole;
-        real a11, a21, a22, ag1, ag2;
-        real b11, b21, b22, bg1, bg2;
+        real a11, a12, a21, a22, ag1, ag2;
+        real b11, b12, b21, b22, bg1, bg2;
         real x1, x2, y1, y2;
         real older, newer;
         real best;
         int  best_point;
-        w1       = 2.0 * PI * pole1_hz;
-        w2       = 2.0 * PI * pole2_hz;
+        w0       = 2.0 * PI * pole_hz;
         whole    = delay_points(delay_s);
         fraction = delay_fraction(delay_s);
-        hold_step(w1, w2, fraction * GRID_STEP_S, a11, a21, a22, ag1, ag2);
-        hold_step(w1, w2, (1.0 - fraction) * GRID_STEP_S, b11, b21, b22, bg1, bg2);
+        hold_step(w0, pole_q, fraction * GRID_STEP_S, a11, a12, a21, a22, ag1, ag2);
+        hold_step(w0, pole_q, (1.0 - fraction) * GRID_STEP_S, b11, b12, b21, b22, bg1, bg2);
         x1 = 0.0;
         x2 = 0.0;
         best = 0.0;
@@ -245,12 +301,12 @@ package lane_model_pkg;
         for (int n = 1; n <= MAX_DELAY_POINTS + 64 * POINTS_PER_UI; n++) begin
             older = (n - 2 - whole >= 0 && n - 2 - whole < POINTS_PER_UI) ? 1.0 : 0.0;
             newer = (n - 1 - whole >= 0 && n - 1 - whole < POINTS_PER_UI) ? 1.0 : 0.0;
-            y1 = a11 * x1 + ag1 * older;
+            y1 = a11 * x1 + a12 * x2 + ag1 * older;
             y2 = a21 * x1 + a22 * x2 + ag2 * older;
-            x1 = b11 * y1 + bg1 * newer;
+            x1 = b11 * y1 + b12 * y2 + bg1 * newer;
             x2 = b21 * y1 + b22 * y2 + bg2 * newer;
-            if (x2 > best) begin
-                best       = x2;
+            if (x1 > best) begin
+                best       = x1;
                 best_point = n;
             end
         end

@@ -7,10 +7,11 @@ module subreceiver_model (
     input  real                   mean_a,
 
     input  real                   gain_ohm,
-    input  real                   pole1_hz,
-    input  real                   pole2_hz,
+    input  real                   pole_hz,
+    input  real                   pole_q,
     input  real                   delay_s,
     input  real                   limit_v,
+    input  real                   limit_order,
     input  real                   offset_v,
     input  real                   noise_v_rms,
     input  real                   dac_threshold_v [lane_model_pkg::DAC_CODES],
@@ -30,8 +31,8 @@ module subreceiver_model (
     import lane_model_pkg::*;
 
     // Discrete linear part
-    real        a11, a21, a22, ag1, ag2;
-    real        b11, b21, b22, bg1, bg2;
+    real        a11, a12, a21, a22, ag1, ag2;
+    real        b11, b12, b21, b22, bg1, bg2;
     int         whole;
     real        x1;
     real        x2;
@@ -63,10 +64,10 @@ module subreceiver_model (
         real fraction;
         whole    = delay_points(delay_s);
         fraction = delay_fraction(delay_s);
-        hold_step(2.0 * PI * pole1_hz, 2.0 * PI * pole2_hz, fraction * GRID_STEP_S,
-                  a11, a21, a22, ag1, ag2);
-        hold_step(2.0 * PI * pole1_hz, 2.0 * PI * pole2_hz, (1.0 - fraction) * GRID_STEP_S,
-                  b11, b21, b22, bg1, bg2);
+        hold_step(2.0 * PI * pole_hz, pole_q, fraction * GRID_STEP_S,
+                  a11, a12, a21, a22, ag1, ag2);
+        hold_step(2.0 * PI * pole_hz, pole_q, (1.0 - fraction) * GRID_STEP_S,
+                  b11, b12, b21, b22, bg1, bg2);
     end
 
     // Draw the sampler-input noise
@@ -99,16 +100,16 @@ module subreceiver_model (
         head  <= head + 8'd1;
 
         // Hold the older input for the fraction, then the newer one
-        y1 = a11 * x1 + ag1 * older;
+        y1 = a11 * x1 + a12 * x2 + ag1 * older;
         y2 = a21 * x1 + a22 * x2 + ag2 * older;
-        z1 = b11 * y1 + bg1 * newer;
+        z1 = b11 * y1 + b12 * y2 + bg1 * newer;
         z2 = b21 * y1 + b22 * y2 + bg2 * newer;
         x1 <= z1;
         x2 <= z2;
 
         // Limit and add offset and noise
-        linear  = gain_ohm * z2;
-        input_v = limit_v * $tanh(linear / limit_v) + offset_v + noise_v_rms * noise;
+        linear  = gain_ohm * z1;
+        input_v = knee(linear, limit_v, limit_order) + offset_v + noise_v_rms * noise;
         linear_v        <= linear;
         sampler_input_v <= input_v;
 

@@ -26,8 +26,11 @@ module offset_cal (
     // six words to pass the register, the deserialiser and the capture and count stages.
     localparam int SETTLE_WORDS = 16;
 
-    // Check the crossing this many codes either side
-    localparam logic [6:0] CHECK_DISTANCE = 7'd12;
+    // Check the crossing this many codes either side. 28 codes (about 45 mV)
+    // is 1.85 sigma of the largest noise fitted at the sampler input (26 mV
+    // at slow_cold), so a quiet input passes, while data at 30 uApp still
+    // leave more than 10% ones there.
+    localparam logic [6:0] CHECK_DISTANCE = 7'd28;
 
     typedef enum logic [2:0] {
         IDLE     = 3'd0,
@@ -182,8 +185,8 @@ module offset_cal (
                         state        <= SETTLE;
                         case (phase)
                             // Find the code where the ones fall through 50%.
-                            // Stop once the ones have stayed between 10% and 90% for twelve
-                            // codes, as that crossing fails the steepness check anyway. PRBS7
+                            // Stop once the ones have stayed between 10% and 90% for
+                            // CHECK_DISTANCE codes, as that crossing fails the steepness check anyway. PRBS7
                             // carries 64 ones in 127 bits and never crosses 50% at all.
                             SEARCH: begin
                                 if (!first_measure && above_half != direction_up) begin

@@ -289,6 +289,24 @@ def test_code_lines_bits():
         lane.code_lines(128)
 
 
+def test_code_lines_six_codes_in_sampler_order():
+    lines = lane.code_lines([64, 65, 66, 67, 1, 127])
+    # sampler 1 at 65 sets bit 0, sampler 0 at 64 does not
+    assert "rc0_0 0 c0_0 1k" in lines and "rc1_0 one c1_0 1k" in lines
+    assert "rc4_0 one c4_0 1k" in lines and "rc4_6 0 c4_6 1k" in lines
+    assert "rc5_6 one c5_6 1k" in lines
+    with pytest.raises(ValueError):
+        lane.code_lines([64] * 5)
+    with pytest.raises(ValueError):
+        lane.code_lines([64, 64, 64, -1, 64, 64])
+
+
+def test_model_eye_reads_the_fit_and_fails_without_it():
+    assert lane.model_eye("eye_model_100uapp_mv = 268.03\n") == pytest.approx(0.26803)
+    with pytest.raises(MeasurementError):
+        lane.model_eye("eye_model_30uapp_mv = 173.02\n")
+
+
 def test_cost_reads_rusage_and_fails_without_it():
     log = ("Transient iterations = 2000\nTransient timepoints = 1000\n"
            "Transient analysis time = 50.5\n")

@@ -22,7 +22,7 @@ def test_cold_lane_fails_its_start_check(tmp_path):
     print("running the cold lane, about two CPU minutes", file=sys.stderr)
     result = subprocess.run(
         [sys.executable, "benches/lane.py", "--corner", "typical", "--rundir", str(tmp_path / "run"),
-         "--bits", "64"],
+         "--bits", "64", "--code", "64"],
         cwd=copy, env=env, capture_output=True, text=True)
     assert result.returncode == 1, result.stderr[-2000:]
     assert "not settled before the first compared bit" in result.stderr, result.stderr[-2000:]

@@ -93,13 +93,24 @@ def read_trace(path):
             enumerate(["point", "time_s", "photocurrent_a", "linear_v", "sampler_input_v", "clk8"])}
 
 
-def two_pole_step(t, pole1_hz, pole2_hz):
-    w1 = 2 * np.pi * pole1_hz
-    w2 = 2 * np.pi * pole2_hz
+def pole_pair_step(t, pole_hz, pole_q):
+    # Return the unit step response of 1 / (1 + s / (q w0) + s^2 / w0^2)
+    w0 = 2 * np.pi * pole_hz
+    damping = 1 / (2 * pole_q)
     t = np.maximum(t, 0.0)
-    if np.isclose(w1, w2):
-        return 1 - (1 + w1 * t) * np.exp(-w1 * t)
-    return 1 - (w2 * np.exp(-w1 * t) - w1 * np.exp(-w2 * t)) / (w2 - w1)
+    if np.isclose(damping, 1.0):
+        return 1 - (1 + w0 * t) * np.exp(-w0 * t)
+    if damping > 1:
+        w1 = w0 * (damping - np.sqrt(damping ** 2 - 1))
+        w2 = w0 * (damping + np.sqrt(damping ** 2 - 1))
+        return 1 - (w2 * np.exp(-w1 * t) - w1 * np.exp(-w2 * t)) / (w2 - w1)
+    ringing = w0 * np.sqrt(1 - damping ** 2)
+    return 1 - np.exp(-damping * w0 * t) * (np.cos(ringing * t)
+                                            + damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * t))
+
+
+def knee(linear, limit_v, order):
+    return linear / (1 + np.abs(linear / limit_v) ** order) ** (1 / order)
 
 
 def step_trace(harness, tmp_path, values):
@@ -112,10 +123,12 @@ def step_trace(harness, tmp_path, values):
     return read_trace(trace)
 
 
-@pytest.mark.parametrize("pole1_hz, pole2_hz", [(10e9, 25e9), (25e9, 10e9), (15e9, 15e9)])
-def test_step_response_is_the_two_pole_response(harness, tmp_path, pole1_hz, pole2_hz):
+# Real poles at 10 and 25 GHz, equal poles at 15 GHz, and the complex pair of the typical fit
+@pytest.mark.parametrize("pole_hz, pole_q", [(1.5811388300841898e10, 0.45175395145262565), (15e9, 0.5),
+                                             (8.44434e9, 0.945134)])
+def test_step_response_is_the_pole_pair_response(harness, tmp_path, pole_hz, pole_q):
     values = read_parameters(PARAMS)
-    values.update(pole1_hz=pole1_hz, pole2_hz=pole2_hz, limit_v=1000, offset_v=0, noise_v_rms=0)
+    values.update(pole_hz=pole_hz, pole_q=pole_q, limit_v=1000, offset_v=0, noise_v_rms=0)
     trace = step_trace(harness, tmp_path, values)
     current = trace["photocurrent_a"]
     steps = np.flatnonzero(np.diff(current)) + 1
@@ -130,7 +143,7 @@ def test_step_response_is_the_two_pole_response(harness, tmp_path, pole1_hz, pol
 
     # Compare every grid point with the exact response, delay included
     t = (trace["point"][start - 8:start + 400] - start) * GRID_STEP - float(values["delay_s"])
-    expected = -float(values["gain_ohm"]) * swing / 2 * two_pole_step(t, pole1_hz, pole2_hz)
+    expected = -float(values["gain_ohm"]) * swing / 2 * pole_pair_step(t, pole_hz, pole_q)
     measured = trace["linear_v"][start - 8:start + 400]
     print(f"model: step of {expected[-1] * 1e3:.2f} mV, largest error {np.max(np.abs(measured - expected)):.1e} V")
     assert np.max(np.abs(measured - expected)) < 1e-9
@@ -139,10 +152,10 @@ def test_step_response_is_the_two_pole_response(harness, tmp_path, pole1_hz, pol
 
 def test_limiter_and_offset_follow_the_parameters(harness, tmp_path):
     values = read_parameters(PARAMS)
-    values.update(limit_v=0.05, offset_v=0.002, noise_v_rms=0)
+    values.update(limit_v=0.05, limit_order=3.5, offset_v=0.002, noise_v_rms=0)
     trace = step_trace(harness, tmp_path, values)
     linear = trace["linear_v"]
-    expected = 0.05 * np.tanh(linear / 0.05) + 0.002
+    expected = knee(linear, 0.05, 3.5) + 0.002
     print(f"model: linear part reaches {linear.min() * 1e3:.1f} mV, limited "
           f"{trace['sampler_input_v'].min() * 1e3:.1f} mV")
     assert linear.min() < -0.14
@@ -176,7 +189,7 @@ def test_prbs7_is_error_free_through_the_voters(harness):
 
 def test_typical_parameters_are_marked_and_carry_prbs7(harness):
     first = TYPICAL.read_text().splitlines()[0]
-    assert first.startswith("#") and "placeholder" in first.lower()
+    assert first.startswith("#") and "model_fit.py at typical" in first and "generated" in first
     serial = serial_of(words_of(run(harness, "--words", 16, params=TYPICAL)))
     assert prbs7_errors(serial) == 0
 
@@ -309,7 +322,16 @@ def garble(values, how):
     if how == "not a number":
         values["gain_ohm"] = "9k"
     elif how == "missing key":
-        del values["pole2_hz"]
+        del values["pole_q"]
+    elif how == "missing limiter order":
+        del values["limit_order"]
+    elif how == "real poles":
+        del values["pole_hz"], values["pole_q"]
+        values.update(pole1_hz="10e9", pole2_hz="25e9")
+    elif how == "fit key not a number":
+        values["linear_fit_error"] = "n/a"
+    elif how == "four sub-receivers":
+        values["subreceiver_copies"] = "4"
     elif how == "missing table entry":
         del values["dac_threshold_v_77"]
     elif how == "unknown key":
@@ -327,8 +349,10 @@ def garble(values, how):
     return values
 
 
-@pytest.mark.parametrize("how", ["not a number", "missing key", "missing table entry", "unknown key",
-                                 "negative gain", "table not rising", "table in millivolts", "delay too long"])
+@pytest.mark.parametrize("how", ["not a number", "missing key", "missing limiter order", "real poles",
+                                 "fit key not a number", "four sub-receivers", "missing table entry",
+                                 "unknown key", "negative gain", "table not rising", "table in millivolts",
+                                 "delay too long"])
 def test_garbled_parameter_file_fails(harness, tmp_path, how):
     params = write_parameters(tmp_path / "params.txt", garble(read_parameters(PARAMS), how))
     result = run(harness, "--words", 2, params=params, check=False)
@@ -337,7 +361,8 @@ def test_garbled_parameter_file_fails(harness, tmp_path, how):
     assert "word " not in result.stdout
 
 
-@pytest.mark.parametrize("line", ["gain_ohm 9000 ohm", "gain_ohm 9000\ngain_ohm 8000", "gain_ohm"])
+@pytest.mark.parametrize("line", ["gain_ohm 9000 ohm", "gain_ohm 9000\ngain_ohm 8000", "gain_ohm",
+                                  "gain_ohm 9000\nmidband_ohm 9000\nmidband_ohm 9100"])
 def test_malformed_line_fails(harness, tmp_path, line):
     text = PARAMS.read_text().replace("gain_ohm 9000", line)
     params = tmp_path / "params.txt"
@@ -345,6 +370,15 @@ def test_malformed_line_fails(harness, tmp_path, line):
     result = run(harness, "--words", 2, params=params, check=False)
     assert result.returncode != 0
     assert "model parameters" in result.stdout + result.stderr
+
+
+def test_fit_keys_are_accepted(harness, tmp_path):
+    # Take every key the fit writes besides those the model uses
+    values = read_parameters(TYPICAL)
+    extra = {name: value for name, value in values.items() if name not in read_parameters(PARAMS)}
+    assert len(extra) == 18
+    params = write_parameters(tmp_path / "params.txt", {**read_parameters(PARAMS), **extra})
+    assert prbs7_errors(serial_of(words_of(run(harness, "--words", 8, params=params)))) == 0
 
 
 def test_empty_parameter_file_fails(harness, tmp_path):

@@ -200,9 +200,10 @@ def lane_boundary(vcc, vdd, code, photocurrent, rst=0.0):
     clock pins start with clk8p low, from a 50 ohm source into 50 ohm to vcc.
     """
     levels = {"clk8p": vcc - 0.25, "clk8n": vcc, "rst": rst, "irefp": ("i", REFERENCE)}
-    for sampler in range(6):
+    codes = [code] * 6 if isinstance(code, int) else list(code)
+    for sampler, value in enumerate(codes):
         for b in range(7):
-            levels[f"c{sampler}_{b}"] = vdd if (code >> b) & 1 else 0.0
+            levels[f"c{sampler}_{b}"] = vdd if (value >> b) & 1 else 0.0
     for pin in ("sel_even0", "sel_even1", "sel_odd0", "sel_odd1"):
         levels[pin] = 0.0
     for sub in "abc":

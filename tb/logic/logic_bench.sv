@@ -831,6 +831,43 @@ module logic_bench;
         rearm_and_lock(256, waited);
     endtask
 
+    // Calibrate on constant light and print the codes only
+    task automatic find_codes();
+        logic [15:0] status;
+        logic [15:0] engine;
+        int          waited;
+        int          found;
+
+        // Start with the bias down, then raise it
+        pattern        = LIGHT;
+        amplitude_uapp = 100.0;
+        write_register(TIMEOUT_CAL, SAMPLER_TIMEOUT);
+        write_control(1'b0, 1'b0, 1'b0, START_SEQUENCER);
+        wait_words(32);
+        bias_ok = 1'b1;
+        wait_step(3'd2, 1024, waited);
+        $display("words_to_unmodulated_wait = %0d", waited);
+
+        // Declare the light unmodulated and calibrate
+        write_control(1'b0, 1'b1, 1'b0, 16'd0);
+        wait_step(3'd4, 6 * SAMPLER_TIMEOUT + 256, waited);
+        calibration_status(status, engine);
+        read_codes(trimmed);
+
+        // Count samplers with neither time-out nor input_modulated
+        found = 0;
+        for (int s = 0; s < 6; s++) begin
+            $display("code%0d = %0d", s, trimmed[s]);
+            if (!status[8 + s] && !engine[10 + s]) found++;
+        end
+        $display("codes_found = %0d", found);
+        $display("sampler_timeouts = %06b", status[13:8]);
+        $display("sampler_modulated = %06b", engine[15:10]);
+        $display("ideal_code = %0d", ideal_code(scalars[OFFSET_V]));
+        $display("words_to_cal_done = %0d", waited);
+        $display("cal_done = %0d", waited >= 0 && status[0]);
+    endtask
+
     // Run every case
 
     initial begin
@@ -863,6 +900,13 @@ module logic_bench;
         wait_words(4);
         rst_n = 1'b1;
         wait_words(4);
+
+        // Find the codes alone when asked
+        if ($test$plusargs("find_codes")) begin
+            find_codes();
+            $display("logic bench: %0d grid points, %0d words", grid_point, grid_point / 1024);
+            $finish;
+        end
 
         start_up_case();
         reset_phase_case(1'b0, "PRBS7");

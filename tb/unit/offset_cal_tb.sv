@@ -170,17 +170,17 @@ module offset_cal_tb;
         expect_selects("C odd", 2'd0, 2'd3);
 
         // Accept a crossing that is just steep enough, and flag one that is not.
-        // With 12 mV rms of noise 12 codes reach 94% and 6%, with 18 mV only 86% and 14%.
+        // With 25 mV rms of noise 28 codes reach 96% and 4%, with 40 mV only 87% and 13%.
         $display("case steepness");
         set_offsets(30000, 0, 0, 0, 0, 0);
         codes[0]      = 7'd64;
-        lane.noise_uv = 12000;
+        lane.noise_uv = 25000;
         calibrate(0);
-        expect_trim("A even +30 mV, 12 mV noise", 0, 30000, -1);
+        expect_trim("A even +30 mV, 25 mV noise", 0, 30000, -1);
         codes[0]      = 7'd64;
-        lane.noise_uv = 18000;
+        lane.noise_uv = 40000;
         calibrate(0);
-        $display("  A even +30 mV, 18 mV noise: code %0d, timed_out %0d, modulated %0d", codes[0], timed_out, modulated);
+        $display("  A even +30 mV, 40 mV noise: code %0d, timed_out %0d, modulated %0d", codes[0], timed_out, modulated);
         if (!modulated || timed_out || codes[0] != 7'd64) fail("a shallow crossing was accepted");
         lane.noise_uv = 1000;
         codes[0]      = 7'd83;

@@ -43,7 +43,7 @@ The lane and strike figures come from benches/lane.py at typical on this revisio
 
 ## Lane runs
 
-The lane bench starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md). At typical its bias reference currents were within 0.37% of the blocks' own solves, the residual at the sampler inputs was 1.02 mV and the TIA references were within 0.01 mV of their steady value. The run took 1.88 CPU s a bit over its 336 bits, with 26 time points and 106 Newton iterations a bit, against an aim of 2 CPU s a bit. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). The strike run took 330 CPU s for its 192 bits.
+The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md). At typical its bias reference currents were within 0.37% of the blocks' own solves, the residual at the sampler inputs was 1.02 mV and the TIA references were within 0.01 mV of their steady value. The run took 1.88 CPU s a bit over its 336 bits, with 26 time points and 106 Newton iterations a bit, against an aim of 2 CPU s a bit. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). The strike run took 330 CPU s for its 192 bits.
 
 | block group | energy at typical (pJ/bit) |
 |---|---|

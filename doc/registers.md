@@ -108,7 +108,7 @@ A time-out in steps 1, 2, 4 or 5 sets its flag and returns the sequencer to idle
 
 Sampler s belongs to sub-receiver s/2 and has parity s mod 2. Its calibration sets the select of its parity to s/2 + 1, so that sub-receiver passes alone, while the other voter keeps voting. It counts the ones in the word positions of its parity (even serial positions for the even samplers) over cal_words words at each code. A higher code raises the threshold by one DAC step (1.6 mV nominal) and gives fewer ones, and code 64 is a zero threshold.
 
-The search starts at the sampler's present code and steps one code at a time toward 50% ones, skipping 16 words after every change. When the ones cross 50%, the code of the two nearest 50% is the crossing. The crossing is accepted only if the ones are under 10% at 12 codes above it and over 90% at 12 codes below it (or at the DAC end), and the sampler then keeps that code. Otherwise input_modulated is set for the sampler and its earlier code is restored. The search also stops with input_modulated once the ones have stayed between 10% and 90% for 12 codes, since such a crossing fails the same check. PRBS7 carries 64 ones in 127 bits and never crosses 50%, so it ends this way.
+The search starts at the sampler's present code and steps one code at a time toward 50% ones, skipping 16 words after every change. When the ones cross 50%, the code of the two nearest 50% is the crossing. The crossing is accepted only if the ones are under 10% at 28 codes above it and over 90% at 28 codes below it (or at the DAC end), and the sampler then keeps that code. Otherwise input_modulated is set for the sampler and its earlier code is restored. The search also stops with input_modulated once the ones have stayed between 10% and 90% for 28 codes, since such a crossing fails the same check. PRBS7 carries 64 ones in 127 bits and never crosses 50%, so it ends this way.
 
 At code 0 or 127 the search stays where it is. An offset beyond the DAC reach therefore never crosses, and the sampler times out after timeout_sampler words with its earlier code restored. Set timeout_sampler to cover a full search, which is 127 codes of cal_words + 16 words and two checks.
 
@@ -170,3 +170,13 @@ benches/logic.py builds the bench with Verilator and the reset test with Icarus 
 | reset_unknown_outputs | unknown output bits in the Icarus reset test |
 
 tests/test_logic_bench.py runs the bench on a copy with tests/faults/checker_lock_stuck.patch, whose checker never drops lock, and expects failures above 0.
+
+### Codes on a fitted model
+
+benches/find_codes.py runs the bench's start-up calibration alone on any parameter file, such as the model fit's file at a corner, and prints the six codes the logic finds:
+
+```
+python3 benches/find_codes.py build/run/model_fit_slow_hot/model_params.txt --rundir build/run/find_codes_slow_hot
+```
+
+It builds the bench with Verilator in the run folder and runs it with `+find_codes`, which skips the nine cases. The bench starts the sequencer, raises bias_ok, declares constant light at 100 µApp unmodulated, and waits at most 6 × 10400 + 256 words for the sequencer to reach data_on. It prints code0 to code5, codes_found (the samplers calibrated with neither a time-out nor an input_modulated flag), ideal_code for the model's offset, the words to cal_done and the CPU seconds. A missing tool, a failed build, a parameter fault or a calibration that never ends exits with 1. A sampler that failed keeps its earlier code, which is 64 after reset, so read its code together with codes_found. The steepness check of a crossing, under 10% ones 28 codes above it, fails for every sampler once the noise at the sampler input exceeds about 28 / 1.28 = 22 codes rms, so a parameter file with more noise than that gives codes_found = 0. With a window of 12 codes, as first planned, the fitted noise of typical, slow_cold and fast_cold (9.8 to 15.1 codes rms) flagged every sampler. tests/test_find_codes.py runs it on the fixed test parameters, expects six codes within two codes of the ideal code, and expects a garbled file to fail.

@@ -8,11 +8,11 @@ Everything runs on one grid of 8 points a UI (7.8125 ps at 16 GBd), advanced by 
 
 Each sub-diode carries one third of the photocurrent, with the extinction ratio setting the zero level. The offset loop is taken as settled on balanced data, so the model removes the mean of the one and zero levels and passes the difference to the linear part:
 
-    H(s) = gain_ohm / ((1 + s / (2π pole1_hz)) (1 + s / (2π pole2_hz))),  then a delay of delay_s
+    H(s) = gain_ohm / (1 + s / (pole_q · ω0) + s² / ω0²),  ω0 = 2π pole_hz,  then a delay of delay_s
 
-The two poles are a cascade of real first-order sections, discretised by step invariance (zero-order hold). The photocurrent only changes on grid points, so every grid value is exact. A delay that is not a whole number of grid points splits each step into two held intervals, each with its own transition matrix, so the delay is exact as well. Equal poles take the repeated-pole form. The linear output is then limited and offset:
+The pole pair is one second-order section in state space, discretised by step invariance (zero-order hold). The photocurrent only changes on grid points, so every grid value is exact. A delay that is not a whole number of grid points splits each step into two held intervals, each with its own transition matrix, so the delay is exact as well. The transition matrix takes cosh and sinh for real poles (pole_q below 0.5), cos and sin for complex ones, and a series within 1e-6 of critical damping. Two real poles p1 and p2 are pole_hz = √(p1 p2) and pole_q = √(p1 p2) / (p1 + p2). The linear output is then limited by a knee of adjustable sharpness, as the model fit gives it, and offset:
 
-    v = limit_v · tanh(v_linear / limit_v) + offset_v + noise_v_rms · n
+    v = v_linear / (1 + |v_linear / limit_v|^limit_order)^(1 / limit_order) + offset_v + noise_v_rms · n
 
 where n is a unit Gaussian drawn at every grid point from a xorshift64* generator through a Box-Muller transform, seeded from `noise_seed` and the sub-receiver's index. The noise is white on the grid, so each decision sees noise_v_rms and decisions are uncorrelated. Both samplers of a sub-receiver see the same node.
 
@@ -74,20 +74,24 @@ The model reads its parameter file in an initial block from the plusarg `+model_
 
 ## Parameter file
 
-The file holds one `name value` line a parameter in SI units. Lines starting with `#` and blank lines are ignored. Every key below must appear exactly once, and a repeated, unknown or malformed line, a value that is not a plain number, or a value out of range stops the run.
+The file is the one the model fit writes, as described in the model fit note, section Keys of model_params.txt. It holds one `name value` line a parameter in SI units. Lines starting with `#` and blank lines are ignored. Every key below must appear exactly once, and a repeated, unknown or malformed line, a value that is not a plain number, or a value out of range stops the run.
 
 | key | unit | meaning | check |
 |---|---|---|---|
 | gain_ohm | Ω | differential volts at the sampler input per ampere of the sub-diode's own photocurrent | above 0 |
-| pole1_hz, pole2_hz | Hz | the two real poles, in either order | above 0 |
+| pole_hz | Hz | natural frequency of the pole pair | above 0 |
+| pole_q | | quality factor of the pole pair | above 0 |
 | delay_s | s | delay of the pulse response | 0 to 254 grid points (1.98 ns) |
 | limit_v | V | limiter level, half the limited peak-to-peak swing | above 0 |
+| limit_order | | sharpness of the limiter's knee | above 0 |
 | offset_v | V | offset of the whole chain at the sampler input, the same for all three sub-receivers | within 1 V of zero |
 | noise_v_rms | V | rms noise at the sampler input | not negative |
 | dac_step_v | V | mean DAC step | above 0, within 10% of the table's mean step |
 | dac_threshold_v_0 to dac_threshold_v_127 | V | sampler threshold at each code | rising with the code |
 
-model/params_typical.txt holds placeholder values, as its first line says, until the model fit writes a file at each corner. Its gain of 9 kΩ gives the 300 mVppd linear swing at 100 µApp of the architecture's budget, and its 7.5 mV noise is 0.83 µA rms referred to the input.
+The model also accepts the fit's other keys, at most once each and as plain numbers, and uses none of them but two checks: subreceiver_copies must be 3 and photocurrent_share one third, where given. These keys are subreceiver_copies, photocurrent_share, linear_fit_error, linear_fit_error_max, linear_ac_error, midband_ohm, limit_fit_error_v, limit_fit_error_max_v, limit_range_v, scan_photocurrent_a, offset_scan_v, noise_input_a_rms, noise_low_hz, noise_high_hz, sampler_clock_to_output_s, demux1_clock_to_output_s, demux2_clock_to_output_s and dac_step_max_v. A fit whose bench failed leaves its keys out, so none of them is required.
+
+model/params_typical.txt is the file the model fit wrote at typical on the schematic, committed as a generated file, as its first line says. The tests keep their own fixed parameters in tests/cases/model_params.txt: a 9 kΩ gain for the 300 mVppd linear swing at 100 µApp of the architecture's budget, real poles at 10 and 25 GHz, 7.5 mV noise, and a limiter of order 2.6, which stays within 1.3 mV of 113 mV · tanh(v / 113 mV) up to 150 mV.
 
 ## Harness
 
@@ -127,17 +131,18 @@ tests/test_model.py builds the harness through the make fragment, so a missing V
 
 | test | check |
 |---|---|
-| step response | a photocurrent step at a grid point gives the exact two-pole step response with the fractional delay, within 1 nV, for poles in both orders and for equal poles |
-| limiter and offset | the sampler input equals limit_v·tanh(v_linear/limit_v) + offset_v |
+| step response | a photocurrent step at a grid point gives the exact pole-pair step response with the fractional delay, within 1 nV, for real, equal and complex poles |
+| limiter and offset | the sampler input equals the knee of limit_v and limit_order plus offset_v |
 | PRBS7 | 63 words at codes 64 and 100 µApp hold PRBS7 without error and match the sent sequence |
-| placeholder file | its first line says it is a placeholder, and it carries PRBS7 without error |
+| typical file | its first line says the model fit wrote it, and it carries PRBS7 without error |
+| fit keys | the fit's 18 other keys are accepted |
 | voting | B stuck at one is outvoted |
 | select | B and C stuck at one give all ones when voting, clean PRBS7 with select 1, clean even bits only with the even select alone, and all ones with select 2 |
 | offset | under constant light with B passed alone, B-even's 50% code is 64 + offset_v/step within 0.5 code, +30 mV and −30 mV move it 18.75 codes up and down within 0.75 code, the fitted noise is noise_v_rms/step within 15%, and B-odd's ones fraction is unchanged |
 | odd sampler | C-odd's code moves only odd word bits, its 50% point at +30 mV within 0.75 code |
 | seeds | the same noise seed gives the same words and another seed other words |
 | reset phase | all four phases carry PRBS7 without error, and word 1 starts 2·reset_phase serial bits later than at phase 0, with its start at n mod 8 = 2·reset_phase |
-| parameter faults | a missing, empty or garbled file (a non-number, a missing or unknown or repeated key, an extra field, a falling table, a table in millivolts, a negative gain, an overlong delay) stops the run with a message and no words |
+| parameter faults | a missing, empty or garbled file (a non-number, a missing or unknown or repeated key, a missing limit_order, real poles in place of the pair, a fit key that is not a number or repeated, four sub-receivers, an extra field, a falling table, a table in millivolts, a negative gain, an overlong delay) stops the run with a message and no words |
 | schedule fault | an unknown setting exits with an error |
 
 ## What the model leaves out
