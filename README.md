@@ -17,7 +17,7 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 
 | quantity | figure | specification | run |
 |---|---|---|---|
-| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 284 bits at the eight converter outputs | error-free, at least 254 bits | benches/lane.py |
+| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 284 bits at the eight converter outputs with every code at 64; 0 errors in 84 bits (130 sent) with the codes that the logic found on the fitted model (65 65 64 64 65 64) | error-free, at least 254 bits | benches/lane.py --code 64, and benches/lane.py --bits 130 |
 | transistor lane at the other corners | slow_cold: 0 errors in 75 bits, fast_cold: 0 errors in 86 bits (130 sent, start check passed at both). slow_hot and fast_hot: the lane's operating point does not converge | error-free at every corner, extracted front end | benches/lane.py --bits 130 |
 | strike run, 100 fC at three places in sub-receiver B, typical | 0 voted errors in 140 bits; 3 of 3 places upset (3, 1 and 1 decisions); longest recovery 6 UI | 0 voted errors, 3 places upset, recovery at most 10 UI | benches/lane.py --strike |
 | sampler-input eye in the lane, typical | 264 mVppd, 0.94 UI | | benches/lane.py |
@@ -34,12 +34,13 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | converter window margin | 124.9 mV typical, 47.7 slow_hot, 42.0 slow_cold, 155.3 fast_hot, 127.8 fast_cold (open at the slow corners) | at least 100 mV | benches/converter_op.py |
 | converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | benches/converter_op.py |
 | energy | 21.5 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | benches/lane.py with its deserialiser run |
-| model against the transistor lane, sampler-input eye at 100 µApp, typical | model 268.0 mVppd against the lane's 264.5, 1.35% | at most 20% | benches/lane.py --bits 130 with its model fit |
+| model against the transistor lane, sampler-input eye at 100 µApp, typical | model 268.0 mVppd against the lane's 264.6, 1.31% | at most 20% | benches/lane.py --bits 130 with its model fit |
+| DAC codes found by the logic on the fitted model | 6 of 6 at each of the five corners, within one code of 64 or 65 | 6 | benches/lane.py at typical, benches/find_codes.py at the other corners |
 | model against a transistor sub-receiver, sampler-input eye | worst 12.8% typical, 16.7% slow_hot, 10.8% slow_cold, 9.6% fast_hot, 16.0% fast_cold, each at 30 µApp; at 100 µApp 0.5% to 9.6% | | benches/model_fit.py, every corner |
 | sensitivity for a voted error rate of 1e-12 (model estimate) | 26.0 µApp typical, 35.1 slow_hot, 26.0 slow_cold, with the fitted noise (0.85, 0.69 and 0.82 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit; the model's eye reads 11% to 17% high near 30 µApp | at most 45 µApp (stretch) | budget/budget.py on the fitted parameters |
 | logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | benches/logic.py, model with fixed test parameters |
 
-The lane and strike figures come from benches/lane.py at typical on this revision, the PRBS7 run with its 336 bits sent and the strike run with its 192, as `signoff run` sends them. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
+The lane and strike figures come from benches/lane.py at typical, the PRBS7 run with its 336 bits sent at code 64 and the strike run with its 192, as `signoff run` sends them, before the lane took its codes from the logic; the run with the logic's codes sent 130 bits. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
 ## Lane runs
 
