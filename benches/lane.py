@@ -555,17 +555,22 @@ def report_strikes(data, sent, plan, t_start, t_settle, voted_errors, voted_bits
 DESER_WORDS = 5
 
 
-def start_deser(folder, corner):
-    """Start the one-lane deserialiser run at the same corner, for its energy."""
-    command = [sys.executable, str(bench.ROOT / "benches" / "deser.py"), "--words", str(DESER_WORDS)]
+def start_bench(folder, corner, script, name, arguments=()):
+    """Start another bench at the same corner in its own sub-folder, as signoff or by hand."""
+    command = [sys.executable, str(bench.ROOT / "benches" / script), *arguments]
     env = dict(os.environ)
     if env.get("SIGNOFF_DIR"):
-        env["SIGNOFF_DIR"] = str(folder / "deser")
+        env["SIGNOFF_DIR"] = str(folder / name)
     else:
-        command += ["--corner", corner, "--rundir", str(folder / "deser")]
-    (folder / "deser").mkdir(exist_ok=True)
+        command += ["--corner", corner, "--rundir", str(folder / name)]
+    (folder / name).mkdir(exist_ok=True)
     return subprocess.Popen(command, env=env, cwd=bench.ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                             text=True)
+
+
+def start_deser(folder, corner):
+    """Start the one-lane deserialiser run at the same corner, for its energy."""
+    return start_bench(folder, corner, "deser.py", "deser", ("--words", str(DESER_WORDS)))
 
 
 def deser_energy(process):
@@ -577,16 +582,8 @@ def deser_energy(process):
 
 
 def start_model_fit(folder, corner):
-    """Start the sub-receiver model fit at the same corner, for the model's eye."""
-    command = [sys.executable, str(bench.ROOT / "benches" / "model_fit.py")]
-    env = dict(os.environ)
-    if env.get("SIGNOFF_DIR"):
-        env["SIGNOFF_DIR"] = str(folder / "model_fit")
-    else:
-        command += ["--corner", corner, "--rundir", str(folder / "model_fit")]
-    (folder / "model_fit").mkdir(exist_ok=True)
-    return subprocess.Popen(command, env=env, cwd=bench.ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                            text=True)
+    """Start the sub-receiver model fit at the same corner, for the codes and the model's eye."""
+    return start_bench(folder, corner, "model_fit.py", "model_fit")
 
 
 def model_eye(fit_output):
