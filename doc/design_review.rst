@@ -130,8 +130,8 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - L9
      - A linear model cannot match the limiting PA2.
      - high
-     - A limiter fitted from a DC sweep of PA1 and PA2 at each corner.
-     - The model is not built yet (row model_agreement).
+     - A limiter fitted from a DC sweep of PA1 and PA2 at each corner, of the form v / (1 + |v / limit|^n)^(1/n), which fits 1.6 to 2.7 times better than a tanh. The linear part is a pole pair with its Q, because the TIA peaks by 1.2 dB.
+     - benches/model_fit.py at every corner checks the model against a transistor sub-receiver at 30 and 100 µApp (worst 16.7%, slow_hot at 30 µApp); the lane bench prints lane.model_error_pct (row model_agreement, 1.31% at typical).
    * - L10
      - A shared bias line would spread the DAC step.
      - medium
