@@ -12,6 +12,9 @@ from . import MeasurementError
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_hot", "fast_cold")
 
+# Crossed corners, design runs only
+CROSSED_CORNERS = ("fast_hot_low", "rc_slow_dev_fast", "rc_fast_dev_slow")
+
 
 class BenchError(RuntimeError):
     """A bench that cannot run or cannot be read."""
@@ -38,7 +41,7 @@ def setup(cells, corner=None, rundir=None):
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         return header, netlist, folder, corner
 
-    if corner not in CORNERS:
+    if corner not in CORNERS + CROSSED_CORNERS:
         raise BenchError(f"unknown corner {corner!r}")
     if rundir is None:
         raise BenchError("a run folder is needed outside signoff (--rundir)")

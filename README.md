@@ -91,6 +91,8 @@ make deps test
 | signoff | `signoff run signoff/mazvote.toml` |
 | pending | prints the open rows |
 
+The block benches also accept three crossed corners, fast_hot_low, rc_slow_dev_fast and rc_fast_dev_slow, for design runs (for example `make dac CORNER=rc_slow_dev_fast`). Sign-off never runs them. The design note Crossed corners defines them and records the block runs at each, with the rows that they miss.
+
 ## Layout of the repository
 
 | folder | content |
