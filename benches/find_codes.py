@@ -4,11 +4,10 @@
 import argparse
 import re
 import resource
-import shutil
 import sys
 from pathlib import Path
 
-from logic import BenchError, build_verilator, log, run
+from logic import BenchError, build_verilator, check_inputs, log, run
 
 TOOLS = ("verilator", "make")
 SAMPLERS = 6
@@ -36,12 +35,7 @@ def main():
     args = parser.parse_args()
 
     # Check the inputs and the tools
-    params = Path(args.params).resolve()
-    if not params.is_file():
-        raise BenchError(f"no parameter file {params}")
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not installed")
+    params = check_inputs(args.params, TOOLS)
     rundir = Path(args.rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
 

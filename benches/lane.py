@@ -233,13 +233,8 @@ def write_start(folder, netlist, known, front_end, vcc, vdd, iph_average):
 
 def code_lines(code):
     """Drivers of the 42 code pins: one code for every sampler, or six codes in sampler order."""
-    codes = [code] * 6 if isinstance(code, int) else list(code)
-    if len(codes) != 6:
-        raise ValueError(f"{len(codes)} codes for 6 samplers")
     lines = []
-    for sampler, value in enumerate(codes):
-        if not 0 <= value <= 127:
-            raise ValueError(f"code {value} is outside 0 .. 127")
+    for sampler, value in enumerate(operating.sampler_codes(code)):
         for b in range(7):
             pin = f"c{sampler}_{b}"
             lines.append(f"r{pin} {'one' if (value >> b) & 1 else '0'} {pin} 1k")

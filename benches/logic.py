@@ -43,8 +43,19 @@ def run(command, rundir, log_name):
     return result
 
 
+def check_inputs(params, tools):
+    """Resolve the parameter file and fail on it or on a missing tool."""
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise BenchError(f"no parameter file {params}")
+    missing = [tool for tool in tools if shutil.which(tool) is None]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not installed")
+    return params
+
+
 def build_verilator(rundir):
-    # Build on two threads and never with -march=native
+    # Build on two threads with the default target flags
     model, rtl = sources()
     bench = ROOT / "tb" / "logic" / "logic_bench.sv"
     result = run(["verilator", "--binary", "--timing", "-j", "2", "--top-module", "logic_bench",
@@ -121,12 +132,7 @@ def main():
         raise BenchError("no run folder: give --rundir or set SIGNOFF_DIR")
     rundir = Path(folder).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    params = Path(args.params).resolve()
-    if not params.is_file():
-        raise BenchError(f"no parameter file {params}")
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not installed")
+    params = check_inputs(args.params, TOOLS)
 
     # Build both benches
     log(f"building in {rundir}")

@@ -12,17 +12,16 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.special import log_ndtr, logsumexp, ndtri
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_fit  # noqa: E402
+from mazlib import prbs  # noqa: E402
+
 UI = 62.5e-12
 PRBS7_PERIOD = 127
 
-# Stimulus of the model fit: 2 ps linear edges into the sub-diode's 30 GHz transit-time pole
-EDGE_RAMP = 2e-12
-SUBDIODE_TAU = 1.0 / (2.0 * math.pi * 30e9)
-
 # Pulse response grid of the model fit
-FREQUENCY_STEP = 50e6
-TIME_STEP = 0.25e-12
-PULSE_SPAN = 1e-9
+TIME_STEP = model_fit.PULSE_STEP
+PULSE_SPAN = model_fit.PULSE_SPAN
 SETTLED_FRACTION = 0.01
 
 # Operating point and target of the estimates
@@ -143,8 +142,7 @@ def read_params(path, required=REQUIRED):
 
 def limiter(v_linear, limit_v, order):
     """Limiter of the model: unit slope at zero, approaching limit_v with a knee as sharp as order."""
-    u = np.asarray(v_linear, dtype=float)
-    return u / (1 + np.abs(u / limit_v) ** order) ** (1 / order)
+    return model_fit.knee(v_linear, limit_v, order)
 
 
 def limiter_slope(v_linear, limit_v, order):
@@ -156,28 +154,10 @@ def limiter_slope(v_linear, limit_v, order):
 def pulse_response(params):
     """Time and sampler-input voltage for a 1 A, one-UI pulse of one sub-diode's current.
 
-    The spectrum is the model's gain, pole pair and delay times the fit's
-    stimulus pulse, inverted on the model fit's grid.
+    This is the model fit's own pulse: the fitted gain, pole pair and delay
+    times the fit's stimulus pulse.
     """
-    count = int(round(1 / (2 * TIME_STEP * FREQUENCY_STEP)))
-    frequency = np.arange(count + 1) * FREQUENCY_STEP
-    s = 2j * math.pi * frequency
-
-    # Form the stimulus spectrum
-    stimulus = np.empty(s.shape, dtype=complex)
-    stimulus[0] = UI
-    edges = (1 - np.exp(-s[1:] * EDGE_RAMP)) / (s[1:] * EDGE_RAMP)
-    stimulus[1:] = (1 - np.exp(-s[1:] * UI)) / s[1:] * edges
-    stimulus /= 1 + s * SUBDIODE_TAU
-
-    # Apply the fitted transfer
-    w0 = 2 * math.pi * params["pole_hz"]
-    transfer = params["gain_ohm"] * np.exp(-s * params["delay_s"]) / (1 + s / (params["pole_q"] * w0) + (s / w0) ** 2)
-
-    # Invert and keep the span
-    points = 2 * count
-    values = np.fft.irfft(transfer * stimulus, n=points) * points * FREQUENCY_STEP
-    time = np.arange(points) * TIME_STEP
+    time, values = model_fit.model_pulse(params)
     keep = time < PULSE_SPAN - 0.5 * TIME_STEP
     time, values = time[keep], values[keep]
 
@@ -190,13 +170,10 @@ def pulse_response(params):
 
 
 def prbs7(count=PRBS7_PERIOD, seed=0x7F):
-    """PRBS7 bits (x^7 + x^6 + 1), out[k] = out[k-7] ^ out[k-6]."""
+    """PRBS7 bits (x^7 + x^6 + 1) from the project's generator."""
     if seed <= 0 or seed >= 1 << 7:
         raise BudgetError(f"PRBS7 seed 0x{seed:X} is not a nonzero 7-bit value")
-    out = [(seed >> (6 - k)) & 1 for k in range(7)]
-    for k in range(7, 7 + count):
-        out.append(out[k - 7] ^ out[k - 6])
-    return np.array(out[7:], dtype=int)
+    return prbs.prbs7(count, seed).astype(int)
 
 
 # Eye

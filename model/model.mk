@@ -25,7 +25,7 @@ MODEL_RUN = $(MODEL_BUILD)/model_run
 
 model: $(MODEL_RUN)
 
-# Build on two threads and never with -march=native
+# Build on two threads with the default target flags
 $(MODEL_RUN): $(MODEL_SOURCES) $(MODEL_HARNESS)
 	mkdir -p $(MODEL_BUILD)
 	$(VERILATOR) --cc --exe --build -j 2 -Wall -O3 --top-module lane_model \

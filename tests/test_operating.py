@@ -80,7 +80,8 @@ def test_node_map():
     assert known == {"xtop.xh.m": 1.1, "pin": 2.0}
 
     # the held latch is set high on qp and low on qn
-    state = operating.state_nodesets(cells, "half", "xblk.", {"a": "p0", "y": "p1", "gnd": "p2"}, 2.5)
+    pairs = operating.state_pairs(cells, "half", "xblk.", {"a": "p0", "y": "p1", "gnd": "p2"})
+    state = operating.state_nodesets(pairs, 2.5)
     assert state == {"xblk.m": 2.5, "p1": 2.5 - operating.LATCH_SWING}
 
 
@@ -151,8 +152,10 @@ def test_balanced_pairs_finds_only_balanced_latches():
         "xl2 a b c d m1p m1n vcc gnd rail demux2_latch", ".ends", "",
     ])
     cells = operating.read_subckts(text)
+    pairs = operating.state_pairs(cells, "pair", "xblk.", {p: f"p{i}" for i, p in enumerate(cells["pair"].ports)})
+    assert pairs == [("p4", "p5"), ("xblk.m1p", "xblk.m1n")]
     voltages = {"p4": 2.51, "p5": 2.51, "xblk.m1p": 2.625, "xblk.m1n": 2.39}
-    assert operating.balanced_pairs(cells, "pair", voltages, 2.625) == [("p4", "p5")]
+    assert operating.balanced_pairs(pairs, voltages) == [("p4", "p5")]
     # the worst pair in either order of the two outputs
     voltages.update({"p4": 2.40, "p5": 2.62, "xblk.m1p": 2.50, "xblk.m1n": 2.52})
-    assert operating.balanced_pairs(cells, "pair", voltages, 2.625) == [("xblk.m1p", "xblk.m1n")]
+    assert operating.balanced_pairs(pairs, voltages) == [("xblk.m1p", "xblk.m1n")]

@@ -193,6 +193,17 @@ def supply_level(net, vcc, vdd):
     return None
 
 
+def sampler_codes(code):
+    """Six DAC codes in sampler order, from one code for every sampler or from six."""
+    codes = [code] * 6 if isinstance(code, int) else list(code)
+    if len(codes) != 6:
+        raise ValueError(f"{len(codes)} codes for 6 samplers")
+    for value in codes:
+        if not 0 <= value <= 127:
+            raise ValueError(f"code {value} is outside 0 .. 127")
+    return codes
+
+
 def lane_boundary(vcc, vdd, code, photocurrent, rst=0.0):
     """Levels of the nets the lane deck drives from outside the lane at t = 0.
 
@@ -200,8 +211,7 @@ def lane_boundary(vcc, vdd, code, photocurrent, rst=0.0):
     clock pins start with clk8p low, from a 50 ohm source into 50 ohm to vcc.
     """
     levels = {"clk8p": vcc - 0.25, "clk8n": vcc, "rst": rst, "irefp": ("i", REFERENCE)}
-    codes = [code] * 6 if isinstance(code, int) else list(code)
-    for sampler, value in enumerate(codes):
+    for sampler, value in enumerate(sampler_codes(code)):
         for b in range(7):
             levels[f"c{sampler}_{b}"] = vdd if (value >> b) & 1 else 0.0
     for pin in ("sel_even0", "sel_even1", "sel_odd0", "sel_odd1"):
@@ -212,19 +222,16 @@ def lane_boundary(vcc, vdd, code, photocurrent, rst=0.0):
     return levels
 
 
-def state_nodesets(cells, cell, path, nets, vcc):
-    """Nodesets that put every held latch below an instance in one state.
+def state_pairs(cells, cell, path, nets):
+    """Output pairs (high node, low node) of every latch below an instance.
 
     nets maps the cell's ports to the names they have at the top of the deck,
     path is the instance's own prefix.
     """
-    result = {}
-    for high, low in STATE_NODES.get(cell, []):
-        result[_resolve(high, path, nets)] = vcc
-        result[_resolve(low, path, nets)] = vcc - LATCH_SWING
+    pairs = [(_resolve(high, path, nets), _resolve(low, path, nets)) for high, low in STATE_NODES.get(cell, [])]
     subckt = cells.get(cell)
     if subckt is None:
-        return result
+        return pairs
     for inst in subckt.instances:
         child = cells.get(inst.cell)
         if child is None:
@@ -232,7 +239,15 @@ def state_nodesets(cells, cell, path, nets, vcc):
         if len(child.ports) != len(inst.nodes):
             raise OperatingError(f"{path}{inst.name}: {len(inst.nodes)} nodes for {len(child.ports)} ports")
         child_nets = {port: _resolve(node, path, nets) for port, node in zip(child.ports, inst.nodes)}
-        result.update(state_nodesets(cells, inst.cell, f"{path}{inst.name}.", child_nets, vcc))
+        pairs += state_pairs(cells, inst.cell, f"{path}{inst.name}.", child_nets)
+    return pairs
+
+
+def state_nodesets(pairs, vcc):
+    """Nodesets that put every latch of pairs in one state."""
+    result = {}
+    for high, low in pairs:
+        result[high], result[low] = vcc, vcc - LATCH_SWING
     return result
 
 
@@ -240,33 +255,14 @@ def state_nodesets(cells, cell, path, nets, vcc):
 BALANCE_LIMIT = 0.05
 
 
-def balanced_pairs(cells, cell, voltages, vcc):
+def balanced_pairs(pairs, voltages):
     """Latch output pairs of a block solve that sit at their balanced point.
 
     A block solve that falls back to gmin stepping can end with a held latch
     balanced, which the transient then resolves, upsetting the start.
     """
-    pairs = []
-    for high, low in _state_pairs(cells, cell, "xblk.", {p: f"p{i}" for i, p in enumerate(cells[cell].ports)}):
-        if high in voltages and low in voltages and abs(voltages[high] - voltages[low]) < BALANCE_LIMIT:
-            pairs.append((high, low))
-    return pairs
-
-
-def _state_pairs(cells, cell, path, nets):
-    pairs = []
-    for high, low in STATE_NODES.get(cell, []):
-        pairs.append((_resolve(high, path, nets), _resolve(low, path, nets)))
-    subckt = cells.get(cell)
-    if subckt is None:
-        return pairs
-    for inst in subckt.instances:
-        child = cells.get(inst.cell)
-        if child is None or len(child.ports) != len(inst.nodes):
-            continue
-        child_nets = {port: _resolve(node, path, nets) for port, node in zip(child.ports, inst.nodes)}
-        pairs += _state_pairs(cells, inst.cell, f"{path}{inst.name}.", child_nets)
-    return pairs
+    return [(high, low) for high, low in pairs
+            if high in voltages and low in voltages and abs(voltages[high] - voltages[low]) < BALANCE_LIMIT]
 
 
 def _resolve(node, path, nets):
@@ -474,7 +470,8 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
             key.append(spec)
         key = tuple(key)
         if key not in cache:
-            state = state_nodesets(cells, cell, "xblk.", {p: f"p{i}" for i, p in enumerate(cells[cell].ports)}, vcc)
+            latches = state_pairs(cells, cell, "xblk.", {p: f"p{i}" for i, p in enumerate(cells[cell].ports)})
+            state = state_nodesets(latches, vcc)
             name = f"op{solved:02d}_{cell}"
             solved += 1
             print(f"operating point: {path} ({cell})", flush=True)
@@ -482,14 +479,13 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
             result = solve_block(work, name, deck_text, probe_vectors(cell, "xblk"))
 
             # Solve again from a decided state if a latch came out balanced
-            balanced = balanced_pairs(cells, cell, result, vcc)
+            balanced = balanced_pairs(latches, result)
             if balanced:
                 print(f"operating point: {path} ({cell}) again, {len(balanced)} latches balanced", flush=True)
                 driven = {line.split()[1] for line in port_lines if line.startswith("vp")}
                 start = {node: value for node, value in result.items()
                          if "#" not in node and not node.startswith("@") and node not in driven}
-                for high, low in balanced:
-                    start[high], start[low] = vcc, vcc - LATCH_SWING
+                start.update(state_nodesets(balanced, vcc))
                 deck_text = _block_deck(name + "b", header, includes, cell, params, port_lines, ports, start, vcc)
                 result = solve_block(work, name + "b", deck_text, probe_vectors(cell, "xblk"))
             cache[key] = result

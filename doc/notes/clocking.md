@@ -56,6 +56,8 @@ The divider divided correctly at every frequency run (2, 8, 9.6, 16 and 32 GHz) 
 
 **Latch B balanced in the lane's DC start.** The first reset cleared latch A only. That held the output only while the clock was held with latch B transparent. When the lane's first divider was clocked from the other edge (see the lane's clock phases in the interfaces note), the held clock left latch B opaque, and the lane's DC start put it at its balanced point. The lane then moved away from that point during the static window, and the start check found the next clock buffer's and divider's references 2.4% and 2.9% from their block solves. A second reset transistor now clears latch B to the state that a cleared latch A gives it, and the start check came back to 0.37%.
 
+**Reset level with two reset bases.** The clear node now feeds the bases of both reset transistors through the 0.5 µm pull-up of the level shift. In the lane's block solve at slow_hot it sits at 1.92 V, 0.45 V below vcc, and the clock pair of the cleared latch then has 0.52 V across its base and emitter. The held output still stays 304 mV below its complement at slow_hot in the clock bench, so the reset holds, but the pull-up has not been resized for the second base.
+
 **Settling of the clock bench.** The divider's figures in the table were read from 2 to 3 ns, with the earlier reset that cleared latch A only. The tail mirrors' gate line, charged by the 50 µA reference, is still rising then. In a 12 ns run of the same bench at typical, the reference device carried 42 µA at 2 to 3 ns and 47 µA at 11 to 12 ns with the earlier reset, and 34 µA and 44 µA with the present one, and the divider's current was 2.64 mA against 2.98 mA with the earlier reset. The table's divider swing and current are therefore about 10% low, and the bench has not been rerun to its settled state with the present reset. The lane starts from its DC operating point and proves its references settled, so its figures are not affected.
 
 **Control-script vectors lost between analyses.** In ngspice a vector set with `let` belongs to the current plot, and each new analysis opens a new plot, so loop counters and failure counts vanished inside a frequency loop. The benches keep them as shell variables (`set`) instead.
