@@ -45,6 +45,11 @@ EDGE_RAMP = 2e-12
 # less the clock buffer's.
 DATA_PHASE = 40e-12
 
+# A run that stops with a step-size failure runs again with this largest
+# step. At fast_hot the clk2 converter's follower stops a 5 ps run as the
+# dividers start after rst.
+RETRY_STEP = 2e-12
+
 # Settledness before the first compared bit
 BIAS_TOLERANCE = 0.02
 RESIDUAL_LIMIT = 10e-3
@@ -209,8 +214,8 @@ def start_nodesets(known, front_end, vcc, vdd, iph_average, unheld=()):
             if node not in unheld], levels
 
 
-def write_start(folder, netlist, known, front_end, vcc, vdd, iph_average):
-    """Write lane_nodesets.sp and lane_start_control.sp; return the devices started off."""
+def write_start(folder, netlist, known, front_end, vcc, vdd, iph_average, temperature):
+    """Write lane_nodesets.sp and lane_start_control.sp; return the devices started off and the method."""
     text = "\n".join(Path(path).read_text() for path in (
         netlist, bench.ROOT / "circuits" / "subreceiver.sp", bench.ROOT / "circuits" / "lane.sp"))
     cells = operating.read_subckts(text)
@@ -220,15 +225,18 @@ def write_start(folder, netlist, known, front_end, vcc, vdd, iph_average):
     # nodeset there, and the first iteration sets them from their neighbours.
     unheld = operating.resistor_end_nets(cells, top)
     lines, levels = start_nodesets(known, front_end, vcc, vdd, iph_average, unheld)
+    devices = operating.npn_instances(cells, top)
+    off, stepping = operating.start_method(devices, levels, vcc, vdd, temperature)
+    if stepping:
+        lines += operating.latch_holds(cells, top, levels)
     (folder / "lane_nodesets.sp").write_text("* lane starting values, written by benches/lane.py\n"
                                             + "\n".join(lines) + "\n")
-    devices = operating.npn_instances(cells, top)
-    off = operating.cut_off(devices, levels, vcc, vdd)
-    control = [".control"] + [f"alter @q.{path}.qnpn13g2[off]=1" for path in off] + [".endc"]
+    control = [".control"] + [f"alter @q.{path}.qnpn13g2[off]=1" for path in off]
+    control += [f"optran 1 {int(stepping)} 0 0 10u 0", ".endc"]
     (folder / "lane_start_control.sp").write_text(
-        "* HBTs that the block solves leave cut off start off, written by benches/lane.py\n"
+        "* HBTs started off and the operating-point method, written by benches/lane.py\n"
         + "\n".join(control) + "\n")
-    return off
+    return off, stepping
 
 
 def code_lines(code):
@@ -668,24 +676,43 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     iph_average = 0.5 * (i_one + i_zero)
     print("solving every block alone", file=sys.stderr)
     boundary = operating.lane_boundary(vcc, vdd, codes, iph_average, rst=vdd)
-    known, solved = operating.solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, DECK)
+    temperature = bench.corner_temperature(header)
+    known, solved = operating.solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, DECK,
+                                                all_off=operating.hot_start(temperature))
     for vector in unused_branches():
         del solved[vector]
     print("solving the front end with its loop closed", file=sys.stderr)
     front_end = start_solve(folder, vcc, iph_average)
-    off = write_start(folder, netlist, known, front_end, vcc, vdd, iph_average)
-    print(f"starting values written, {len(off)} HBTs started off", file=sys.stderr)
+    off, stepping = write_start(folder, netlist, known, front_end, vcc, vdd, iph_average, temperature)
+    print(f"starting values written, {len(off)} HBTs started off, "
+          f"{'gmin stepping allowed' if stepping else 'plain iteration only'}", file=sys.stderr)
 
     strikes, plan = [], []
     if args.strike:
         plan, strikes = plan_strikes(sent, times["t_data"])
     extra = [item["other"] for item in plan if item["other"]]
     vectors = saved_vectors(solved, strikes, extra)
-    write_stimulus(folder, sent, times, codes, strikes, vectors, args.max_step, vcc, vdd)
-
     (folder / "lane_run.json").write_text(json.dumps({"corner": corner, "times": times, "strikes": plan}, indent=1))
-    print(f"running the lane: {n_bits} bits, {times['t_stop'] * 1e9:.2f} ns", file=sys.stderr)
-    log = bench.run_ngspice(folder, str(DECK), "lane.log")
+    steps = [args.max_step] + ([RETRY_STEP] if args.max_step > RETRY_STEP else [])
+    for step in steps:
+        write_stimulus(folder, sent, times, codes, strikes, vectors, step, vcc, vdd)
+        print(f"running the lane: {n_bits} bits, {times['t_stop'] * 1e9:.2f} ns, "
+              f"largest step {step * 1e12:.0f} ps", file=sys.stderr)
+        try:
+            # A singular matrix is only tolerated inside a gmin stepping that finished
+            log = bench.run_ngspice(folder, str(DECK), "lane.log", tolerate=("singular matrix",))
+        except bench.BenchError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            kept = folder / f"lane_step_{step * 1e12:.0f}ps.log"
+            (folder / "lane.log").replace(kept)
+            print(f"a {step * 1e12:.0f} ps largest step was too long for this corner (see {kept.name}), "
+                  f"running again with {steps[-1] * 1e12:.0f} ps", file=sys.stderr)
+            continue
+        break
+    if not operating.operating_point_reached(log):
+        raise bench.BenchError(f"singular matrix after the operating point, see {folder / 'lane.log'}")
+    print(f"max_step_ps = {step * 1e12:.1f}")
     data = read_run(folder / "lane.dat")
     spent = cost(log, n_bits)
     print(f"cost: {spent['total_seconds']:.0f} CPU s, {spent['points']:.1f} time points and "

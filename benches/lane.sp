@@ -168,9 +168,11 @@ xcm7 kb7 kc7 vdd_des cgnd deser16_inv wn=1.2u wp=2.4u
 xck8 clk2 kb8 vdd_des cgnd word_divider_inv wn=0.5u wp=1u
 xcm8 kb8 kc8 vdd_des cgnd word_divider_inv wn=1.2u wp=2.4u
 
-* The operating point is a plain Newton iteration from the nodesets, with
-* no gmin or source stepping: from these starting values the direct
-* iteration converges, and the stepping methods run for many minutes and fail.
+* The operating point is a Newton iteration from the nodesets, with no
+* source stepping and no transient operating point. lane_start_control.sp
+* chooses the HBTs started off and whether gmin stepping may follow: below
+* 100 C only the cut-off HBTs start off and the plain iteration converges
+* alone, from 100 C up every HBT starts off and gmin stepping may finish.
 * KLU factors the matrix faster than the default solver. It can't hold a
 * nodeset on a net that only resistor ends reach, so lane.py writes none there.
 * chgtol is 1e-16 so that the truncation error of the small charges in the
@@ -178,17 +180,15 @@ xcm8 kb8 kc8 vdd_des cgnd word_divider_inv wn=1.2u wp=2.4u
 * default 1e-14 a 5 ps step could land on such an edge, VBIC's self-heating
 * returned NaN and the run stopped. trap with trtol = 40 then takes about a
 * third fewer iterations than gear with a 2 ps step and the default chgtol.
-.options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 itl1=100 itl2=100 gminsteps=0 srcsteps=0 chgtol=1e-16 trtol=40
+.options klu method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6 itl1=100 itl2=100 chgtol=1e-16 trtol=40
 
-* devices started off, written with the nodesets
+* devices started off and the operating-point method, written with the nodesets
 .include lane_start_control.sp
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* direct iteration only, with no transient-operating-point fallback
-optran 1 0 0 0 10u 0
 run
 wrdata lane.dat allv alli
 rusage time totiter traniter tranpoints accept rejected trantime

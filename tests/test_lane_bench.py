@@ -327,3 +327,4 @@ def test_model_error_takes_the_worst_sub_receiver():
         lane.model_error(0.3, [])
     with pytest.raises(MeasurementError):
         lane.model_error(0.3, [0.0, 0.3])
+

@@ -1,7 +1,9 @@
 """Lane operating point tests"""
 
 import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -103,6 +105,16 @@ def test_resistor_end_nets_and_devices():
     assert operating.npn_instances(cells, top) == [("xs.xq", ("out", "in", "cgnd"))]
 
 
+def test_braced_parameter_with_spaces_keeps_the_cell():
+    cells = operating.read_subckts(
+        ".subckt tail et rail gnd\nxqt et rail etr gnd npn13G2 Nx={max(1, floor(6*scale + 0.5))}\n"
+        "xr etr gnd gnd rppd w=4u l='(r - 17)*4e-6/260'\n.ends tail\n")
+    top = operating.read_top_instances("xt a b cgnd tail\n")
+    devices = operating.device_instances(cells, top)
+    assert [(path, cell) for path, cell, _ in devices] == [("xt.xqt", "npn13g2"), ("xt.xr", "rppd")]
+    assert operating.npn_instances(cells, top) == [("xt.xqt", ("a", "b", "xt.etr"))]
+
+
 def need_ngspice():
     # A missing simulator or kit fails the test, never skips it
     if not os.environ.get("PDK_ROOT") or not shutil.which("ngspice"):
@@ -159,3 +171,89 @@ def test_balanced_pairs_finds_only_balanced_latches():
     # the worst pair in either order of the two outputs
     voltages.update({"p4": 2.40, "p5": 2.62, "xblk.m1p": 2.50, "xblk.m1n": 2.52})
     assert operating.balanced_pairs(pairs, voltages) == [("xblk.m1p", "xblk.m1n")]
+
+
+def test_hot_start_boundary():
+    assert not operating.hot_start(27.0)
+    assert not operating.hot_start(99.9)
+    assert operating.hot_start(100.0)
+    assert operating.hot_start(125.0)
+
+
+LONE_HBT = """* one npn13G2 at fixed terminals
+.include {header}
+vc c 0 1.25
+vb b 0 0.79
+xq c b e 0 npn13G2 Nx=10
+re e 0 55
+.options klu
+.control
+optran 1 0 0 0 10u 0
+{alter}
+op
+print v(e)
+.endc
+.end
+"""
+
+
+def lone_hbt(tmp_path, corner, off):
+    header = tmp_path / f"{corner}.sp"
+    header.write_text(subprocess.run(["bash", str(bench.ROOT / "benches" / "corner_header.sh"), corner],
+                                     capture_output=True, text=True, check=True).stdout)
+    alter = "alter @q.xq.qnpn13g2[off]=1" if off else ""
+    name = f"lone_{corner}_{'off' if off else 'guess'}.sp"
+    (tmp_path / name).write_text(LONE_HBT.format(header=header, alter=alter))
+    init = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (tmp_path / ".spiceinit").write_text(init)
+    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    found = re.findall(r"^v\(e\)\s*=\s*(\S+)", result.stdout, re.MULTILINE)
+    return float(found[0]) if found else None
+
+
+def test_lone_hbt_needs_the_hot_start(tmp_path):
+    # The reason for hot_start: from VBIC's junction guess the plain
+    # iteration fails at slow_hot and converges at typical, and started
+    # off it converges at slow_hot.
+    need_ngspice()
+    assert lone_hbt(tmp_path, "slow_hot", off=False) is None
+    typical = lone_hbt(tmp_path, "typical", off=False)
+    hot = lone_hbt(tmp_path, "slow_hot", off=True)
+    print("emitter at typical", typical, "at slow_hot started off", hot)
+    assert typical == pytest.approx(0.022, abs=0.01)
+    assert hot == pytest.approx(0.076, abs=0.01)
+
+
+DEMUX_CELLS = """
+.subckt demux2_latch qp qn gnd
+.ends demux2_latch
+.subckt demux2 d q gnd
+xl1 d dn gnd demux2_latch
+xl2 q qn gnd demux2_latch
+.ends demux2
+"""
+
+
+def test_start_method_below_and_above_the_hot_start():
+    devices = [("xa.xq1", ("c", "b1", "e")), ("xa.xq2", ("c", "b2", "e"))]
+    levels = {"b1": 0.9, "b2": 0.1, "e": 0.0}
+    # cold: only the cut-off device, plain iteration
+    assert operating.start_method(devices, levels, 2.5, 1.2, 99.0) == (["xa.xq2"], False)
+    # hot: every device, with gmin stepping
+    assert operating.start_method(devices, levels, 2.5, 1.2, 125.0) == (["xa.xq1", "xa.xq2"], True)
+    assert operating.start_method(devices, levels, 2.5, 1.2, 100.0)[1] is True
+
+
+def test_latch_holds_hold_decided_latches_only():
+    cells = operating.read_subckts(DEMUX_CELLS)
+    top = operating.read_top_instances("xd a b cgnd demux2\n")
+    levels = {"a": 2.5, "xd.dn": 2.25, "b": 2.40, "xd.qn": 2.41}
+    holds = operating.latch_holds(cells, top, levels)
+    # the balanced second latch is left free, the first is held as solved
+    assert holds == [".ic v(a)=2.5", ".ic v(xd.dn)=2.25"]
+
+    # a latch without a solved level fails
+    del levels["xd.dn"]
+    with pytest.raises(operating.OperatingError):
+        operating.latch_holds(cells, top, levels)

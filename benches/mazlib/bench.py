@@ -115,6 +115,20 @@ def parse_measure(log, name):
 
 
 
+def corner_temperature(header):
+    """Corner temperature in degrees C from the environment under signoff, else from the header's .temp line."""
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        found = re.findall(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
+        if not found:
+            raise BenchError(f"no temperature for this corner in {header} or the environment")
+        value = found[-1]
+    try:
+        return float(value)
+    except ValueError:
+        raise BenchError(f"unparsed corner temperature {value!r}") from None
+
+
 def corner_supplies(header):
     """Corner vcc and vdd from the environment under signoff, else from the header's .param lines."""
     values = {}

@@ -81,6 +81,15 @@ def _logical_lines(text):
     return lines
 
 
+# A token is a run of plain characters and braced or quoted expressions,
+# which may hold spaces (Nx={max(1, floor(6*scale + 0.5))}).
+_TOKEN = re.compile(r"(?:\{[^}]*\}|'[^']*'|[^\s{'])+")
+
+
+def _tokens(line):
+    return _TOKEN.findall(line)
+
+
 def _split_instance(tokens):
     """Split an x line into name, nodes, cell and parameter text."""
     params = [t for t in tokens[1:] if "=" in t]
@@ -95,7 +104,7 @@ def read_subckts(text):
     cells = {}
     current = None
     for line in _logical_lines(text):
-        tokens = line.split()
+        tokens = _tokens(line)
         head = tokens[0].lower()
         if head == ".subckt":
             if current is not None:
@@ -130,7 +139,7 @@ def read_top_instances(text):
         elif head == ".ends":
             depth -= 1
         elif depth == 0 and head.startswith("x"):
-            result.append(_split_instance(line.split()))
+            result.append(_split_instance(_tokens(line)))
     return result
 
 
@@ -349,7 +358,21 @@ def probe_vectors(cell, path):
     return vectors
 
 
-def _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc):
+# From this ambient up VBIC's junction starting guess (its critical voltage
+# from the nominal saturation current, about 1.29 V at 125 C) drives the
+# self-heating node into runaway. A lone npn13G2 with fixed terminals failed
+# the plain iteration from it at 100 C and above and converged at 80 C, and
+# from the start with its junctions at zero (the instance flag off) it
+# converged at 125 C. Such decks start every HBT off.
+HOT_START_C = 100.0
+
+
+def hot_start(temperature):
+    """Whether a deck at this ambient starts every HBT off."""
+    return temperature >= HOT_START_C
+
+
+def _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc, off=()):
     lines = [f"* {cell} in its lane context", f".include {header}"]
     lines += [f".include {path}" for path in includes]
     lines.append(f"vsupply vsupply 0 dc {vcc:.6g}")
@@ -362,6 +385,7 @@ def _block_deck(name, header, includes, cell, params, port_lines, ports, state, 
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
+        *[f"alter @q.{path}.qnpn13g2[off]=1" for path in off],
         "op",
         f"write {name}.raw",
         *[f"print {vector}" for vector in probe_vectors(cell, "xblk")],
@@ -423,7 +447,7 @@ def lane_nodesets(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp
 
 
 def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_run.sp", extra_includes=(),
-                      bias_nets=()):
+                      bias_nets=(), all_off=False):
     """Solve every block of the lane deck in its context.
 
     Returns (voltages, references): the solved voltage of every lane node,
@@ -435,6 +459,7 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
     bias block is solved last with its outputs held at the levels its loads
     took from an ideal 50 uA source. Nets named in bias_nets are fed 50 uA
     as the bias block's outputs are, for a deck that feeds its bias pins itself.
+    With all_off every HBT of a block starts off (see hot_start).
     """
     folder = Path(folder)
     work = folder / "blocks"
@@ -472,10 +497,14 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
         if key not in cache:
             latches = state_pairs(cells, cell, "xblk.", {p: f"p{i}" for i, p in enumerate(cells[cell].ports)})
             state = state_nodesets(latches, vcc)
+            off = []
+            if all_off:
+                block = Instance("xblk", ports, cell, params)
+                off = [name for name, kind, _ in device_instances(cells, [block]) if kind == "npn13g2"]
             name = f"op{solved:02d}_{cell}"
             solved += 1
             print(f"operating point: {path} ({cell})", flush=True)
-            deck_text = _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc)
+            deck_text = _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc, off)
             result = solve_block(work, name, deck_text, probe_vectors(cell, "xblk"))
 
             # Solve again from a decided state if a latch came out balanced
@@ -486,7 +515,8 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
                 start = {node: value for node, value in result.items()
                          if "#" not in node and not node.startswith("@") and node not in driven}
                 start.update(state_nodesets(balanced, vcc))
-                deck_text = _block_deck(name + "b", header, includes, cell, params, port_lines, ports, start, vcc)
+                deck_text = _block_deck(name + "b", header, includes, cell, params, port_lines, ports, start, vcc,
+                                        off)
                 result = solve_block(work, name + "b", deck_text, probe_vectors(cell, "xblk"))
             cache[key] = result
         _map(cache[key], path, nodes, known)
@@ -576,3 +606,35 @@ def cut_off(devices, voltages, vcc, vdd, limit=0.25):
         if levels[0] - levels[1] < limit:
             result.append(path)
     return result
+
+
+def start_method(devices, levels, vcc, vdd, temperature):
+    """HBTs started off and whether gmin stepping may follow the plain iteration.
+
+    Below the hot-start ambient (hot_start) only the cut-off devices
+    start off, and the plain iteration from the starting values must converge
+    alone. From there up every HBT starts off, and gmin stepping may finish.
+    """
+    if hot_start(temperature):
+        return [path for path, _ in devices], True
+    return cut_off(devices, levels, vcc, vdd), False
+
+
+def latch_holds(cells, top, levels):
+    """.ic lines that hold every decided latch of the lane in its solved state during the operating point.
+
+    gmin stepping ends with a held latch at its balanced point, which the
+    transient then resolves, and the supply's ringing upsets the start. A
+    latch that the held clock leaves transparent follows its input, which
+    sits at the balance, and needs no hold.
+    """
+    lines = []
+    for path, cell, _, nets in Lane(cells, top).blocks:
+        ports = dict(zip(cells[cell].ports, nets))
+        for high, low in state_pairs(cells, cell, f"{path}.", ports):
+            if high not in levels or low not in levels:
+                raise OperatingError(f"no starting value for the latch {high}, {low}")
+            if abs(levels[high] - levels[low]) < BALANCE_LIMIT:
+                continue
+            lines += [f".ic v({high})={levels[high]:.6g}", f".ic v({low})={levels[low]:.6g}"]
+    return list(dict.fromkeys(lines))

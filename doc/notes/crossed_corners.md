@@ -140,7 +140,7 @@ No block is redesigned for these corners. Each finding below stands as a listed 
 |---|---|---|---|
 | rc_slow_dev_fast | converter, converter_op | window margin 89.8 mV against the row's 100 mV | The nearest edge is the clock window's upper edge (716.6 mV against a stage common mode of 627 mV), as at the slow corners. Against typical, the windows' lower edges move 52 mV to 61 mV down and their upper edges 14 mV to 27 mV down, while the common mode, which the replica loop sets, rises by 10 mV to 12 mV. The row is already open at slow_hot and slow_cold. The mechanism inside the chain was not isolated. |
 | rc_fast_dev_slow | converter, converter_op | window margin 47.8 mV against the row's 100 mV | The nearest edge is the data window's lower edge (549.3 mV against a stage common mode of 597 mV). The data window is 158 mV wide against 256 mV at typical. The swing at the chain's input is smaller with the res_bcs loads (stage_side_mv 262 against 292 at typical), and the inverters are slow. The mechanism inside the chain was not isolated. |
-| rc_slow_dev_fast | sampler, sampler_tb.sp | no operating point: gmin and source stepping fail, first at the input follower xfp | The bench's DC solve, not the circuit. The same deck with `.option itl1=1000 rshunt=1e9` added converges and checks 36 bits without error. Which of the two options is needed was not isolated, and the bench was not changed. The sampler bench passes at all five locked corners (three recorded in its note, slow_hot and fast_cold run here). |
+| rc_slow_dev_fast | sampler, sampler_tb.sp | no operating point: gmin and source stepping fail, first at the input follower xfp | The bench's DC solve, not the circuit. The same deck with `.option itl1=1000 rshunt=1e9` added converges and checks 36 bits without error. A rerun of each option alone found that rshunt = 1e9 is the one needed: with it alone true gmin stepping completes and the deck checks 36 bits without error (margin 0.285 V, clock to output 7.65 ps, aperture 5.2 ps), and with itl1 = 1000 alone gmin and source stepping fail as before. The bench was not changed, because the option puts 1 Gohm from every node to ground at every corner. The sampler bench passes at all five locked corners (three recorded in its note, slow_hot and fast_cold run here). |
 | rc_slow_dev_fast | divider, clock_tb.sp | first divider edge after reset 70.2 ps after the first falling clock edge at 8 GHz (33.7 ps at 9.6 GHz, 38.2 ps at 16 GHz), against 7.3 ps to 14.2 ps at the other corners | The first falling clock edge came 58.6 ps after the release of rst. At this corner the latch is released early enough to take that edge (recovery 28 ps to 43 ps) but resolves slowly from near balance, the effect that Clock buffer, divider and bias, Results describes at 9.6 GHz and 16 GHz, here longer than the 40 ps recorded there. The divider divides by two at every frequency once running. No row covers it. |
 | fast_hot_low | voter, voter_tb.sp | smallest swing 204.1 mV, 4 mV above the CML-C minimum | Low vcc with res_bcs loads at 125 °C. It is below the 213 mV recorded at fast_hot, the lowest locked figure. |
 | fast_hot_low | front end, frontend.py eye | eye height 161.3 mVppd, the lowest of the corners run (fast_hot gave 166.3 mVppd) | Mostly the fast libraries at 125 °C, and 5 mVppd more from the low supplies. The eye rows bind at the slow corners only, and 161.3 mVppd is above their 120 mVppd. |

@@ -2,7 +2,7 @@
 
 ## How the lane starts
 
-The lane bench starts the whole transistor lane from its DC operating point, found by a plain Newton iteration (itl1 = 100, no gmin or source stepping, ngspice's transient operating point off) from starting values on every node. The clock is held with clk8p low, rst is high and every sub-diode carries its average photocurrent, so the operating point is a true DC state with every bias up and every offset loop at its null. The transient then runs from that point. The clock starts at about 0.44 ns, rst is released 0.5 ns later, and data follow from 2.5 ns.
+The lane bench starts the whole transistor lane from its DC operating point, found by a Newton iteration (itl1 = 100, no source stepping, ngspice's transient operating point off) from starting values on every node. Below 100 °C it is a plain iteration with no gmin stepping either. The clock is held with clk8p low, rst is high and every sub-diode carries its average photocurrent, so the operating point is a true DC state with every bias up and every offset loop at its null. The transient then runs from that point. The clock starts at about 0.44 ns, rst is released 0.5 ns later, and data follow from 2.5 ns.
 
 The starting values come from three sources, all solved in the same command at the corner it is given:
 
@@ -14,7 +14,13 @@ The nets that only the end terminals of kit resistors reach get no starting valu
 
 A block solve that leaves a latch balanced (its outputs within 50 mV) is solved again from a decided state of that latch, because the transient would resolve it after the start and upset the start check.
 
-Every npn13G2 whose base-emitter voltage in these solves is below 0.25 V is started with the instance flag `off`. Such a device does not converge from ngspice's junction starting guess, even alone with fixed terminals. In the lane these are the devices of the dividers' first latch, which rst holds cut off.
+Below 100 °C, every npn13G2 whose base-emitter voltage in these solves is below 0.25 V is started with the instance flag `off`. Such a device does not converge from ngspice's junction starting guess, even alone with fixed terminals. In the lane these are the devices of the dividers' latches, which rst holds cut off.
+
+From 100 °C up (slow_hot, fast_hot and fast_hot_low) the start differs in three ways, because ngspice's junction starting guess fails there for every HBT (see Hot corners below):
+
+1. Every npn13G2 starts `off`, in the block solves and in the lane.
+2. gmin stepping may follow the plain iteration (`optran 1 1 0 0 10u 0` in place of `optran 1 0 0 0 10u 0`). Both are written with the starting values into lane_start_control.sp.
+3. Every latch that its block's solve leaves decided is held at its solved levels by `.ic` during the operating point and released when the transient starts. Without the holds, gmin stepping ends with the held latches at their balanced point.
 
 ## Proof in every run
 
@@ -149,9 +155,50 @@ Both dividers' latches are now cleared by rst (doc/notes/clocking.md, Design fai
 |---|---|---|
 | slow_cold | block references 0.26%, bias branches 0.26%, residual 1.35 mV, TIA reference 0.01 mV | 0 errors in 75 bits, 2.07 CPU s a bit |
 | fast_cold | before the latch re-solve: block references 2.83% (threshold DACs), start check failed. With it: block references 0.32%, bias branches 0.33%, residual 1.23 mV, TIA reference 0.02 mV | 0 errors in 86 bits, 2.10 CPU s a bit |
-| slow_hot | the converter's block solve met a singular matrix in its first iteration and finished by gmin stepping; the lane's Newton iteration did not converge in 100 iterations (13 HBTs started off) | no figure |
-| fast_hot | the lane's Newton iteration did not converge in 100 iterations (18 HBTs started off) | no figure |
 
-At fast_cold the same run failed its start check: the threshold DACs' references were 2.87% below their own solves and the converters' 1.8% above. The block solve of the first-level demultiplexer had put its held latches at their balanced point (m0, s0 and out0 all at 2.510 V, with vcc at 2.625 V), although its starting values held each latch in one state, and the lane's DC solve kept that point. In the transient the latches resolved within 0.07 ns and four lanes switched at 0.24 ns. That step rang the package and decoupling of vdd (about ±15 mV near 1 GHz), and the DAC references, whose switches are on vdd, swung between 46 and 51 µA inside the static window. Holding the clock 1 ns longer (static window ending 1.39 ns into the run) did not help: the DAC references were still 2.87% low, because the ringing decays over several nanoseconds. The demultiplexer's block solve had failed its direct iteration and ended by gmin stepping, which leaves a symmetric latch balanced. A block solve whose latch pair comes out within 50 mV is now solved again, with every node started from the first solution and each balanced pair started decided. The direct iteration then converges to the decided state (at fast_cold m0 at 2.625 and 2.396 V), and the lane passed its start check there. At the hot corners the same re-solve decided the balanced latches of the samplers and demultiplexers, but the lane's own Newton iteration still did not converge.
+At fast_cold the first run failed its start check: the threshold DACs' references were 2.87% below their own solves and the converters' 1.8% above. The block solve of the first-level demultiplexer had put its held latches at their balanced point (m0, s0 and out0 all at 2.510 V, with vcc at 2.625 V), although its starting values held each latch in one state, and the lane's DC solve kept that point. In the transient the latches resolved within 0.07 ns and four lanes switched at 0.24 ns. That step rang the package and decoupling of vdd (about ±15 mV near 1 GHz), and the DAC references, whose switches are on vdd, swung between 46 and 51 µA inside the static window. Holding the clock 1 ns longer (static window ending 1.39 ns into the run) did not help: the DAC references were still 2.87% low, because the ringing decays over several nanoseconds. The demultiplexer's block solve had failed its direct iteration and ended by gmin stepping, which leaves a symmetric latch balanced. A block solve whose latch pair comes out within 50 mV is now solved again, with every node started from the first solution and each balanced pair started decided. The direct iteration then converges to the decided state (at fast_cold m0 at 2.625 and 2.396 V), and the lane passed its start check there.
 
-The block solves now accept an operating point that ngspice reaches by a stepping method after a singular first iteration, because they only give starting values, which the lane's own iteration and start check then prove. At fast_hot the lane's operating point alone did not converge with itl1 = 400 either (548 CPU s, VBIC's self-heating returned NaN in an early iteration), nor with ngspice's gmin and source stepping allowed. Finding why the lane's iteration does not converge at the hot corners is the next step for the every-corner rows.
+The block solves accept an operating point that ngspice reaches by a stepping method after a singular first iteration, because they only give starting values, which the lane's own iteration and start check then prove.
+
+## Hot corners
+
+At slow_hot and fast_hot the lane's Newton iteration never left ngspice's first phase, in which the nodesets are enforced: after 100 iterations every named node sat at its nodeset, yet the iteration had not converged. `show q` after the failure found 441 HBTs at slow_hot and 254 at fast_hot in one state, with internal junction voltages near −1.28 V and +0.38 V (or +0.28 V and −1.38 V) and a dissipation of hundreds of watts, while their terminals were held at their solved levels. At typical, the same listing showed no such device. The typical lane deck moved to 125 °C stalled the same way.
+
+The cause is VBIC's junction starting guess in ngspice. A device that is not `off` starts with its base-emitter junction at the critical voltage, computed from the model's nominal saturation current at the device temperature. For npn13G2 that is about 0.97 V at 27 °C and 1.29 V at 125 °C, where the saturation current is far higher, so the first iterations put a huge current through the device and its self-heating node runs away faster than the temperature limiting can follow. One npn13G2 with Nx = 10 and fixed terminals (1.25 V collector, 0.79 V base, 55 Ω emitter resistor, slow_hot libraries) shows it:
+
+| ambient | start | iterations | result |
+|---|---|---|---|
+| 27 °C | junction guess | 9 | converged |
+| 60 °C | junction guess | 8 | converged |
+| 80 °C | junction guess | 13 | converged |
+| 100 °C, 110 °C, 120 °C, 125 °C | junction guess | 101 | no convergence (NaN in the temperature limiting from 110 °C) |
+| 125 °C | junction guess, nodesets at the solution | 101 | no convergence |
+| 125 °C | junction guess, selft = 0 | 12 | converged |
+| 125 °C | `off` | 9 | converged |
+| 125 °C | `off`, nodesets at the solution | 6 | converged |
+
+tests/test_operating.py keeps this case as a test. selft = 0 removes a real effect, so the lane starts its HBTs `off` instead. These starts were tried on the lane deck at the hot corners (operating point alone, one thread, nodesets from the block solves):
+
+| attempt | corner | CPU s | iterations | result |
+|---|---|---|---|---|
+| cut-off HBTs off (the start below 100 °C) | slow_hot, fast_hot | 86 to 97 | 101 | no convergence, nodes held at their nodesets |
+| the same with ngspice's default gmin, source stepping and transient operating point | slow_hot | 97 | 555 | NaN in VBIC's self-heating, then "timestep too small" in the transient operating point |
+| selft = 0 on every HBT, default stepping | slow_hot | 94 | 651 | NaN node voltages |
+| 659 HBTs off | slow_hot | 107 | 101 | no convergence, only the 30 demux2 tails still in the runaway state |
+| all 689 HBTs off | fast_hot | 8.9 | 14 | converged |
+| all 689 HBTs off | slow_hot, typical | | | NaN |
+| the HBTs that conduct off, the cut-off ones from the junction guess | slow_hot | | | NaN |
+| all 689 HBTs off, then gmin stepping | slow_hot | 57 | 2549 | dynamic gmin stepping failed, true gmin stepping completed |
+
+The 659-device attempt missed 30 HBTs because the netlist reader split demux2's tail line at the spaces inside `Nx={max(1, floor(6*scale + 0.5))}` and took the device for another cell. Those 30 tails were then the only devices left in the runaway state. The reader now keeps a braced or quoted expression whole.
+
+The block solves had the same trouble at the hot corners. They reached their operating point by gmin stepping from the junction guess, which leaves a symmetric latch balanced, and the re-solve from a decided state took the same path. At fast_hot the even samplers' output latches, the voters and the demultiplexers started balanced (ea_p and ea_n within 0.1 mV), the lane resolved them 0.15 ns into the run, and the converters' references rose 1.6% and the DACs' fell 1.4%, so the start check failed with 2.07%. With every HBT of a block started off, the re-solve decides the latches. The lane's own gmin stepping at slow_hot then still ended with them balanced (the data converters' references 1.5% to 1.7% off, start check 1.98%), which the `.ic` holds remove (0.29%).
+
+At fast_hot the transient then stopped 1.109 ns into the run with a 5 ps largest step ("timestep too small" at the clk2 converter's follower xqs, as the dividers start after rst), the same failure the converter bench meets at fast_hot (doc/notes/converter.md). A run that stops with a step-size failure now runs again with a 2 ps largest step, and the bench prints the step it used (max_step_ps).
+
+| corner | run | start | result |
+|---|---|---|---|
+| slow_hot | 5 ps, holds | block references 0.29%, bias branches 0.36%, residual 0.55 mV, TIA reference 0.11 mV | 0 errors in 75 bits, eye 207.4 mVppd, 1.36 CPU s a bit |
+| fast_hot | 2 ps, no holds (plain iteration converged) | block references 0.46%, bias branches 0.44%, residual 1.20 mV, TIA reference 0.13 mV | 0 errors in 85 bits, eye 163.8 mVppd, 2.28 CPU s a bit |
+
+These were `benches/lane.py --bits 130 --code 64` runs outside signoff, on the schematic. The sign-off run's figures at every corner are in the README.
