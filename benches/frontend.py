@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mazlib import MeasurementError, bench  # noqa: E402
+from mazlib import MeasurementError, bench, operating  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
 from mazlib.photocurrent import levels, photocurrent_pwl, write_pwl  # noqa: E402
 from mazlib.prbs import prbs7  # noqa: E402
@@ -18,6 +18,7 @@ from mazlib.waves import read_wrdata  # noqa: E402
 
 CELLS = ["input_pad", "tia", "postamp", "offset_loop", "sampler", "threshold_dac"]
 MODES = ("op", "noise", "eye", "ac")
+INPUT_NETWORK = bench.ROOT / "channel" / "input_network.sp"
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
@@ -25,6 +26,24 @@ TOTAL_UAPP = 100.0
 EXTINCTION_DB = 6.0
 SUBDIODES = 3
 BIAS_CURRENT = 50e-6
+NOISE_BAND = (10e6, 12e9)
+MIDBAND = 1e9
+RESIDUAL_LIMIT = 10e-3
+
+# Bias branches as the bias block sources them. The loop solve holds the first four.
+BIAS_BRANCHES = ("tia", "pa1", "pa2", "ofs", "se", "so", "de", "do")
+LOOP_BRANCHES = BIAS_BRANCHES[:4]
+
+# Both threshold DACs sit at code 64, the zero threshold. The sampler's own
+# block solve draws the DAC's current at that code (64 units of 2.5 uA on each
+# emitter) until the DAC block is solved.
+DAC_CODE = 64
+DAC_HALF_CURRENT = 64 * 2.5e-6
+
+# Starting values and start method, written before each run
+START_FILE = "afe_start.sp"
+
+
 def pa2_parameters():
     """PA2's subcircuit parameters as the sub-receiver sets them."""
     text = (bench.ROOT / "circuits" / "subreceiver.sp").read_text()
@@ -34,21 +53,16 @@ def pa2_parameters():
             return " ".join(word for word in words if "=" in word)
     raise bench.BenchError("no xpa2 in circuits/subreceiver.sp")
 
-DAC_HALF_CURRENT = 64 * 2.5e-6
-NOISE_BAND = (10e6, 12e9)
-MIDBAND = 1e9
 
-# HBT current-source tails of the front end: (instance, tail, collector, emitter)
-TAILS = [
-    ("xtia", "xqt2", "fb", "et2"),
-    ("xtia", "xqt4", "rfb", "et4"),
-] + [
-    (pa, tail, collector, emitter)
-    for pa in ("xpa1", "xpa2")
+# HBT current-source tails of the front end: (device, collector node, emitter node).
+# The output tails' collectors are the post-amplifier's ports, which carry the
+# top-level names.
+PA_OUTPUTS = {"xpa1": ("p1p", "p1n"), "xpa2": ("smp", "smn")}
+TAILS = [("xtia.xqt2", "xtia.fb", "xtia.et2"), ("xtia.xqt4", "xtia.rfb", "xtia.et4")] + [
+    (f"{pa}.{tail}", collector, f"{pa}.{emitter}")
+    for pa, (outp, outn) in PA_OUTPUTS.items()
     for tail, collector, emitter in (
-        ("xqt1", "e1", "et1"), ("xqt2", "e2", "et2"),
-        ("xqt5", "outp", "et5"), ("xqt6", "outn", "et6"),
-    )
+        ("xqt1", f"{pa}.e1", "et1"), ("xqt2", f"{pa}.e2", "et2"), ("xqt5", outp, "et5"), ("xqt6", outn, "et6"))
 ]
 
 # Supply probes of the front-end blocks
@@ -62,12 +76,16 @@ NOISE_GROUPS = {
 }
 
 
-def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock):
-    """Deck lines for one sub-receiver front end with both samplers and DACs as load."""
+def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock, load=True):
+    """Deck lines for one sub-receiver front end, with both samplers and their DACs as load.
+
+    Without load the lines hold the front end and its offset loop alone,
+    the deck of the closed-loop solve.
+    """
     lines = [
         f".include {header}",
         f".include {netlist}",
-        f".include {bench.ROOT / 'channel' / 'input_network.sp'}",
+        f".include {INPUT_NETWORK}",
         "",
         "* supplies, one probe a block",
         f"vsupply vcc 0 dc {vcc}",
@@ -75,10 +93,8 @@ def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock):
     ]
     lines += [f"vprobe_{block} vcc vcc_{block} dc 0" for block in BLOCKS]
 
-    # Bias branches as the bias block would source them
-    lines.append("")
-    lines.append("* bias branches")
-    for branch in ("tia", "pa1", "pa2", "ofs", "se", "so"):
+    lines += ["", "* bias branches"]
+    for branch in BIAS_BRANCHES if load else LOOP_BRANCHES:
         lines.append(f"ibias_{branch} vcc b_{branch} dc {BIAS_CURRENT}")
         lines.append(f"rbias_{branch} vcc b_{branch} 1meg")
 
@@ -98,23 +114,45 @@ def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock):
         "xwire_smp smp 0 cparasitic c=6f",
         "xwire_smn smn 0 cparasitic c=6f",
     ]
+    if not load:
+        return lines
+
     lines += [
-        "* samplers with the DAC current at code 64",
+        "",
+        "* samplers and their threshold DACs, wired as in the sub-receiver",
         "xse smp smn ckp ckn dep den evp evn vcc_smp 0 b_se sampler",
         "xso smp smn ckn ckp dop don odp odn vcc_smp 0 b_so bl_odd sampler_ms",
-    ]
-    # The DAC at code 64 as the current it draws from each emitter. The real
-    # threshold_dac with both samplers stalls the operating point at slow_hot.
-    lines += [f"isink_{pin} {pin} 0 dc {DAC_HALF_CURRENT:.4e}" for pin in ("dep", "den", "dop", "don")]
-    lines += [
+        f"xdace {' '.join(f'ce{bit}' for bit in range(7))} dep den vcc_smp vdd 0 b_de threshold_dac",
+        f"xdaco {' '.join(f'co{bit}' for bit in range(7))} dop don vcc_smp vdd 0 b_do threshold_dac",
+        "",
+        f"* code {DAC_CODE} on both DACs",
+        *code_lines(DAC_CODE),
         "",
         "* 8 GHz clock at follower level from 50 ohm",
         *clock,
         "rclkp clkp ckp 50",
         "rclkn clkn ckn 50",
+        "",
+        "* starting values and operating-point method",
+        f".include {START_FILE}",
     ]
-
     return lines
+
+
+def code_levels(code, vdd):
+    """Level of every DAC code pin (ce0 to co6) for one code on both DACs."""
+    return {f"c{dac}{bit}": vdd if (code >> bit) & 1 else 0.0 for dac in "eo" for bit in range(7)}
+
+
+def code_lines(code):
+    """Drivers of both DACs' code pins, from vdd or ground through 1 kohm as in the lane."""
+    return [f"r{pin} {'vdd' if level else '0'} {pin} 1k" for pin, level in code_levels(code, 1.0).items()]
+
+
+def clock_levels(vcc):
+    """Held levels of clkp and clkn, clkp high."""
+    center = vcc - 1.0
+    return center + 0.15, center - 0.15
 
 
 def static_clock(vcc):
@@ -123,13 +161,12 @@ def static_clock(vcc):
     With clkp low the master latches are transparent and the operating point
     of the closed offset loop does not converge, so every deck starts here.
     """
-    center = vcc - 1.0
-    return [f"vclkp clkp 0 dc {center + 0.15:.4f}", f"vclkn clkn 0 dc {center - 0.15:.4f}"]
+    high, low = clock_levels(vcc)
+    return [f"vclkp clkp 0 dc {high:.4f}", f"vclkn clkn 0 dc {low:.4f}"]
 
 
 def running_clock(vcc, first_edge):
-    center = vcc - 1.0
-    low, high = center - 0.15, center + 0.15
+    high, low = clock_levels(vcc)
     edge = 20e-12
     width = CLOCK_PERIOD / 2 - edge
     return [
@@ -147,6 +184,85 @@ def write_deck(folder, name, title, lines, control):
     text = "\n".join([f"* {title}", *lines, "", ".control", *control, ".endc", ".end", ""])
     (folder / name).write_text(text)
     return name
+
+
+def solve_loop(header, netlist, folder, vcc, vdd):
+    """Node voltages of the front end alone with its offset loop closed, at the average photocurrent."""
+    photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e}"]
+    lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, [], load=False)
+    raw = folder / "afe_loop.raw"
+    if raw.exists():
+        raw.unlink()
+    control = ["op", "set filetype=ascii", "write afe_loop.raw", *echo("loop_residual", "v(smp)-v(smn)")]
+    deck = write_deck(folder, "afe_loop.sp", "front end with its offset loop closed", lines, control)
+    residual, = require(tagged_values(bench.run_ngspice(folder, deck)), ["loop_residual"])
+    if abs(residual) > RESIDUAL_LIMIT:
+        raise MeasurementError(f"the front end's own solve leaves {residual * 1e3:.2f} mV at the sampler")
+    return operating.read_raw(raw)
+
+
+def start_values(header, netlist, folder, deck, vcc, vdd, temperature):
+    """Starting level of every node of a written deck, from the same solves as the lane's.
+
+    Each block is solved alone in its context, then the front end with its
+    loop closed replaces the front end's nodes, because a block solve leaves
+    the offset loop open and its integrator at a rail.
+    """
+    # Solve each block alone in its context
+    iph = average_photocurrent()
+    high, low = clock_levels(vcc)
+    boundary = {"in": ("i", iph), "corr": ("i", iph / 2), "ckp": high, "ckn": low, **code_levels(DAC_CODE, vdd)}
+    for pin in ("dep", "den", "dop", "don"):
+        boundary[pin] = ("i", -DAC_HALF_CURRENT)
+    known, _ = operating.solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck, (INPUT_NETWORK,),
+                                           bias_nets=[f"b_{branch}" for branch in BIAS_BRANCHES],
+                                           all_off=operating.hot_start(temperature))
+
+    # Take the front end's nodes from its closed-loop solve
+    values = {node: value for node, value in known.items() if "#" not in node}
+    values.update((node, value) for node, value in solve_loop(header, netlist, folder, vcc, vdd).items()
+                  if "#" not in node)
+    values.update({"clkp": high, "clkn": low, "vdd": vdd})
+    return values
+
+
+def write_start(header, netlist, folder, deck, vcc, vdd, temperature):
+    """Write the starting values and the start method of a written deck; return the devices started off.
+
+    The HBTs start off, and gmin stepping is allowed, by the lane's rule for
+    the corner temperature.
+    """
+    values = start_values(header, netlist, folder, deck, vcc, vdd, temperature)
+
+    # List the deck's HBTs and pick those started off
+    text = "\n".join(Path(path).read_text() for path in (netlist, INPUT_NETWORK))
+    cells = operating.read_subckts(text)
+    top = operating.read_top_instances((folder / deck).read_text())
+    devices = operating.npn_instances(cells, top)
+    off, stepping = operating.start_method(devices, values, vcc, vdd, temperature)
+
+    # Write the nodesets, the latch holds and the method
+    lines = [f"* starting values and start method at {temperature:g} C, written by benches/frontend.py"]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(values.items())]
+    if stepping:
+        lines += operating.latch_holds(cells, top, values)
+    lines += [".control", *(f"alter @q.{path}.qnpn13g2[off]=1" for path in off),
+              f"optran 1 {int(stepping)} 0 0 10u 0", ".endc"]
+    (folder / START_FILE).write_text("\n".join(lines) + "\n")
+    print(f"frontend: {len(off)} of {len(devices)} HBTs started off, "
+          f"{'gmin stepping allowed' if stepping else 'plain iteration only'}", file=sys.stderr)
+    return off
+
+
+def run_started(header, netlist, folder, deck, vcc, vdd, temperature):
+    """Start a written deck as the lane starts its own, then run it; return the log."""
+    write_start(header, netlist, folder, deck, vcc, vdd, temperature)
+
+    # A singular matrix is only tolerated inside a gmin stepping that finished
+    log = bench.run_ngspice(folder, deck, tolerate=("singular matrix",))
+    if not operating.operating_point_reached(log):
+        raise bench.BenchError(f"singular matrix and no stepping finished, see {folder / Path(deck).stem}.log")
+    return log
 
 
 def tagged_values(log, tag="@@"):
@@ -173,17 +289,19 @@ def require(values, names):
 
 
 def echo(name, expression):
-    return [f"let tmp_value = {expression}", f"echo @@ {name} $&tmp_value"]
+    # Clear the vector first. A let that fails keeps the last value, which
+    # would be echoed under the new name.
+    return ["unlet tmp_value", f"let tmp_value = {expression}", f"echo @@ {name} $&tmp_value"]
 
 
-def run_op(header, netlist, folder, vcc, vdd):
+def run_op(header, netlist, folder, vcc, vdd, temperature):
     photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e}"]
     lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, static_clock(vcc))
     control = ["op"]
 
     # Tails, block currents and sampler inputs
-    for instance, tail, collector, emitter in TAILS:
-        control += echo(f"vce.{instance}.{tail}", f"v({instance}.{collector})-v({instance}.{emitter})")
+    for device, collector, emitter in TAILS:
+        control += echo(f"vce.{device}", f"v({collector})-v({emitter})")
     for block in BLOCKS:
         control += echo(f"current.{block}", f"i(vprobe_{block})")
     control += echo("sampler.even", "v(smp)-v(smn)")
@@ -204,9 +322,9 @@ def run_op(header, netlist, folder, vcc, vdd):
 
     deck = write_deck(folder, "afe_op.sp", "front-end operating point", lines, control)
     print(f"frontend op: running {folder / deck}", file=sys.stderr)
-    values = tagged_values(bench.run_ngspice(folder, deck))
+    values = tagged_values(run_started(header, netlist, folder, deck, vcc, vdd, temperature))
 
-    tail_names = [f"vce.{i}.{t}" for i, t, _, _ in TAILS]
+    tail_names = [f"vce.{device}" for device, _, _ in TAILS]
     vce = require(values, tail_names)
     residual = require(values, ["sampler.even", "sampler.odd"])
     currents = require(values, [f"current.{block}" for block in BLOCKS])
@@ -249,7 +367,7 @@ def noise_shares(log, total):
     return shares
 
 
-def run_noise(header, netlist, folder, vcc, vdd):
+def run_noise(header, netlist, folder, vcc, vdd, temperature):
     photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e} ac 1"]
     lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, static_clock(vcc))
     low, high = NOISE_BAND
@@ -263,7 +381,7 @@ def run_noise(header, netlist, folder, vcc, vdd):
     ]
     deck = write_deck(folder, "afe_noise.sp", "front-end noise", lines, control)
     print(f"frontend noise: running {folder / deck}", file=sys.stderr)
-    log = bench.run_ngspice(folder, deck)
+    log = run_started(header, netlist, folder, deck, vcc, vdd, temperature)
     values = tagged_values(log)
     midband, onoise = require(values, ["midband_ohm", "onoise_rms"])
     if not midband > 0 or not onoise > 0:
@@ -282,7 +400,7 @@ def run_noise(header, netlist, folder, vcc, vdd):
     print(f"band_ghz = {high / 1e9:g}")
 
 
-def run_eye(header, netlist, folder, vcc, vdd, settle_bits=32, periods=2):
+def run_eye(header, netlist, folder, vcc, vdd, temperature, settle_bits=32, periods=2):
     bits = prbs7(settle_bits + periods * 127 + 2, 0x7F)
     t_start = 0.5e-9
     i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB, SUBDIODES)
@@ -303,7 +421,7 @@ def run_eye(header, netlist, folder, vcc, vdd, settle_bits=32, periods=2):
     ]
     deck = write_deck(folder, "afe_eye.sp", "front-end eye", lines, control)
     print(f"frontend eye: running {len(bits)} bits in {folder / deck}", file=sys.stderr)
-    bench.run_ngspice(folder, deck)
+    run_started(header, netlist, folder, deck, vcc, vdd, temperature)
 
     data = read_wrdata(folder / "afe_eye.txt", ["vdiff"])
     t = data["time"]
@@ -318,7 +436,7 @@ def run_eye(header, netlist, folder, vcc, vdd, settle_bits=32, periods=2):
     print(f"input_uapp = {TOTAL_UAPP:g}")
 
 
-def run_ac(header, netlist, folder, vcc, vdd):
+def run_ac(header, netlist, folder, vcc, vdd, temperature):
     photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e} ac 1"]
     lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, static_clock(vcc))
     control = [
@@ -340,7 +458,7 @@ def run_ac(header, netlist, folder, vcc, vdd):
         control += echo(name, name)
     deck = write_deck(folder, "afe_ac.sp", "front-end transimpedance", lines, control)
     print(f"frontend ac: running {folder / deck}", file=sys.stderr)
-    values = tagged_values(bench.run_ngspice(folder, deck))
+    values = tagged_values(run_started(header, netlist, folder, deck, vcc, vdd, temperature))
     ztia, zpa1, zall, bw_tia, bw_all, peak, highpass = require(
         values, ["ztia_mid", "zpa1_mid", "zall_mid", "bw_tia", "bw_all", "peak_all", "highpass"])
     print(f"tia_kohm = {ztia / 1e3:.4f}")
@@ -368,7 +486,7 @@ def main(argv=None):
         vcc, vdd = bench.corner_supplies(header)
         print(f"frontend {args.mode}: corner {corner}, vcc {vcc} V, vdd {vdd} V", file=sys.stderr)
         run = {"op": run_op, "noise": run_noise, "eye": run_eye, "ac": run_ac}[args.mode]
-        run(header, netlist, folder, vcc, vdd)
+        run(header, netlist, folder, vcc, vdd, bench.corner_temperature(header))
     except (bench.BenchError, MeasurementError, OSError) as error:
         print(f"frontend {args.mode}: {error}", file=sys.stderr)
         return 1

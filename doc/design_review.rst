@@ -90,8 +90,8 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - L1
      - The assembled lane has no working start: every DC method fails, and a power-up from zero leaves the offset loops unsettled for microseconds.
      - high
-     - The lane starts from its DC operating point, found by a plain Newton iteration from starting values on every node: the blocks solved alone, one front end solved with its offset loop closed, and the cut-off HBTs of the dividers' reset latch started off. Each run proves its start before the first compared bit. Every try is recorded in the lane operating-point note.
-     - lane and strike benches (start_reference_error_pct, start_branch_error_pct, start_residual_mv, start_tia_reference_mv, the run fails beyond 2%, 10 mV or 5 mV); tests/test_lane_start.py starts the deck cold through a planted patch and sees the start check fail.
+     - The lane starts from its DC operating point, found by a plain Newton iteration from starting values on every node: the blocks solved alone, one front end solved with its offset loop closed, and the cut-off HBTs of the dividers' reset latch started off. From 100 °C up, where ngspice's junction starting guess drives VBIC's self-heating into runaway, every HBT starts off in the block solves and the lane, gmin stepping may finish, and the decided latches are held by .ic during the operating point. Each run proves its start before the first compared bit. Every try is recorded in the lane operating-point note.
+     - lane and strike benches at every corner (start_reference_error_pct, start_branch_error_pct, start_residual_mv, start_tia_reference_mv, the run fails beyond 2%, 10 mV or 5 mV); tests/test_lane_start.py starts the deck cold through a planted patch and sees the start check fail; tests/test_operating.py shows one npn13G2 failing from the junction guess at slow_hot and converging started off.
    * - L2
      - The lane deck held the eight deserialisers and the word divider, and its PWL photocurrent put a breakpoint every picosecond of each edge.
      - high
@@ -101,7 +101,7 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - The eye and noise benches replace the threshold DACs with ideal 160 µA sinks.
      - high
      - The real threshold_dac, started as the lane is.
-     - Not built yet; the eye and noise rows stay pending.
+     - eye, noise and afe_op benches at every corner with two threshold_dac instances at code 64, started from block and closed-loop solves by the lane's rule (front-end note); tests/test_frontend_bench.py checks that the deck holds both DACs and no ideal sink.
    * - L4
      - The converter gives no clk2 at the slow corners and has 96.7 mV of window margin at typical.
      - high

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import frontend  # noqa: E402
 from mazlib import MeasurementError  # noqa: E402
-from mazlib import bench  # noqa: E402
+from mazlib import bench, operating  # noqa: E402
 from mazlib.bench import BenchError  # noqa: E402
 
 
@@ -85,3 +85,118 @@ def test_corner_supplies_missing_vcc_fails(tmp_path, monkeypatch):
     header.write_text(".param vdd=1.2\n")
     with pytest.raises(BenchError):
         bench.corner_supplies(header)
+
+
+# Deck lines
+
+def deck_lines(load=True):
+    return frontend.front_end_lines("header.spice", "cells.spice", 2.5, 1.2, ["iph vcc anode dc 2.8e-05"],
+                                    frontend.static_clock(2.5), load=load)
+
+
+def cells_text():
+    return "\n".join((bench.ROOT / "circuits" / f"{cell}.sp").read_text() for cell in frontend.CELLS)
+
+
+def test_deck_holds_two_threshold_dacs_and_no_ideal_sinks():
+    lines = deck_lines()
+    dacs = [inst for inst in operating.read_top_instances("\n".join(lines)) if inst.cell == "threshold_dac"]
+    assert [inst.name for inst in dacs] == ["xdace", "xdaco"]
+    assert not [line for line in lines if line.lower().startswith(("i", "g")) and
+                any(pin in line.split()[1:3] for pin in ("dep", "den", "dop", "don"))]
+    assert not [line for line in lines if line.lower().startswith("isink")]
+    print("deck lines: xdace and xdaco present, no current source on a DAC pin")
+
+
+def test_dacs_are_wired_as_in_the_subreceiver():
+    rename = {"vdd_dac": "vdd", "gnd": "0"}
+    subreceiver = {inst.name: inst for inst in operating.read_top_instances(
+        "\n".join(line for line in (bench.ROOT / "circuits" / "subreceiver.sp").read_text().splitlines()
+                  if line.split()[:1] in (["xdace"], ["xdaco"])))}
+    deck = {inst.name: inst for inst in operating.read_top_instances("\n".join(deck_lines()))}
+    for name in ("xdace", "xdaco"):
+        assert deck[name].nodes == [rename.get(node, node) for node in subreceiver[name].nodes]
+
+
+def test_code_pins_driven_through_1k_at_code_64():
+    lines = frontend.code_lines(64)
+    assert len(lines) == 14
+    high = sorted(line.split()[2] for line in lines if line.split()[1] == "vdd")
+    assert high == ["ce6", "co6"]
+    assert all(line.split()[3] == "1k" for line in lines)
+
+
+def test_loop_solve_deck_has_no_load_and_no_unloaded_branch():
+    lines = deck_lines(load=False)
+    cells = {inst.cell for inst in operating.read_top_instances("\n".join(lines))}
+    assert not cells & {"sampler", "sampler_ms", "threshold_dac"}
+    assert not [line for line in lines if line.startswith("ibias_") and line.split()[2] not in
+                ("b_tia", "b_pa1", "b_pa2", "b_ofs")]
+    assert f".include {frontend.START_FILE}" not in lines
+
+
+def test_tail_nodes_exist_in_the_front_end():
+    cells = operating.read_subckts(cells_text())
+    top = {inst.name: inst for inst in operating.read_top_instances("\n".join(deck_lines()))}
+    for device, collector, emitter in frontend.TAILS:
+        instance, name = device.split(".")
+        subckt = cells[top[instance].cell]
+        nets = dict(zip(subckt.ports, top[instance].nodes))
+        inner = next(inst for inst in subckt.instances if inst.name == name)
+        expected = [nets.get(node, f"{instance}.{node}") for node in (inner.nodes[0], inner.nodes[2])]
+        assert [collector, emitter] == expected, device
+
+
+# Start by the lane's rule
+
+def write_deck_and_netlist(folder):
+    """Write a deck and its netlist; return the cells, the top instances and the HBTs."""
+    (folder / "cells.spice").write_text(cells_text())
+    frontend.write_deck(folder, "afe_op.sp", "front-end operating point", deck_lines(), ["op"])
+    cells = operating.read_subckts("\n".join([cells_text(), frontend.INPUT_NETWORK.read_text()]))
+    top = operating.read_top_instances((folder / "afe_op.sp").read_text())
+    return cells, top, operating.npn_instances(cells, top)
+
+
+def device_levels(devices):
+    """Levels that leave some HBTs cut off: bases at 0.8 V, emitters at ground."""
+    levels = {}
+    for _, (collector, base, emitter) in devices:
+        levels.setdefault(collector, 1.6)
+        levels[base] = 0.8
+        levels[emitter] = 0.0
+    return levels
+
+
+def test_hot_corner_starts_every_hbt_off_with_gmin_stepping(tmp_path, monkeypatch):
+    cells, top, devices = write_deck_and_netlist(tmp_path)
+    levels = device_levels(devices)
+    for path, cell, _, nets in operating.Lane(cells, top).blocks:
+        for high, low in operating.state_pairs(cells, cell, f"{path}.", dict(zip(cells[cell].ports, nets))):
+            levels[high], levels[low] = 1.6, 1.35
+    holds = operating.latch_holds(cells, top, levels)
+    assert holds
+    monkeypatch.setattr(frontend, "start_values", lambda *args: dict(levels))
+    off = frontend.write_start("header.spice", tmp_path / "cells.spice", tmp_path, "afe_op.sp", 2.375, 1.14, 125)
+    text = (tmp_path / frontend.START_FILE).read_text()
+    assert len(off) == len(devices)
+    assert "alter @q.xdace.xqref.qnpn13g2[off]=1" in text
+    assert "alter @q.xdaco.xcfix.xqsink.qnpn13g2[off]=1" in text
+    assert "optran 1 1 0 0 10u 0" in text
+    assert all(line in text.splitlines() for line in holds)
+    print(f"hot start: {len(off)} HBTs off, {len(holds)} latch nodes held, gmin stepping allowed")
+
+
+def test_cold_corner_starts_cut_off_hbts_off_with_plain_iteration(tmp_path, monkeypatch):
+    cells, top, devices = write_deck_and_netlist(tmp_path)
+    levels = device_levels(devices)
+    expected = operating.cut_off(devices, levels, 2.5, 1.2)
+    assert 0 < len(expected) < len(devices)
+    monkeypatch.setattr(frontend, "start_values", lambda *args: dict(levels))
+    off = frontend.write_start("header.spice", tmp_path / "cells.spice", tmp_path, "afe_op.sp", 2.5, 1.2, 27)
+    text = (tmp_path / frontend.START_FILE).read_text()
+    assert off == expected
+    assert "optran 1 0 0 0 10u 0" in text
+    assert ".ic " not in text
+    assert f".nodeset v({devices[0][1][1]})=0.8" in text
+    print(f"cold start: {len(off)} of {len(devices)} HBTs off, plain iteration only")
