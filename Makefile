@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 RUN ?= build/run
 
-.PHONY: all deps test lane strike deser dac offset frontend model-fit logic plots lane-plots signoff pending clean
+.PHONY: all deps test lane strike deser dac offset frontend model-fit codes logic plots lane-plots signoff pending clean
 
 all: test
 
@@ -40,6 +40,12 @@ frontend:
 # Sub-receiver model parameters and the eye check against the transistors
 model-fit:
 	$(PYTHON) benches/model_fit.py --corner $(CORNER) --rundir $(RUN)/model_fit_$(CORNER)
+
+# Sampler codes that the logic finds on a fresh fit, all six required
+codes:
+	$(PYTHON) benches/model_fit.py --corner $(CORNER) --rundir $(RUN)/codes_$(CORNER)
+	$(PYTHON) benches/find_codes.py $(RUN)/codes_$(CORNER)/model_params.txt \
+	  --rundir $(RUN)/codes_$(CORNER)/find_codes --require 6
 
 # Logic bench on the lane model, and the Icarus reset test
 logic:

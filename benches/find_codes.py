@@ -28,10 +28,26 @@ def find_codes(binary, params, rundir):
     return figures, result.stdout
 
 
+def shortfall(found, required):
+    """Message for a calibration that found fewer codes than required, else None."""
+    if found >= required:
+        return None
+    return f"the logic found {found} of {SAMPLERS} codes, fewer than the {required} required"
+
+
+def sampler_count(text):
+    count = int(text)
+    if not 1 <= count <= SAMPLERS:
+        raise argparse.ArgumentTypeError(f"must lie from 1 to {SAMPLERS}")
+    return count
+
+
 def main():
     parser = argparse.ArgumentParser(description="calibrate the six samplers on the lane model and print their codes")
     parser.add_argument("params", help="model parameter file")
     parser.add_argument("--rundir", required=True, help="run folder for the build and the logs")
+    parser.add_argument("--require", type=sampler_count, metavar="N",
+                        help="exit with code 1 when the logic finds fewer than N codes")
     args = parser.parse_args()
 
     # Check the inputs and the tools
@@ -62,6 +78,13 @@ def main():
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}", flush=True)
     if figures["cal_done"] != 1:
         raise BenchError("the sequence did not reach cal_done within its word limit")
+
+    # Fail a run that found too few codes
+    if args.require is not None:
+        message = shortfall(figures["codes_found"], args.require)
+        if message:
+            raise BenchError(message)
+        log(f"the logic found {figures['codes_found']} of {SAMPLERS} codes, {args.require} required")
 
 
 if __name__ == "__main__":

@@ -782,7 +782,7 @@ def main(argv=None):
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         fit(corner, Path(header).resolve(), Path(netlist).resolve(), folder)
-    except (bench.BenchError, MeasurementError, OSError, ValueError) as error:
+    except (bench.BenchError, MeasurementError, OSError, ValueError, RuntimeError) as error:
         log(f"failed: {error}")
         return 1
     return 0

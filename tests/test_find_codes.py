@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import find_codes as script
+
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
 SCRIPT = ROOT / "benches" / "find_codes.py"
@@ -55,3 +57,22 @@ def test_garbled_parameter_file_fails(rundir):
     assert result.returncode != 0
     assert "codes_found" not in figures
     assert "model parameters" in result.stdout + result.stderr
+
+
+def test_shortfall_names_the_count():
+    assert script.shortfall(6, 6) is None
+    assert script.shortfall(4, 3) is None
+    message = script.shortfall(3, 6)
+    print(f"find codes: {message}")
+    assert message == "the logic found 3 of 6 codes, fewer than the 6 required"
+
+
+@pytest.mark.parametrize("count", ["0", "7", "six"])
+def test_require_outside_the_samplers_is_refused(tmp_path, count):
+    rundir = tmp_path / "run"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(PARAMS), "--rundir", str(rundir), "--require", count],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "--require" in result.stderr
+    assert not rundir.exists()
