@@ -111,7 +111,7 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - The beta-helper bias references were never shown to start from zero.
      - medium
      - Each block bench starts its bias reference from a cold start at every corner.
-     - converter_op bench prints its reference current after a cold start; the other block benches are not extended yet.
+     - cold_start bench at every corner (row bias_cold_start, every block's reference within 2% of its DC solve after a start from zero): tia, postamp, offset_loop, sampler, sampler_ms, threshold_dac, voter, clock_buffer, divider2, demux2, cml_to_cmos and bias, worst 0.10% (offset_loop, fast_cold); the converter_op bench also prints its reference after a cold start.
    * - L6
      - The benches were built line by line in Python.
      - medium

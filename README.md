@@ -13,34 +13,35 @@ The HBT circuits run from VCC = 2.5 V and the CMOS bias, DAC switches, converter
 
 ## Results
 
-Every figure below is a schematic figure from ngspice 45 with the kit's models, run on this machine, except the logic bench's, which come from the real-number lane model in Verilator with fixed test parameters, and the sensitivity, which the budget estimates from the model fitted to the schematic. No layout is drawn yet, so no figure comes from an extracted layout. The transistor lane starts from its DC operating point, found from the blocks' own solves, and proves its start in every run before the first compared bit (doc/notes/lane_operating_point.md).
+Every figure below is a schematic figure from ngspice 45 with the kit's models, run on this machine, except the logic bench's, which come from the real-number lane model in Verilator with fixed test parameters, and the sensitivity, which the budget estimates from the model fitted to the schematic. No layout is drawn yet, so no figure comes from an extracted layout. The transistor lane starts from its DC operating point, found from the blocks' own solves, and proves its start in every run before the first compared bit (doc/notes/lane_operating_point.md). At 100 °C and above every HBT starts off, because ngspice's junction starting guess drives VBIC's self-heating into runaway there.
 
 | quantity | figure | specification | run |
 |---|---|---|---|
 | transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 284 bits at the eight converter outputs, with the codes that the logic found on the fitted model (65 65 64 64 65 64) | error-free, at least 254 bits | signoff run, bench lane |
-| transistor lane at the other corners | slow_cold: 0 errors in 283 bits, fast_cold: 0 errors in 294 bits, each with the logic's codes and its start check passed. slow_hot and fast_hot: the lane's operating point does not converge | error-free at every corner, extracted front end | signoff run, bench lane |
-| strike run, 100 fC at three places in sub-receiver B, typical | 0 voted errors in 140 bits; 3 of 3 places upset (3, 1 and 1 decisions); longest recovery 6 UI. At slow_cold 0 voted errors in 139 bits, 3 places upset | 0 voted errors, 3 places upset, recovery at most 10 UI | signoff run, bench strike |
+| transistor lane at the other corners | slow_cold: 0 errors in 283 bits, fast_cold: 0 errors in 294 bits (signoff run); slow_hot: 0 errors in 283 bits, fast_hot: 0 errors in 285 bits with a 2 ps largest step (signoff sim); each with the logic's codes and its start check passed | error-free at every corner, extracted front end | signoff run and signoff sim, bench lane |
+| strike run, 100 fC at three places in sub-receiver B, typical | 0 voted errors in 140 bits; 3 of 3 places upset (3, 1 and 1 decisions); longest recovery 6 UI. At slow_cold 0 voted errors in 139 bits, 3 places upset (signoff run); at slow_hot 0 voted errors in 139 bits, 3 places upset (5, 1 and 1), recovery 8 UI (signoff sim) | 0 voted errors, 3 places upset, recovery at most 10 UI | signoff run and signoff sim, bench strike |
 | sampler-input eye in the lane, typical | 264 mVppd, 0.94 UI | | benches/lane.py |
-| demultiplexer sampling margins | 0.483 of the bit (first level), 0.442 (second level) at typical; 0.480 and 0.434 at slow_cold; 0.482 and 0.455 at fast_cold | at least 0.2 | signoff run, bench lane |
-| clk2 setup and hold at the deserialiser clock pins | 232 and 248 ps at typical, 220 and 237 ps at slow_cold, 230 and 249 ps at fast_cold | at least 50 ps | signoff run, bench lane |
+| demultiplexer sampling margins | 0.483 of the bit (first level), 0.442 (second level) at typical; 0.480 and 0.434 at slow_cold; 0.482 and 0.455 at fast_cold; 0.482 and 0.421 at slow_hot; 0.494 and 0.443 at fast_hot | at least 0.2 | signoff run and signoff sim, bench lane |
+| clk2 setup and hold at the deserialiser clock pins | 232 and 248 ps at typical, 220 and 237 ps at slow_cold, 230 and 249 ps at fast_cold, 224 and 248 ps at slow_hot, 228 and 255 ps at fast_hot | at least 50 ps | signoff run and signoff sim, bench lane |
 | sampler input offset, 20 mismatch samples, typical | 2.6 mV mean, 8.7 mV sigma at code 64 (−8.5 to 28.5 mV); after trim 0.47 mV mean, 1.00 mV worst | after trim at most 6 mV | bench offset, 20 samples |
 | threshold DAC reach, low / high | 102.4 / 101.2 mV typical, 92.1 mV worst (fast_cold) | at least 80 mV | benches/dac.py, every corner |
 | threshold DAC largest step | 1.615 mV typical, 1.809 mV worst (slow_hot) | at most 2 mV | benches/dac.py, every corner |
-| sampler-input eye, 100 µApp | 266 mVppd, 0.89 UI typical; 208 mVppd, 0.87 UI slow_hot; 301 mVppd, 0.87 UI slow_cold | at least 120 mVppd and 0.55 UI, extracted | benches/frontend.py eye, 254 bits |
-| input-referred noise, 10 MHz to 12 GHz | 0.85 µA rms typical, 0.68 slow_hot, 0.82 slow_cold | at most 1.5 µA rms, extracted | benches/frontend.py noise |
+| sampler-input eye, 100 µApp | 266 mVppd, 0.89 UI typical; 210 mVppd, 0.87 UI slow_hot; 301 mVppd, 0.87 UI slow_cold; both threshold DACs real | at least 120 mVppd and 0.55 UI, extracted | benches/frontend.py eye, 254 bits |
+| input-referred noise, 10 MHz to 12 GHz | 0.85 µA rms typical, 0.69 slow_hot, 0.82 slow_cold, both threshold DACs real | at most 1.5 µA rms, extracted | benches/frontend.py noise |
 | smallest HBT tail VCE in the front end | 0.36 V (slow_cold) | at least 0.3 V | benches/frontend.py op, every corner |
 | residual offset at the sampler inputs | 1.16 mV worst (fast_hot) | at most 10 mV | benches/frontend.py op, every corner |
+| bias references after a start from zero | every block within 0.10% of its DC solve (worst the offset loop at fast_cold); the bias block's branches settle last, 153 to 243 ns | at most 2% (project row) | signoff sim, bench cold_start, every corner |
 | deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each; also from a word-divider ring started outside its Johnson states | error-free, at least 256 bits, every corner | benches/deser.py, both cases |
 | converter window margin | 124.9 mV typical, 47.7 slow_hot, 42.0 slow_cold, 155.3 fast_hot, 127.8 fast_cold (open at the slow corners) | at least 100 mV | benches/converter_op.py |
 | converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | benches/converter_op.py |
 | energy | 21.5 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | signoff run, bench lane with its deserialiser run |
-| model against the transistor lane, sampler-input eye at 100 µApp | 1.56% at typical (model 268.0 mVppd, lane 263.9), 3.55% at slow_cold, 3.18% at fast_cold | at most 20% | signoff run, bench lane with its model fit |
-| DAC codes found by the logic on the fitted model | 6 of 6 at typical, slow_cold and fast_cold in the lane bench, and 6 of 6 at slow_hot and fast_hot by benches/find_codes.py on those corners' fits | 6 | signoff run, bench lane; benches/find_codes.py |
+| model against the transistor lane, sampler-input eye at 100 µApp | 1.56% at typical (model 268.0 mVppd, lane 263.9), 3.55% at slow_cold, 3.18% at fast_cold (signoff run); 10.84% at slow_hot (model 229.5, lane 207.0), 8.21% at fast_hot (model 176.1, lane 162.7) (signoff sim) | at most 20% | signoff run and signoff sim, bench lane with its model fit |
+| DAC codes found by the logic on the fitted model | 6 of 6 at every corner in the lane bench (64 for all six at slow_hot, 65 for all six at fast_hot) | 6 | signoff run and signoff sim, bench lane |
 | model against a transistor sub-receiver, sampler-input eye | worst 12.8% typical, 16.7% slow_hot, 10.8% slow_cold, 9.6% fast_hot, 16.0% fast_cold, each at 30 µApp; at 100 µApp 0.5% to 9.6% | | benches/model_fit.py, every corner |
 | sensitivity for a voted error rate of 1e-12 (model estimate) | 26.0 µApp typical, 35.1 slow_hot, 26.0 slow_cold, 27.2 fast_hot, 28.2 fast_cold, with each corner's fitted noise (0.69 to 0.92 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit; the model's eye reads 10% to 17% high near 30 µApp | at most 45 µApp (stretch) | signoff run, bench model (fit and budget) |
 | logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | benches/logic.py, model with fixed test parameters |
 
-The lane, strike, model and offset figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone, which took 2233 s on this machine's 8 cores, tests included. The energy table and the cost figures below come from benches/lane.py at typical with every code at 64. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
+The lane, strike, model and offset figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone, which took 2233 s on this machine's 8 cores, tests included. The lane and strike figures at slow_hot and fast_hot come from `signoff sim signoff/mazvote.toml lane --corner slow_hot` (and fast_hot, and strike at slow_hot) on this revision's hot-corner start. At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 2 ps largest step (2.5 CPU s a bit). The energy table and the cost figures below come from benches/lane.py at typical with every code at 64. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
 ## Lane runs
 

@@ -118,6 +118,21 @@ The deserialiser ran the power-up case with 5 words (96 bits sent) at each cross
 | bits compared, 18 words | at least 256 | 258 to 259 | 259 | not run | 259 |
 | energy, 18 words (pJ/bit) | | 0.610 to 0.824 | 0.665 | not run | 0.670 |
 
+### Lane
+
+The transistor lane ran once at fast_hot_low with `benches/lane.py --corner fast_hot_low --bits 130 --code 64`, every code at 64 and no model fit, after the hot-corner start was built (doc/notes/lane_operating_point.md, Hot corners). Its 5 ps run stopped 1.1 ns in, as at fast_hot, and the bench ran it again with a 2 ps largest step.
+
+| figure | row | fast_hot (signoff sim) | fast_hot_low |
+|---|---|---|---|
+| start: block references, bias branches (%) | at most 2 | 0.41, 0.44 | 0.38, 0.43 |
+| start: residual, TIA reference (mV) | at most 10, 5 | 1.19, 0.21 | 0.95, 0.02 |
+| bit errors, bits compared | 0 | 0 in 285 | 0 in 85 |
+| sampler-input eye (mVppd, UI) | | 162.7, 0.943 | 161.3, 0.936 |
+| demultiplexer margins (of the bit) | at least 0.2 | 0.494, 0.443 | 0.495, 0.442 |
+| clk2 setup and hold (ps) | at least 50 | 227.7, 254.8 | 229.9, 246.6 |
+| energy (pJ/bit) | at most 32 | 23.77 | 20.57 |
+| CPU s a bit | | 2.38 | 2.88 |
+
 ### Cost
 
 CPU seconds (user and system) of each run, one thread.
@@ -148,4 +163,4 @@ No block is redesigned for these corners. Each finding below stands as a listed 
 
 ## Not run
 
-The lane and strike benches, the model fit, the budget and the offset bench over mismatch samples were not run at any crossed corner. The lane's operating point does not yet converge at the hot locked corners, and its runs are far longer than a block bench. The deserialiser's 18-word run was not made at rc_slow_dev_fast, and its bad-ring case was not run at any crossed corner. The demultiplexer bench ran without its setup and hold sweep. The front end's ac mode was not run. No RC corner was run at -40 °C or 125 °C, nor with low or high supplies. The voter, demultiplexer and bias benches were not rerun at any locked corner on this revision, so their locked-corner references are the notes' figures.
+The strike bench, the model fit, the budget and the offset bench over mismatch samples were not run at any crossed corner, and the lane only at fast_hot_low, with 85 bits compared and every code at 64. Their runs are far longer than a block bench. The deserialiser's 18-word run was not made at rc_slow_dev_fast, and its bad-ring case was not run at any crossed corner. The demultiplexer bench ran without its setup and hold sweep. The front end's ac mode was not run. No RC corner was run at -40 °C or 125 °C, nor with low or high supplies. The voter, demultiplexer and bias benches were not rerun at any locked corner on this revision, so their locked-corner references are the notes' figures.
