@@ -68,6 +68,8 @@ Schematic figures of benches/deser.py with the static clear of the word divider,
 
 Before the static clear the same runs gave 0 errors at every corner with 0.699, 0.612, 0.609, 0.823 and 0.796 pJ/bit, so the clear costs no measurable energy. The latency search finds 13 bits at typical and at both fast corners and 14 bits at both slow corners, because the slower word_clk edge falls one bit later there and the sent stream is aligned to it. Every corner compares at least 256 bits.
 
+The deck now runs with trtol = 20 in place of ngspice's default of 7. On the power-up case, with five runs side by side on this machine, it gave the same bits and no errors at every corner, and energies of 0.7011, 0.6160, 0.6044, 0.8245 and 0.7942 pJ/bit (typical, slow_hot, slow_cold, fast_hot, fast_cold), within 0.9% of the table above, in 4.8 to 6.3 CPU minutes. Alone at typical the same deck took 225 CPU s against 379 s with the default and 7805 time points against 10194, and its supply charge moved by 0.24%. The bad-ring case was not rerun with it.
+
 The bad-ring case gave the same figures with the clock held low and held high at every corner. ring_errors and word_clk_period_errors were 0 with 288 ring samples and 18 word_clk edges in every run.
 
 | corner | bit_errors | bits | energy_pj_per_bit | CPU time, held low | CPU time, held high |
