@@ -45,7 +45,7 @@ The lane, strike, model, offset and cold-start figures come from `signoff run si
 
 ## Lane runs
 
-The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md). At typical its bias reference currents were within 0.37% of the blocks' own solves, the residual at the sampler inputs was 1.02 mV and the TIA references were within 0.01 mV of their steady value. The run took 1.88 CPU s a bit over its 336 bits, with 26 time points and 106 Newton iterations a bit, against an aim of 2 CPU s a bit. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). The strike run took 330 CPU s for its 192 bits. In `signoff run`, with the other benches running beside it, the lane took 1.74 CPU s a bit at typical, 1.51 at slow_hot, 2.10 at the cold corners and 2.47 at fast_hot. CI took 2448 s on 8 cores, over its aim of 30 minutes. Its time on 2 cores has not been measured. The CPU time of the sign-off run, summed from the benches' own run times, is about 240 CPU minutes (the lane about 87, the strike runs 30, the deserialiser 36, the offset samples 18, the cold starts 20, the converter 17, the model fits 16), so on 2 cores CI would take about two hours, beyond the 120 minutes it must end in. The deserialiser's deck then moved to trtol = 20, which takes about a quarter off its 36 CPU minutes with the same bits (doc/notes/deserialiser.md); the CI run named below the results table measures the revision with it.
+The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md). At typical its bias reference currents were within 0.37% of the blocks' own solves, the residual at the sampler inputs was 1.02 mV and the TIA references were within 0.01 mV of their steady value. The run took 1.88 CPU s a bit over its 336 bits, with 26 time points and 106 Newton iterations a bit, against an aim of 2 CPU s a bit. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). The strike run took 330 CPU s for its 192 bits. In `signoff run`, with the other benches running beside it, the lane took 1.74 CPU s a bit at typical, 1.51 at slow_hot, 2.10 at the cold corners and 2.47 at fast_hot. CI took 2448 s on 8 cores, over its aim of 30 minutes. Its time on 2 cores has not been measured. The CPU time of the sign-off run, summed from the benches' own run times, is about 240 CPU minutes (the lane about 87, the strike runs 30, the deserialiser 36, the offset samples 18, the cold starts 20, the converter 17, the model fits 16), so on 2 cores CI would take about two hours, beyond the 120 minutes it must end in. The deserialiser's deck then moved to trtol = 20, which takes about a quarter off its 36 CPU minutes with the same bits (doc/notes/deserialiser.md).
 
 | block group | energy at typical (pJ/bit) |
 |---|---|
