@@ -238,18 +238,13 @@ def write_start(header, netlist, folder, deck, vcc, vdd, temperature):
     text = "\n".join(Path(path).read_text() for path in (netlist, INPUT_NETWORK))
     cells = operating.read_subckts(text)
     top = operating.read_top_instances((folder / deck).read_text())
-    devices = operating.npn_instances(cells, top)
-    off, stepping = operating.start_method(devices, values, vcc, vdd, temperature)
+    holds, control, off, stepping = operating.start_lines(cells, top, values, vcc, vdd, temperature)
 
     # Write the nodesets, the latch holds and the method
     lines = [f"* starting values and start method at {temperature:g} C, written by benches/frontend.py"]
     lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(values.items())]
-    if stepping:
-        lines += operating.latch_holds(cells, top, values)
-    lines += [".control", *(f"alter @q.{path}.qnpn13g2[off]=1" for path in off),
-              f"optran 1 {int(stepping)} 0 0 10u 0", ".endc"]
-    (folder / START_FILE).write_text("\n".join(lines) + "\n")
-    print(f"frontend: {len(off)} of {len(devices)} HBTs started off, "
+    (folder / START_FILE).write_text("\n".join(lines + holds + control) + "\n")
+    print(f"frontend: {len(off)} of {len(operating.npn_instances(cells, top))} HBTs started off, "
           f"{'gmin stepping allowed' if stepping else 'plain iteration only'}", file=sys.stderr)
     return off
 
@@ -257,12 +252,7 @@ def write_start(header, netlist, folder, deck, vcc, vdd, temperature):
 def run_started(header, netlist, folder, deck, vcc, vdd, temperature):
     """Start a written deck as the lane starts its own, then run it; return the log."""
     write_start(header, netlist, folder, deck, vcc, vdd, temperature)
-
-    # A singular matrix is only tolerated inside a gmin stepping that finished
-    log = bench.run_ngspice(folder, deck, tolerate=("singular matrix",))
-    if not operating.operating_point_reached(log):
-        raise bench.BenchError(f"singular matrix and no stepping finished, see {folder / Path(deck).stem}.log")
-    return log
+    return operating.run_started(folder, deck)
 
 
 def tagged_values(log, tag="@@"):

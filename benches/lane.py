@@ -225,14 +225,9 @@ def write_start(folder, netlist, known, front_end, vcc, vdd, iph_average, temper
     # nodeset there, and the first iteration sets them from their neighbours.
     unheld = operating.resistor_end_nets(cells, top)
     lines, levels = start_nodesets(known, front_end, vcc, vdd, iph_average, unheld)
-    devices = operating.npn_instances(cells, top)
-    off, stepping = operating.start_method(devices, levels, vcc, vdd, temperature)
-    if stepping:
-        lines += operating.latch_holds(cells, top, levels)
+    holds, control, off, stepping = operating.start_lines(cells, top, levels, vcc, vdd, temperature)
     (folder / "lane_nodesets.sp").write_text("* lane starting values, written by benches/lane.py\n"
-                                            + "\n".join(lines) + "\n")
-    control = [".control"] + [f"alter @q.{path}.qnpn13g2[off]=1" for path in off]
-    control += [f"optran 1 {int(stepping)} 0 0 10u 0", ".endc"]
+                                            + "\n".join(lines + holds) + "\n")
     (folder / "lane_start_control.sp").write_text(
         "* HBTs started off and the operating-point method, written by benches/lane.py\n"
         + "\n".join(control) + "\n")
@@ -699,8 +694,7 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
         print(f"running the lane: {n_bits} bits, {times['t_stop'] * 1e9:.2f} ns, "
               f"largest step {step * 1e12:.0f} ps", file=sys.stderr)
         try:
-            # A singular matrix is only tolerated inside a gmin stepping that finished
-            log = bench.run_ngspice(folder, str(DECK), "lane.log", tolerate=("singular matrix",))
+            log = operating.run_started(folder, str(DECK), "lane.log")
         except bench.BenchError as error:
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
@@ -710,8 +704,6 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
                   f"running again with {steps[-1] * 1e12:.0f} ps", file=sys.stderr)
             continue
         break
-    if not operating.operating_point_reached(log):
-        raise bench.BenchError(f"singular matrix after the operating point, see {folder / 'lane.log'}")
     print(f"max_step_ps = {step * 1e12:.1f}")
     data = read_run(folder / "lane.dat")
     spent = cost(log, n_bits)

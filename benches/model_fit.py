@@ -287,7 +287,7 @@ def start(folder, netlist, vcc, vdd, known):
     deck = BENCHES / "model_fit_ac.sp"
     devices = operating.npn_instances(cells, operating.read_top_instances(deck.read_text()))
     off = operating.cut_off(devices, values, vcc, vdd)
-    control = [".control"] + [f"alter @q.{path}.qnpn13g2[off]=1" for path in off] + [".endc"]
+    control = [".control", *operating.off_lines(off), ".endc"]
     (folder / "model_fit_start_control.sp").write_text(
         "* HBTs that the solves leave cut off, written by benches/model_fit.py\n" + "\n".join(control) + "\n")
     return values

@@ -257,3 +257,34 @@ def test_latch_holds_hold_decided_latches_only():
     del levels["xd.dn"]
     with pytest.raises(operating.OperatingError):
         operating.latch_holds(cells, top, levels)
+
+
+def test_start_lines_cold_and_hot():
+    cells = operating.read_subckts(DEMUX_CELLS + ".subckt pair a b gnd\nxq a b gnd gnd npn13G2 Nx=1\n.ends pair\n")
+    top = operating.read_top_instances("xd a b cgnd demux2\nxp c d cgnd pair\n")
+    levels = {"a": 2.5, "xd.dn": 2.25, "b": 2.40, "xd.qn": 2.41, "c": 2.5, "d": 0.1, "cgnd": 0.0}
+
+    # cold: the cut-off HBT off, plain iteration, no holds
+    holds, control, off, stepping = operating.start_lines(cells, top, levels, 2.5, 1.2, 27.0)
+    assert (holds, off, stepping) == ([], ["xp.xq"], False)
+    assert control == [".control", "alter @q.xp.xq.qnpn13g2[off]=1", "optran 1 0 0 0 10u 0", ".endc"]
+
+    # hot: every HBT off, gmin stepping, the decided latch held
+    levels["d"] = 0.9
+    holds, control, off, stepping = operating.start_lines(cells, top, levels, 2.5, 1.2, 125.0)
+    assert (holds, off, stepping) == ([".ic v(a)=2.5", ".ic v(xd.dn)=2.25"], ["xp.xq"], True)
+    assert control[-2] == "optran 1 1 0 0 10u 0"
+
+
+def test_run_started_fails_on_a_singular_matrix_without_stepping(tmp_path):
+    need_ngspice()
+    deck = "\n".join([
+        "* divider", "vsupply vsupply 0 dc 2.5", "r1 vsupply mid 1k", "r2 mid 0 3k",
+        ".control", "op", "print v(mid)", "quit", ".endc", ".end", "",
+    ])
+    (tmp_path / "good.sp").write_text(deck)
+    assert "1.875" in operating.run_started(tmp_path, "good.sp")
+    (tmp_path / "lone.sp").write_text(deck.replace("r2 mid 0 3k", "c2 mid 0 1p\nc3 mid lone 1p")
+                                      .replace(".control", ".control\noptran 1 0 0 0 10u 0"))
+    with pytest.raises(operating.OperatingError, match="singular matrix"):
+        operating.run_started(tmp_path, "lone.sp")

@@ -372,6 +372,11 @@ def hot_start(temperature):
     return temperature >= HOT_START_C
 
 
+def off_lines(off):
+    """Control lines that start the npn13G2 instances at the given paths off."""
+    return [f"alter @q.{path}.qnpn13g2[off]=1" for path in off]
+
+
 def _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc, off=()):
     lines = [f"* {cell} in its lane context", f".include {header}"]
     lines += [f".include {path}" for path in includes]
@@ -385,7 +390,7 @@ def _block_deck(name, header, includes, cell, params, port_lines, ports, state, 
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
-        *[f"alter @q.{path}.qnpn13g2[off]=1" for path in off],
+        *off_lines(off),
         "op",
         f"write {name}.raw",
         *[f"print {vector}" for vector in probe_vectors(cell, "xblk")],
@@ -398,6 +403,19 @@ def _block_deck(name, header, includes, cell, params, port_lines, ports, state, 
 
 # Messages with which ngspice ends a stepping method that found the solution
 STEPPING_DONE = ("gmin stepping completed", "source stepping completed", "transient op finished successfully")
+
+
+def run_started(folder, deck, log_name=None):
+    """Run a deck that starts from its operating point and return its log.
+
+    A singular matrix is only tolerated inside a stepping method that then
+    finished, because the stepping's last solve is the operating point.
+    """
+    log = bench.run_ngspice(folder, deck, log_name, tolerate=("singular matrix",))
+    if not operating_point_reached(log):
+        name = log_name or Path(deck).stem + ".log"
+        raise OperatingError(f"singular matrix and no stepping finished after it, see {Path(folder) / name}")
+    return log
 
 
 def operating_point_reached(log):
@@ -638,3 +656,16 @@ def latch_holds(cells, top, levels):
                 continue
             lines += [f".ic v({high})={levels[high]:.6g}", f".ic v({low})={levels[low]:.6g}"]
     return list(dict.fromkeys(lines))
+
+
+def start_lines(cells, top, levels, vcc, vdd, temperature):
+    """The lane's start for a deck at this ambient.
+
+    Returns (holds, control, off, stepping): the .ic lines of the latch
+    holds, the .control lines that start HBTs off and set the operating-point
+    method, the HBTs started off, and whether gmin stepping is allowed.
+    """
+    off, stepping = start_method(npn_instances(cells, top), levels, vcc, vdd, temperature)
+    holds = latch_holds(cells, top, levels) if stepping else []
+    control = [".control", *off_lines(off), f"optran 1 {int(stepping)} 0 0 10u 0", ".endc"]
+    return holds, control, off, stepping
