@@ -12,8 +12,13 @@ all: test
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
+# Unit tests, one worker a core unless TEST_JOBS says otherwise
+# Workers take tests two at first and then one at a time, so the long tests
+# that tests/conftest.py puts first start on separate workers.
+TEST_JOBS ?= auto
+
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --maxschedchunk 1 --durations=15 tests
 
 # Typical transistor lane, PRBS7, with its results printed
 lane:
@@ -43,7 +48,7 @@ model-fit:
 
 # Sampler codes that the logic finds on a fresh fit, all six required
 codes:
-	$(PYTHON) benches/model_fit.py --corner $(CORNER) --rundir $(RUN)/codes_$(CORNER)
+	$(PYTHON) benches/model_fit.py --for-lane --corner $(CORNER) --rundir $(RUN)/codes_$(CORNER)
 	$(PYTHON) benches/find_codes.py $(RUN)/codes_$(CORNER)/model_params.txt \
 	  --rundir $(RUN)/codes_$(CORNER)/find_codes --require 6
 

@@ -227,9 +227,18 @@ let settle = vector(total) * 0
 let finished = vector(total) * 0
 
 * Run each block's start for this long, by block number, and read its drift
-* over the last tenth. The clock buffer, divider and bias block charge large
-* gate lines from 50 uA and settle last.
-compose stops values 100n 100n 100n 100n 100n 100n 100n 100n 300n 300n 100n 100n 100n 1u
+* over the last tenth. Each run is at least 1.3 times the time its slowest
+* reference takes to come within 0.01% of its DC current at typical, which
+* leaves room for the slower corners. The offset loop's reference still
+* drifts at 100 ns, so its run stays at 100 ns. The clock buffer, divider and
+* bias block charge large gate lines from 50 uA and settle last.
+compose stops values 20n 25n 25n 100n 30n 30n 40n 40n 150n 150n 40n 40n 80n 600n
+
+* Largest step of each block's start
+* The TIA stopped at fast_cold with 100 ps while its loop takes hold, 4 ns into
+* the start, so the blocks start with 10 ps. The bias block's slow settling
+* needs no more than 50 ps, at a fifth of the cost.
+compose steps values 10p 10p 10p 10p 10p 10p 10p 10p 10p 10p 10p 10p 10p 50p
 
 * Solve each block alone at DC, then start it from zero
 * The blocks run one at a time because each needs its own DC stepping
@@ -253,9 +262,8 @@ while block <= vecmax(powers)
   destroy all
 
 * Start it from zero without the latch states, which uic would take as
-* initial conditions. Steps stay under 10 ps because at 100 ps the TIA
-* stopped at fast_cold while its loop takes hold, 4 ns into the start.
-* Read each device at the end, its drift, and its last time outside 2%.
+* initial conditions. Read each device at the end, its drift, and its last
+* time outside 2%.
   alterparam solving = 0
   reset
   let k = 0
@@ -266,8 +274,9 @@ while block <= vecmax(powers)
     let k = k + 1
   end
   let stop = stops[block - 1]
+  let largest = steps[block - 1]
   let tail = 0.9 * stop
-  tran 10p $&stop 0 10p uic
+  tran 10p $&stop 0 $&largest uic
   let reached = time[length(time) - 1]
   let k = 0
   foreach device $devices
@@ -329,6 +338,10 @@ if complete > 0
   let worst_error_pct = worst
   print worst_error_pct
 end
-rusage
+
+* Read this run's CPU seconds from /proc, since rusage reports wall time in
+* this ngspice build
+let cpu_s = `python3 -c "import os; pid = os.getppid(); stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = pid if open('/proc/%d/comm' % pid).read().strip() == 'ngspice' else int(stat(pid)[1]); fields = stat(pid); print((int(fields[11]) + int(fields[12])) / os.sysconf('sc_clk_tck'.upper()))"`
+print cpu_s
 .endc
 .end

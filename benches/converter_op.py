@@ -25,6 +25,12 @@ SWEEP_REACH = 0.32
 SWEEP_STOP = 4.5e-9
 SWEEP_SETTLE = 1.5e-9
 
+# The sweep has no demux2, and its copies pass or fail alike with a 2 ps and
+# a 5 ps largest step. Its levels are time means, which the step does not move.
+# It stays on the default solver, because with KLU its operating point at
+# fast_hot met a singular matrix before gmin stepping found it.
+SWEEP_MAX_STEP = 5e-12
+
 # Every input is held still until START, as the lane's reset holds its dividers,
 # and the converters' reference currents are read just before it.
 START = 20e-9
@@ -340,6 +346,17 @@ def held(points, low, high, start):
                    (start + HOLD + EDGE, low), (start + 2 * HOLD, low)]
 
 
+def time_mean(t, v, start):
+    """Mean of v over time after start, weighting each sample by its time step."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    window = t > start
+    if t.size != v.size or np.count_nonzero(window) < 2:
+        raise MeasurementError(f"time_mean needs two samples after {start:.3g} s")
+    t, v = t[window], v[window]
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
 def settled_levels(t, v, ends):
     """Mean of v over the SETTLED_READ before each time in ends."""
     t = np.asarray(t, dtype=float)
@@ -361,6 +378,11 @@ def gate_load(name, node, m):
             f"xp{name} {name}_y {node} vdd_b vdd_b sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m={m}\n")
 
 
+# The drivers below stand in for the lane's CML outputs and are not part of
+# the IP, so their self-heating is off (selft=0), which keeps any thermal
+# memory of the pattern out of the drive. With it on, the fast_hot run in
+# place gave the same figures within 0.02 points of duty error and 0.1 mV of
+# common mode, and took about 15% longer.
 def cml_pair(name, pattern, outp, outn):
     """Bench CML-C driver: npn13G2 pair on a 900 ohm tail (about 1 mA), 250 ohm loads, bases 0.6 V below vcc."""
     swing = [(t, 0.15 * v) for t, v in pattern]
@@ -440,6 +462,7 @@ xnin1 lane1_y lane1 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98
 xpin1 lane1_y lane1 vdd_b vdd_b sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwl1 lane1 0 cparasitic c=5f
 {gate_load("lck", "clk2", 9)}xwck clk2 0 cparasitic c=40f
+.option klu
 
 .control
 set wr_singlescale
@@ -571,7 +594,7 @@ vkn m kn PWL(
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saves)}
-tran 2p {SWEEP_STOP * 1e9:.3f}n
+tran {SWEEP_MAX_STEP * 1e12:.1f}p {SWEEP_STOP * 1e9:.3f}n 0 {SWEEP_MAX_STEP * 1e12:.1f}p
 wrdata sweep.dat {" ".join(saves)}
 rusage
 .endc
@@ -582,7 +605,7 @@ rusage
 
 
 def cpu_seconds(log):
-    """CPU seconds that ngspice's rusage reports, or None."""
+    """Analysis seconds that ngspice's rusage reports, or None. This build counts them in wall time."""
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", log)
     return float(found[-1]) if found else None
 
@@ -619,7 +642,7 @@ def main():
     vcc_ma = -parse_measure(log, "ivcc") * 1e3 / 3
     vdd_ma = -parse_measure(log, "ivdd") * 1e3 / 3
     common = {name: float(np.mean(data[f"v({node})"][after])) for name, node in stage.items()}
-    print(f"converter_op: op run done, {cpu_seconds(log)} CPU s", file=sys.stderr)
+    print(f"converter_op: op run done, {cpu_seconds(log)} s of analysis", file=sys.stderr)
 
     # Read the swing of sh from the settled high and low states
     ends = (OP_STOP + HOLD - SETTLED_GAP, HOLD_STOP - SETTLED_GAP)
@@ -695,13 +718,12 @@ def main():
     log = bench.run_ngspice(folder, sweep_deck(folder, header, netlist, gates, gates))
     sweep = waves.read_wrdata(Path(folder) / "sweep.dat")
     ts = sweep["time"]
-    late = ts > SWEEP_SETTLE
     windows = {}
     for kind, period in (("d", 2 * UI), ("k", UI)):
-        levels = [float(np.mean(sweep[f"v(x{kind}{k}.sh)"][late])) for k in range(len(gates))]
+        levels = [time_mean(ts, sweep[f"v(x{kind}{k}.sh)"], SWEEP_SETTLE) for k in range(len(gates))]
         results = [passes(ts, sweep[f"v(o{kind}{k})"], vdd, SWEEP_SETTLE, period) for k in range(len(gates))]
         windows[kind] = ordered_window(levels, results)
-    print(f"converter_op: sweep done, {len(gates)} levels a kind, {cpu_seconds(log)} CPU s", file=sys.stderr)
+    print(f"converter_op: sweep done, {len(gates)} levels a kind, {cpu_seconds(log)} s of analysis", file=sys.stderr)
     margins = {name: window_margin(*windows["k" if name == "xck" else "d"], level) for name, level in common.items()}
     margin = min(item[2] for item in margins.values())
     for kind, (levels, results) in windows.items():
@@ -725,7 +747,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (MeasurementError, bench.BenchError, OSError) as error:
         print(f"converter_op: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    bench.report_cpu()
+    sys.exit(status)

@@ -38,6 +38,32 @@ RING = 8
 BAD_RING = "10100000"
 CLOCK_START = RST_RELEASE + 1e-9
 PERIOD_TOLERANCE = UI / 4
+BAD_RING_WORDS = 5
+
+# Start the recovery case with rst low in the state that the corrected ring
+# takes longest to leave (13 clocks), and run long enough to see a late
+# recovery and two clean word periods after it.
+RECOVERY_RING = "10010010"
+RECOVERY_CLOCK_START = 1e-9
+RECOVERY_WORDS = 5
+CLEAN_WORDS = 2
+
+# Solver
+#
+# The TSPC nodes hold 2 to 3 fC, below ngspice's default chgtol of 10 fC, so
+# the step control ignored their charge and put edges up to 50 ps late.
+# chgtol = 1 fC with trtol = 40 keeps every edge within 30 ps of a run with
+# 0.01 fC and a 5 ps step, for 14% more iterations than the default chgtol.
+STEP = 50e-12
+SOLVER = ".option klu trtol=40 chgtol=1e-15"
+
+# load rises this long before word_clk falls in the valid sequence. q4
+# follows q0 by four bit clocks, load is retimed half a clock later and its
+# buffer is faster than word_clk's. At the slow corners load falls a bit
+# clock late, because its retiming cell misses the fall of q0 by one clock.
+LOAD_LEAD = 3.65 * UI
+LOAD_TOLERANCE = UI / 2
+LOAD_FALL_SLACK = UI
 
 
 def rising_edges(t, v, threshold):
@@ -120,31 +146,62 @@ def tspc_state(q, d, ck):
     return {"q": q, "qb": int(not q), "n1": n1, "n2": n2, "x1": int(not d)}
 
 
-def held_state(pattern, clock, load):
-    """Logic level of each divider and bench node for a ring frozen in pattern, rst high, clock held."""
+def majority(a, b, c):
+    """Majority of three logic levels."""
+    return int(a + b + c >= 2)
+
+
+def stack_node(output, near, far, pull):
+    """Logic level of the node between two series devices, near the output and far at the rail.
+
+    pull is the rail level (0 for an nmos stack, 1 for a pmos stack), near and
+    far tell whether each device conducts.
+    """
+    if far:
+        return pull
+    return output if near else pull
+
+
+def held_state(pattern, clock, load, rst=1):
+    """Logic level of each divider and bench node for a ring frozen in pattern, clock held.
+
+    With rst high d0 is held low by the NOR with rst, as in reset. With rst
+    low every stage sees its input in normal operation.
+    """
     ring = ring_pattern(pattern)
-    if clock not in (0, 1) or load not in (0, 1):
-        raise MeasurementError(f"clock and load levels must be 0 or 1, got {clock!r} and {load!r}")
+    if clock not in (0, 1) or load not in (0, 1) or rst not in (0, 1):
+        raise MeasurementError(f"clock, load and rst levels must be 0 or 1, got {clock!r}, {load!r} and {rst!r}")
+    q = [int(b) for b in ring]
+    d0 = int(not (q[7] or rst))
+    d6 = majority(q[5], q[6], q[1])
     nodes = {"dc_0": clock, "dc_1": 1 - clock, "clk": clock,
              "xdiv.ck1": 1 - clock, "xdiv.ck2": clock, "xdiv.ckb": 1 - clock, "xdiv.ck": clock,
-             "dr_0": 1, "dr_1": 0, "rst": 1, "xdiv.d0": 0}
+             "dr_0": rst, "dr_1": 1 - rst, "rst": rst, "xdiv.rstb": 1 - rst,
+             "xdiv.d0": d0, "xdiv.xp": stack_node(d0, not q[7], not rst, 1),
+             "xdiv.d6b": 1 - d6, "xdiv.d6": d6}
 
-    # Ring stages, d0 held low by the NOR with rst
+    # Majority gate of stage 6, a mirror of series pairs
+    a, b, c = q[5], q[6], q[1]
+    nodes.update({"xdiv.xmaj.x1": stack_node(1 - d6, a, b, 0),
+                  "xdiv.xmaj.x2": stack_node(1 - d6, c, a or b, 0),
+                  "xdiv.xmaj.y1": stack_node(1 - d6, not a, not b, 1),
+                  "xdiv.xmaj.y2": stack_node(1 - d6, not c, not a or not b, 1)})
+
+    # Ring stages
     for j in range(RING):
-        d = 0 if j == 0 else int(ring[j - 1])
-        cell = tspc_state(int(ring[j]), d, clock)
+        d = d0 if j == 0 else d6 if j == 6 else q[j - 1]
+        cell = tspc_state(q[j], d, clock)
         nodes[f"xdiv.q{j}"] = cell.pop("q")
         nodes.update({f"xdiv.xj{j}.{name}": level for name, level in cell.items()})
 
     # Retiming cell of load, clocked by ckb
-    cell = tspc_state(load, int(ring[0]), 1 - clock)
+    cell = tspc_state(load, q[0], 1 - clock)
     nodes["xdiv.lr"] = cell.pop("q")
     nodes.update({f"xdiv.xr0.{name}": level for name, level in cell.items()})
     nodes.update({"xdiv.lb": 1 - load, "load": load})
 
     # Word clock buffer, the inverse of q4
-    q4 = int(ring[4])
-    nodes.update({"xdiv.wa": 1 - q4, "xdiv.wc": q4, "word_clk": 1 - q4})
+    nodes.update({"xdiv.wa": 1 - q[4], "xdiv.wc": q[4], "word_clk": 1 - q[4]})
     return nodes
 
 
@@ -152,6 +209,30 @@ def johnson_next(state):
     """Next state of the ring: q0 takes the inverse of q7, every other stage the one before."""
     state = np.asarray(state, dtype=np.uint8)
     return np.concatenate(([1 - state[-1]], state[:-1])).astype(np.uint8)
+
+
+def ring_next(state):
+    """Next state of the word divider's ring: a Johnson ring whose stage 6 takes the majority of q5, q6 and q1."""
+    state = np.asarray(state, dtype=np.uint8)
+    following = johnson_next(state)
+    following[6] = majority(state[5], state[6], state[1])
+    return following
+
+
+def recovery_clocks(state, step=ring_next):
+    """Clocks until step takes state into the sixteen Johnson states, None if it never does."""
+    state = ring_pattern(state) if isinstance(state, str) else np.asarray(state, dtype=np.uint8)
+    if state.shape != (RING,) or not np.all((state == 0) | (state == 1)):
+        raise MeasurementError(f"a ring state is {RING} bits of 0 and 1, got {state!r}")
+    seen = set()
+    clocks = 0
+    while not is_johnson(state):
+        if tuple(state) in seen:
+            return None
+        seen.add(tuple(state))
+        state = step(state)
+        clocks += 1
+    return clocks
 
 
 def is_johnson(state):
@@ -177,6 +258,21 @@ def ring_errors(states):
         if not is_johnson(after) or not np.array_equal(after, johnson_next(before)):
             errors += 1
     return errors
+
+
+def valid_from(states):
+    """First sample from which every ring sample is a Johnson state and the successor of the one before, None if none."""
+    states = np.asarray(states)
+    if states.ndim != 2 or states.shape[1] != RING or states.shape[0] == 0:
+        raise MeasurementError(f"ring states must be rows of {RING} bits, got shape {states.shape}")
+    first = None
+    for k in range(states.shape[0] - 1, -1, -1):
+        if not is_johnson(states[k]):
+            break
+        if k + 1 < states.shape[0] and not np.array_equal(states[k + 1], johnson_next(states[k])):
+            break
+        first = k
+    return first
 
 
 def ring_sample_times(release, rises, falls):
@@ -216,6 +312,76 @@ def word_clock_period_errors(edges, period, tolerance, t_start, t_stop):
     return errors
 
 
+def edge_train(edges, name):
+    """Edge times as a float array, which must be finite and strictly increasing."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} edges must be finite and strictly increasing")
+    return edges
+
+
+def ring_recovery_words(word_clk, load, t_start, t_stop, period=WORD * UI, lead=LOAD_LEAD,
+                        tolerance=PERIOD_TOLERANCE, load_tolerance=LOAD_TOLERANCE, clean=CLEAN_WORDS,
+                        fall_slack=LOAD_FALL_SLACK):
+    """Word periods from t_start until word_clk and load follow the valid sequence, to t_stop.
+
+    word_clk and load are each a pair (rises, falls) of edge times. In the valid
+    sequence word_clk rises once a period and falls half a period later, and
+    load rises lead before each fall of word_clk (within load_tolerance). load
+    falls half a period after it rises, or up to fall_slack later, at the same
+    point in every period. The phase comes from the last rise of word_clk, and
+    the fall of load from its last fall. Every edge from t_start to t_stop,
+    less twice its tolerance at either end, must be found, and every edge found
+    must be expected. The last edge that breaks this, missing or unexpected, is
+    counted in started word periods from t_start, 0 if there is none. A run
+    that does not end in clean word periods of the valid sequence never
+    recovered and raises.
+    """
+    if not period > 0 or not 0 < tolerance < period / 8 or not 0 < load_tolerance < period / 8:
+        raise MeasurementError(f"bad period {period} or tolerances {tolerance}, {load_tolerance}")
+    if not 0 < lead < period / 2 or not t_stop > t_start:
+        raise MeasurementError(f"bad load lead {lead} or span {t_start} .. {t_stop}")
+    if len(word_clk) != 2 or len(load) != 2:
+        raise MeasurementError("word_clk and load must each be given as (rises, falls)")
+    if not 0 <= fall_slack < period / 4:
+        raise MeasurementError(f"bad load fall slack {fall_slack}")
+    trains = {
+        "word_clk rise": (edge_train(word_clk[0], "word_clk rise"), 0.0, tolerance),
+        "word_clk fall": (edge_train(word_clk[1], "word_clk fall"), period / 2, tolerance),
+        "load rise": (edge_train(load[0], "load rise"), period / 2 - lead, load_tolerance),
+        "load fall": (edge_train(load[1], "load fall"), period - lead, load_tolerance),
+    }
+    trains = {name: (edges[(edges > t_start) & (edges < t_stop)], offset, width)
+              for name, (edges, offset, width) in trains.items()}
+    rises = trains["word_clk rise"][0]
+    falls = trains["load fall"][0]
+    if rises.size == 0 or falls.size == 0:
+        raise MeasurementError("no word_clk rise or load fall after the start, the ring never recovered")
+    phase = rises[-1]
+
+    # Take the fall of load from its last fall, if that lies where a valid ring puts it
+    late = (falls[-1] - phase - (period - lead) + period / 2) % period - period / 2
+    if -load_tolerance <= late <= fall_slack + load_tolerance:
+        trains["load fall"] = (falls, period - lead + late, tolerance)
+
+    # Edges found off the valid sequence, and edges of it not found
+    wrong = [t_start]
+    for edges, offset, width in trains.values():
+        off = (edges - phase - offset + period / 2) % period - period / 2
+        wrong += list(edges[np.abs(off) > width])
+        first = np.ceil((t_start + 2 * width - phase - offset) / period)
+        last = np.floor((t_stop - 2 * width - phase - offset) / period)
+        expected = phase + offset + period * np.arange(first, last + 1)
+        for time in expected:
+            if edges.size == 0 or np.min(np.abs(edges - time)) > width:
+                wrong.append(time)
+    end = max(wrong)
+    if t_stop - end < clean * period:
+        raise MeasurementError(f"word_clk and load are off the valid sequence at {end:.4g} s, "
+                               f"less than {clean} word periods before the end, the ring never recovered")
+    return int(np.ceil((end - t_start) / period - 1e-9))
+
+
 def inverter(name, a, y, wn, wp):
     """One bench inverter on vdd_b with junction areas."""
     return (f"xn{name} {y} {a} gnd gnd sg13_lv_nmos w={wn}u l=0.13u as={wn * 0.34:.3f}p ad={wn * 0.34:.3f}p "
@@ -241,19 +407,33 @@ def gate_load(name, node, m):
             f"xp{name} {name}_y {node} vdd_b vdd_b sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u m={m}\n")
 
 
-def write_deck(folder, header, netlist, vdd, sent, t_stop, window, held=None):
-    """Write deser.sp and return its name.
+class Start:
+    """A start with the supplies up: the ring frozen in pattern with the clock held, rst high or low."""
 
-    With held None the supplies ramp from zero with the clock running. With
-    held 0 or 1 the supplies are up from the start, the ring starts in BAD_RING
-    with the clock held at that level, and the clock starts at CLOCK_START.
+    def __init__(self, pattern, held, rst, clock_start):
+        ring_pattern(pattern)
+        if held not in (0, 1) or rst not in (0, 1):
+            raise MeasurementError(f"held clock and rst levels must be 0 or 1, got {held!r} and {rst!r}")
+        self.pattern = pattern
+        self.held = held
+        self.rst = rst
+        self.clock_start = clock_start
+
+
+def write_deck(folder, name, header, netlist, vdd, sent, t_stop, window=None, start=None, deserialiser=True):
+    """Write NAME.sp, which writes NAME.dat, and return the deck's name.
+
+    With start None the supplies ramp from zero with the clock running and rst
+    released at RST_RELEASE. Otherwise the supplies are up from the start and
+    the ring starts as start gives it. rst is then released at RST_RELEASE if
+    it starts high. The supply charge is measured over window if one is given.
+    Without the deserialiser its clk, word_clk and load inputs are one more
+    gate load each, and no data are sent.
     """
     clock_rise = 1e-9 + UI / 2
     data_delay = 1e-9
-    outputs = " ".join(f"q{k}" for k in range(WORD))
-    loads = "".join(gate_load(f"lq{k}", f"q{k}", 1) + f"xwq{k} q{k} gnd cparasitic c=10f\n" for k in range(WORD))
-    vectors = ["v(word_clk)", "v(load)", "v(clk)", "v(d)"] + [f"v(q{k})" for k in range(WORD)]
-    if held is None:
+    vectors = ["v(word_clk)", "v(load)", "v(clk)"]
+    if start is None:
         rst_points = [(0.0, 0.0), (SUPPLY_RAMP, vdd), (RST_RELEASE, vdd), (RST_RELEASE + EDGE, 0.0)]
         supplies = f"""* supplies ramped from zero
 .option rshunt=1e9
@@ -262,70 +442,84 @@ vbench vdd_b 0 PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {vdd})"""
         clock = clock_wave(vdd, clock_rise, int(t_stop / UI) + 2)
         initial = ""
     else:
-        rst_points = [(0.0, vdd), (RST_RELEASE, vdd), (RST_RELEASE + EDGE, 0.0)]
+        if start.rst:
+            rst_points = [(0.0, vdd), (RST_RELEASE, vdd), (RST_RELEASE + EDGE, 0.0)]
+        else:
+            rst_points = [(0.0, 0.0), (t_stop, 0.0)]
         supplies = f"""* supplies up from the start, so the ring holds its initial state
 .option rshunt=1e9
 vdut vdd_dut 0 {vdd}
 vbench vdd_b 0 {vdd}"""
-        clock = clock_wave(vdd, clock_rise, int(t_stop / UI) + 2, CLOCK_START, held)
-        nodes = held_state(BAD_RING, held, 1)
+        clock = clock_wave(vdd, clock_rise, int(t_stop / UI) + 2, start.clock_start, start.held)
+        nodes = held_state(start.pattern, start.held, int(start.pattern[0]), start.rst)
 
         # Start the supply nodes at their value too. With uic they would step
         # at the first time point and couple into the ring's nodes.
         nodes.update({"vdd_dut": 1, "vdd_b": 1})
-        lines = [f"v({name})={vdd * level:.4g}" for name, level in nodes.items()]
-        initial = "* ring outside the Johnson states, load high\n" + "\n".join(
-            ".ic " + " ".join(lines[start:start + 4]) for start in range(0, len(lines), 4)) + "\n"
+        lines = [f"v({node})={vdd * level:.4g}" for node, level in nodes.items()]
+        initial = f"* ring in {start.pattern}, rst {'high' if start.rst else 'low'}\n" + "\n".join(
+            ".ic " + " ".join(lines[first:first + 4]) for first in range(0, len(lines), 4)) + "\n"
         vectors += ["v(rst)", "v(xdiv.ck)"] + [f"v(xdiv.q{j})" for j in range(RING)]
-    deck = f"""* deser16 and word_divider, PRBS7 at 2 Gb/s
+
+    # Deserialiser with its data and word loads, or its input gates alone
+    if deserialiser:
+        outputs = " ".join(f"q{k}" for k in range(WORD))
+        words = "".join(gate_load(f"lq{k}", f"q{k}", 1) + f"xwq{k} q{k} gnd cparasitic c=10f\n" for k in range(WORD))
+        data = f"""vdata data_src 0 PWL(
+{pwl(data_wave(sent, vdd, data_delay))}
++ )
+{driver("dd", "data_src", "d", DATA_DRIVER)}xwd d gnd cparasitic c=5f
+"""
+        dut = f"xdes d clk rst {outputs} word_clk load vdd_dut gnd deser16\n"
+        lanes = "seven other lanes"
+        others = 7
+        vectors += ["v(d)"] + [f"v(q{k})" for k in range(WORD)]
+    else:
+        data = words = dut = ""
+        lanes = "eight lanes"
+        others = 8
+    measure = "" if window is None else \
+        f"meas tran qdut integ i(vdut) from={window[0] * 1e9:.4f}n to={window[1] * 1e9:.4f}n\n"
+    title = "deser16 and word_divider, PRBS7 at 2 Gb/s" if deserialiser else "word_divider with its lane loads"
+    deck = f"""* {title}
 .include {header}
 .include {netlist}
 
 {supplies}
 
 * sources with real edges
-vdata data_src 0 PWL(
-{pwl(data_wave(sent, vdd, data_delay))}
-+ )
-vclk clk_src 0 PWL(
+{data}vclk clk_src 0 PWL(
 {pwl(clock)}
 + )
 vrst rst_src 0 PWL(
 {pwl(rst_points)}
 + )
-{driver("dd", "data_src", "d", DATA_DRIVER)}
 {driver("dc", "clk_src", "clk", CLOCK_DRIVER)}
 {driver("dr", "rst_src", "rst", RESET_DRIVER)}
-xwd d gnd cparasitic c=5f
 xwc clk gnd cparasitic c=40f
 xwr rst gnd cparasitic c=40f
 
 * devices under test
-xdes d clk rst {outputs} word_clk load vdd_dut gnd deser16
-xdiv clk rst word_clk load vdd_dut gnd word_divider
+{dut}xdiv clk rst word_clk load vdd_dut gnd word_divider
 
-* the seven other lanes on clk, load and word_clk, and the logic
-{gate_load("lck", "clk", 7)}{gate_load("lld", "load", 7)}{gate_load("lwc", "word_clk", 8)}xwld load gnd cparasitic c=40f
+* the {lanes} on clk, load and word_clk, and the logic
+{gate_load("lck", "clk", others)}{gate_load("lld", "load", others)}{gate_load("lwc", "word_clk", others + 1)}xwld load gnd cparasitic c=40f
 xwwc word_clk gnd cparasitic c=40f
-{loads}
+{words}
 {initial}
-* trtol = 20 takes a quarter fewer time points than the default and about
-* 40% less CPU time at typical. Every corner gave the same bits and errors,
-* and the energy within 0.9%.
-.option trtol=20
-
+{SOLVER}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p {t_stop * 1e9:.3f}n uic
-meas tran qdut integ i(vdut) from={window[0] * 1e9:.4f}n to={window[1] * 1e9:.4f}n
+tran {STEP * 1e12:.0f}p {t_stop * 1e9:.3f}n uic
+{measure}rusage time traniter tranpoints
 linearize {" ".join(vectors)}
-wrdata deser.dat {" ".join(vectors)}
+wrdata {name}.dat {" ".join(vectors)}
 .endc
 .end
 """
-    (Path(folder) / "deser.sp").write_text(deck)
-    return "deser.sp"
+    (Path(folder) / f"{name}.sp").write_text(deck)
+    return f"{name}.sp"
 
 
 def ring_figures(data, vdd, t_start, t_stop):
@@ -348,56 +542,25 @@ def ring_figures(data, vdd, t_start, t_stop):
     return figures, states
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="corner name when run by hand")
-    parser.add_argument("--rundir", help="run folder when run by hand")
-    parser.add_argument("--words", type=int, default=READ_WORDS, help="words to simulate, the first is not compared")
-    parser.add_argument("--case", choices=("power_up", "bad_ring"), default="power_up",
-                        help="power_up ramps the supplies with the clock running; bad_ring starts the ring "
-                             f"in {BAD_RING} with the clock held during reset")
-    parser.add_argument("--hold", choices=("low", "high"), default="low",
-                        help="clock level held during reset in the bad_ring case")
-    args = parser.parse_args()
-    held = None if args.case == "power_up" else int(args.hold == "high")
-
-    # Prepare the run
-    header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
-    _, vdd = bench.corner_supplies(header)
-
-    # Stop after the last word clock edge. The first edge comes 12 bit clocks after
-    # reset, or after the clock starts in the bad-ring case.
-    words = args.words
-    first_edge = (RST_RELEASE if held is None else CLOCK_START) + 12 * UI
-    t_stop = first_edge + (words - 1) * WORD * UI + 2e-9
-    n_bits = int(t_stop / UI) + 4
-    sent = prbs.prbs7(n_bits, 0x7F)
-    window = (first_edge + WORD * UI / 2, t_stop)
-    print(f"deser: corner {corner}, case {args.case}, vdd {vdd} V, {n_bits} bits sent, run folder {folder}",
-          file=sys.stderr)
-    if held is not None:
-        print(f"deser: ring starts in {BAD_RING}, clock held {args.hold} until {CLOCK_START * 1e9:.2f} ns",
-              file=sys.stderr)
-
-    # Simulate
-    deck = write_deck(folder, header, netlist, vdd, sent, t_stop, window, held)
-    log = bench.run_ngspice(folder, deck)
-    print("deser: simulation done", file=sys.stderr)
-
-    # Check the ring from the release of rst, bad-ring case only
-    data = waves.read_wrdata(Path(folder) / "deser.dat")
+def recovery_figures(data, vdd, t_start, t_stop):
+    """Word periods of the recovery case and the ring states found, from its wrdata vectors."""
     t = data["time"]
-    if held is not None:
-        figures, states = ring_figures(data, vdd, CLOCK_START, t_stop)
-        first = "".join(str(b) for b in states[0])
-        last = "".join(str(b) for b in states[-1])
-        print(f"deser: ring {first} at release, {last} after {states.shape[0] - 1} clocks", file=sys.stderr)
-        for name, value in figures.items():
-            print(f"{name} = {value}")
+    ck = data["v(xdiv.ck)"]
+    times = ring_sample_times(t_start, rising_edges(t, ck, vdd / 2), rising_edges(t, -ck, -vdd / 2))
+    ring = [data[f"v(xdiv.q{j})"] for j in range(RING)]
+    states = np.stack([(np.interp(times, t, v) > vdd / 2).astype(np.uint8) for v in ring], axis=1)
+    edges = {}
+    for name in ("word_clk", "load"):
+        v = data[f"v({name})"]
+        edges[name] = (rising_edges(t, v, vdd / 2), rising_edges(t, -v, -vdd / 2))
+    words = ring_recovery_words(edges["word_clk"], edges["load"], t_start, t_stop)
+    return words, states
 
-    # Read the words at each rising edge of word_clk after the first words
+
+def bench_words(t, data, vdd, sent, window):
+    """Errors, bits and latency of the words read at each rising edge of word_clk within window."""
     edges = rising_edges(t, data["v(word_clk)"], vdd / 2)
-    edges = edges[edges > window[0]]
+    edges = edges[(edges > window[0]) & (edges <= window[1])]
     if edges.size < 2:
         raise MeasurementError(f"{edges.size} word clock edges after {window[0]:.3g} s, need 2")
     received = read_words(t, [data[f"v(q{k})"] for k in range(WORD)], edges, vdd / 2)
@@ -407,15 +570,101 @@ def main():
     start = max(0, int(edges[0] / UI) - WORD)
     errors, compared, latency = bits.compare(sent[start:], received, MAX_LATENCY)
     print(f"deser: {edges.size} words read, latency {latency} bits after bit {start}", file=sys.stderr)
+    return errors, compared
 
-    # Energy of the lane over the window
+
+def simulate(folder, name, header, netlist, vdd, sent, t_stop, window=None, start=None, deserialiser=True):
+    """Run one case's deck and return its log and wrdata vectors."""
+    deck = write_deck(folder, name, header, netlist, vdd, sent, t_stop, window, start, deserialiser)
+    log = bench.run_ngspice(folder, deck)
+    print(f"deser: {name} simulated", file=sys.stderr)
+    return log, waves.read_wrdata(Path(folder) / f"{name}.dat")
+
+
+def ring_log(states):
+    """The ring's first and last sampled states, for the progress output."""
+    first = "".join(str(b) for b in states[0])
+    last = "".join(str(b) for b in states[-1])
+    return f"ring {first} at the start, {last} after {states.shape[0] - 1} clocks"
+
+
+def power_up(folder, header, netlist, vdd, words):
+    """Supplies ramped from zero, reset released with the clock running: bits, errors and energy."""
+    first_edge = RST_RELEASE + 12 * UI
+    t_stop = first_edge + (words - 1) * WORD * UI + 2e-9
+    sent = prbs.prbs7(int(t_stop / UI) + 4, 0x7F)
+    window = (first_edge + WORD * UI / 2, t_stop)
+    log, data = simulate(folder, "deser_power_up", header, netlist, vdd, sent, t_stop, window)
+    errors, compared = bench_words(data["time"], data, vdd, sent, window)
     charge = parse_measure(log, "qdut")
-    window_bits = (window[1] - window[0]) / UI
-    energy = -charge * vdd / window_bits * 1e12
+    energy = -charge * vdd / ((window[1] - window[0]) / UI) * 1e12
+    return {"bit_errors": errors, "bits": compared, "energy_pj_per_bit": round(energy, 4)}
 
-    print(f"bit_errors = {errors}")
-    print(f"bits = {compared}")
-    print(f"energy_pj_per_bit = {energy:.4f}")
+
+def ring_recovery(folder, header, netlist, vdd):
+    """Ring started outside its valid states with rst low: word periods until it is back."""
+    t_stop = RECOVERY_CLOCK_START + RECOVERY_WORDS * WORD * UI
+    start = Start(RECOVERY_RING, 0, 0, RECOVERY_CLOCK_START)
+    _, data = simulate(folder, "deser_ring_recovery", header, netlist, vdd, None, t_stop, start=start,
+                       deserialiser=False)
+    words, states = recovery_figures(data, vdd, RECOVERY_CLOCK_START, t_stop)
+    clocks = valid_from(states)
+    print(f"deser: {ring_log(states)}, valid from clock {clocks}, "
+          f"{recovery_clocks(RECOVERY_RING)} in the ring's logic", file=sys.stderr)
+    return {"ring_recovery_words": words}
+
+
+def bad_ring(folder, header, netlist, vdd, held, words):
+    """Ring started outside its valid states in reset with the clock held: ring and word clock errors."""
+    t_stop = CLOCK_START + 12 * UI + (words - 1) * WORD * UI + 2e-9
+    hold = "high" if held else "low"
+    start = Start(BAD_RING, held, 1, CLOCK_START)
+    _, data = simulate(folder, f"deser_bad_ring_{hold}", header, netlist, vdd, None, t_stop, start=start,
+                       deserialiser=False)
+    figures, states = ring_figures(data, vdd, CLOCK_START, t_stop)
+    print(f"deser: bad ring held {hold}, {ring_log(states)}, {figures['ring_states']} samples, "
+          f"{figures['word_clk_edges']} word_clk edges", file=sys.stderr)
+    return {f"bad_ring_{hold}_ring_errors": figures["ring_errors"],
+            f"bad_ring_{hold}_word_clk_period_errors": figures["word_clk_period_errors"]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner name when run by hand")
+    parser.add_argument("--rundir", help="run folder when run by hand")
+    parser.add_argument("--words", type=int, default=READ_WORDS,
+                        help="words to simulate in the power-up case, the first is not compared")
+    parser.add_argument("--case", choices=("all", "power_up", "ring_recovery", "bad_ring"), default="all",
+                        help="power_up ramps the supplies with the clock running; ring_recovery starts the ring "
+                             f"in {RECOVERY_RING} with rst low; bad_ring starts it in {BAD_RING} in reset "
+                             "with the clock held low and high")
+    args = parser.parse_args()
+    if args.words < 3:
+        parser.error("--words must be 3 or more")
+
+    # Prepare the run
+    header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
+    _, vdd = bench.corner_supplies(header)
+    print(f"deser: corner {corner}, case {args.case}, vdd {vdd} V, run folder {folder}", file=sys.stderr)
+
+    # Run the cases
+    figures = {}
+    if args.case in ("all", "power_up"):
+        figures.update(power_up(folder, header, netlist, vdd, args.words))
+    if args.case in ("all", "ring_recovery"):
+        figures.update(ring_recovery(folder, header, netlist, vdd))
+    if args.case in ("all", "bad_ring"):
+        for held in (0, 1):
+            figures.update(bad_ring(folder, header, netlist, vdd, held, BAD_RING_WORDS))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    bench.report_cpu()
+
+    # Fail a bad-ring case that did not start cleanly
+    failed = [name for name, value in figures.items() if name.startswith("bad_ring_") and value != 0]
+    if failed:
+        print(f"deser: bad-ring case failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from mazlib import MeasurementError, bench, operating  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
-from mazlib.photocurrent import levels, photocurrent_pwl, write_pwl  # noqa: E402
+from mazlib.photocurrent import SUBDIODE_TAU, corner_pwl, levels  # noqa: E402
 from mazlib.prbs import prbs7  # noqa: E402
 from mazlib.waves import read_wrdata  # noqa: E402
 
@@ -30,6 +30,16 @@ NOISE_BAND = (10e6, 12e9)
 MIDBAND = 1e9
 RESIDUAL_LIMIT = 10e-3
 
+# Eye transient
+# KLU and the trapezoidal rule with chgtol = 1e-16, which makes the small
+# charges of the latches limit the step at their edges. A 5 ps step moves the
+# eye by under 1% from the old 0.5 ps one. trtol is 20, not the lane's 40:
+# at typical a 40 let a step land on the odd DAC's fixed unit sink as the
+# front end's bandwidth came back, and the run stopped with a time step too small.
+EDGE_RAMP = 2e-12
+EYE_MAX_STEP = 5e-12
+EYE_OPTIONS = ".options klu method=trap chgtol=1e-16 trtol=20"
+
 # Bias branches as the bias block sources them. The loop solve holds the first four.
 BIAS_BRANCHES = ("tia", "pa1", "pa2", "ofs", "se", "so", "de", "do")
 LOOP_BRANCHES = BIAS_BRANCHES[:4]
@@ -41,7 +51,7 @@ DAC_CODE = 64
 DAC_HALF_CURRENT = 64 * 2.5e-6
 
 # Starting values and start method, written before each run
-START_FILE = "afe_start.sp"
+START_FILE = "afe_start_values.sp"
 
 
 def pa2_parameters():
@@ -54,16 +64,37 @@ def pa2_parameters():
     raise bench.BenchError("no xpa2 in circuits/subreceiver.sp")
 
 
-# HBT current-source tails of the front end: (device, collector node, emitter node).
-# The output tails' collectors are the post-amplifier's ports, which carry the
-# top-level names.
-PA_OUTPUTS = {"xpa1": ("p1p", "p1n"), "xpa2": ("smp", "smn")}
-TAILS = [("xtia.xqt2", "xtia.fb", "xtia.et2"), ("xtia.xqt4", "xtia.rfb", "xtia.et4")] + [
-    (f"{pa}.{tail}", collector, f"{pa}.{emitter}")
-    for pa, (outp, outn) in PA_OUTPUTS.items()
-    for tail, collector, emitter in (
-        ("xqt1", f"{pa}.e1", "et1"), ("xqt2", f"{pa}.e2", "et2"), ("xqt5", outp, "et5"), ("xqt6", outn, "et6"))
-]
+# Tails and sinks: every npn13G2 whose base is its cell's bias line, except
+# the mirror's own reference, which every cell names xqref
+BIAS_LINE = "bl"
+REFERENCE = "xqref"
+
+
+def tail_devices(cells, top):
+    """Every HBT tail and sink below the top instances: (device path, collector net, emitter net)."""
+    found = []
+
+    def walk(cell, path, nets):
+        for inst in cells[cell].instances:
+            nodes = [nets.get(node, "0" if node in ("0", "gnd!") else f"{path}{node}") for node in inst.nodes]
+            if inst.cell in cells:
+                walk(inst.cell, f"{path}{inst.name}.", dict(zip(cells[inst.cell].ports, nodes)))
+            elif inst.cell == "npn13g2" and inst.nodes[1] == BIAS_LINE and inst.name != REFERENCE:
+                found.append((f"{path}{inst.name}", nodes[0], nodes[2]))
+
+    for inst in top:
+        if inst.cell in cells:
+            walk(inst.cell, f"{inst.name}.", dict(zip(cells[inst.cell].ports, inst.nodes)))
+    return found
+
+
+def smallest(values):
+    """Name and value of the smallest entry of a {name: value} mapping."""
+    if not values:
+        raise MeasurementError("nothing to compare")
+    name = min(values, key=values.get)
+    return name, values[name]
+
 
 # Supply probes of the front-end blocks
 BLOCKS = ["tia", "pa1", "pa2", "ofs", "smp"]
@@ -120,8 +151,9 @@ def front_end_lines(header, netlist, vcc, vdd, photocurrent, clock, load=True):
     lines += [
         "",
         "* samplers and their threshold DACs, wired as in the sub-receiver",
-        "xse smp smn ckp ckn dep den evp evn vcc_smp 0 b_se sampler",
-        "xso smp smn ckn ckp dop don odp odn vcc_smp 0 b_so bl_odd sampler_ms",
+        "* The TIA inverts, so the samplers take PA2's outputs swapped.",
+        "xse smn smp ckp ckn dep den evp evn vcc_smp 0 b_se sampler",
+        "xso smn smp ckn ckp dop don odp odn vcc_smp 0 b_so bl_odd sampler_ms",
         f"xdace {' '.join(f'ce{bit}' for bit in range(7))} dep den vcc_smp vdd 0 b_de threshold_dac",
         f"xdaco {' '.join(f'co{bit}' for bit in range(7))} dop don vcc_smp vdd 0 b_do threshold_dac",
         "",
@@ -226,32 +258,33 @@ def start_values(header, netlist, folder, deck, vcc, vdd, temperature):
     return values
 
 
-def write_start(header, netlist, folder, deck, vcc, vdd, temperature):
+def write_start(header, netlist, folder, deck, vcc, vdd, temperature, klu=False):
     """Write the starting values and the start method of a written deck; return the devices started off.
 
     The HBTs start off, and gmin stepping is allowed, by the lane's rule for
-    the corner temperature.
+    the corner temperature. A deck solved with KLU gets no nodeset on a net
+    that only resistor ends reach, because KLU can't hold one there.
     """
     values = start_values(header, netlist, folder, deck, vcc, vdd, temperature)
 
     # List the deck's HBTs and pick those started off
-    text = "\n".join(Path(path).read_text() for path in (netlist, INPUT_NETWORK))
-    cells = operating.read_subckts(text)
+    cells = deck_cells(netlist)
     top = operating.read_top_instances((folder / deck).read_text())
     holds, control, off, stepping = operating.start_lines(cells, top, values, vcc, vdd, temperature)
+    unheld = set(operating.resistor_end_nets(cells, top)) if klu else set()
 
     # Write the nodesets, the latch holds and the method
     lines = [f"* starting values and start method at {temperature:g} C, written by benches/frontend.py"]
-    lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(values.items())]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(values.items()) if node not in unheld]
     (folder / START_FILE).write_text("\n".join(lines + holds + control) + "\n")
     print(f"frontend: {len(off)} of {len(operating.npn_instances(cells, top))} HBTs started off, "
           f"{'gmin stepping allowed' if stepping else 'plain iteration only'}", file=sys.stderr)
     return off
 
 
-def run_started(header, netlist, folder, deck, vcc, vdd, temperature):
+def run_started(header, netlist, folder, deck, vcc, vdd, temperature, klu=False):
     """Start a written deck as the lane starts its own, then run it; return the log."""
-    write_start(header, netlist, folder, deck, vcc, vdd, temperature)
+    write_start(header, netlist, folder, deck, vcc, vdd, temperature, klu)
     return operating.run_started(folder, deck)
 
 
@@ -284,18 +317,38 @@ def echo(name, expression):
     return ["unlet tmp_value", f"let tmp_value = {expression}", f"echo @@ {name} $&tmp_value"]
 
 
+SAMPLERS = {"even": "xse", "odd": "xso"}
+
+
+def deck_cells(netlist):
+    """The subcircuits a front-end deck can instantiate."""
+    return operating.read_subckts("\n".join(Path(path).read_text() for path in (netlist, INPUT_NETWORK)))
+
+
+def sampler_inputs(top):
+    """Each sampler's input pins (inp, inn) as the deck wires them."""
+    instances = {inst.name: inst for inst in top}
+    missing = [name for name in SAMPLERS.values() if name not in instances]
+    if missing:
+        raise MeasurementError(f"no sampler {', '.join(missing)} in the deck")
+    return {side: tuple(instances[name].nodes[:2]) for side, name in SAMPLERS.items()}
+
+
 def run_op(header, netlist, folder, vcc, vdd, temperature):
     photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e}"]
     lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, static_clock(vcc))
+    top = operating.read_top_instances("\n".join(lines))
+    tails = tail_devices(deck_cells(netlist), top)
+    inputs = sampler_inputs(top)
     control = ["op"]
 
-    # Tails, block currents and sampler inputs
-    for device, collector, emitter in TAILS:
+    # Tails and sinks, block currents and sampler inputs
+    for device, collector, emitter in tails:
         control += echo(f"vce.{device}", f"v({collector})-v({emitter})")
     for block in BLOCKS:
         control += echo(f"current.{block}", f"i(vprobe_{block})")
-    control += echo("sampler.even", "v(smp)-v(smn)")
-    control += echo("sampler.odd", "v(smp)-v(smn)")
+    for side, (inp, inn) in inputs.items():
+        control += echo(f"sampler.{side}", f"v({inp})-v({inn})")
 
     # Nodes for the log
     nodes = ["in", "tout", "tref", "corr", "p1p", "p1n", "smp", "smn", "xtia.fb", "xtia.vb", "xtia.cas",
@@ -306,29 +359,29 @@ def run_op(header, netlist, folder, vcc, vdd, temperature):
     devices = ["xtia.xq1", "xtia.xqc", "xtia.xq2", "xtia.xq3", "xpa1.xq1", "xpa1.xq2", "xpa1.xq3", "xpa1.xq4",
                "xpa2.xq1", "xpa2.xq2", "xpa2.xq3", "xpa2.xq4", "xpa2.xq5", "xpa2.xq6"]
     for device in devices:
-        path = ".".join(device.split(".")[::1])
-        control += echo(f"ic.{device}", f"@q.{path}.qnpn13g2[ic]")
+        control += echo(f"ic.{device}", f"@q.{device}.qnpn13g2[ic]")
     control += echo("corr_current", "@n.xofs.xm5.nsg13_hv_pmos[ids]")
 
-    deck = write_deck(folder, "afe_op.sp", "front-end operating point", lines, control)
-    print(f"frontend op: running {folder / deck}", file=sys.stderr)
+    deck = write_deck(folder, "afe_op.sp", "front-end operating point", lines, control + ["rusage time", "quit"])
+    print(f"frontend op: running {folder / deck}, {len(tails)} tails and sinks", file=sys.stderr)
     values = tagged_values(run_started(header, netlist, folder, deck, vcc, vdd, temperature))
 
-    tail_names = [f"vce.{device}" for device, _, _ in TAILS]
-    vce = require(values, tail_names)
-    residual = require(values, ["sampler.even", "sampler.odd"])
+    vce = dict(zip([device for device, _, _ in tails], require(values, [f"vce.{device}" for device, _, _ in tails])))
+    residual = dict(zip(inputs, require(values, [f"sampler.{side}" for side in inputs])))
     currents = require(values, [f"current.{block}" for block in BLOCKS])
 
     with open(folder / "afe_op_devices.log", "w") as log:
         for key in sorted(values):
             log.write(f"{key}\t{values[key]:.6g}\n")
 
-    index = int(np.argmin(vce))
-    print(f"frontend op: smallest tail VCE at {tail_names[index]}", file=sys.stderr)
+    device, least = smallest(vce)
+    print(f"frontend op: smallest tail VCE {least:.4f} V at {device}", file=sys.stderr)
+    for side, (inp, inn) in inputs.items():
+        print(f"frontend op: {side} sampler input v({inp}) - v({inn}) = {residual[side] * 1e3:.3f} mV", file=sys.stderr)
     for block, current in zip(BLOCKS, currents):
         print(f"frontend op: {block} draws {current * 1e3:.3f} mA", file=sys.stderr)
-    print(f"tail_vce_min_v = {min(vce):.4f}")
-    print(f"residual_mv = {max(abs(r) for r in residual) * 1e3:.3f}")
+    print(f"tail_vce_min_v = {least:.4f}")
+    print(f"residual_mv = {max(abs(value) for value in residual.values()) * 1e3:.3f}")
 
 
 def noise_shares(log, total):
@@ -368,6 +421,7 @@ def run_noise(header, netlist, folder, vcc, vdd, temperature):
         "setplot noise2",
         *echo("onoise_rms", "onoise_total"),
         "print all",
+        "quit",
     ]
     deck = write_deck(folder, "afe_noise.sp", "front-end noise", lines, control)
     print(f"frontend noise: running {folder / deck}", file=sys.stderr)
@@ -390,28 +444,46 @@ def run_noise(header, netlist, folder, vcc, vdd, temperature):
     print(f"band_ghz = {high / 1e9:g}")
 
 
+def photocurrent_lines(folder, bits, t_start):
+    """Write the eye's photocurrent and return the deck lines that drive the sub-diode with it.
+
+    The PWL gives each edge two corners and an RC of the sub-diode's transit
+    time shapes it, as in the lane, so an edge adds two breakpoints.
+    """
+    i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB, SUBDIODES)
+    times, currents = corner_pwl(bits, UI, i_one, i_zero, t_start, EDGE_RAMP)
+    points = [f"+ {t:.6e} {i * 1e6:.5f}" for t, i in zip(times, currents)]
+    (folder / "photocurrent.sp").write_text("\n".join(["* photocurrent in uA", "vph phv 0 pwl(", *points, "+ )", ""]))
+    return [
+        ".include photocurrent.sp",
+        "rph phv phf 1k",
+        f"cph phf 0 {SUBDIODE_TAU / 1e3:.6e}",
+        "gph vcc anode phf 0 1u",
+    ]
+
+
 def run_eye(header, netlist, folder, vcc, vdd, temperature, settle_bits=32, periods=2):
     bits = prbs7(settle_bits + periods * 127 + 2, 0x7F)
     t_start = 0.5e-9
-    i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB, SUBDIODES)
-    times, currents = photocurrent_pwl(bits, UI, i_one, i_zero, t_start)
-    write_pwl(folder / "photocurrent.sp", times, currents)
-
     t_stop = t_start + len(bits) * UI
-    photocurrent = [".include photocurrent.sp", "xphoto vcc anode photocurrent"]
+    photocurrent = photocurrent_lines(folder, bits, t_start)
+
     # Put the samplers' rising clock edges near mid-bit after the front-end delay
     first_edge = t_start + 0.1e-9
     lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, running_clock(vcc, first_edge))
+    lines += ["", "* integration", EYE_OPTIONS]
     control = [
-        f"tran 0.5p {t_stop:.6e} 0 0.5p",
+        f"tran 1p {t_stop:.6e} 0 {EYE_MAX_STEP:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "let vdiff = v(smp)-v(smn)",
         "wrdata afe_eye.txt vdiff",
+        "rusage time traniter tranpoints rejected",
+        "quit",
     ]
     deck = write_deck(folder, "afe_eye.sp", "front-end eye", lines, control)
     print(f"frontend eye: running {len(bits)} bits in {folder / deck}", file=sys.stderr)
-    run_started(header, netlist, folder, deck, vcc, vdd, temperature)
+    run_started(header, netlist, folder, deck, vcc, vdd, temperature, klu=True)
 
     data = read_wrdata(folder / "afe_eye.txt", ["vdiff"])
     t = data["time"]
@@ -419,7 +491,7 @@ def run_eye(header, netlist, folder, vcc, vdd, temperature, settle_bits=32, peri
     eye_start = t_start + settle_bits * UI
     height, width = eye_opening(t, v, UI, eye_start)
     span = v[t >= eye_start]
-    print(f"frontend eye: {periods * 127} bits after {settle_bits} settling bits, "
+    print(f"frontend eye: {periods * 127} bits after {settle_bits} settling bits, {len(t)} time points, "
           f"swing {np.ptp(span) * 1e3:.1f} mVppd", file=sys.stderr)
     print(f"height_mvppd = {height * 1e3:.2f}")
     print(f"width_ui = {width:.4f}")
@@ -446,7 +518,7 @@ def run_ac(header, netlist, folder, vcc, vdd, temperature):
     ]
     for name in ("ztia_mid", "zpa1_mid", "zall_mid", "bw_tia", "bw_all", "peak_all", "highpass"):
         control += echo(name, name)
-    deck = write_deck(folder, "afe_ac.sp", "front-end transimpedance", lines, control)
+    deck = write_deck(folder, "afe_ac.sp", "front-end transimpedance", lines, control + ["quit"])
     print(f"frontend ac: running {folder / deck}", file=sys.stderr)
     values = tagged_values(run_started(header, netlist, folder, deck, vcc, vdd, temperature))
     ztia, zpa1, zall, bw_tia, bw_all, peak, highpass = require(
@@ -480,6 +552,7 @@ def main(argv=None):
     except (bench.BenchError, MeasurementError, OSError) as error:
         print(f"frontend {args.mode}: {error}", file=sys.stderr)
         return 1
+    bench.report_cpu()
     return 0
 
 

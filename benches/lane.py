@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mazlib import MeasurementError, bench, bits, energy, operating, prbs, strike, waves  # noqa: E402
+from mazlib import MeasurementError, bench, bits, energy, hbt, operating, prbs, strike, waves  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
 from mazlib.photocurrent import corner_pwl, levels  # noqa: E402
 
@@ -53,8 +54,12 @@ RETRY_STEP = 2e-12
 # Settledness before the first compared bit
 BIAS_TOLERANCE = 0.02
 RESIDUAL_LIMIT = 10e-3
-REFERENCE_LIMIT = 5e-3
+INTEGRATOR_LIMIT = 5e-3
 CHECK_WINDOW = 1e-9
+
+# Corners of the energy row; only there does the lane book the
+# deserialisers' energy from their own run and print energy figures
+ENERGY_CORNERS = ("typical",)
 
 # Demultiplexer sampling margins: at least a fifth of the bit on either side
 MARGIN_SHARE = 0.2
@@ -248,13 +253,13 @@ def saved_vectors(references, strikes, extra_nodes):
     """Vectors the run writes, by their ngspice names."""
     nodes = [f"lane{k}" for k in range(8)] + ["clk2", "cvcc", "cvdd", "cgnd"]
     for sub in SUBRECEIVERS:
-        nodes += [f"xlane.xsr{sub}.smp", f"xlane.xsr{sub}.smn", f"xlane.xsr{sub}.tref",
+        nodes += [f"xlane.xsr{sub}.smp", f"xlane.xsr{sub}.smn", f"xlane.xsr{sub}.xofs.x", f"vcc_afe_{sub}",
                   f"xlane.e{sub}_p", f"xlane.e{sub}_n", f"xlane.o{sub}_p", f"xlane.o{sub}_n"]
     nodes += ["xlane.xsra.ckp", "xlane.xsra.ckn", "xlane.xsrb.ckp", "xlane.xsrb.ckn"]
     nodes += ["xlane.ve_p", "xlane.ve_n", "xlane.vo_p", "xlane.vo_n",
               "xlane.k4p", "xlane.k4n", "xlane.k2p", "xlane.k2n"]
     nodes += [f"xlane.{s}{k}{p}" for s in "eo" for k in "01" for p in "pn"]
-    nodes += [node for node, _, _ in strikes] + list(extra_nodes)
+    nodes += [source[0] for source in strikes] + list(extra_nodes)
     currents = ["vboard_vcc", "vboard_vdd"] + [f"vprobe_{group}" for group in PROBES]
     return ([f"v({node})" for node in dict.fromkeys(nodes)] + [f"i({source})" for source in currents]
             + sorted(references))
@@ -274,11 +279,73 @@ def write_stimulus(folder, sent, times, code, strikes, vectors, max_step, vcc, v
         lines.append(f"vph_{sub} phv_{sub} 0 pwl({points})")
 
     lines += code_lines(code)
-    for index, (node, times_s, values_s) in enumerate(strikes):
-        lines.append(f"istrike{index} {node} cgnd pwl({pwl_text(times_s, values_s)})")
+    for index, (node, times_s, values_s, injected) in enumerate(strikes):
+        ends = f"cgnd {node}" if injected else f"{node} cgnd"
+        lines.append(f"istrike{index} {ends} pwl({pwl_text(times_s, values_s)})")
     lines.append(f".tran 1p {times['t_stop']:.6e} 0 {max_step:.3e}")
     lines.append(".save " + " ".join(vectors))
     (folder / "lane_stimulus.sp").write_text("\n".join(lines) + "\n")
+
+
+def lane_hbts(netlist):
+    """Every npn13G2 of the lane deck, with its nets as the flattened deck names them."""
+    text = "\n".join(Path(path).read_text() for path in (
+        netlist, bench.ROOT / "circuits" / "subreceiver.sp", bench.ROOT / "circuits" / "lane.sp"))
+    cells = operating.read_subckts(text)
+    return hbt.npn_devices(cells, operating.read_top_instances(DECK.read_text()))
+
+
+def terminal_nets(devices):
+    """Collector and emitter nets of the devices, ground left out."""
+    return sorted({net for device in devices for net in (device.nets[0], device.nets[2]) if net != "0"})
+
+
+def write_readout(folder, vectors, nets, per_line=8):
+    """Write lane_readout.sp: the HBT nets saved, printed at the operating point, and the run's file.
+
+    The HBT nets are saved for the whole run but printed only at index 0,
+    the transient's first point, so lane.dat keeps the run's own vectors.
+    """
+    lines = ["* HBT nets at the operating point, the run's vectors and its cost, written by benches/lane.py"]
+    for start in range(0, len(nets), per_line):
+        lines.append(".save " + " ".join(f"v({net})" for net in nets[start:start + per_line]))
+    lines += [".control"]
+    for start in range(0, len(nets), per_line):
+        lines.append("print " + " ".join(f"v({net})[0]" for net in nets[start:start + per_line]))
+    lines += ["wrdata lane.dat " + " ".join(vectors),
+              "rusage time totiter traniter tranpoints accept rejected trantime",
+              "quit", ".endc"]
+    (folder / "lane_readout.sp").write_text("\n".join(lines) + "\n")
+
+
+_OPERATING_LINE = re.compile(r"^v\((\S+)\)\[0\]\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def operating_voltages(log, nets):
+    """Voltages of nets at the run's first point, from the lines the readout printed."""
+    found = {}
+    for name, value in _OPERATING_LINE.findall(log):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"unparsed operating-point value {value!r} of {name}") from None
+    missing = [net for net in nets if net.lower() not in found]
+    if missing:
+        raise MeasurementError(f"the run printed no operating-point voltage for {len(missing)} HBT nets, "
+                               f"{missing[0]} first")
+    return {net: found[net.lower()] for net in nets}
+
+
+def report_vce(devices, voltages, vcc, vdd):
+    """Print the largest VCE of the open-base HBTs and of every HBT; return them."""
+    table = hbt.vce_table(devices, voltages, vcc, vdd)
+    open_path, open_vce = hbt.worst(table, open_base_only=True)
+    any_path, any_vce = hbt.worst(table)
+    print(f"hbt_open_base_vce_max_v = {open_vce:.4f}")
+    print(f"hbt_vce_max_v = {any_vce:.4f}")
+    print(f"HBT VCE at the operating point: open base {open_vce:.3f} V ({open_path}), "
+          f"all {any_vce:.3f} V ({any_path}), {len(table)} devices", file=sys.stderr)
+    return open_vce, any_vce
 
 
 def write_setup(folder, header, netlist):
@@ -297,6 +364,8 @@ def read_run(path):
     """The run's vectors, also under their v() and i() names."""
     data = waves.read_wrdata(path)
     for name in list(data):
+        if name.startswith(("v(", "i(")):
+            continue
         if name.endswith("#branch"):
             data[f"i({name[:-7]})"] = data[name]
         elif name != "time" and not name.startswith("@"):
@@ -315,21 +384,24 @@ def window_mean(t, v, t0, t1):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))
 
 
-def settledness(data, static_window, running_window, solved, steady_window):
+def settledness(data, static_window, running_window, solved, integrator):
     """Figures of the lane's state before the first compared bit.
 
-    Returns (reference_error, branch_error, residual, tref_error). Each
-    block's bias reference current is compared with its block's own solve in
-    static_window, before the clock starts, because a clocked block's
-    reference moves with its switching; every bias branch current with the
-    bias block's own solve in running_window, just before data; the residual
-    at every sampler input in running_window; and every TIA reference in
-    running_window with its mean over steady_window. Currents are relative
-    errors, the rest volts, each the worst of its group.
+    Returns (reference_error, branch_error, residual, integrator_error).
+    Each block's bias reference current is compared with its block's own
+    solve in static_window, before the clock starts, because a clocked
+    block's reference moves with its switching; every bias branch current
+    with the bias block's own solve in running_window, just before data; the
+    residual at every sampler input in running_window; and every offset
+    loop's integrator, taken against its sub-receiver's vcc, with integrator
+    (the same quantity in the closed front-end solve) in running_window.
+    Currents are relative errors, the rest volts, each the worst of its group.
     """
     t = data["time"]
     if not any(".xbias.xbr" in vector for vector in solved) or all(".xbias.xbr" in v for v in solved):
         raise MeasurementError("the block solves lack the bias branches or the block references")
+    if not np.isfinite(integrator):
+        raise MeasurementError(f"the front-end solve's integrator level {integrator} is not finite")
     errors = {"reference": 0.0, "branch": 0.0}
     for vector, expected in solved.items():
         if vector not in data:
@@ -340,14 +412,17 @@ def settledness(data, static_window, running_window, solved, steady_window):
         window = running_window if group == "branch" else static_window
         errors[group] = max(errors[group], abs(window_mean(t, data[vector], *window) / expected - 1.0))
     residual = 0.0
-    reference = 0.0
+    loop = 0.0
     for sub in SUBRECEIVERS:
+        for name in (f"v(xlane.xsr{sub}.smp)", f"v(xlane.xsr{sub}.smn)", f"v(xlane.xsr{sub}.xofs.x)",
+                     f"v(vcc_afe_{sub})"):
+            if name not in data:
+                raise MeasurementError(f"the run did not write {name}")
         p, n = data[f"v(xlane.xsr{sub}.smp)"], data[f"v(xlane.xsr{sub}.smn)"]
         residual = max(residual, abs(window_mean(t, p - n, *running_window)))
-        tref = data[f"v(xlane.xsr{sub}.tref)"]
-        steady = window_mean(t, tref, *steady_window)
-        reference = max(reference, abs(window_mean(t, tref, *running_window) - steady))
-    return errors["reference"], errors["branch"], residual, reference
+        held = data[f"v(xlane.xsr{sub}.xofs.x)"] - data[f"v(vcc_afe_{sub})"]
+        loop = max(loop, abs(window_mean(t, held, *running_window) - integrator))
+    return errors["reference"], errors["branch"], residual, loop
 
 
 def crossings(t, v, level, rising=True):
@@ -463,29 +538,38 @@ def lane_energy(data, vcc, vdd, t0, t1, n_bits):
 
 
 # Strike places in sub-receiver B. Each entry: name, node pair (struck node for
-# a '1' bit first), and the delay from the photocurrent bit centre to the
-# moment the strike must peak at that place. The sampler's outputs are ports
+# a '1' bit first), the delay from the photocurrent bit centre to the moment
+# the strike must peak at that place, and whether the strike injects current
+# into the node rather than drawing it out. The sampler's outputs are ports
 # of the sub-receiver, so they are reached by their lane-level names.
 STRIKE_PLACES = [
-    ("tia_input", ("in_b", None), 0.0),
-    ("pa2_collector", ("xlane.xsrb.xpa2.chn", "xlane.xsrb.xpa2.chp"), 25e-12),
-    ("sampler_output", ("xlane.eb_p", "xlane.eb_n"), None),
+    ("tia_input", ("in_b", None), 0.0, False),
+    ("pa2_collector", ("xlane.xsrb.xpa2.chn", "xlane.xsrb.xpa2.chp"), 25e-12, False),
+    ("sampler_output", ("xlane.eb_p", "xlane.eb_n"), None, False),
+    ("tia_input_injected", ("in_b", None), 0.0, True),
 ]
 STRIKE_PEAK = 9.24e-12  # tau_a*tau_b/(tau_a-tau_b)*ln(tau_a/tau_b)
+
+# Bits a strike run sends: 40 past the last strike's planned bit cover its
+# recovery window, the decisions' latency and the lane compare
+STRIKE_BITS = 232
 
 
 def plan_strikes(sent, t_start, charge=STRIKE_Q):
     """Pick the struck bits and nodes; return (plan, strike sources).
 
-    The TIA input is struck on a '1' bit, drawing current against the
-    photocurrent. The others are struck at the node that is high for that
-    bit, which the run checks afterwards.
+    The TIA input is struck twice: on a '1' bit drawing current against the
+    photocurrent, and on a '0' bit injecting current as holes collected at
+    its p regions do, which drives the input device towards saturation. The
+    others are struck at the node that is high for that bit, which the run
+    checks afterwards. A source is (node, times, values, injected).
     """
     plan, sources = [], []
     bit = 48
-    for name, (node_one, node_zero), delay in STRIKE_PLACES:
-        if name == "tia_input":
-            while sent[bit] != 1:
+    for name, (node_one, node_zero), delay, injected in STRIKE_PLACES:
+        if node_zero is None:
+            wanted = 0 if injected else 1
+            while sent[bit] != wanted:
                 bit += 1
         if name == "sampler_output" and bit % 2:
             bit += 1
@@ -501,9 +585,9 @@ def plan_strikes(sent, t_start, charge=STRIKE_Q):
         else:
             onset = centre + delay - STRIKE_PEAK
         times, values = strike_pwl(charge, onset)
-        sources.append((node, times, values))
+        sources.append((node, times, values, injected))
         plan.append({"place": name, "bit": bit, "value": value, "node": node, "other": other,
-                     "onset": onset})
+                     "injected": injected, "onset": onset})
         bit += STRIKE_SPACING
     return plan, sources
 
@@ -520,11 +604,13 @@ def report_strikes(data, sent, plan, t_start, t_settle, voted_errors, voted_bits
         if high <= low:
             raise bench.BenchError(f"strike at {item['place']} was not drawn from the high node")
 
-    prefix_p = ("xlane.eb_p", "xlane.ob_p")
-    prefix_n = ("xlane.eb_n", "xlane.ob_n")
-    read, serial = decisions(data, prefix_p, prefix_n, "v(xlane.k4p)", "v(xlane.k4n)", t_settle)
+    # Align on sub-receiver A, which no strike reaches, because a struck or
+    # failing B can match the sent bits at a wrong latency
+    clock = ("v(xlane.k4p)", "v(xlane.k4n)")
+    read, unstruck = decisions(data, ("xlane.ea_p", "xlane.oa_p"), ("xlane.ea_n", "xlane.oa_n"), *clock, t_settle)
+    _, serial = decisions(data, ("xlane.eb_p", "xlane.ob_p"), ("xlane.eb_n", "xlane.ob_n"), *clock, t_settle)
     start = int(np.floor((read[0] - t_start) / UI))
-    _, _, latency = bits.compare(sent[start:], serial[:40], 24)
+    _, _, latency = bits.compare(sent[start:], unstruck[:40], 24)
     offset = start - latency          # serial[i] decides sent[i + offset]
     if offset < 0:
         raise bench.BenchError("sub-receiver B's decisions lead the sent bits")
@@ -537,8 +623,9 @@ def report_strikes(data, sent, plan, t_start, t_settle, voted_errors, voted_bits
         upset, recovery = strike.upsets(reference, serial[:len(reference)], index, 14)
         places += upset > 0
         worst = max(worst, recovery)
-        print(f"{item['place']}: bit {item['bit']}, node {item['node']}, upset bits {upset}, "
-              f"recovery {recovery} UI", file=sys.stderr)
+        print(f"{item['place']}: bit {item['bit']} ({item['value']}), node {item['node']}, charge "
+              f"{'injected' if item['injected'] else 'drawn'}, upset bits {upset}, recovery {recovery} UI",
+              file=sys.stderr)
         print(f"upsets_{item['place']} = {upset}")
         print(f"recovery_{item['place']}_ui = {recovery}")
 
@@ -568,7 +655,7 @@ def start_bench(folder, corner, script, name, arguments=()):
 
 def start_deser(folder, corner):
     """Start the one-lane deserialiser run at the same corner, for its energy."""
-    return start_bench(folder, corner, "deser.py", "deser", ("--words", str(DESER_WORDS)))
+    return start_bench(folder, corner, "deser.py", "deser", ("--case", "power_up", "--words", str(DESER_WORDS)))
 
 
 def deser_energy(process):
@@ -580,8 +667,12 @@ def deser_energy(process):
 
 
 def start_model_fit(folder, corner):
-    """Start the sub-receiver model fit at the same corner, for the codes and the model's eye."""
-    return start_bench(folder, corner, "model_fit.py", "model_fit")
+    """Start the sub-receiver model fit at the same corner, for the codes and the model's eye.
+
+    The lane asks only for the parameters and the model's eyes, so the fit
+    runs its transistor eye decks to their operating point alone.
+    """
+    return start_bench(folder, corner, "model_fit.py", "model_fit", ("--for-lane",))
 
 
 def model_eye(fit_output):
@@ -639,7 +730,7 @@ def main():
     print(f"lane bench at {corner}: vcc {vcc} V, vdd {vdd} V, {'strike run' if args.strike else 'PRBS7 run'}",
           file=sys.stderr)
 
-    deser = None if args.strike else start_deser(folder, corner)
+    deser = None if args.strike or corner not in ENERGY_CORNERS else start_deser(folder, corner)
     fit = None if args.strike or args.code is not None else start_model_fit(folder, corner)
     try:
         return run(args, header, netlist, folder, corner, vcc, vdd, deser, fit)
@@ -648,12 +739,11 @@ def main():
             if process is not None and process.poll() is None:
                 process.kill()
                 process.communicate()
+        bench.report_cpu()
 
 
 def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
-    n_bits = args.bits or (192 if args.strike else 336)
-    if n_bits < 64:
-        raise bench.BenchError(f"{n_bits} bits are too few for the start check's steady window, send 64 or more")
+    n_bits = args.bits or (STRIKE_BITS if args.strike else 336)
     sent = prbs.prbs7(n_bits, seed=0x7F)
     times = timing(n_bits)
     i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB)
@@ -678,6 +768,7 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
         del solved[vector]
     print("solving the front end with its loop closed", file=sys.stderr)
     front_end = start_solve(folder, vcc, iph_average)
+    integrator = front_end["xofs.x"] - front_end["vcc"]
     off, stepping = write_start(folder, netlist, known, front_end, vcc, vdd, iph_average, temperature)
     print(f"starting values written, {len(off)} HBTs started off, "
           f"{'gmin stepping allowed' if stepping else 'plain iteration only'}", file=sys.stderr)
@@ -687,6 +778,9 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
         plan, strikes = plan_strikes(sent, times["t_data"])
     extra = [item["other"] for item in plan if item["other"]]
     vectors = saved_vectors(solved, strikes, extra)
+    devices = lane_hbts(netlist)
+    nets = terminal_nets(devices)
+    write_readout(folder, vectors, nets)
     (folder / "lane_run.json").write_text(json.dumps({"corner": corner, "times": times, "strikes": plan}, indent=1))
     steps = [args.max_step] + ([RETRY_STEP] if args.max_step > RETRY_STEP else [])
     for step in steps:
@@ -714,17 +808,20 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     t_data = times["t_data"]
     static = (times["t_clock"] - 0.3e-9, times["t_clock"] - 0.05e-9)
     running = (t_data - CHECK_WINDOW, t_data)
-    steady = (t_data + 2e-9, data["time"][-1])
-    reference_error, branch_error, residual, tref_error = settledness(data, static, running, solved, steady)
+    reference_error, branch_error, residual, loop_error = settledness(data, static, running, solved, integrator)
     print(f"start: block references {reference_error * 100:.2f}%, bias branches {branch_error * 100:.2f}%, "
-          f"residual {residual * 1e3:.2f} mV, TIA reference {tref_error * 1e3:.2f} mV", file=sys.stderr)
+          f"residual {residual * 1e3:.2f} mV, offset integrators {loop_error * 1e3:.2f} mV from the "
+          f"front-end solve", file=sys.stderr)
     print(f"start_reference_error_pct = {reference_error * 100:.3f}")
     print(f"start_branch_error_pct = {branch_error * 100:.3f}")
     print(f"start_residual_mv = {residual * 1e3:.3f}")
-    print(f"start_tia_reference_mv = {tref_error * 1e3:.3f}")
+    print(f"start_integrator_mv = {loop_error * 1e3:.3f}")
     if max(reference_error, branch_error) > BIAS_TOLERANCE or residual > RESIDUAL_LIMIT \
-            or tref_error > REFERENCE_LIMIT:
+            or loop_error > INTEGRATOR_LIMIT:
         raise bench.BenchError("the lane was not settled before the first compared bit")
+
+    # HBT collector-emitter voltages at the operating point
+    report_vce(devices, operating_voltages(log, nets), vcc, vdd)
 
     # lanes at the clk2 edges
     t_settle = t_data + 1.5e-9
@@ -785,25 +882,36 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
         except (MeasurementError, bench.BenchError) as error:
             failed.append(f"model agreement: {error}")
 
-    # The lane deck holds only the deserialisers' first stages. Their energy
-    # comes from the one-lane run, whose figure is one deser16 and the word
-    # divider per 2 Gb/s bit: eight deserialisers at 16 Gb/s give the same
-    # figure, with the word divider counted eight times over.
-    try:
-        total, blocks = lane_energy(data, vcc, vdd, t_settle, t_end, int(round((t_end - t_settle) / UI)))
-        loads = blocks.pop("deserialisers_word_divider")
-        blocks["deserialiser_first_stages_in_lane"] = loads
-        blocks["deserialisers_word_divider"] = deser_energy(deser)
-        total += blocks["deserialisers_word_divider"] - loads
-        print(f"energy_pj_per_bit = {total:.3f}")
-        for name, value in blocks.items():
-            print(f"energy_{name}_pj_per_bit = {value:.3f}")
-    except (MeasurementError, bench.BenchError, ValueError) as error:
-        failed.append(f"energy: {error}")
+    if deser is None:
+        print(f"no energy figures at {corner}: the energy row binds at {', '.join(ENERGY_CORNERS)} only",
+              file=sys.stderr)
+    else:
+        try:
+            energy_figures(data, vcc, vdd, t_settle, t_end, deser)
+        except (MeasurementError, bench.BenchError, ValueError) as error:
+            failed.append(f"energy: {error}")
 
     for text in failed:
         print(f"not measured, its row fails: {text}", file=sys.stderr)
     return 0
+
+
+def energy_figures(data, vcc, vdd, t_settle, t_end, deser):
+    """Print the lane's energy a bit, in all and by block.
+
+    The lane deck holds only the deserialisers' first stages. Their energy
+    comes from the one-lane run, whose figure is one deser16 and the word
+    divider per 2 Gb/s bit: eight deserialisers at 16 Gb/s give the same
+    figure, with the word divider counted eight times over.
+    """
+    total, blocks = lane_energy(data, vcc, vdd, t_settle, t_end, int(round((t_end - t_settle) / UI)))
+    loads = blocks.pop("deserialisers_word_divider")
+    blocks["deserialiser_first_stages_in_lane"] = loads
+    blocks["deserialisers_word_divider"] = deser_energy(deser)
+    total += blocks["deserialisers_word_divider"] - loads
+    print(f"energy_pj_per_bit = {total:.3f}")
+    for name, value in blocks.items():
+        print(f"energy_{name}_pj_per_bit = {value:.3f}")
 
 
 if __name__ == "__main__":

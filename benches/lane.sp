@@ -190,8 +190,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata lane.dat allv alli
-rusage time totiter traniter tranpoints accept rejected trantime
-quit
 .endc
+
+* HBT nets at the operating point, the run's vectors and its cost
+.include lane_readout.sp
 .end

@@ -61,6 +61,7 @@ def main():
         print(f"{name} = {bench.parse_measure(fit, name):.3f}")
     for name in BUDGET_FIGURES:
         print(f"{name} = {bench.parse_measure(budget, name):.4g}")
+    bench.report_cpu()
     return 0
 
 

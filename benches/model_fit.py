@@ -61,6 +61,9 @@ CHECK_BITS = 127
 T_DATA = 0.3e-9
 MAX_STEP = 4e-12
 
+# Stop time of an eye deck run for its offset alone: one step past the operating point
+OFFSET_STOP = MAX_STEP
+
 # Operating-point attempts, cheapest first. The plain iteration from the
 # starting values solves typical and most cold-corner decks. At the hot
 # corners VBIC's self-heating returns NaN even from a solved point, because
@@ -561,12 +564,16 @@ def clock_start(peak_time, buffer_delay=10e-12):
     return rise - 72.5e-12 - math.floor((rise - 72.5e-12 - 50e-12) / CLOCK_PERIOD) * CLOCK_PERIOD
 
 
-def run_eye(folder, header, netlist, vcc, vdd, total_uapp, peak_time, known):
-    """Transistor sub-receiver with PRBS7 photocurrent; return its eye height, start offset and CPU seconds."""
+def run_eye(folder, header, netlist, vcc, vdd, total_uapp, peak_time, known, offset_only=False):
+    """Transistor sub-receiver with PRBS7 photocurrent; return its eye height, start offset and CPU seconds.
+
+    With offset_only the run ends one step after its operating point, which
+    gives the offset, and the eye height is None.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     bits, i_one, i_zero = check_stimulus(total_uapp)
     iph_average = 0.5 * (i_one + i_zero)
-    t_stop = T_DATA + len(bits) * UI
+    t_stop = OFFSET_STOP if offset_only else T_DATA + len(bits) * UI
     write_setup(folder, header, netlist)
     write_values(folder, {"vcc_chip": vcc, "vdd_chip": vdd, "iph_average": iph_average,
                           "t_clock": clock_start(peak_time), "t_stop": t_stop, "max_step": MAX_STEP})
@@ -582,8 +589,11 @@ def run_eye(folder, header, netlist, vcc, vdd, total_uapp, peak_time, known):
     fresh(folder / "model_fit_eye.txt")
     text = run_started(folder, "model_fit_eye.sp", "model_fit_eye.log")
     data = read_wrdata(folder / "model_fit_eye.txt", ["sampler_input"])
-    height, width = eye_opening(data["time"], data["sampler_input"], UI, *eye_window())
     offset = float(data["sampler_input"][0])
+    if offset_only:
+        log(f"offset at {total_uapp:g} uApp: {offset * 1e3:.2f} mV, {cost(text):.0f} CPU s")
+        return None, offset, cost(text)
+    height, width = eye_opening(data["time"], data["sampler_input"], UI, *eye_window())
     log(f"eye at {total_uapp:g} uApp: transistor {height * 1e3:.1f} mV, {width:.3f} UI, "
         f"{offset * 1e3:.2f} mV offset at the start, {cost(text):.0f} CPU s")
     return height, offset, cost(text)
@@ -690,7 +700,7 @@ def read_params(path):
 
 # Main
 
-def fit(corner, header, netlist, folder):
+def fit(corner, header, netlist, folder, for_lane=False):
     vcc, vdd = bench.corner_supplies(header)
     log(f"corner {corner}, vcc {vcc} V, vdd {vdd} V, run folder {folder}")
     fresh(folder / "model_params.txt")
@@ -709,7 +719,7 @@ def fit(corner, header, netlist, folder):
     with ThreadPoolExecutor(max_workers=2) as pool:
         dc_job = pool.submit(run_dc, folder / "dc_sweep", header, netlist, vcc, vdd, small)
         eye_jobs = {total: pool.submit(run_eye, folder / f"eye_{total:g}uapp", header, netlist, vcc, vdd, total,
-                                       peak, small["blocks"])
+                                       peak, small["blocks"], for_lane)
                     for total in CHECK_UAPP}
         dac_job = pool.submit(run_dac, folder / "dac", corner, header, netlist)
         timing_job = pool.submit(run_timing, folder / "timing", header, netlist)
@@ -740,6 +750,19 @@ def fit(corner, header, netlist, folder):
     params.update(dac_params)
     write_params(folder / "model_params.txt", params)
     log(f"parameters written to {folder / 'model_params.txt'}")
+
+    # Give the lane its model eyes alone
+    if for_lane:
+        for total in CHECK_UAPP:
+            print(f"eye_model_{total:g}uapp_mv = {model_eye(total, params, params['offset_v']) * 1e3:.2f}")
+        log("no transistor eye check for the lane, which compares its own eyes with the model's")
+        for failure in timing_failures:
+            log(f"not measured, its keys are left out: {failure}")
+        print(f"gain_ohm = {params['gain_ohm']:.1f}")
+        print(f"limit_mv = {params['limit_v'] * 1e3:.2f}")
+        print(f"noise_input_ua_rms = {params['noise_input_a_rms'] * 1e6:.4f}")
+        bench.report_cpu()
+        return None
 
     # Compare the eyes
     lines = ["photocurrent_uapp transistor_eye_v model_eye_v error_pct"]
@@ -776,12 +799,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the sub-receiver's model parameters at one corner")
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--rundir", help="run folder when run outside signoff")
+    parser.add_argument("--for-lane", action="store_true",
+                        help="fit the parameters and print the model's eyes, without the transistor eye check")
     args = parser.parse_args(argv)
     try:
         header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        fit(corner, Path(header).resolve(), Path(netlist).resolve(), folder)
+        fit(corner, Path(header).resolve(), Path(netlist).resolve(), folder, args.for_lane)
     except (bench.BenchError, MeasurementError, OSError, ValueError, RuntimeError) as error:
         log(f"failed: {error}")
         return 1

@@ -22,12 +22,16 @@ rckb vcc ickb 1meg
 * edge: up by pre, back, down by pre, back. Near the threshold the second
 * decision so takes the level after a one, and the fourth after a zero. The
 * steps are small, since a large step leaves its own memory at the input stage.
+* The level sits in its own DC sources, so that a run at another level needs
+* an alter and no reset.
 vcmp cmp 0 {vcc-0.15}
 vcmn cmn 0 {vcc-0.15}
-vip bp cmp pwl(0 {level/2} 20p {level/2} 30p {(level+pre)/2} 90p {(level+pre)/2} 100p {level/2}
-+ 215p {level/2} 225p {(level-pre)/2} 340p {(level-pre)/2} 350p {level/2})
-vin bn cmn pwl(0 {-level/2} 20p {-level/2} 30p {-(level+pre)/2} 90p {-(level+pre)/2} 100p {-level/2}
-+ 215p {-level/2} 225p {-(level-pre)/2} 340p {-(level-pre)/2} 350p {-level/2})
+vlevp levp cmp dc {level/2}
+vlevn levn cmn dc {-level/2}
+vip bp levp pwl(0 0 20p 0 30p {pre/2} 90p {pre/2} 100p 0
++ 215p 0 225p {-pre/2} 340p {-pre/2} 350p 0)
+vin bn levn pwl(0 0 20p 0 30p {-pre/2} 90p {-pre/2} 100p 0
++ 215p 0 225p {pre/2} 340p {pre/2} 350p 0)
 rsp bp bp1 50
 rsn bn bn1 50
 xfp vcc bp1 inp 0 npn13G2 Nx=2 mm_ok=0
@@ -99,12 +103,13 @@ rle le 0 1.5k
 set num_threads=1
 
 * Hold the search state in the const plot, which outlasts each run
-* Each run reads four decisions, 40 ps after each falling clock edge.
+* Each run reads up to four decisions, 40 ps after each falling clock edge.
 setplot const
 let period = 125p
 let first_read = 175p
 let decisions = 4
-let stop = first_read + (decisions - 1) * period + 10p
+let full = first_read + (decisions - 1) * period + 10p
+let short = first_read + period + 10p
 let resolution = 50u
 let trials = 0
 let read = vector(4)
@@ -114,6 +119,8 @@ let best_code = 0
 let untrimmed = 0
 let hysteresis = 0
 let threshold = 0
+let level = 0
+let half = 0
 
 * Search the trim code at zero input, one bit a run from the top
 * The code keeps a bit when a decision at zero is one, so the threshold lies
@@ -121,12 +128,13 @@ let threshold = 0
 * the second case.
 let code_low = 0
 let code_high = 128
-alterparam level = 0
 while code_high - code_low > 1
   let code_now = floor((code_low + code_high) / 2)
   alterparam code = $&code_now
   reset
-  tran 1p $&stop 0 4p
+  alter vlevp dc = 0
+  alter vlevn dc = 0
+  tran 1p $&full 0 4p
 
 * Read the decisions
   let output = v(outp) - v(outn)
@@ -170,6 +178,7 @@ while walking
     let code_now = code_now + step
   end
   alterparam code = $&code_now
+  reset
 
 * Start both edges from the whole span
   let one_low = -span
@@ -182,14 +191,25 @@ while walking
     else
       let level = (zero_low + zero_high) / 2
     end
-    alterparam level = $&level
-    reset
+    let half = level / 2
+    alter vlevp dc = $&half
+    let half = -level / 2
+    alter vlevn dc = $&half
+
+* End the run after the second decision when only the edge after a one
+* holds the level, since the rest of the run decides nothing
+    let stop = full
+    let reading = decisions
+    if (level <= zero_low) or (level >= zero_high)
+      let stop = short
+      let reading = 2
+    end
     tran 1p $&stop 0 4p
 
 * Read the decisions
     let output = v(outp) - v(outn)
     let k = 0
-    while k < decisions
+    while k < reading
       let at = first_read + k * period
       meas tran decision find output at=$&at
       let read[k] = decision gt 0
@@ -197,8 +217,10 @@ while walking
     end
 
 * Fail a run near the edges whose steps did not set the history
-    if (one_high - one_low < 1m) and (zero_high - zero_low < 1m) and ((read[0] = 0) or (read[2] = 1))
-      echo "Error: the steps of pre did not set the decisions at code $&code_now"
+    if (one_high - one_low < 1m) and (zero_high - zero_low < 1m)
+      if (read[0] = 0) or ((reading > 2) and (read[2] = 1))
+        echo "Error: the steps of pre did not set the decisions at code $&code_now"
+      end
     end
 
 * Narrow each edge whose bracket holds the level
@@ -229,8 +251,10 @@ while walking
   let edge_one = (one_low + one_high) / 2
   let edge_zero = (zero_low + zero_high) / 2
   let level = (edge_one + edge_zero) / 2
-  alterparam level = $&level
-  reset
+  let half = level / 2
+  alter vlevp dc = $&half
+  let half = -level / 2
+  alter vlevn dc = $&half
   op
   let threshold = v(inp) - v(inn)
   destroy all
@@ -275,6 +299,10 @@ let trimmed_mv = abs(best) * 1000
 let trim_code = best_code
 let hysteresis_mv = hysteresis * 1000
 print untrimmed_mv trimmed_mv trim_code hysteresis_mv trials
-rusage
+
+* Read this run's CPU seconds from /proc, since rusage reports wall time in
+* this ngspice build
+let cpu_s = `python3 -c "import os; pid = os.getppid(); stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = pid if open('/proc/%d/comm' % pid).read().strip() == 'ngspice' else int(stat(pid)[1]); fields = stat(pid); print((int(fields[11]) + int(fields[12])) / os.sysconf('sc_clk_tck'.upper()))"`
+print cpu_s
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of a lane run: the sampler-input eye, or the strike run's three places."""
+"""Plots of a lane run: the sampler-input eye, or the strike run's places."""
 
 import argparse
 import json
@@ -9,7 +9,6 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np               # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lane import UI, read_run  # noqa: E402
@@ -35,7 +34,8 @@ def eye(data, times, sub, title, out):
 
 def strikes(data, plan, title, out):
     t = data["time"]
-    figure, axes = plt.subplots(3, 1, figsize=(6, 6.5), dpi=100, sharex=False)
+    figure, axes = plt.subplots(len(plan), 1, figsize=(6, 2.2 * len(plan)), dpi=100, sharex=False, squeeze=False)
+    axes = axes[:, 0]
     for axis, item in zip(axes, plan):
         span = (t > item["onset"] - 0.3e-9) & (t < item["onset"] + 1.2e-9)
         struck = data[f"v({item['node']})"]
@@ -46,7 +46,8 @@ def strikes(data, plan, title, out):
         axis.plot((t[span] - item["onset"]) * 1e12, struck[span] * 1e3, label="struck node", linewidth=0.9)
         axis.plot((t[span] - item["onset"]) * 1e12, decision[span] * 1e3, label="B even sampler", linewidth=0.9)
         axis.plot((t[span] - item["onset"]) * 1e12, voted[span] * 1e3, label="even voter", linewidth=0.9)
-        axis.set_title(f"{item['place']}, bit {item['bit']}", fontsize=9)
+        polarity = "injected" if item.get("injected") else "drawn"
+        axis.set_title(f"{item['place']}, bit {item['bit']} ({item['value']}), charge {polarity}", fontsize=9)
         axis.set_ylabel("mV")
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time after strike onset (ps)")

@@ -15,7 +15,7 @@ xrlp vcc colp gnd rppd w=2u l=1.17u  $ 187 ohm, 0.3 V at 1.6 mA
 xrln vcc coln gnd rppd w=2u l=1.17u
 
 * emitter followers
-xq3 vcc colp outp gnd npn13G2 Nx=2   $ 2 emitters for rb, drives six latch clock pairs
+xq3 vcc colp outp gnd npn13G2 Nx=2   $ 2 emitters for rb, drives 2 to 20 latch clock pairs
 xq4 vcc coln outn gnd npn13G2 Nx=2
 
 .ends clock_buffer

@@ -33,9 +33,11 @@ xpdiode pgate pgate vcc vcc sg13_hv_pmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=22u 
 xpsource nref pgate vcc vcc sg13_hv_pmos w=80u l=1u ng=16 as=13.6p ad=13.6p ps=88u pd=88u ; 4x xpdiode, 200 uA reference
 
 * regulate the tail rail
-xqref nref rail eref gnd npn13G2 Nx=1 ; 200 uA, density close to the tails
+xqref cref rail eref gnd npn13G2 Nx=1 ; 200 uA, density close to the tails
 xrref eref gnd gnd rppd w=1u l=1.673u ; 500 ohm, 0.1 V degeneration
-xqhelp vcc nref rail gnd npn13G2 Nx=1 ; beta helper, carries the tail base currents
+xrcref nref cref gnd rppd w=1u l=9.46u ; 2.5 kohm, holds xqref under BVCEO at the cold corners
+xqhelp chelp nref rail gnd npn13G2 Nx=1 ; beta helper, carries the tail base currents
+xrchelp vcc chelp gnd rppd w=0.5u l=12.52u ; 6.5 kohm, holds xqhelp under BVCEO at fast_hot
 xrpull rail gnd gnd rppd w=0.5u l=19.29u ; 10 kohm, keeps xqhelp near 0.1 mA
 xcref nref gnd cap_cmim w=10u l=10u ; 150 fF, dominant pole of the rail loop
 

@@ -46,11 +46,11 @@ xvo oa_p oa_n ob_p ob_n oc_p oc_n sel_odd0 sel_odd1 vo_p vo_n vcc_vote vdd_vote 
 * the other edge, which puts each k4 edge half an 8 Gb/s bit away from the
 * voted data's transitions, and xdiv2 takes k4 so that k2 sits half a
 * 4 Gb/s bit away from the first level's outputs.
-xck8 clk8p clk8n k8p k8n vcc_clk gnd b29 clock_buffer
+xck8 clk8p clk8n k8p k8n vcc_clk gnd b29 clock_buffer    $ 2 clock pairs, xdiv1
 xdiv1 k8n k8p rst d4p d4n vcc_clk vdd_clk gnd b30 divider2
-xck4 d4p d4n k4p k4n vcc_clk gnd b31 clock_buffer
+xck4 d4p d4n k4p k4n vcc_clk gnd b31 clock_buffer    $ 12 clock pairs and 31 fF: xdme, xdmo, xdiv2
 xdiv2 k4p k4n rst d2p d2n vcc_clk vdd_clk gnd b32 divider2
-xck2 d2p d2n k2p k2n vcc_clk gnd b33 clock_buffer
+xck2 d2p d2n k2p k2n vcc_clk gnd b33 clock_buffer    $ 20 clock pairs and 52 fF: xd0 to xd3
 
 * first-level demultiplexers, 8 to 4 Gb/s
 xdme ve_p ve_n k4p k4n e0p e0n e1p e1n vcc_dmx gnd b34 demux2 scale=1

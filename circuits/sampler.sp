@@ -2,10 +2,12 @@
 
 * Mirror ibias onto the tail bias line
 .subckt sampler_bias ibias bl vcc gnd
-xqref ibias bl eref gnd npn13G2 Nx=1 $ 50 uA reference, one emitter sets the tail density
+xqref cref bl eref gnd npn13G2 Nx=1 $ 50 uA reference, one emitter sets the tail density
 xrref eref gnd gnd rppd w=1u l=3.62u $ 1 kohm, 50 mV degeneration
-xqhelp vcc ibias bl gnd npn13G2 Nx=1 $ beta helper, keeps the tails' base current out of ibias
-xrpull bl gnd gnd rhigh w=0.5u l=30u $ about 80 kohm, 10 uA keeps the helper on
+xrcref ibias cref gnd rppd w=0.5u l=15.9u $ 8.2 kohm, holds xqref under BVCEO at the cold corners
+xqhelp chelp ibias bl gnd npn13G2 Nx=1 $ beta helper, keeps the tails' base current out of ibias
+xrchelp vcc chelp gnd rppd w=0.5u l=92.3u $ 47 kohm, holds xqhelp under BVCEO at fast_hot
+xrpull bl gnd gnd rhigh w=0.5u l=30u $ 97 kohm, 8 uA keeps the helper on
 xcbl bl gnd cparasitic c=6f $ bias line, 60 um
 .ends sampler_bias
 

@@ -17,7 +17,7 @@ xpa2 p1p p1n smp smn vcc_afe gnd b_pa2 postamp rload=150 rfeed=600 rtail1=159 rt
 xofs smp smn corr vcc_afe gnd b_ofs offset_loop
 
 * local 8 GHz clock buffer
-xckb ck8p ck8n ckp ckn vcc_ckb gnd b_ck clock_buffer
+xckb ck8p ck8n ckp ckn vcc_ckb gnd b_ck clock_buffer    $ 5 clock pairs and 14 fF: 3 in xse, 2 in xso
 
 * Even sampler (third latch) and odd sampler (clock swapped). The TIA
 * inverts, so the samplers take PA2's outputs swapped, and a sub-diode's

@@ -69,10 +69,12 @@ xmsn outn on c gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u
 .subckt threshold_dac code0 code1 code2 code3 code4 code5 code6 outp outn vcc vdd gnd iref
 
 * Mirror iref into 20 reference units
-xqref iref bl eref gnd npn13G2 Nx=1 m=20 $ 20 units take the 50 uA reference
+xqref cref bl eref gnd npn13G2 Nx=1 m=20 $ 20 units take the 50 uA reference
 xrref eref gnd gnd rppd w=0.5u l=20u m=20 $ same degeneration as the unit
-xqhelp vcc iref bl gnd npn13G2 Nx=1 $ beta helper for 148 unit bases
-xrpull bl gnd gnd rhigh w=0.5u l=30u $ about 80 kohm, 10 uA keeps the helper on
+xrcref iref cref gnd rppd w=0.5u l=14.5u $ 7.5 kohm, holds xqref under BVCEO at the cold corners
+xqhelp chelp iref bl gnd npn13G2 Nx=1 $ beta helper for 148 unit bases
+xrchelp vcc chelp gnd rppd w=0.5u l=167.1u $ 85 kohm, holds xqhelp under BVCEO at fast_hot
+xrpull bl gnd gnd rhigh w=0.5u l=30u $ 97 kohm, 7 uA keeps the helper on
 xcbl bl gnd cparasitic c=10f $ bias line across the array, 100 um
 
 * Buffer the binary bits

@@ -3,10 +3,12 @@
 .subckt tia in out ref corr vcc gnd ibias
 
 * bias reference
-xqref ibias bl eref gnd npn13G2 Nx=1           ; 50 uA at half the tail current density
+xqref cref bl eref gnd npn13G2 Nx=1            ; 50 uA at half the tail current density
 xrref eref gnd gnd rppd w=1u l=7.5u            ; 2 kohm, 100 mV degeneration
-xqhelp vcc ibias bl gnd npn13G2 Nx=2           ; supplies the tail base currents
-xrhelp bl gnd gnd rhigh w=0.5u l=25u           ; 77 kohm, keeps the helper near 10 uA
+xrcref ibias cref gnd rppd w=0.5u l=15.9u      ; 8.2 kohm, holds xqref under BVCEO at the cold corners
+xqhelp chelp ibias bl gnd npn13G2 Nx=2         ; supplies the tail base currents
+xrchelp vcc chelp gnd rppd w=0.5u l=88.3u      ; 45 kohm, holds xqhelp under BVCEO at fast_hot
+xrhelp bl gnd gnd rhigh w=0.5u l=25u           ; 81 kohm, about 11 uA keeps the helper on
 
 * cascode bias
 xrcas vcc vb gnd rppd w=1u l=38.6u             ; 10 kohm, about 70 uA into the stack

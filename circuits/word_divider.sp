@@ -31,6 +31,20 @@ xmr2 qb rstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xout qb q vdd gnd word_divider_inv wn=0.3u wp=0.6u
 .ends word_divider_tspc
 
+.subckt word_divider_majority a b c yb vdd gnd
+* inverted majority, mirror form
+xn1 yb a x1 gnd sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ a and b in series
+xn2 x1 b gnd gnd sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ same
+xn3 yb c x2 gnd sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ c, then a or b
+xn4 x2 a gnd gnd sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ same
+xn5 x2 b gnd gnd sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u    $ same
+xp1 yb a y1 vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u     $ mirror of the pull-down, twice wn
+xp2 y1 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u    $ same
+xp3 yb c y2 vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u     $ same
+xp4 y2 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u    $ same
+xp5 y2 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u    $ same
+.ends word_divider_majority
+
 .subckt word_divider clk rst word_clk load vdd gnd
 * buffer the bit clock, both phases
 xck1 clk ck1 vdd gnd word_divider_inv wn=0.5u wp=1u     $ the only load on clk2
@@ -57,9 +71,17 @@ xj2 q1 ck rstb q2 vdd gnd word_divider_tspc
 xj3 q2 ck rstb q3 vdd gnd word_divider_tspc
 xj4 q3 ck rstb q4 vdd gnd word_divider_tspc
 xj5 q4 ck rstb q5 vdd gnd word_divider_tspc
-xj6 q5 ck rstb q6 vdd gnd word_divider_tspc
+xj6 d6 ck rstb q6 vdd gnd word_divider_tspc
 xj7 q6 ck rstb q7 vdd gnd word_divider_tspc
 xwck ck gnd cparasitic c=4f                                                           $ along eight cells, 40 um
+
+* Correct the ring through stage 6, which takes the majority of q5, q6 and
+* q1 instead of q5. In the sixteen valid states q6 still follows q5, and from
+* any other state the ring is back in the valid cycle within 13 clocks,
+* without rst. During reset every input is low, so d6 clears with the ring.
+xmaj q5 q6 q1 d6b vdd gnd word_divider_majority
+xmajo d6b d6 vdd gnd word_divider_inv wn=0.3u wp=0.6u                                 $ like a cell output
+xwq1 q1 gnd cparasitic c=3f                                                           $ q1 to stage 6, 25 um
 
 * Retime q0 on the falling edge of clk. Each deserialiser samples load on a
 * falling edge too, and the route delay puts the load edge between the two.

@@ -130,7 +130,7 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - L9
      - A linear model cannot match the limiting PA2.
      - high
-     - A limiter fitted from a DC sweep of PA1 and PA2 at each corner, of the form v / (1 + |v / limit|^n)^(1/n), which fits 1.6 to 2.7 times better than a tanh. The linear part is a pole pair with its Q, because the TIA peaks by 1.2 dB.
+     - A limiter fitted from a DC sweep of PA1 and PA2 at each corner, of the form ``v / (1 + |v / limit|^n)^(1/n)``, which fits 1.6 to 2.7 times better than a tanh. The linear part is a pole pair with its Q, because the TIA peaks by 1.2 dB.
      - benches/model_fit.py at every corner checks the model against a transistor sub-receiver at 30 and 100 µApp (worst 16.7%, slow_hot at 30 µApp); the lane bench prints lane.model_error_pct (row model_agreement, 1.31% at typical).
    * - L10
      - A shared bias line would spread the DAC step.
@@ -142,3 +142,48 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - medium
      - Each block is booked with its own supply probe, and the README's energy table comes from the lane run.
      - lane bench, which prints the energy of each block group and the deserialisers' from their run.
+   * - C1
+     - Every beta helper's base sits on a current-fed reference collector, and the helpers ran at 1.63 V (tia, postamp), 1.68 V (sampler) and 1.785 V (threshold_dac) collector to emitter at typical, 2.06 V at fast_hot, with their base currents reversed by avalanche (−3 to −16 nA at typical, down to −221 nA at fast_hot). PA1's and PA2's output tails ran at 1.47 V and 1.42 V with their bases on the helper-driven line (−1959 nA at fast_hot), and the reference devices of every block sat at up to 1.74 V at slow_cold.
+     - high
+     - An rppd resistor in series with the collector of every npn13G2 whose base is fed from a high impedance: the helpers (37 to 85 kΩ from vcc, sized at fast_hot), the current-fed reference devices (2.5 to 8.2 kΩ, sized at the cold corners), the post-amplifiers' output and second-stage tails (750 Ω and 280 Ω), PA1's input pair, whose inn is the TIA reference behind 10 kΩ (650 Ω), and the voter's tails and buffer tail. The voter's helper takes a diode, because a resistor there saturated it when a select pulls tails off. The largest open-base VCE over the block solves is 1.38 V (the converter's level-shift follower at slow_cold), every reversed base current turned positive, and no helper is closer than 0.53 V to saturation (avalanche note).
+     - lane bench at every corner, rows lane_hbt_open_base_vce (at most 1.4 V) and lane_hbt_vce (at most 2.6 V), from the lane's own operating point; benches/hbt_vce.py lists every device from the block solves at a corner; tests/test_hbt.py checks the classification and the figures.
+   * - C2
+     - At 100 µApp the lane's eye at the sampler (about ±132 mV) is wider than the DAC's whole reach (±101 mV) and the lane has no mismatch, so every code decides the same bits, and the lane never shows that a code matters or that the DAC's sign is right through the sub-receiver's swapped sampler inputs.
+     - high
+     - A trim bench on one sub-receiver as the lane wires it (samplers swapped), with a fixed mismatch of the bench's own choosing on six of the even sampler's transistors (emitter areas of 0.75 and 1.25, about 2.5 sigma of the kit's spread, an extreme rather than a likely sample), at 4 µApp a sub-diode, where code 64 loses every one. A binary search on the running transistors, stepping as the calibration logic does, finds the code. At typical the sample's threshold sits 47.2 mV high, code 64 gave 64 errors in 129 bits, the found code 34 gave 0 errors in 129 bits, and a code step moved the threshold the same way as in the model.
+     - trim bench at typical, rows trim_errors_trimmed (0) and trim_errors_untrimmed (at least 1), with trim.sign_agrees printed; tests/test_trim.py.
+   * - C3
+     - The afe_op bench read eight front-end tails and skipped the lowest: the sampler's emitter sinks, its latch tails and the DAC unit sinks.
+     - medium
+     - The bench reads every HBT tail and sink of the front end, both samplers and both DACs (43 devices, taken from each run's own netlist) and each sampler's residual. The least is a DAC unit sink, 0.316 V at slow_cold and 0.518 V at typical.
+     - afe_op bench at every corner, row afe_tail_headroom (at least 0.3 V); tests/test_frontend_bench.py.
+   * - C4
+     - Every strike drew current from the node that was high, so the TIA input was never struck by holes collected at a p region on it (the input device's base, the sub-diode's anode), which inject current and drive the input device towards saturation, the slower recovery.
+     - medium
+     - A fourth strike injects 100 fC into sub-receiver B's TIA input on a zero bit, 40 bits after the others, and the strike run is 232 bits long. The struck sub-receiver's decisions are aligned on sub-receiver A, which no strike reaches, because at slow_hot B's own first decisions could hold a misread bit and the latency search on them then landed wrong.
+     - strike bench at typical, rows strike_voted_errors, strike_upsets, strike_upsets_four (four places) and strike_recovery; at slow_hot and slow_cold the stretch row strike_slow.
+   * - C5
+     - The lane compared each TIA reference with its own later mean, which the offset loop moves by at most about 1 mV before data, so the 5 mV check could not fail, and the power-up of the offset loop was never shown with a real bias.
+     - high
+     - Each offset loop's integrator node, taken against its own sub-receiver's vcc, is compared with the same quantity in the closed front-end solve, within 5 mV (against ground it would read 6 to 11 mV off on a good start, because the lane's current through the package lowers the on-chip vcc). A front-end power-up bench brings one sub-receiver's front end up from zero with the real bias block, clock held and photocurrent at its average, for 21 µs at a 5 ns largest step with chgtol = 1e-16 (a third of the cost of a 1 ns step and within 0.1 ns and 1 µV of it).
+     - lane and strike benches at every corner (start_integrator_mv, the run fails beyond 5 mV); tests/test_lane_start.py starts the lane cold through a planted patch and sees this check fail; afe_start bench at typical and slow_cold, rows afe_start_residual (at most 10 mV) and afe_start_settle (at most 20 µs).
+   * - C6
+     - The word divider's Johnson ring, once outside its sixteen valid states, never returned to them (the bad-ring case gave 54 word_clk edges in 18 word periods and 126 errors in 281 bits), and its TSPC nodes of about 2 fF upset at 1 to 2 fC, so one strike there stopped the word until rst.
+     - high
+     - Stage 6 takes the majority of q5, q6 and q1 in place of q5. In the valid states q6 still follows q5, so the sequence, word_clk, load and the clock load are unchanged, and every one of the 256 states reaches the valid cycle within 13 clocks, less than one word period. A ring started in 10010010 with rst low recovered in one word period at every corner; the plain ring started there never recovered.
+     - deser bench at every corner, case ring_recovery (row deser_ring_recovery, at most 2 word periods), with the power-up and bad-ring cases unchanged (0 errors in 258 or 259 bits at every corner); tests/test_deser_bench.py checks the ring's logic over all 256 states and the recovery measurement.
+   * - C7
+     - clock_buffer.sp sized its followers for six latch clock pairs, but its instances drive 5, 2, 12 with 31 fF, and 20 with 52 fF.
+     - low
+     - Each instance's load is stated where it is placed. On its real cells at slow_hot the four instances' 20–80% edges are 27, 23, 42 and 51 ps; the 2 GHz instance's take 10% of its period and 20% of the 4 Gb/s bit that it clocks, against 22% and 44% at the sub-receiver's buffer, so its followers keep the common size.
+     - benches/unit/clock_load_tb.sp (clocking note); lane bench, rows lane_demux1_margin and lane_demux2_margin at every corner.
+   * - C8
+     - converter_op.py turned self-heating off on its bench drivers without a reason; the sampler's and DAC's pull-up comments gave 80 kΩ and 10 µA; the front-end bench said its samplers were wired as in the sub-receiver but did not swap their inputs; the README's start-check figures came from an older revision.
+     - low
+     - The reason is written (the drivers stand in for the lane's outputs and are not the IP; with self-heating on the figures moved by 0.02 points and 0.1 mV). The pull-ups are 97.5 kΩ by the kit's model (its width offset narrows the 0.5 µm strip to 0.42 µm), 8.4 µA in the sampler and 7.3 µA in the DAC at typical, and the TIA's and PA's are 81 kΩ. The front-end bench's samplers take PA2's outputs swapped. The README gives the start check as built.
+     - tests/test_frontend_bench.py checks the swapped wiring; the README's figures name their run.
+   * - C9
+     - CI of the head before this review took 336 CPU minutes of user time in a clean clone, with 434 unit tests run one after another, so a 2-core machine would need about 170 minutes against the 120-minute limit, before the new benches were added.
+     - high
+     - The unit tests run in parallel (pytest-xdist, the two longest first on separate workers). The lane runs its deserialiser run for the energy only at typical, where the energy row binds, and its model fit stops the transistor eye runs after their operating point. The offset bench changes its input level with an alter in place of reloading the deck and ends a run after the decisions it needs. The cold-start bench runs each block no longer than its slowest reference needs, the bias block at a 50 ps step. The converter's window sweep runs at a 5 ps step, the eye bench with KLU, trap and a 5 ps step. Every bench prints its own CPU seconds (cpu_s). No corner, sample, bit or row was dropped. The deserialiser bench costs more than before, because its new cases and the tighter charge tolerance that its TSPC edges need outweigh what its step saved (deserialiser note). The measured sum is in the README and the CI cost note, and ci_two_cores stays pending with it.
+     - .ci/run prints its CPU time (bash times) at its end; the README gives the sum and the largest single bench run of a clean-clone CI.

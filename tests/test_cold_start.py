@@ -57,7 +57,7 @@ def word_list(text, name):
 
 
 def numbers(text, name):
-    return [float(value.replace("n", "e-9").replace("u", "e-6"))
+    return [float(value.replace("p", "e-12").replace("n", "e-9").replace("u", "e-6"))
             for value in re.search(rf"compose {name} values ([^\n]+)", control(text))[1].split()]
 
 
@@ -85,6 +85,7 @@ def test_device_lists_agree():
     assert sum(counts) == len(devices) == len(powers)
     assert sorted(found) == list(range(1, max(powers) + 1))
     assert len(numbers(text, "stops")) == len(found)
+    assert len(numbers(text, "steps")) == len(found)
     for device, power in zip(devices, powers):
         instance = re.match(r"@[qn]\.(x\w+)\.", device)[1]
         assert any(line.split()[0] == instance for line in found[power]), f"{device} is not in section {power}"
@@ -162,3 +163,4 @@ def test_missing_bias_source_fails(tmp_path, planted):
         assert "Error: a reference current of tia could not be read" in log
     else:
         assert value is not None and value < LIMIT_PCT, log[-3000:]
+        assert 0 < figure(log, "cpu_s") < 600

@@ -133,6 +133,23 @@ def test_settled_lv_stress_is_the_worst_state():
     assert where == "xm"
 
 
+def test_time_mean_weights_each_sample_by_its_step():
+    # Dense samples at 1 V for 1 ns, sparse ones at 0 V for 3 ns
+    t = np.concatenate([np.linspace(0, 1e-9, 101), [1.001e-9, 2.5e-9, 4e-9]])
+    v = np.concatenate([np.ones(101), np.zeros(3)])
+    assert bench.time_mean(t, v, -1e-12) == pytest.approx(0.2501, abs=1e-3)
+    assert bench.time_mean(t, v, 1e-9) == pytest.approx(0.0)
+    assert np.mean(v) > 0.9
+
+
+def test_time_mean_rejects_too_few_samples():
+    t = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(MeasurementError):
+        bench.time_mean(t, np.ones(3), 1.5e-9)
+    with pytest.raises(MeasurementError):
+        bench.time_mean(t, np.ones(2), 0.0)
+
+
 def test_settled_levels_reject_a_window_without_samples():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(bench.MeasurementError):

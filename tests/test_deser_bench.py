@@ -230,3 +230,207 @@ def test_ring_figures_fail_without_a_release():
     data = waves.read_wrdata(CASES / "ring_stuck_garbled.txt")
     with pytest.raises(MeasurementError):
         deser.ring_figures(data, 1.2, 7e-9, 17e-9)
+
+
+def every_state():
+    return [np.array([(x >> (7 - j)) & 1 for j in range(8)], dtype=np.uint8) for x in range(256)]
+
+
+def test_every_ring_state_reaches_the_valid_cycle_within_two_words():
+    clocks = [deser.recovery_clocks(state) for state in every_state()]
+    assert None not in clocks
+    assert max(clocks) == 13 <= 2 * deser.WORD
+    assert clocks.count(0) == 16
+    worst = [state for state, n in zip(every_state(), clocks) if n == 13]
+    assert any(np.array_equal(state, deser.ring_pattern(deser.RECOVERY_RING)) for state in worst)
+
+
+def test_correction_keeps_the_valid_cycle():
+    states = johnson_run(np.zeros(8), 16)
+    for state in states:
+        assert np.array_equal(deser.ring_next(state), deser.johnson_next(state))
+
+    # Off the cycle the majority holds q6 where the plain ring would move it
+    assert np.array_equal(deser.ring_next([1, 0, 1, 0, 0, 1, 0, 0]), [1, 1, 0, 1, 0, 0, 0, 0])
+    assert np.array_equal(deser.johnson_next([1, 0, 1, 0, 0, 1, 0, 0]), [1, 1, 0, 1, 0, 0, 1, 0])
+
+
+def test_plain_johnson_ring_never_returns():
+    assert deser.recovery_clocks(deser.BAD_RING, deser.johnson_next) is None
+    assert deser.recovery_clocks(deser.BAD_RING) == 5
+    assert deser.recovery_clocks("00011111") == 0
+    assert deser.recovery_clocks("00111000") == 6
+
+
+def test_recovery_clocks_rejects_garbled_state():
+    for state in ("1010000", "10a00000", [1, 0, 2, 0, 0, 0, 0, 0]):
+        with pytest.raises(MeasurementError):
+            deser.recovery_clocks(state)
+
+
+def test_held_state_with_rst_low():
+    # 10010010 running: d0 is the inverse of q7, d6 the majority of q5, q6 and q1
+    nodes = deser.held_state("10010010", 0, 1, rst=0)
+    assert nodes["rst"] == 0 and nodes["xdiv.rstb"] == 1 and nodes["dr_1"] == 1
+    assert nodes["xdiv.d0"] == 1 and nodes["xdiv.xj0.n1"] == 0
+    assert nodes["xdiv.d6"] == 0 and nodes["xdiv.d6b"] == 1 and nodes["xdiv.xj6.n1"] == 1
+    assert nodes["xdiv.xmaj.x1"] == 0 and nodes["xdiv.xmaj.y2"] == 1
+    assert nodes["xdiv.xp"] == 1
+
+    # The same ring in reset holds d0 low
+    nodes = deser.held_state("10010010", 0, 1, rst=1)
+    assert nodes["xdiv.d0"] == 0 and nodes["xdiv.rstb"] == 0 and nodes["xdiv.xj0.n1"] == 1
+    with pytest.raises(MeasurementError):
+        deser.held_state("10010010", 0, 1, rst=2)
+
+
+def test_valid_from():
+    clean = johnson_run(np.zeros(8), 20)
+    assert deser.valid_from(clean) == 0
+    late = np.concatenate((johnson_run([1, 0, 1, 0, 0, 0, 0, 0], 3), clean))
+    assert deser.valid_from(late) == 4
+    assert deser.valid_from(johnson_run([1, 0, 1, 0, 0, 0, 0, 0], 20)) is None
+    with pytest.raises(MeasurementError):
+        deser.valid_from(np.zeros((3, 7)))
+
+
+UI = deser.UI
+PERIOD = deser.WORD * UI
+
+
+def valid_edges(phase, t_start, t_stop, lead=deser.LOAD_LEAD):
+    # Edges of the valid sequence with word_clk rising at phase + k*PERIOD
+    k = np.arange(-40, 40)
+    base = phase + k * PERIOD
+    trains = (base, base + PERIOD / 2, base + PERIOD / 2 - lead, base + PERIOD - lead)
+    return [np.sort(e[(e > t_start - PERIOD) & (e < t_stop + PERIOD)]) for e in trains]
+
+
+def with_pulse(edges, rise, width):
+    return np.sort(np.append(edges[0], rise)), np.sort(np.append(edges[1], rise + width))
+
+
+def recovery(trains, t_start=1e-9, t_stop=1e-9 + 5 * PERIOD):
+    return deser.ring_recovery_words((trains[0], trains[1]), (trains[2], trains[3]), t_start, t_stop)
+
+
+def test_ring_recovery_words_of_a_clean_run_is_zero():
+    assert recovery(valid_edges(3.3e-9, 1e-9, 41e-9)) == 0
+
+
+def test_ring_recovery_words_counts_the_word_of_the_last_wrong_edge():
+    edges = valid_edges(3.3e-9, 1e-9, 41e-9)
+
+    # An extra word_clk pulse in the first or the second word
+    early = with_pulse(edges[:2], 1e-9 + 0.3 * PERIOD, 2 * UI)
+    assert recovery([*early, *edges[2:]]) == 1
+    late = with_pulse(edges[:2], 1e-9 + 1.3 * PERIOD, 2 * UI)
+    assert recovery([*late, *edges[2:]]) == 2
+
+    # A missing load rise in the second word
+    rises = edges[2][np.abs(edges[2] - (1e-9 + 1.5 * PERIOD)) > PERIOD / 2]
+    assert rises.size == edges[2].size - 1
+    assert recovery([edges[0], edges[1], rises, edges[3]]) == 2
+
+
+def test_ring_recovery_words_takes_the_later_of_word_clk_and_load():
+    edges = valid_edges(3.3e-9, 1e-9, 41e-9)
+    word_early = with_pulse(edges[:2], 1e-9 + 0.3 * PERIOD, 2 * UI)
+    word_late = with_pulse(edges[:2], 1e-9 + 1.3 * PERIOD, 2 * UI)
+    load_early = with_pulse(edges[2:], 1e-9 + 0.3 * PERIOD, 2 * UI)
+    load_late = with_pulse(edges[2:], 1e-9 + 1.3 * PERIOD, 2 * UI)
+    assert recovery([*word_early, *load_late]) == 2
+    assert recovery([*word_late, *load_early]) == 2
+    assert recovery([*word_early, *load_early]) == 1
+
+
+def test_ring_recovery_words_fails_when_never_valid():
+    edges = valid_edges(3.3e-9, 1e-9, 41e-9)
+
+    # An extra pulse in the fourth word leaves too little clean run
+    stuck = with_pulse(edges[:2], 1e-9 + 3.3 * PERIOD, 2 * UI)
+    with pytest.raises(MeasurementError):
+        recovery([*stuck, *edges[2:]])
+
+    # load a bit clock late against word_clk all along
+    shifted = valid_edges(3.3e-9, 1e-9, 41e-9, lead=deser.LOAD_LEAD - UI)
+    with pytest.raises(MeasurementError):
+        recovery([edges[0], edges[1], shifted[2], shifted[3]])
+
+    # No word_clk at all
+    with pytest.raises(MeasurementError):
+        recovery([np.array([]), np.array([]), edges[2], edges[3]])
+
+
+def test_ring_recovery_words_rejects_garbled_input():
+    edges = valid_edges(3.3e-9, 1e-9, 41e-9)
+    with pytest.raises(MeasurementError):
+        recovery([edges[0][::-1], edges[1], edges[2], edges[3]])
+    with pytest.raises(MeasurementError):
+        recovery([np.append(edges[0], np.nan), edges[1], edges[2], edges[3]])
+    with pytest.raises(MeasurementError):
+        deser.ring_recovery_words((edges[0],), (edges[2], edges[3]), 1e-9, 41e-9)
+    with pytest.raises(MeasurementError):
+        deser.ring_recovery_words((edges[0], edges[1]), (edges[2], edges[3]), 41e-9, 1e-9)
+
+
+def ring_waves(states, t_start, step=2e-12, word_delay=150e-12, load_delay=120e-12, vdd=1.2):
+    # word_clk is the inverse of q4 after each rising clock edge, load is q0 half a clock later
+    t = np.arange(0, t_start + (len(states) - 0.5) * UI, step)
+    index = np.clip(np.floor((t - t_start - UI / 2 - word_delay) / UI).astype(int) + 1, 0, len(states) - 1)
+    word_clk = (1 - states[index, 4]) * vdd
+    index = np.clip(np.floor((t - t_start - UI - load_delay) / UI).astype(int) + 1, 0, len(states) - 1)
+    load = states[index, 0] * vdd
+    return t, word_clk, load
+
+
+def edges_of(t, v):
+    return deser.rising_edges(t, v, 0.6), deser.rising_edges(t, -v, -0.6)
+
+
+def test_ring_recovery_words_of_the_ring_logic():
+    # The corrected ring from its worst start, then a plain ring stuck off the cycle
+    states = [deser.ring_pattern(deser.RECOVERY_RING)]
+    for _ in range(80):
+        states.append(deser.ring_next(states[-1]))
+    t, word_clk, load = ring_waves(np.array(states), 1e-9)
+    words = deser.ring_recovery_words(edges_of(t, word_clk), edges_of(t, load), 1e-9, t[-1])
+    assert words == 1
+
+    stuck = johnson_run(deser.ring_pattern(deser.BAD_RING), 80)
+    t, word_clk, load = ring_waves(stuck, 1e-9)
+    with pytest.raises(MeasurementError):
+        deser.ring_recovery_words(edges_of(t, word_clk), edges_of(t, load), 1e-9, t[-1])
+
+
+def test_ring_recovery_words_accepts_load_falling_a_clock_late():
+    # load high for nine bit clocks, as at the slow corners
+    edges = valid_edges(3.3e-9, 1e-9, 41e-9)
+    late = edges[3] + UI
+    assert recovery([edges[0], edges[1], edges[2], late]) == 0
+
+    # The same in the second word only is a wrong edge there
+    mixed = np.where(np.abs(edges[3] - (1e-9 + 1.5 * PERIOD)) < PERIOD / 2, edges[3] + UI, edges[3])
+    assert recovery([edges[0], edges[1], edges[2], mixed]) == 2
+
+    # Two clocks late is not a valid ring
+    with pytest.raises(MeasurementError):
+        recovery([edges[0], edges[1], edges[2], edges[3] + 2 * UI])
+
+
+def test_recovery_figures_of_a_transistor_run():
+    # Corrected ring at typical, started in 10010010 with rst low and the clock from 1 ns
+    data = waves.read_wrdata(CASES / "ring_recovery.txt")
+    words, states = deser.recovery_figures(data, 1.2, 1e-9, data["time"][-1])
+    assert words == 1
+    assert "".join(str(b) for b in states[0]) == deser.RECOVERY_RING
+    assert deser.valid_from(states) == 13
+
+    # Cut after two and a half words, the run has not shown two clean words
+    with pytest.raises(MeasurementError):
+        deser.recovery_figures(data, 1.2, 1e-9, 1e-9 + 2.5 * PERIOD)
+
+
+def test_recovery_figures_fail_on_a_garbled_file():
+    with pytest.raises(MeasurementError):
+        deser.recovery_figures(waves.read_wrdata(CASES / "ring_recovery_garbled.txt"), 1.2, 1e-9, 41e-9)

@@ -135,16 +135,120 @@ def test_loop_solve_deck_has_no_load_and_no_unloaded_branch():
     assert f".include {frontend.START_FILE}" not in lines
 
 
-def test_tail_nodes_exist_in_the_front_end():
-    cells = operating.read_subckts(cells_text())
-    top = {inst.name: inst for inst in operating.read_top_instances("\n".join(deck_lines()))}
-    for device, collector, emitter in frontend.TAILS:
-        instance, name = device.split(".")
-        subckt = cells[top[instance].cell]
-        nets = dict(zip(subckt.ports, top[instance].nodes))
-        inner = next(inst for inst in subckt.instances if inst.name == name)
-        expected = [nets.get(node, f"{instance}.{node}") for node in (inner.nodes[0], inner.nodes[2])]
-        assert [collector, emitter] == expected, device
+def test_samplers_take_pa2_swapped_as_in_the_subreceiver():
+    subreceiver = operating.read_subckts((bench.ROOT / "circuits" / "subreceiver.sp").read_text())["subreceiver"]
+    reference = {inst.name: inst for inst in subreceiver.instances}
+    deck = {inst.name: inst for inst in operating.read_top_instances("\n".join(deck_lines()))}
+    for name in ("xse", "xso"):
+        assert deck[name].nodes[:2] == reference[name].nodes[:2] == ["smn", "smp"], name
+        assert deck[name].nodes[2:6] == reference[name].nodes[2:6], name
+    assert frontend.sampler_inputs(list(deck.values())) == {"even": ("smn", "smp"), "odd": ("smn", "smp")}
+    print("deck lines: both samplers take smn, smp")
+
+
+def test_sampler_inputs_without_a_sampler_fails():
+    top = [inst for inst in operating.read_top_instances("\n".join(deck_lines())) if inst.name != "xso"]
+    with pytest.raises(MeasurementError, match="xso"):
+        frontend.sampler_inputs(top)
+
+
+# Tails and sinks
+
+def deck_tails():
+    top = operating.read_top_instances("\n".join(deck_lines()))
+    return frontend.tail_devices(operating.read_subckts(cells_text()), top)
+
+
+def test_every_tail_and_sink_is_read():
+    names = [device for device, _, _ in deck_tails()]
+    expected = ["xtia.xqt2", "xtia.xqt4"]
+    expected += [f"{pa}.{tail}" for pa in ("xpa1", "xpa2") for tail in ("xqt1", "xqt2", "xqt5", "xqt6")]
+    expected += ["xse.xms.xfront.xqsp", "xse.xms.xfront.xqsn", "xse.xms.xfront.xmaster.xqtail",
+                 "xse.xms.xslave.xqtail", "xse.xretime.xqtail",
+                 "xso.xfront.xqsp", "xso.xfront.xqsn", "xso.xfront.xmaster.xqtail", "xso.xslave.xqtail"]
+    segments = [f"xc{bit}" for bit in range(4)] + [f"xs{unit}" for unit in range(1, 8)] + ["xcfix"]
+    expected += [f"{dac}.{segment}.xqsink" for dac in ("xdace", "xdaco") for segment in segments]
+    assert sorted(names) == sorted(expected)
+    assert not [name for name in names if name.endswith((".xqref", ".xqhelp"))]
+    print(f"tails: {len(names)} tails and sinks read")
+
+
+def test_tail_nets_follow_ports_and_inner_nodes():
+    tails = {device: (collector, emitter) for device, collector, emitter in deck_tails()}
+    assert tails["xtia.xqt2"] == ("xtia.fb", "xtia.et2")
+    assert tails["xse.xms.xfront.xqsp"] == ("dep", "xse.xms.xfront.esp")
+    assert tails["xso.xfront.xqsn"] == ("don", "xso.xfront.esn")
+    assert tails["xdaco.xcfix.xqsink"] == ("xdaco.xcfix.c", "xdaco.xcfix.e")
+
+
+def test_smallest_picks_the_least_in_either_order():
+    assert frontend.smallest({"a": 0.52, "b": 0.31, "c": 0.61}) == ("b", 0.31)
+    assert frontend.smallest({"c": 0.61, "b": 0.31, "a": 0.52}) == ("b", 0.31)
+    assert frontend.smallest({"a": 0.31, "b": 0.52}) == ("a", 0.31)
+    with pytest.raises(MeasurementError):
+        frontend.smallest({})
+
+
+def op_log(tails, vce, residual):
+    lines = [f"@@ vce.{device} {vce.get(device, 0.6)}" for device, _, _ in tails]
+    lines += [f"@@ current.{block} -0.001" for block in frontend.BLOCKS]
+    lines += [f"@@ sampler.{side} {residual}" for side in frontend.SAMPLERS]
+    return "\n".join(lines) + "\n"
+
+
+def run_op_with(tmp_path, monkeypatch, capsys, vce, residual=-0.0009, drop=None):
+    (tmp_path / "cells.spice").write_text(cells_text())
+    tails = deck_tails()
+    log = op_log(tails, vce, residual)
+    if drop:
+        log = "\n".join(line for line in log.splitlines() if drop not in line)
+    monkeypatch.setattr(frontend, "run_started", lambda *args, **kwargs: log)
+    frontend.run_op("header.spice", tmp_path / "cells.spice", tmp_path, 2.5, 1.2, 27)
+    return capsys.readouterr()
+
+
+def test_op_prints_the_least_vce_and_its_device(tmp_path, monkeypatch, capsys):
+    out = run_op_with(tmp_path, monkeypatch, capsys, {"xdace.xs3.xqsink": 0.318, "xse.xms.xfront.xqsn": 0.41})
+    assert "tail_vce_min_v = 0.3180" in out.out
+    assert "xdace.xs3.xqsink" in out.err
+    assert "residual_mv = 0.900" in out.out
+    out = run_op_with(tmp_path, monkeypatch, capsys, {"xdace.xs3.xqsink": 0.41, "xse.xms.xfront.xqsn": 0.318})
+    assert "tail_vce_min_v = 0.3180" in out.out
+    assert "xse.xms.xfront.xqsn" in out.err
+    print("op: least VCE found in both orders")
+
+
+def test_op_prints_each_sampler_residual_once(tmp_path, monkeypatch, capsys):
+    out = run_op_with(tmp_path, monkeypatch, capsys, {}, residual=0.0021)
+    assert out.err.count("even sampler input") == 1 and out.err.count("odd sampler input") == 1
+    assert out.out.count("residual_mv") == 1 and "residual_mv = 2.100" in out.out
+
+
+def test_op_with_a_missing_tail_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasurementError, match="xdaco.xcfix.xqsink"):
+        run_op_with(tmp_path, monkeypatch, capsys, {}, drop="xdaco.xcfix.xqsink")
+
+
+# Eye photocurrent
+
+def test_eye_photocurrent_has_two_corners_an_edge_into_the_anode(tmp_path):
+    bits = [0, 1, 1, 0, 1, 0, 0, 0]
+    lines = frontend.photocurrent_lines(tmp_path, bits, 0.5e-9)
+    points = [line.split() for line in (tmp_path / "photocurrent.sp").read_text().splitlines()
+              if line.startswith("+ ") and len(line.split()) == 3]
+    times = [float(word[1]) for word in points]
+    currents = [float(word[2]) for word in points]
+    edges = sum(1 for a, b in zip(bits, bits[1:]) if a != b) + 1
+    assert len(points) == 2 * edges + 2
+    i_one, i_zero = frontend.levels(100.0, 6.0, 3)
+    assert max(currents) == pytest.approx(i_one * 1e6, rel=1e-4)
+    assert min(currents) == pytest.approx(i_zero * 1e6, rel=1e-4)
+    assert times[2] - times[1] == pytest.approx(frontend.EDGE_RAMP)
+    source = next(line.split() for line in lines if line.startswith("gph"))
+    assert source[1:3] == ["vcc", "anode"]
+    resistor = next(line.split() for line in lines if line.startswith("rph"))
+    capacitor = next(line.split() for line in lines if line.startswith("cph"))
+    assert float(resistor[3].rstrip("k")) * 1e3 * float(capacitor[3]) == pytest.approx(5.305e-12, rel=1e-3)
 
 
 # Start by the lane's rule
@@ -200,3 +304,18 @@ def test_cold_corner_starts_cut_off_hbts_off_with_plain_iteration(tmp_path, monk
     assert ".ic " not in text
     assert f".nodeset v({devices[0][1][1]})=0.8" in text
     print(f"cold start: {len(off)} of {len(devices)} HBTs off, plain iteration only")
+
+
+def test_klu_start_holds_no_resistor_end_net(tmp_path, monkeypatch):
+    cells, top, devices = write_deck_and_netlist(tmp_path)
+    levels = device_levels(devices)
+    unheld = sorted(levels)[:3]
+    monkeypatch.setattr(operating, "resistor_end_nets", lambda *args: unheld)
+    monkeypatch.setattr(frontend, "start_values", lambda *args: dict(levels))
+    frontend.write_start("header.spice", tmp_path / "cells.spice", tmp_path, "afe_op.sp", 2.5, 1.2, 27, klu=True)
+    text = (tmp_path / frontend.START_FILE).read_text()
+    assert not [net for net in unheld if f".nodeset v({net})=" in text]
+    frontend.write_start("header.spice", tmp_path / "cells.spice", tmp_path, "afe_op.sp", 2.5, 1.2, 27)
+    text = (tmp_path / frontend.START_FILE).read_text()
+    assert all(f".nodeset v({net})=" in text for net in unheld)
+    print(f"klu start: {len(unheld)} resistor-end nets left without a nodeset")

@@ -1,14 +1,16 @@
 """Tests of the lane bench's own measurements."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
-from mazlib import MeasurementError, bench, prbs  # noqa: E402
+from mazlib import MeasurementError, bench, hbt, prbs  # noqa: E402
 
 
 def square(t, period, delay, low=0.0, high=1.2, edge=10e-12):
@@ -112,15 +114,40 @@ def test_strike_pulse_charge_and_peak():
 
 
 def test_plan_strikes_places_and_spacing():
-    sent = prbs.prbs7(200)
+    sent = prbs.prbs7(lane.STRIKE_BITS, seed=0x7F)
     plan, sources = lane.plan_strikes(sent, 0.3e-9)
-    assert [item["place"] for item in plan] == ["tia_input", "pa2_collector", "sampler_output"]
+    assert [item["place"] for item in plan] == ["tia_input", "pa2_collector", "sampler_output",
+                                                "tia_input_injected"]
     assert sent[plan[0]["bit"]] == 1
     assert plan[2]["bit"] % 2 == 0
     assert plan[1]["bit"] - plan[0]["bit"] == lane.STRIKE_SPACING
     assert plan[2]["bit"] - plan[1]["bit"] in (lane.STRIKE_SPACING, lane.STRIKE_SPACING + 1)
     assert all(item["onset"] > 0 for item in plan)
-    assert len(sources) == 3
+    assert len(sources) == 4
+
+
+def test_plan_strikes_injects_at_the_tia_input_on_a_zero():
+    sent = prbs.prbs7(lane.STRIKE_BITS, seed=0x7F)
+    plan, sources = lane.plan_strikes(sent, 0.3e-9)
+    last = plan[-1]
+    assert last["node"] == "in_b" and last["injected"] and last["value"] == 0
+    assert sent[last["bit"]] == 0
+    assert last["bit"] - plan[2]["bit"] >= lane.STRIKE_SPACING
+    assert [source[3] for source in sources] == [False, False, False, True]
+    # room for the recovery window and the decisions' latency
+    assert last["bit"] + 14 + 24 <= lane.STRIKE_BITS
+
+
+def test_strike_sources_draw_or_inject(tmp_path):
+    sent = prbs.prbs7(lane.STRIKE_BITS, seed=0x7F)
+    times = lane.timing(lane.STRIKE_BITS)
+    plan, sources = lane.plan_strikes(sent, times["t_data"])
+    lane.write_stimulus(tmp_path, sent, times, 64, sources, ["v(lane0)"], 5e-12, 2.5, 1.2)
+    lines = [line.split(" pwl(")[0] for line in (tmp_path / "lane_stimulus.sp").read_text().splitlines()
+             if line.startswith("istrike")]
+    assert lines[0] == "istrike0 in_b cgnd"
+    assert lines[3] == "istrike3 cgnd in_b"
+    assert lines[1].endswith(" cgnd") and lines[2].endswith(" cgnd")
 
 
 def decision_data(bits_sent, change_after):
@@ -201,14 +228,23 @@ def test_window_mean_known_answer_and_bounds():
         lane.window_mean(t, v, 0.8e-9, 1.2e-9)
 
 
-def start_data(residual_a=1e-3, residual_b=-2e-3, tref_drift=0.0, reference_scale=1.0, branch_scale=1.0):
-    """A settled-looking run: flat sampler inputs, references and bias currents."""
+INTEGRATOR = -0.350  # the front-end solve's integrator against its vcc
+
+
+def start_data(residual_a=1e-3, residual_b=-2e-3, loop_a=0.0, loop_b=0.0, reference_scale=1.0, branch_scale=1.0,
+               sag=0.008):
+    """A settled-looking run: flat sampler inputs, integrators and bias currents.
+
+    Every on-chip vcc sits sag below the board's, and each integrator
+    follows it, off its solved level by loop_a, loop_b or nothing.
+    """
     t = np.linspace(0, 40e-9, 4001)
     data = {"time": t}
-    for sub, residual in zip("abc", (residual_a, residual_b, 0.0)):
+    for sub, residual, loop in zip("abc", (residual_a, residual_b, 0.0), (loop_a, loop_b, 0.0)):
         data[f"v(xlane.xsr{sub}.smp)"] = np.full_like(t, 1.5 + residual)
         data[f"v(xlane.xsr{sub}.smn)"] = np.full_like(t, 1.5)
-        data[f"v(xlane.xsr{sub}.tref)"] = 1.6 + tref_drift * (t < 20e-9)
+        data[f"v(vcc_afe_{sub})"] = np.full_like(t, 2.5 - sag)
+        data[f"v(xlane.xsr{sub}.xofs.x)"] = 2.5 - sag + INTEGRATOR + loop * (t < 20.5e-9)
     reference = "@q.xlane.xsra.xtia.xqref.qnpn13g2[ic]"
     divider = "@n.xlane.xdiv1.xmref.nsg13_hv_nmos[ids]"
     branch = "@n.xlane.xbias.xbr3.xmcas.nsg13_hv_pmos[ids]"
@@ -220,21 +256,21 @@ def start_data(residual_a=1e-3, residual_b=-2e-3, tref_drift=0.0, reference_scal
     return data, solved
 
 
-WINDOWS = ((4e-9, 4.9e-9), (19e-9, 20e-9), None, (22e-9, 40e-9))
+WINDOWS = ((4e-9, 4.9e-9), (19e-9, 20e-9))
 
 
-def settle(data, solved):
-    static, running, _, steady = WINDOWS
-    return lane.settledness(data, static, running, solved, steady)
+def settle(data, solved, integrator=INTEGRATOR):
+    static, running = WINDOWS
+    return lane.settledness(data, static, running, solved, integrator)
 
 
 def test_settledness_known_answer():
     data, solved = start_data()
-    reference, branch, residual, tref = settle(data, solved)
+    reference, branch, residual, loop = settle(data, solved)
     assert reference == pytest.approx(0.0, abs=1e-9)
     assert branch == pytest.approx(0.0, abs=1e-9)
     assert residual == pytest.approx(2e-3, rel=1e-6)
-    assert tref == pytest.approx(0.0, abs=1e-9)
+    assert loop == pytest.approx(0.0, abs=1e-9)
 
 
 def test_settledness_takes_the_worst_in_either_order():
@@ -242,14 +278,27 @@ def test_settledness_takes_the_worst_in_either_order():
     assert settle(data, solved)[2] == pytest.approx(7e-3, rel=1e-6)
     data, solved = start_data(residual_a=3e-3, residual_b=7e-3)
     assert settle(data, solved)[2] == pytest.approx(7e-3, rel=1e-6)
+    data, solved = start_data(loop_a=-6e-3, loop_b=2e-3)
+    assert settle(data, solved)[3] == pytest.approx(6e-3, rel=1e-6)
+    data, solved = start_data(loop_a=2e-3, loop_b=6e-3)
+    assert settle(data, solved)[3] == pytest.approx(6e-3, rel=1e-6)
 
 
-def test_settledness_sees_low_currents_and_a_drifting_reference():
-    data, solved = start_data(reference_scale=0.96, branch_scale=1.03, tref_drift=8e-3)
-    reference, branch, _, tref = settle(data, solved)
+def test_settledness_sees_low_currents_and_an_unsettled_integrator():
+    data, solved = start_data(reference_scale=0.96, branch_scale=1.03, loop_b=8e-3)
+    reference, branch, _, loop = settle(data, solved)
     assert reference == pytest.approx(0.04, rel=1e-6)
     assert branch == pytest.approx(0.03, rel=1e-6)
-    assert tref == pytest.approx(8e-3, rel=1e-2)
+    assert loop == pytest.approx(8e-3, rel=1e-6)
+    assert loop > lane.INTEGRATOR_LIMIT
+
+
+def test_settledness_reads_the_integrator_against_its_own_vcc():
+    # a supply sag moves the integrator against ground, not against vcc
+    data, solved = start_data(sag=0.011)
+    assert settle(data, solved)[3] == pytest.approx(0.0, abs=1e-9)
+    # the solve's level with the wrong sign is far off
+    assert settle(data, solved, -INTEGRATOR)[3] == pytest.approx(0.7, rel=1e-6)
 
 
 def test_settledness_fails_without_its_vectors():
@@ -263,6 +312,14 @@ def test_settledness_fails_without_its_vectors():
     data, solved = start_data()
     with pytest.raises(MeasurementError):
         settle(data, {key: 0.0 for key in solved})
+    for name in ("v(xlane.xsrb.xofs.x)", "v(vcc_afe_c)"):
+        data, solved = start_data()
+        del data[name]
+        with pytest.raises(MeasurementError):
+            settle(data, solved)
+    data, solved = start_data()
+    with pytest.raises(MeasurementError):
+        settle(data, solved, float("nan"))
 
 
 def test_sampling_margin_known_answer_and_edge():
@@ -328,3 +385,104 @@ def test_model_error_takes_the_worst_sub_receiver():
     with pytest.raises(MeasurementError):
         lane.model_error(0.3, [0.0, 0.3])
 
+
+
+# HBT collector-emitter voltages at the operating point
+
+DEVICES = [
+    hbt.Device("xlane.xsra.xtia.xqh", "tia", ("vcc", "bl", "hx"),
+               ("vcc_afe_a", "xlane.xsra.xtia.bl", "xlane.xsra.xtia.hx"), True),
+    hbt.Device("xlane.xsra.xtia.xq1", "tia", ("c1", "fb", "e1"),
+               ("xlane.xsra.xtia.c1", "xlane.xsra.xtia.fb", "0"), False),
+]
+
+
+def test_terminal_nets_leave_out_ground():
+    assert lane.terminal_nets(DEVICES) == ["vcc_afe_a", "xlane.xsra.xtia.c1", "xlane.xsra.xtia.hx"]
+
+
+def test_write_readout_prints_at_index_zero_and_writes_the_vectors(tmp_path):
+    nets = lane.terminal_nets(DEVICES)
+    lane.write_readout(tmp_path, ["v(lane0)", "i(vboard_vcc)"], nets, per_line=2)
+    text = (tmp_path / "lane_readout.sp").read_text()
+    assert ".save v(vcc_afe_a) v(xlane.xsra.xtia.c1)" in text
+    assert "print v(xlane.xsra.xtia.hx)[0]" in text
+    assert "wrdata lane.dat v(lane0) i(vboard_vcc)" in text
+    assert text.index(".control") < text.index("print") < text.index("wrdata") < text.index("quit")
+
+
+LOG = """No. of Data Rows : 9123
+v(vcc_afe_a)[0] = 2.492000e+00
+v(xlane.xsra.xtia.c1)[0] = 1.100000e+00
+v(xlane.xsra.xtia.hx)[0] = 1.050000e+00
+"""
+
+
+def test_operating_voltages_and_vce_known_answer(capsys):
+    nets = lane.terminal_nets(DEVICES)
+    voltages = lane.operating_voltages(LOG, nets)
+    assert voltages["vcc_afe_a"] == pytest.approx(2.492)
+    open_vce, any_vce = lane.report_vce(DEVICES, voltages, 2.5, 1.2)
+    assert open_vce == pytest.approx(1.442)
+    assert any_vce == pytest.approx(1.442)
+    out = capsys.readouterr().out
+    assert "hbt_open_base_vce_max_v = 1.4420" in out and "hbt_vce_max_v = 1.4420" in out
+
+
+def test_vce_worst_in_either_order():
+    nets = lane.terminal_nets(DEVICES)
+    voltages = lane.operating_voltages(LOG, nets)
+    voltages["xlane.xsra.xtia.c1"] = 2.0
+    for devices in (DEVICES, DEVICES[::-1]):
+        open_vce, any_vce = lane.report_vce(devices, voltages, 2.5, 1.2)
+        assert open_vce == pytest.approx(1.442)
+        assert any_vce == pytest.approx(2.0)
+
+
+def test_operating_voltages_fail_on_a_missing_or_garbled_net():
+    nets = lane.terminal_nets(DEVICES)
+    with pytest.raises(MeasurementError):
+        lane.operating_voltages(LOG.replace("v(xlane.xsra.xtia.hx)[0] = 1.050000e+00\n", ""), nets)
+    with pytest.raises(MeasurementError):
+        lane.operating_voltages(LOG.replace("1.050000e+00", "1.05x"), nets)
+    with pytest.raises(MeasurementError):
+        lane.operating_voltages("", nets)
+
+
+def test_lane_hbts_cover_the_lane(tmp_path):
+    netlist = "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in lane.CELLS)
+    path = tmp_path / "cells.sp"
+    path.write_text(netlist)
+    devices = lane.lane_hbts(path)
+    assert len(devices) > 500
+    assert any(d.open_base for d in devices) and not all(d.open_base for d in devices)
+    assert all(d.path.startswith("xlane.") for d in devices)
+
+
+def test_read_run_keeps_named_vectors(tmp_path):
+    path = tmp_path / "lane.dat"
+    path.write_text(" time v(lane0) i(vboard_vcc) vboard_vdd#branch xlane.eb_p\n"
+                    " 0 1.0 -0.1 -0.2 0.3\n 1e-12 1.1 -0.1 -0.2 0.4\n")
+    data = lane.read_run(path)
+    assert data["v(lane0)"][1] == pytest.approx(1.1)
+    assert data["i(vboard_vcc)"][0] == pytest.approx(-0.1)
+    assert data["i(vboard_vdd)"][0] == pytest.approx(-0.2)
+    assert data["v(xlane.eb_p)"][1] == pytest.approx(0.4)
+    assert "v(v(lane0))" not in data
+
+
+def test_energy_corners_match_the_energy_row():
+    limits = tomllib.loads((ROOT / "signoff" / "mazvote.limits.toml").read_text())
+    rows = [row for row in limits["spec"] if row.get("figure") == "lane.energy_pj_per_bit"]
+    assert len(rows) == 1
+    assert tuple(rows[0]["corners"]) == lane.ENERGY_CORNERS
+
+
+def test_lane_asks_its_helpers_for_only_what_it_reads(monkeypatch):
+    asked = {}
+    monkeypatch.setattr(lane, "start_bench", lambda folder, corner, script, name, arguments=(): asked.update(
+        {script: list(arguments)}))
+    lane.start_deser(Path("run"), "typical")
+    lane.start_model_fit(Path("run"), "typical")
+    assert asked["deser.py"] == ["--case", "power_up", "--words", str(lane.DESER_WORDS)]
+    assert asked["model_fit.py"] == ["--for-lane"]

@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+from mazlib import bench  # noqa: E402
+
 PATCH = ROOT / "tests" / "faults" / "lane_cold_start.patch"
 
 
@@ -26,3 +30,6 @@ def test_cold_lane_fails_its_start_check(tmp_path):
         cwd=copy, env=env, capture_output=True, text=True)
     assert result.returncode == 1, result.stderr[-2000:]
     assert "not settled before the first compared bit" in result.stderr, result.stderr[-2000:]
+
+    # The offset loops' integrators are far from their solved level
+    assert bench.parse_measure(result.stdout, "start_integrator_mv") > lane.INTEGRATOR_LIMIT * 1e3

@@ -1,5 +1,6 @@
 """Real-number lane model tests."""
 
+import fcntl
 import subprocess
 from pathlib import Path
 
@@ -27,7 +28,12 @@ SETTLE_WORDS = 1
 def harness():
     # Build the harness through the make fragment, so a missing tool fails here
     print("model: building the harness with verilator")
-    result = subprocess.run(["make", "-f", "model/model.mk", "model"], cwd=ROOT, capture_output=True, text=True)
+    HARNESS.parent.mkdir(parents=True, exist_ok=True)
+
+    # Hold a lock while building, since parallel workers share build/model
+    with open(HARNESS.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run(["make", "-f", "model/model.mk", "model"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, f"model build failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}"
     assert HARNESS.is_file()
     return HARNESS

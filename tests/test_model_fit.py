@@ -250,3 +250,16 @@ def test_read_params_rejects_a_garbled_line(tmp_path):
     path.write_text("gain_ohm 18201.5\nlimit_v\n")
     with pytest.raises(MeasurementError, match="name value"):
         model_fit.read_params(path)
+
+
+def test_eye_run_for_the_offset_alone_stops_after_its_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_fit, "start", lambda *args: {})
+    monkeypatch.setattr(model_fit, "run_started", lambda *args: "Total analysis time (seconds) = 1.5\n")
+    monkeypatch.setattr(model_fit, "read_wrdata",
+                        lambda *args: {"time": np.array([0.0, 4e-12]), "sampler_input": np.array([2e-3, 3e-3])})
+    height, offset, cpu = model_fit.run_eye(tmp_path, "header.sp", "cells.sp", 2.5, 1.2, 100.0, 30e-12, {},
+                                            offset_only=True)
+    assert height is None and offset == pytest.approx(2e-3) and cpu == pytest.approx(1.5)
+    values = (tmp_path / "model_fit_values.sp").read_text()
+    assert f".param t_stop={model_fit.OFFSET_STOP:.9g}" in values
+    assert model_fit.OFFSET_STOP <= model_fit.MAX_STEP

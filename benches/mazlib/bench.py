@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -143,3 +144,18 @@ def corner_supplies(header):
     if vcc is None or vdd is None:
         raise BenchError(f"no vcc and vdd for this corner in {header} or the environment")
     return vcc, vdd
+
+
+def cpu_seconds():
+    """User plus system CPU seconds of this process and every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def report_cpu():
+    """Print the bench's own CPU time as a figure, so the sign-off log books it."""
+    print(f"cpu_s = {cpu_seconds():.1f}")
+

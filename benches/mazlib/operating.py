@@ -558,28 +558,42 @@ def _map(voltages, path, nodes, known):
         known.setdefault(target, value)
 
 
-def device_instances(cells, top_instances):
-    """Every kit device below the top instances: (instance path, cell, nets)."""
+def device_walk(cells, top_instances):
+    """Every kit device below the top instances, with where it sits.
+
+    Returns (instance path, cell, nets, parent cell, local nets, ancestors)
+    for each, where the local nets are the names in the parent cell and
+    ancestors lists (cell, path, port nets) of every cell above the device,
+    the outermost first. A device placed at the top has no parent.
+    """
     found = []
 
-    def walk(cell, path, nets):
+    def walk(cell, path, nets, ancestors):
+        ancestors = ancestors + ((cell, path, nets),)
         for inst in cells[cell].instances:
             nodes = [_resolve(node, path, nets) for node in inst.nodes]
             if inst.cell in cells:
                 child = cells[inst.cell]
                 if len(child.ports) != len(nodes):
                     raise OperatingError(f"{path}{inst.name}: {len(nodes)} nodes for {len(child.ports)} ports")
-                walk(inst.cell, f"{path}{inst.name}.", dict(zip(child.ports, nodes)))
+                walk(inst.cell, f"{path}{inst.name}.", dict(zip(child.ports, nodes)), ancestors)
             else:
-                found.append((f"{path}{inst.name}", inst.cell, nodes))
+                found.append((f"{path}{inst.name}", inst.cell, nodes, cell, list(inst.nodes), ancestors))
 
     for inst in top_instances:
         if inst.cell in cells:
             child = cells[inst.cell]
-            walk(inst.cell, f"{inst.name}.", dict(zip(child.ports, inst.nodes)))
+            if len(child.ports) != len(inst.nodes):
+                raise OperatingError(f"{inst.name}: {len(inst.nodes)} nodes for {len(child.ports)} ports")
+            walk(inst.cell, f"{inst.name}.", dict(zip(child.ports, inst.nodes)), ())
         else:
-            found.append((inst.name, inst.cell, list(inst.nodes)))
+            found.append((inst.name, inst.cell, list(inst.nodes), None, list(inst.nodes), ()))
     return found
+
+
+def device_instances(cells, top_instances):
+    """Every kit device below the top instances: (instance path, cell, nets)."""
+    return [(path, cell, nets) for path, cell, nets, *_ in device_walk(cells, top_instances)]
 
 
 def npn_instances(cells, top_instances):

@@ -8,18 +8,18 @@ Each block sits alone on its own vcc and vdd. Every source of the block ramps li
 
 | block | instance | context | devices read | run |
 |---|---|---|---|---|
-| tia | xtia | 27.85 µA average photocurrent into in, half of it into corr | xqref | 100 ns |
-| postamp | xpa1, xpa2 (PA2 parameters) | inputs at vcc − 0.9 V and vcc − 0.95 V | xqref of each | 100 ns |
+| tia | xtia | 27.85 µA average photocurrent into in, half of it into corr | xqref | 20 ns |
+| postamp | xpa1, xpa2 (PA2 parameters) | inputs at vcc − 0.9 V and vcc − 0.95 V | xqref of each | 25 ns |
 | offset_loop | xofs | inputs at vcc − 1 V, corr held at 0.84 V | xmref | 100 ns |
-| sampler | xse | inputs at vcc − 1 V, clock held at vcc − 0.85 V and vcc − 1.16 V, DAC pins sunk by 160 µA each (code 64) | xms.xbias.xqref | 100 ns |
-| sampler_ms | xso | as the sampler, clock held the other way | xbias.xqref | 100 ns |
-| threshold_dac | xdac | code 64, outputs held at 0.67 V | xqref | 100 ns |
-| voter | xvote | every input high (vcc against vcc − 0.24 V), selects at 0 | xmref, xqref | 100 ns |
-| clock_buffer | xckb | input held low (vcc − 0.25 V against vcc) | xmref | 300 ns |
-| divider2 | xdiv | rst at vdd, clock held | xmref | 300 ns |
-| demux2 | xdm1 (scale 1), xdm2 (scale 0.4) | data high, clock held | xmref, xqref of each | 100 ns |
-| cml_to_cmos | xcnv | input high (vcc against vcc − 0.25 V) | xmb, xms | 100 ns |
-| bias | xbias | 100 µA into iref, each branch into a source at its load's level (vcc − 0.9 V or 0.9 V) | xmn0, xbr27.xmcas | 1 µs |
+| sampler | xse | inputs at vcc − 1 V, clock held at vcc − 0.85 V and vcc − 1.16 V, DAC pins sunk by 160 µA each (code 64) | xms.xbias.xqref | 30 ns |
+| sampler_ms | xso | as the sampler, clock held the other way | xbias.xqref | 30 ns |
+| threshold_dac | xdac | code 64, outputs held at 0.67 V | xqref | 40 ns |
+| voter | xvote | every input high (vcc against vcc − 0.24 V), selects at 0 | xmref, xqref | 40 ns |
+| clock_buffer | xckb | input held low (vcc − 0.25 V against vcc) | xmref | 150 ns |
+| divider2 | xdiv | rst at vdd, clock held | xmref | 150 ns |
+| demux2 | xdm1 (scale 1), xdm2 (scale 0.4) | data high, clock held | xmref, xqref of each | 40 ns |
+| cml_to_cmos | xcnv | input high (vcc against vcc − 0.25 V) | xmb, xms | 80 ns |
+| bias | xbias | 100 µA into iref, each branch into a source at its load's level (vcc − 0.9 V or 0.9 V) | xmn0, xbr27.xmcas | 600 ns |
 
 The first device of each block is the one the lane checks (benches/mazlib/operating.py). Where a block copies its pin current on to a second reference, that one is read too, because it is the one that could stay off: the HBT reference behind the voter's and demux2's PMOS copy, the converter's replica sink that its loop sets, and one output branch of the bias block.
 
@@ -27,7 +27,7 @@ The sampler and its DAC are started apart, each with the other's pins held, as i
 
 ## How the bench judges a block
 
-The control section takes one block at a time. alterparam alone keeps only that block's .if section in the deck, and solving adds the latch states of its DC solve. An op at full supply gives the DC current of each device. Then the latch states are taken out again, because uic would use them as initial conditions, and the block is started from zero with steps of at most 10 ps.
+The control section takes one block at a time. alterparam alone keeps only that block's .if section in the deck, and solving adds the latch states of its DC solve. An op at full supply gives the DC current of each device. Then the latch states are taken out again, because uic would use them as initial conditions, and the block is started from zero with steps of at most 10 ps (50 ps for the bias block). Each start lasts at least 1.3 times the time its slowest reference takes to come within 0.01% of its DC current at typical, so the slower corners settle as well. The offset loop's reference still drifts at 100 ns, and its run stays at that length.
 
 | figure | meaning |
 |---|---|
@@ -37,11 +37,11 @@ The control section takes one block at a time. alterparam alone keeps only that 
 
 A device whose DC current is under 1 µA, or whose start stops short of its run, is unread. The bench then echoes an error, which voids the run in signoff, and prints neither its block's figure nor worst_error_pct. The log lists each device with both currents, its settling time and its drift over the last tenth of the run.
 
-Run it with `signoff sim signoff/mazvote.toml cold_start --corner typical`. Give `--out` a folder of your own when other runs share the checkout. A corner takes 3.5 to 5 CPU minutes, of which 130 s to 205 s is analysis. tests/test_cold_start.py checks the deck's structure and starts the TIA alone twice: as built it must pass, and with its bias source removed it must report the TIA unread.
+Run it with `signoff sim signoff/mazvote.toml cold_start --corner typical`. Give `--out` a folder of your own when other runs share the checkout. A corner takes 65 to 100 CPU seconds, which the bench prints as cpu_s. tests/test_cold_start.py checks the deck's structure and starts the TIA alone twice: as built it must pass, and with its bias source removed it must report the TIA unread.
 
 ## Results
 
-The figures come from the schematic, one run of `signoff sim signoff/mazvote.toml cold_start --corner CORNER` at each corner. Error in %:
+The figures come from the schematic, one run of `signoff sim signoff/mazvote.toml cold_start --corner CORNER` at each corner, with the earlier run lengths (100 ns to 1 µs, 10 ps steps). The present runs were compared at typical, slow_cold and fast_cold on the same circuits, and run at slow_hot and fast_hot. They raise the voter's and demux2's errors and the divider's at slow_hot to about 0.003% and the others by less than 0.002%, so worst_error_pct moves by at most 0.0034 percentage points, and they give the same settling times except the bias block's, which moves by up to 0.3 ns with its 50 ps step. Error in %:
 
 | block | typical | slow_hot | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|---|

@@ -6,6 +6,17 @@ The clock buffer (`clock_buffer inp inn outp outn vcc gnd ibias`) is an npn13G2 
 
 The clock pins are not terminated inside the buffer, because several buffers sit in parallel on clk8p and clk8n. You place one 50 Ω rppd (w = 10 µm, l = 1.65 µm) from each pin to vcc at the lane level.
 
+The lane has six instances on four kinds of load. Each counts its latch clock pairs (two npn13G2 bases each) and the clock wire on its outputs, the sampler's and demultiplexer's own clock routes included.
+
+| instance | clock | load | 20–80% edge, slow_hot (ps) | 20–80% edge, slow_cold (ps) |
+|---|---|---|---|---|
+| xckb in each sub-receiver | 8 GHz | 5 pairs (3 in the even sampler, 2 in the odd one), 14 fF | 27 | 30 |
+| xck8 | 8 GHz | 2 pairs (xdiv1) | 23 | 25 |
+| xck4 | 4 GHz | 12 pairs (xdme, xdmo, xdiv2), 31 fF | 42 | 43 |
+| xck2 | 2 GHz | 20 pairs (xd0 to xd3 at scale 0.4), 52 fF | 51 | not solved |
+
+The edges come from `benches/unit/clock_load_tb.sp`, schematic, with each buffer on its real cells and driven like a divider output (0.3 V single-ended, 20 ps edges). Rising and falling edges agree within 0.3 ps, and every output swings 0.67 V to 0.71 V differential. The 2 GHz instance's edges take 10% of its period and 20% of the 4 Gb/s bit that its demultiplexers sample, against 22% of the period and 44% of the 16 Gb/s bit at the sub-receiver's buffer, so its followers keep the common size. At slow_cold the bench's operating point with the four demultiplexers and the buffer together did not converge (VBIC's self-heating limit received NaN at the first Newton step, then gmin and source stepping failed), with or without node guesses, although each part alone solves. The lane's second-level demultiplexer margins cover that corner.
+
 ## Divide-by-two
 
 The divider (`divider2 clkp clkn rst outp outn vcc vdd gnd ibias`) is two HBT latches in a loop with 1.4 mA tails and 178 Ω loads. Latch A is transparent while clkp is high and takes the inverted output, and latch B is transparent while clkn is high and drives outp and outn directly at CML-C. The tails are sg13_hv_nmos mirrors, since an HBT tail does not fit under the clock pair at slow_cold.
@@ -22,7 +33,7 @@ Each output carries 30 fF of estimated route (300 µm). Outputs are in the order
 
 ## Results
 
-These are schematic figures from `benches/unit/clock_tb.sp` and `benches/unit/bias_tb.sp`, run with plain ngspice at each corner. The clock source is a 50 Ω differential sine of 0.4 Vppd at the terminated pins. Each clock buffer drives six latch clock pairs (two npn13G2 bases each, 1 mA tails) and 3 fF of wire. The divider is clocked by its own buffer and loaded by the next clock buffer with its six clock pairs, an emitter-follower pair that stands in for the converter input, and 5 fF of wire.
+These are schematic figures from `benches/unit/clock_tb.sp` and `benches/unit/bias_tb.sp`, run with plain ngspice at each corner. The clock source is a 50 Ω differential sine of 0.4 Vppd at the terminated pins. In this bench each clock buffer drives six latch clock pairs (two npn13G2 bases each, 1 mA tails) and 3 fF of wire, a little more than the sub-receiver's buffer sees. The divider is clocked by its own buffer and loaded by the next clock buffer with its six clock pairs, an emitter-follower pair that stands in for the converter input, and 5 fF of wire.
 
 | corner | buffer swing at 8 GHz (mVppd) | buffer delay (ps) | buffer current (mA) | divider swing at 8 GHz (mVppd) | divider current (mA) | clock to output (ps) | reset recovery (ps) |
 |---|---|---|---|---|---|---|---|

@@ -35,7 +35,7 @@ The followers xqs and xqr have their bases fed from the 1.5 kΩ loads or their r
 
 ## Window and duty cycle
 
-The window is the range of the chain's input common mode over which the converter's output still toggles rail to rail within 10% of vdd and keeps its high time within 10% of the 500 ps bit. Because the gain stage is now part of the converter, the window is measured on the whole signal path, driven at its pins with the class minimum of 0.2 V single-ended, so the chain gets the swing that the gain stage makes of the weakest legal input. Copies of cml_to_cmos_path are each held at one sink gate voltage, which a DC map of the stage level against the gate chooses for 20 mV steps within ±0.32 V of the operating common mode, and the common mode of each copy is read as the mean of its sh. Two windows are found: the data window at 2 Gb/s alternating data with the deserialiser's d input and 5 fF as load, and the clock window at 2 GHz with nine clock inputs and 40 fF. The data converters are measured against the data window and the clk2 converter against the clock window. A window that reaches the end of the sweep is reported, because its margin is then only a lower bound.
+The window is the range of the chain's input common mode over which the converter's output still toggles rail to rail within 10% of vdd and keeps its high time within 10% of the 500 ps bit. Because the gain stage is now part of the converter, the window is measured on the whole signal path, driven at its pins with the class minimum of 0.2 V single-ended, so the chain gets the swing that the gain stage makes of the weakest legal input. Copies of cml_to_cmos_path are each held at one sink gate voltage, which a DC map of the stage level against the gate chooses for 20 mV steps within ±0.32 V of the operating common mode, and the common mode of each copy is read as the time mean of its sh after 1.5 ns. Two windows are found: the data window at 2 Gb/s alternating data with the deserialiser's d input and 5 fF as load, and the clock window at 2 GHz with nine clock inputs and 40 fF. The data converters are measured against the data window and the clk2 converter against the clock window. A window that reaches the end of the sweep is reported, because its margin is then only a lower bound.
 
 The earlier definition drove copies of the CMOS stage alone with 0.1 V a side through 2 kΩ, which would leave out the gain stage and the level shift's edges, and it had no clock window. The new one is stricter on both counts.
 
@@ -49,9 +49,9 @@ The supplies ramp from zero in 1 ns and the transient starts without an operatin
 
 The lv stress is read from a DC solve of two converters held in opposite input states (inp at vcc and inn 0.25 V below, then swapped), each loaded by nine clock inputs. This is the settled operating point itself, so neither edge overshoot nor the slow tails of a transient hold enter it.
 
-The transient runs with a 2 ps maximum step. At fast_hot, demux2 with its bench drivers stops at a clock edge with a 5 ps step even with no converter in the deck (see the design failures), and it runs with 2 ps.
+The transient runs with a 2 ps maximum step and KLU. At fast_hot, demux2 with its bench drivers stops at a clock edge with a 5 ps step even with no converter in the deck (see the design failures), and it runs with 2 ps. The window sweep has no demux2 and runs with a 5 ps maximum step, at which every copy passes or fails as with 2 ps at slow_cold and fast_hot. Its levels are time means because a plain mean of the samples moved with the step (42.0 mV of margin at slow_cold with 2 ps, 42.9 mV with 5 ps), while the time means gave 41.2 mV and 41.0 mV.
 
-The bench prints the figures after the run in place, the reference check and the window after the sweep. Only then does it exit with an error that names any output that does not toggle or any reference that did not start, so a failing corner still gives the other figures. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir build/converter/typical`. A corner takes 5.5 to 6 CPU minutes, about 2 for the transient and 3 to 4 for the window sweep.
+The bench prints the figures after the run in place, the reference check and the window after the sweep. Only then does it exit with an error that names any output that does not toggle or any reference that did not start, so a failing corner still gives the other figures. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir build/converter/typical`. A corner takes 3 to 4 CPU minutes, about 2 for the transient and 1.5 for the window sweep, and the bench prints its CPU seconds as cpu_s.
 
 | figure | meaning |
 |---|---|
@@ -69,7 +69,7 @@ The bench prints the figures after the run in place, the reference check and the
 
 ## Results
 
-Schematic figures of benches/converter_op.py with demux2 as the driver. Every output toggles rail to rail at every corner, the fast_hot run starts, and the references reach their DC solve from the cold start. The window margin meets 100 mV at typical, fast_hot and fast_cold and falls short at slow_hot and slow_cold (see the design failures).
+Schematic figures of benches/converter_op.py with demux2 as the driver. The window figures below were read with plain means of the samples and a 2 ps sweep. With time means and the 5 ps sweep they read 41.0 mV of margin at slow_cold and 155.3 mV at fast_hot, and each window edge moved by at most 1.1 mV. Every output toggles rail to rail at every corner, the fast_hot run starts, and the references reach their DC solve from the cold start. The window margin meets 100 mV at typical, fast_hot and fast_cold and falls short at slow_hot and slow_cold (see the design failures).
 
 | figure | typical | slow_hot | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|---|

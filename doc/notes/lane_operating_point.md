@@ -24,15 +24,24 @@ From 100 °C up (slow_hot, fast_hot and fast_hot_low) the start differs in three
 
 ## Proof in every run
 
-Before the first compared bit, the bench checks the state over the last nanosecond before data start, with the clock running. The run fails when any check fails.
+Before the first compared bit, the bench checks the state of the running lane. The block references are read over 0.25 ns ending 50 ps before the clock starts, because a clocked block's reference moves with its switching, and the rest over the last nanosecond before data start. The run fails when any check fails, before any bit is compared.
 
-| check | limit |
-|---|---|
-| current of every block's bias reference device against the same device in its block's own solve | within 2% |
-| differential DC at every sampler input | within 10 mV |
-| every TIA reference against its mean over the compared bits | within 5 mV |
+| check | limit | figure |
+|---|---|---|
+| current of every block's bias reference device against the same device in its block's own solve | within 2% | start_reference_error_pct |
+| current of every bias branch against the bias block's own solve | within 2% | start_branch_error_pct |
+| differential DC at every sampler input | within 10 mV | start_residual_mv |
+| every offset loop's integrator against its own sub-receiver's vcc, v(xlane.xsrX.xofs.x) − v(vcc_afe_X), against v(xofs.x) − v(vcc) in the closed front-end solve | within 5 mV | start_integrator_mv |
 
-The bench prints start_reference_error_pct, start_branch_error_pct, start_residual_mv and start_tia_reference_mv.
+The integrator check replaces an earlier one that compared each TIA reference with its own mean over the compared bits. The offset loop's integrator slews at about 0.2 V/µs, so it moves the reference by at most about 1 mV before data, and that check could not fail. The integrator itself is the loop's slow state. It follows vcc one to one, and the lane's 130 mA through the package puts each on-chip vcc below the board's, at which the front-end solve is made. Against ground a good start would therefore read 6 to 11 mV off, so both sides are taken against their own vcc. A lane started cold (tests/faults/lane_cold_start.patch, run by tests/test_lane_start.py) fails this check.
+
+## HBT collector-emitter voltages
+
+Every run, PRBS or strike, prints the largest collector-emitter voltage of the npn13G2 devices whose base a high impedance feeds (hbt_open_base_vce_max_v, against BVCEO of 1.4 V) and of every npn13G2 (hbt_vce_max_v, against 2.6 V), with the worst device's path on stderr. The voltages are the lane's own operating point, the transient's first point. The device list and the open-base rule come from benches/mazlib/hbt.py, which the block-solve design run benches/hbt_vce.py also uses.
+
+At typical the lane's 691 npn13G2 gave 1.238 V for the open-base devices (the clk2 converter's xlane.xcvk.xpath.xqs) and 1.692 V for all (the TIA's xlane.xsra.xtia.xq2). These are figures from benches/lane.py on the schematic.
+
+The deck saves every collector and emitter net, 859 of them at present, and prints each at index 0 after the run (lane_readout.sp, written by the bench). lane.dat holds only the vectors that the bench reads, written by name.
 
 ## Methods tried
 
@@ -144,6 +153,31 @@ With the earlier clock phases and gear at 2 ps, KLU cost 2.45 CPU s a bit over 3
 | energy_pj_per_bit | 21.579 | 21.579 |
 
 A 96-bit run costs more a bit (3.13 CPU s with KLU, 4.32 with Sparse), because the start takes a larger share of it. It is also too short for the bench's bit comparison: its 9 clk2 edges give 72 bits against a latency search of 79 bits, so the bench stops after the start check.
+
+### Cost of the bench
+
+Besides its own transient, the lane bench runs the sub-receiver model fit (benches/model_fit.py), the logic's code search on the fitted model (benches/find_codes.py) and, for the energy, the deserialiser bench's power-up case. Three rules keep that work to what the lane reads:
+
+- The deserialiser run books only the deserialisers' energy, and the energy row binds at typical only, so the bench runs it at typical alone and prints no energy figures at the other corners. It asks for the power-up case (`--case power_up --words 5`), because the deserialiser bench runs all its cases unless told otherwise.
+- The fit runs with `--for-lane`. Its two transistor eye decks then stop one step after their operating point, which gives the offsets the model needs, and the lane compares the model's eye with its own three sub-receivers' eyes. model_params.txt is the same as from a full fit. The model bench keeps the full fit and its transistor eye check.
+- The bench prints its own CPU seconds with its children's (cpu_s), as the model bench now does too.
+
+These are user plus system CPU seconds of each command with its children, measured at typical by hand while other benches shared the machine (load 7 to 10 on 8 cores). Each is one run, on the schematic.
+
+| run | CPU s |
+|---|---|
+| model fit, full | 286 |
+| model fit, `--for-lane`, the same model_params.txt | 178 |
+| deserialiser bench, every case, 5 words | 517 |
+| deserialiser bench, power-up case, 5 words | 143 |
+| lane bench at typical, before these rules, full fit | 1193 |
+| lane bench at typical, with them | 1198 |
+| strike run before the fourth strike, 192 bits | 544 |
+| strike run with four strikes, 232 bits | 646 |
+
+The two lane runs took the same time points and iterations a bit (26.3, and 105.8 against 105.5), and their totals differ by less than the spread that the machine's load gives the cost of an iteration. The fit's saving of 108 CPU s shows in the fit's own runs. At the other corners the bench also leaves out the deserialiser run, 143 CPU s at typical.
+
+The HBT readout saves 859 nets for the whole run and prints them once. The strike run before and after it took the same 33.5 time points and 125 to 126 iterations a bit, and 2.83 and 2.79 CPU s a bit in all, so the readout adds no measurable cost. lane.dat holds only the bench's own vectors. Note that ngspice's own transient time, which cpu_s_per_bit reports, came out above the CPU time of the whole command on the loaded machine (761 s against 637 s for a strike run), so under load it is not a CPU figure. Use cpu_s for cost.
 
 ## Other corners
 

@@ -65,6 +65,8 @@ Each deck starts from its DC operating point, and the script tries three methods
 | dac_step_v, dac_step_max_v | V | mean step from code 0 to 127, and the largest step |
 | dac_threshold_v_0 to dac_threshold_v_127 | V | threshold at the sampler input for each code |
 
+The lane bench runs the fit with `--for-lane`. It then runs each eye deck only to one step past its operating point, which gives offset_v and offset_scan_v, and prints the model's eyes (eye_model_30uapp_mv, eye_model_100uapp_mv) without the transistor eye check, because the lane compares the model's eye with its own three sub-receivers' eyes. model_params.txt is the same as in a full fit. The model bench runs the full fit.
+
 A key whose bench failed is left out, and the script says which and why. The voter delay is not measured here: its unit bench runs six cases, each with its own operating point, which took 53 CPU s at typical and 92 at slow_hot, more than the rest of the timing together.
 
 The script also writes model_check.txt with the eye check and prints these figures.

@@ -10,7 +10,7 @@ At the decision point both input devices carry equal current, so their VBE are e
 
 with no term from r_e or the devices' emitter resistance. The DAC steers 128 − code units to dacp and code units to dacn, so V_th = R_E I_unit (code − 64), and one step is R_E I_unit (627 Ω × 2.5 µA at typical).
 
-Every tail and sink is an npn13G2 with 50 mV of rppd degeneration, mirrored at equal emitter density from a one-emitter reference that sinks ibias. A beta helper follower drives the bias line, because 3.5 mA of tail current would otherwise take about 15% of ibias as base current. The helper puts the ibias pin at two VBE, which is 1.71 V at slow_cold against the vcc − 0.6 V (1.775 V) ceiling of the interface.
+Every tail and sink is an npn13G2 with 50 mV of rppd degeneration, mirrored at equal emitter density from a one-emitter reference that sinks ibias. A beta helper follower drives the bias line, because 3.5 mA of tail current would otherwise take about 15% of ibias as base current. The helper puts the ibias pin at two VBE, which is 1.71 V at slow_cold against the vcc − 0.6 V (1.775 V) ceiling of the interface. Its rhigh pull-down (97 kΩ by the kit's model) draws about 8.4 µA at typical and keeps it on. Both the reference and the helper have their bases on a high impedance, so each has an rppd resistor in its collector that holds it under 1.4 V collector to emitter: 8.2 kΩ from ibias for the reference and 47 kΩ from vcc for the helper (see the note on the HBTs' collector-emitter voltage).
 
 | subcircuit | ports | clocking |
 |---|---|---|
@@ -21,7 +21,7 @@ You reach the strike nodes as `slp` and `sln` (slave latch collectors) in both s
 
 ## Threshold DAC
 
-The DAC is 128 copies of one unit cell: an npn13G2 sink of 2.5 µA with 10 kΩ of rppd degeneration and a pair of small sg13_lv_nmos switches. The binary bits drive cells of 1, 2, 4 and 8 units and the seven thermometer lines drive cells of 16 units. One more unit is tied to outp, so code 64 is zero threshold. The reference is 20 units that sink the 50 µA of iref, with its own beta helper. Static CMOS gates on vdd decode code6 to code4 into the thermometer lines.
+The DAC is 128 copies of one unit cell: an npn13G2 sink of 2.5 µA with 10 kΩ of rppd degeneration and a pair of small sg13_lv_nmos switches. The binary bits drive cells of 1, 2, 4 and 8 units and the seven thermometer lines drive cells of 16 units. One more unit is tied to outp, so code 64 is zero threshold. The reference is 20 units that sink the 50 µA of iref, with its own beta helper. The helper's rhigh pull-down is 97 kΩ by the kit's model and draws about 7.3 µA at typical. A 7.5 kΩ rppd in the reference's collector and an 85 kΩ rppd in the helper's hold both under 1.4 V collector to emitter. Static CMOS gates on vdd decode code6 to code4 into the thermometer lines.
 
 ## Results
 

@@ -1,0 +1,101 @@
+# Collector-emitter voltage of the HBTs
+
+An npn13G2 whose base is fed from a high impedance (a current source, a current-fed collector, a beta helper's emitter line or more than about 1 kΩ) must stay at or below 1.4 V collector to emitter (BVCEO) at every corner, and every other npn13G2 at or below 2.6 V. The design aims at 1.3 V for the first group, because at fast_hot the kit's avalanche model puts (M − 1)·β near 0.8 at 1.4 V and past 1 at 1.45 V. Where a device sat higher, an rppd resistor (or, in one place, a diode) in series with its collector takes up the difference. It carries the device's own current, so no block's current and no output level moves beyond the drop itself.
+
+rppd is used rather than rhigh because rhigh falls by about a quarter at hot corners. A helper's current is mostly the current of its rhigh pull-down, which rises at fast_hot where the helper's voltage is highest, so a collector resistor with little temperature coefficient takes more there, where it is needed. A diode-connected npn13G2 drops more at cold corners, where the helpers already have the least voltage, and would leave them at about 0.6 V at slow_cold against 0.9 V to 1.0 V with the resistors. It is used only for the voter's helper, whose current changes with the select code.
+
+## Devices and their collector elements
+
+| cell | device | base fed by | collector element | sized at |
+|---|---|---|---|---|
+| tia, postamp, sampler_bias | xqref | helper's emitter line bl | xrcref, 8.2 kΩ from ibias | slow_cold and fast_cold, 50 µA |
+| threshold_dac | xqref (20 units) | bl | xrcref, 7.5 kΩ from iref | slow_cold and fast_cold, 50 µA |
+| tia | xqhelp | current-fed ibias | xrchelp, 45 kΩ from vcc | fast_hot, 16 µA |
+| postamp | xqhelp | ibias | xrchelp, 37 kΩ | fast_hot, 19 µA |
+| sampler_bias | xqhelp | ibias | xrchelp, 47 kΩ | fast_hot, 15 µA (odd sampler) |
+| threshold_dac | xqhelp | iref | xrchelp, 85 kΩ | fast_hot, 10 µA |
+| postamp | xqt5, xqt6 (output tails) | bl | xrct5, xrct6, 750 Ω from the output, bypassed by 0.25 pF | fast_hot, 0.65 mA |
+| postamp | xqt2 (second-stage tail) | bl | xrct2, 280 Ω from e2 | fast_hot, 0.9 to 1.2 mA |
+| postamp | xq1, xq2 (input pair) | PA1's inn, the TIA's reference behind 10 kΩ | xrc1, xrc2, 650 Ω from midn, midp, each bypassed by 1 pF | fast_hot, 0.46 mA |
+| voter, demux2 | xqref | PMOS-fed nref (collector), rail (base) | xrcref, 2.5 kΩ from nref | slow_cold, 200 µA |
+| voter | xqhelp | nref | xdhelp, a diode-connected npn13G2 (Nx = 1) from vcc | 0.1 mA voting, 0.4 mA to 0.6 mA passing one input |
+| demux2 | xqhelp | nref | xrchelp, 6.5 kΩ from vcc | fast_hot, 90 µA |
+| voter | xqtbuf | rail | xrctbuf, 360 Ω from ebuf | fast_hot, 1.5 mA |
+| voter | xqta, xqtb, xqtc | rail through 4 kΩ | xrcta to xrctc, 400 Ω raised to 500 Ω | fast_hot, 1 mA |
+
+The converter's level-shift follower xqs keeps its 0.8 kΩ collector resistor and reaches 1.38 V at slow_cold, the highest open-base figure left. Its base current there (228 nA at 210 µA) is within 8% of what the current gain of the other devices at that corner gives, and it sits at 1.05 V at fast_hot, where avalanche is strongest. A 1.2 kΩ resistor brought it to 1.29 V, but the converter bench's input sweep at slow_cold then stopped on a singular matrix at the follower's collector, so the change was not kept.
+
+The reference devices carry the fixed bias current, so their resistor drops the same voltage at every corner, and it is sized where the two VBE across them are largest (the cold corners). It leaves the base-collector junction reverse biased by at least 0.13 V at slow_hot. The PA1 input pair has both collectors fitted, so the pair stays balanced, and PA2 carries the same resistors at a lower current.
+
+## Results
+
+The figures come from `benches/hbt_vce.py` at each corner, which solves every block of the lane alone in its lane context with the offset loop open, on the schematic. Each entry is the largest over the instances of the lane, before → after.
+
+| device | typical | slow_hot | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| tia xqref | 1.48 → 1.07 | 1.27 → 0.81 | 1.64 → 1.19 | 1.24 → 0.87 | 1.62 → 1.26 |
+| tia xqhelp | 1.63 → 1.11 | 1.59 → 0.98 | 1.42 → 0.99 | 1.88 → 1.22 | 1.70 → 1.17 |
+| PA1, PA2 xqref | 1.49 → 1.08 | 1.29 → 0.83 | 1.64 → 1.20 | 1.23 → 0.87 | 1.62 → 1.26 |
+| PA1, PA2 xqhelp | 1.63 → 1.08 | 1.59 → 0.67 | 1.42 → 0.93 | 1.88 → 1.25 | 1.70 → 1.24 |
+| PA1 xqt5, xqt6 | 1.47 → 0.95 | 1.39 → 0.82 | 1.25 → 0.66 | 1.71 → 1.27 | 1.56 → 1.10 |
+| PA2 xqt5, xqt6 | 1.42 → 0.91 | 1.34 → 0.77 | 1.20 → 0.62 | 1.67 → 1.23 | 1.53 → 1.07 |
+| PA1 xqt2 | 1.23 → 0.96 | 1.15 → 0.84 | 0.97 → 0.66 | 1.52 → 1.29 | 1.34 → 1.10 |
+| PA2 xqt2 | 1.27 → 0.90 | 1.19 → 0.78 | 1.03 → 0.59 | 1.55 → 1.24 | 1.39 → 1.04 |
+| PA1 xq2 | 1.33 → 1.01 | 1.26 → 0.91 | 1.10 → 0.74 | 1.60 → 1.32 | 1.43 → 1.14 |
+| sampler xqref | 1.50 → 1.09 | 1.31 → 0.86 | 1.66 → 1.21 | 1.27 → 0.89 | 1.63 → 1.27 |
+| sampler xqhelp, even | 1.68 → 1.08 | 1.65 → 0.55 | 1.48 → 0.94 | 1.93 → 1.24 | 1.75 → 1.26 |
+| sampler xqhelp, odd | 1.68 → 1.14 | 1.65 → 0.74 | 1.48 → 1.00 | 1.93 → 1.28 | 1.75 → 1.28 |
+| DAC xqref | 1.41 → 1.03 | 1.17 → 0.75 | 1.58 → 1.17 | 1.14 → 0.80 | 1.57 → 1.23 |
+| DAC xqhelp | 1.78 → 1.12 | 1.78 → 1.06 | 1.56 → 0.99 | 2.06 → 1.25 | 1.83 → 1.11 |
+| voter, demux2 xqref | 1.60 → 1.09 | 1.43 → 0.86 | 1.74 → 1.19 | 1.39 → 0.91 | 1.71 → 1.24 |
+| voter xqhelp | 1.59 → 0.80 | 1.53 → 0.84 | 1.39 → 0.53 | 1.82 → 1.14 | 1.67 → 0.81 |
+| demux2 xqhelp | 1.59 → 0.96 | 1.53 → 0.91 | 1.39 → 0.72 | 1.82 → 1.27 | 1.67 → 1.03 |
+| voter xqtbuf | 1.54 → 0.99 | 1.47 → 0.88 | 1.34 → 0.76 | 1.76 → 1.25 | 1.63 → 1.12 |
+| voter xqta to xqtc | 1.14 → 1.04 | 1.08 → 0.97 | 0.92 → 0.81 | 1.38 → 1.29 | 1.25 → 1.15 |
+| converter xqs | 1.23 | 1.24 | 1.38 | 1.05 | 1.21 |
+
+| corner | largest open-base VCE (V), before → after | largest VCE of all (V), after |
+|---|---|---|
+| typical | 1.785 → 1.234 | 1.711 (odd sampler xqinn) |
+| slow_hot | 1.781 → 1.238 | 1.659 (tia xq2) |
+| slow_cold | 1.737 → 1.382 | 1.863 (odd sampler xqinn) |
+| fast_hot | 2.055 → 1.321 | 1.907 (tia xq2) |
+| fast_cold | 1.831 → 1.277 | 1.813 (odd sampler xqinn) |
+
+Base currents in the same block solves, before → after:
+
+| device | typical (nA) | fast_hot (nA) |
+|---|---|---|
+| tia xqhelp | −3.5 → 15.2 | −189 → 14.1 |
+| PA1 xqhelp | −3.9 → 19.7 | −150 → 14.7 |
+| PA1 xqt5 | 631 → 859 | −1959 → 611 |
+| PA1 xqt2 | 1188 → 1228 | −272 → 837 |
+| PA2 xqt5 | 710 → 858 | −1421 → 652 |
+| PA2 xqt2 | 1636 → 1704 | −555 → 1248 |
+| PA1 xq2 | 600 → 636 | −237 → 452 |
+| sampler xqhelp, even | −7.8 → 16.7 | −204 → 14.0 |
+| DAC xqhelp | −15.8 → 10.3 | −221 → 8.0 |
+| voter xqref | 119 → 261 | 168 → 242 |
+| voter xqhelp | 44 → 122 | −514 → 101 |
+| voter xqtbuf | 1336 → 1964 | −4611 → 1684 |
+| demux2 xqhelp | 46 → 126 | −537 → 94 |
+
+No open-base device has a negative base current after the change. Before it, the voter's and demux2's references had lost about half of their base current to avalanche even at typical (119 nA against 261 nA at 206 µA), and the voter's tails carried 0.7% less than they do now. Elsewhere the tail currents moved by at most 1.2%, PA1's output tails at fast_hot, where avalanche had added that much to their collector current.
+
+The lowest collector-emitter voltages of the helpers are the voter's, 0.53 V at slow_cold (0.49 V with two tails pulled off and 406 µA through it), and the even sampler's, 0.55 V at slow_hot, where its current peaks at 21 µA. Their current gains there (848, 812 and 265) match those of their references at the same corners (843 and 268), so none is saturated. Every other helper keeps at least 0.67 V. The tails fitted with a resistor keep at least 0.59 V (PA2's xqt2 at slow_cold).
+
+## Classification
+
+The table OPEN_BASE_NETS in benches/mazlib/hbt.py names the nets that count as a high impedance, by the cell that holds the net. A device counts when its base is such a net of its own cell or of any cell above it. PA1's inn reaches the TIA's reference through the 10 kΩ filter and the replica's 1.14 kΩ load, so the sub-receiver's tref is listed. PA2's inn comes from PA1's followers and does not count.
+
+Two bases are counted as low impedance although they are near the limit. The TIA's replica follower xq4 takes its base from the replica's 1.14 kΩ load, and the cascodes xqc and xqcr take theirs from a diode stack of about 0.7 kΩ to 1 kΩ decoupled by 0.5 pF. The cascodes stay under 1 V. xq4 and the main follower xq2 (base on the 570 Ω load) sit at 1.91 V at fast_hot, where their base currents are −1.3 µA and −2.6 µA. Through their loads that moves the TIA's output and its reference by about 1.5 mV each, in the same direction, and the base resistance is a hundredth of the devices' rπ (about 100 kΩ), so neither can run away.
+
+## Pull-down resistors
+
+The helpers' rhigh pull-downs are 81 kΩ (w = 0.5 µm, l = 25 µm, tia and postamp) and 97 kΩ (l = 30 µm, sampler and DAC) by the kit's model at 27 °C. The model narrows the drawn width by 0.04 µm twice (once in the subcircuit and once as the r3_cmc width offset), so the sheet resistance acts on 0.42 µm, and each end adds 160 Ω. At typical they carry about 11 µA (tia, postamp), 8.4 µA (sampler) and 7.3 µA (DAC).
+
+## Design failures
+
+**Voter helper saturated by a resistor.** The voter's helper first had a 6.5 kΩ collector resistor like the demultiplexer's. Each tail that a select switches off draws 0.25 mA from the rail through its 4 kΩ, so with two tails off the helper carries about 0.4 mA to 0.6 mA, and the resistor saturated it. The voter bench stopped at the first time point of its case that passes one input ("timestep too small", at xqhelp). A diode-connected npn13G2 moves its drop by only a few tens of millivolts over that range, and all six voter cases pass at typical and slow_cold.
+
+**Front-end bandwidth lost to the input pair's collector resistors.** The 650 Ω resistors that hold PA1's xq2 at 1.32 V at fast_hot let each input device's collector swing with a gain of gm·650 Ω, about 12 at 0.46 mA, which multiplies its Cbc onto the TIA's output and adds a pole at the collector. At slow_hot the front end's bandwidth was 4.93 GHz against 5.61 GHz with xrc1 and xrc2 shorted (TIA to PA1, 5.88 GHz against 6.62 GHz), and the eye at the sampler input 120.8 mVppd and 0.787 UI against 199.3 mVppd and 0.890 UI. The output tails' 750 Ω resistors cost another 0.3 GHz, because they take the tails' collector capacitance, and so part of the followers' peaking, off the outputs. Each collector resistor of the input pair is now bypassed by 1 pF of cap_cmim and each output tail's by 0.25 pF. The resistors still set the DC collector-emitter voltage, so `benches/hbt_vce.py` gives the figures of the Results section unchanged at all five corners, and the front end is back at 5.81 GHz and the eye at 204.6 mVppd and 0.887 UI. Frontend design notes, section "Eye at slow_hot with the collector resistors", gives the sizing runs and the other corners.

@@ -1,0 +1,145 @@
+# CI cost
+
+CI must run on a 2-core machine within 120 minutes, so the whole of .ci/run should stay under 200 CPU minutes (user plus system). A clean-clone run of the revision before these changes took 336 CPU minutes of user time. The unit tests ran one after another, and among the benches the offset samples took 32 CPU minutes, the cold starts 22 and the converter 18. This note gives what each change saved on those four. Every figure here was measured on the schematic, and the before and after runs of a bench used the same circuits (the revision before these changes), so only the benches differ.
+
+| part | before | after |
+|---|---|---|
+| unit tests, wall time on two workers | 436 s (one after another) | 303 s |
+| offset, 20 samples | 32 CPU minutes (CI) | 24.0 CPU minutes |
+| cold start, one corner | 330 to 370 CPU s | 65 to 95 CPU s |
+| converter, one corner | 245 to 265 CPU s | 190 to 217 CPU s |
+
+Over CI's five cold-start and five converter corners and the 20 offset samples, these benches drop from about 72 to about 48 CPU minutes.
+
+## Reading a bench's CPU time
+
+A command bench prints `cpu_s` at its end with `bench.report_cpu()`, which covers the script and its ngspice runs. ngspice's `rusage` reports wall time in this build, not CPU time: "Total analysis time" and "Total elapsed time" both read 7.4 s for a run that took 3.1 CPU seconds while sharing a core. A deck bench therefore reads the CPU seconds of its own ngspice process from /proc at its end, through a command substitution, and prints them as `cpu_s`. The converter bench's progress lines still give ngspice's analysis seconds, which are wall time.
+
+## Unit tests
+
+`make test` runs pytest with pytest-xdist, one worker a core (`-n auto`). Set `TEST_JOBS` to use fewer workers (`make test TEST_JOBS=2`). Two tests take most of the suite's time, the cold lane's start check and the logic bench's planted stuck lock, at about 160 s each. tests/conftest.py puts them and the find_codes tests at the front, each followed by one short test, and `--maxschedchunk 1` makes each worker take two tests at first and then one at a time, so each worker starts on one of the two. By default xdist hands each worker a quarter of its share at once, and one worker then ran both. Distribution by file (`--dist loadfile`) does not help either, because it sends the files with the most tests first. Every test that writes files already used its own tmp_path. The model tests build the Verilator harness in build/model, which all workers share, so their fixture now holds a file lock while it runs make.
+
+Runs of `make test` in a fresh copy of the tree, with the shared machine's load at about 8 on 8 cores:
+
+| run | wall s | CPU s (user plus system) | tests |
+|---|---|---|---|
+| before, one after another | 436 | 571 | 434 passed |
+| after, `TEST_JOBS=2` | 303 | 720 | 436 passed |
+
+The CPU time does not drop, and under this load it rose: the two long tests took 229 s and 218 s beside each other against 159 s and 158 s alone. The suite's wall time on two workers is set by those two, each of which runs alone on its worker for most of the run. The slowest tests after the change:
+
+| test | s |
+|---|---|
+| test_lane_start.py::test_cold_lane_fails_its_start_check | 229.1 |
+| test_logic_bench.py::test_bench_catches_stuck_lock | 218.0 |
+| test_find_codes.py::test_codes_near_the_ideal_code | 29.0 |
+| test_find_codes.py::test_garbled_parameter_file_fails | 28.7 |
+| test_rtl.py::test_unit_bench[mazvote_logic_tb] | 13.1 |
+| test_model_fit.py::test_fit_linear_recovers_two_real_poles | 9.5 |
+| test_model_fit.py::test_fit_linear_recovers_a_complex_pair (two cases) | 7.6, 6.7 |
+| test_model_fit.py::test_fit_linear_keeps_an_inverted_sign | 7.5 |
+| test_rtl.py::test_synthesis | 6.9 |
+| test_rtl.py::test_unit_bench[offset_cal_tb] | 5.0 |
+| test_cold_start.py::test_missing_bias_source_fails (both cases) | 2.6, 2.5 |
+
+The garbled-file test of find_codes took under 2 s one after another, because it reused the Verilator build of the test before it in the same module folder. On another worker it builds again. The cold-start tests dropped from 3.9 s to 2.5 s with the shorter TIA run.
+
+## Sampler offset
+
+Each offset sample is one ngspice run of about 60 transients, one for each step of the trim search and of the edge bisections. Two changes cut its cost, and neither changes what a transient computes.
+
+- The level under test sits in its own DC sources in series with the stepped sources. A transient at a new level then needs an `alter` of those two sources in place of `alterparam` and `reset`, which reloaded the whole deck. `reset` is left only where the code changes. It cost about 0.45 s a transient.
+- A transient that only narrows the edge after a one ends after the second decision (310 ps in place of 560 ps). Those were 23 of the 60 transients of sample 2. The check that the steps set each decision's history then reads the first decision alone.
+
+On sample 2 at typical these changes took the run from 101 to 73 CPU seconds, and every figure stayed the same to the printed digits.
+
+| sample 2 | before | after |
+|---|---|---|
+| untrimmed_mv | 7.6385 | 7.6385 |
+| trimmed_mv | 0.34922 | 0.34922 |
+| trim_code | 58 | 58 |
+| hysteresis_mv | 3.9063 | 3.9063 |
+| transients | 60 | 60 |
+| CPU s | 101 | 73 |
+
+The step and tolerances were kept, because the hysteresis follows the largest step closely. The settings below were tried on sample 2 with the new deck:
+
+| settings | CPU s | trimmed_mv | hysteresis_mv |
+|---|---|---|---|
+| gear, 4 ps largest step (kept) | 73 | 0.349 | 3.906 |
+| KLU | 73 | 0.349 | 3.906 |
+| trtol = 20 | 71 | 0.349 | 3.906 |
+| trap | 68 | 0.364 | 4.004 |
+| 6 ps | 60 | 0.349 | 3.662 |
+| 8 ps, chgtol = 1e-16 | 68 | 0.379 | 4.004 |
+| 8 ps | 80 | 0.516 | 0.000, and the history check failed |
+
+Over the 20 samples, `signoff sim signoff/mazvote.toml offset --samples 20 -j 2` took 24.0 CPU minutes (1440 s, 56 to 84 s a sample as the shared machine's load changed), against 32 in the CI run before. Its figures agree with the sampler note's 20-sample table of the same circuits to every digit given there:
+
+| typical, 20 samples | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| untrimmed_mv | 2.61 | 8.73 | −8.51 | 28.54 |
+| trimmed_mv | 0.47 | 0.29 | 0.11 | 1.00 |
+| hysteresis_mv | 3.52 | 0.54 | 2.69 | 4.93 |
+| transients | 59.5 | 1.3 | 58 | 64 |
+
+## Cold start
+
+The bias block's start was 1 µs long at a 10 ps largest step and took about 205 of the 330 CPU seconds of a corner. Each block's start now lasts at least 1.3 times the time its slowest reference takes to come within 0.01% of its DC current at typical, and the bias block runs with a 50 ps largest step. The TIA still needs 10 ps, since at 100 ps it stopped at fast_cold, and the other blocks keep 10 ps because their short runs cost little. The offset loop's reference still drifts at 100 ns, so its run stays at 100 ns.
+
+| block | within 0.01% at typical (ns) | run before (ns) | run after (ns) |
+|---|---|---|---|
+| tia | 6.3 | 100 | 20 |
+| postamp | 12.5 | 100 | 25 |
+| offset_loop | beyond 100 | 100 | 100 |
+| sampler, sampler_ms | 15.6, 13.2 | 100 | 30 |
+| threshold_dac | 23.8 | 100 | 40 |
+| voter | 25.5 | 100 | 40 |
+| clock_buffer | 102.8 | 300 | 150 |
+| divider2 | 90.7 | 300 | 150 |
+| demux2 | 25.7 | 100 | 40 |
+| cml_to_cmos | 41.5 | 100 | 80 |
+| bias | 445.9 | 1000 | 600 |
+
+With a 50 ps step over 600 ns the bias block took 24 CPU seconds against 123 s with 10 ps, and its figures moved by 0.00008 percentage points and 3 ps.
+
+Runs of `signoff sim signoff/mazvote.toml cold_start --corner CORNER`, CPU seconds from /usr/bin/time (user plus system):
+
+| corner | CPU s before | CPU s after | worst_error_pct before | after |
+|---|---|---|---|---|
+| typical | 334 | 74 | 0.084231 | 0.084231 |
+| slow_cold | 368 | 66 | 0.00017 | 0.0027 |
+| fast_cold | 333 | 75 | 0.10069 | 0.10069 |
+| slow_hot | | 95 | 0.058 (in the cold-start note) | 0.058073 |
+| fast_hot | | 89 | 0.0085 (in the cold-start note) | 0.0084503 |
+
+Every settling time stayed the same to the printed digits except the bias block's (218.27 to 218.28 ns at typical, 197.30 to 197.57 ns at slow_cold, 153.24 to 153.18 ns at fast_cold), which follows its 50 ps step. Every error moved by at most 0.0034 percentage points, the voter's, demux2's and at slow_hot the divider's most, because their runs now end while their references are still about 0.003% from their DC currents. The slow_hot and fast_hot runs were made after the change alone, and their worst errors match the cold-start note's. Over five corners the bench drops from about 23 to about 7 CPU minutes.
+
+## Converter
+
+The window sweep has no demux2 in its deck, so it does not need the 2 ps step that the in-place run needs at fast_hot. It now runs with a 5 ps largest step. With KLU as well it took 76 s in place of 89 s at slow_cold, but at fast_hot its operating point met a singular matrix before gmin stepping found it, which the bench counts as a failure, so it stays on the default solver. The sweep's levels were sample means, which depend on where the simulator puts its points, so a 5 ps step moved the slow_cold margin from 42.0 mV to 42.9 mV. They are now time means, which gave 41.2 mV at 2 ps and 41.0 mV at 5 ps. At both corners every swept copy passed or failed as before.
+
+| sweep at slow_cold | CPU s | window_margin_mv |
+|---|---|---|
+| 2 ps, sample mean (before) | about 150 | 42.0 |
+| 2 ps, KLU | 127 | 42.0 |
+| 5 ps | 89 | 42.9 |
+| 5 ps, KLU | 76 | 42.9 |
+| 5 ps, KLU, time mean | 76 | 41.0 |
+| 5 ps, time mean (kept) | 89 | 41.0 |
+
+The in-place run keeps its 2 ps step and now uses KLU, which gave the same waveforms to the digits written and about 8% less time at slow_cold.
+
+Runs of `python3 benches/converter_op.py --corner CORNER`, CPU seconds from /usr/bin/time (user plus system), the machine's load higher for the runs after:
+
+| figure | slow_cold before | after | fast_hot before | after |
+|---|---|---|---|---|
+| window_margin_mv | 42.0 | 41.0 | 155.3 | 155.3 |
+| window_low_mv, window_high_mv | 486.0, 636.9 | 486.3, 637.2 | 503.3, 827.1 | 503.8, 827.1 |
+| clock_window_low_mv, clock_window_high_mv | 515.5, 612.2 | 514.5, 611.3 | 506.7, 834.3 | 506.5, 833.2 |
+| duty_data_pct, duty_clock_pct | 0.71, 1.69 | 0.71, 1.69 | 0.71, 1.45 | 0.71, 1.45 |
+| stage_cm_mv, stage_side_mv | 557.3, 308.6 | 557.3, 308.6 | 671.3, 270.5 | 671.3, 270.5 |
+| ref_start_error_pct | 0.19 | 0.19 | 0.22 | 0.22 |
+| CPU s | 266 | 217 | 244 | 190 |
+
+Every other figure stayed the same. A corner takes about 50 CPU seconds less, about 4 CPU minutes over five corners. The in-place run is now about half of a corner, and its 20 ns hold at a 2 ps step is about half of that run. A shorter hold would move the reference check.
