@@ -8,7 +8,11 @@
 * block in the deck, and solving adds the latch states its DC solve needs.
 * The 1 Gohm shunts are those of the lane's block solves. With 1 Mohm the
 * voter and demux2 found no DC solution at the cold corners.
-.param ramp=5n
+* The supplies ramp in 20 ns. With 5 ns the beta helpers, whose collector
+* resistors keep them under BVCEO, saturated while they charged their tail
+* bases, and the sampler at fast_hot and demux2 at fast_cold stopped with a
+* time step too small. A real supply ramps far slower than either.
+.param ramp=20n
 .param photo=27.85u
 .param alone=0
 .param solving=0
@@ -229,10 +233,11 @@ let finished = vector(total) * 0
 * Run each block's start for this long, by block number, and read its drift
 * over the last tenth. Each run is at least 1.3 times the time its slowest
 * reference takes to come within 0.01% of its DC current at typical, which
-* leaves room for the slower corners. The offset loop's reference still
+* leaves room for the slower corners, plus the 15 ns by which the ramp
+* outgrew the 5 ns it had when they were measured. The offset loop's reference still
 * drifts at 100 ns, so its run stays at 100 ns. The clock buffer, divider and
 * bias block charge large gate lines from 50 uA and settle last.
-compose stops values 20n 25n 25n 100n 30n 30n 40n 40n 150n 150n 40n 40n 80n 600n
+compose stops values 35n 40n 40n 115n 45n 45n 55n 55n 165n 165n 55n 55n 95n 615n
 
 * Largest step of each block's start
 * The TIA stopped at fast_cold with 100 ps while its loop takes hold, 4 ns into

@@ -98,3 +98,5 @@ No circuit was changed. Every failure met while the bench was built was a failur
 | The TIA stopped at fast_cold 3.4 ns into the start with a 100 ps step | its loop takes hold while the supply still rises, and the step was too coarse | steps of at most 10 ps |
 
 Before the sampler and DAC were started apart, the pair started together at typical, with the DAC's reference within 2% after 21 ns.
+
+**Helpers saturated in a 5 ns ramp.** Once the beta helpers of the sampler and demux2 carried collector resistors to keep them under BVCEO (avalanche note), the 5 ns supply ramp asked more current of them than the resistors pass while they charged their tail bases. The sampler's helper sat saturated through the whole ramp at fast_hot, with its collector on the bias line, and the run stopped 4.04 ns in with a time step too small at the third latch's tail. demux2's helper collector fell to 0.9 V as its rail came up at fast_cold, and the run stopped at 8.26 ns at a latch tail. Forty iterations more a time point (itl4 = 100) did not help. The supplies now ramp in 20 ns, still far faster than a real supply, and each block's run is 15 ns longer, so its time after the ramp is what it was. Every corner then passed: worst 0.087% (the offset loop at typical), 86 to 106 CPU s a corner, with every block's reference within 2% from 19.4 ns (the TIA) to 251 ns (the bias block at slow_hot).
