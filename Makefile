@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 RUN ?= build/run
 
-.PHONY: all deps test lane strike deser dac offset frontend model-fit codes logic plots lane-plots signoff pending clean
+.PHONY: all deps test lane strike deser dac offset frontend afe-start trim hbt-vce model-fit codes logic plots lane-plots signoff pending clean
 
 all: test
 
@@ -41,6 +41,18 @@ frontend:
 	for mode in op noise eye; do \
 	  $(PYTHON) benches/frontend.py $$mode --corner $(CORNER) --rundir $(RUN)/frontend_$${mode}_$(CORNER) || exit 1; \
 	done
+
+# Front end powered up from zero, as the afe_start rows run it
+afe-start:
+	signoff sim signoff/mazvote.toml afe_start --corner $(CORNER) --out $(RUN)/afe_start_$(CORNER)
+
+# One sub-receiver with a mismatched sampler, untrimmed and trimmed
+trim:
+	$(PYTHON) benches/trim.py --corner $(CORNER) --rundir $(RUN)/trim_$(CORNER)
+
+# Collector-emitter voltage of every HBT from the lane's block solves
+hbt-vce:
+	$(PYTHON) benches/hbt_vce.py --corner $(CORNER) --rundir $(RUN)/hbt_vce_$(CORNER)
 
 # Sub-receiver model parameters and the eye check against the transistors
 model-fit:

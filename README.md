@@ -17,50 +17,71 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 
 | quantity | figure | specification | run |
 |---|---|---|---|
-| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 284 bits at the eight converter outputs, with the codes that the logic found on the fitted model (65 65 64 64 65 64) | error-free, at least 254 bits | signoff run, bench lane |
+| transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 284 bits at the eight converter outputs, with the codes that the logic found on the fitted model (64 65 64 65 64 64) | error-free, at least 254 bits | signoff run, bench lane |
 | transistor lane at the other corners | slow_cold: 0 errors in 283 bits, fast_cold: 0 errors in 294 bits, slow_hot: 0 errors in 283 bits, fast_hot: 0 errors in 285 bits with a 2 ps largest step; each with the logic's codes and its start check passed | error-free at every corner, extracted front end | signoff run, bench lane |
-| strike run, 100 fC at three places in sub-receiver B, typical | 0 voted errors in 140 bits; 3 of 3 places upset (3, 1 and 1 decisions); longest recovery 6 UI. At slow_cold 0 voted errors in 139 bits, 3 places upset, recovery 3 UI; at slow_hot 0 voted errors in 139 bits, 3 places upset (5, 1 and 1), recovery 8 UI | 0 voted errors, 3 places upset, recovery at most 10 UI | signoff run, bench strike |
-| sampler-input eye in the lane, typical | 264 mVppd, 0.94 UI | | benches/lane.py |
-| demultiplexer sampling margins | 0.483 of the bit (first level), 0.442 (second level) at typical; 0.480 and 0.434 at slow_cold; 0.482 and 0.455 at fast_cold; 0.482 and 0.421 at slow_hot; 0.494 and 0.443 at fast_hot | at least 0.2 | signoff run, bench lane |
-| clk2 setup and hold at the deserialiser clock pins | 232 and 248 ps at typical, 220 and 237 ps at slow_cold, 230 and 249 ps at fast_cold, 224 and 248 ps at slow_hot, 228 and 255 ps at fast_hot | at least 50 ps | signoff run, bench lane |
-| sampler input offset, 20 mismatch samples, typical | 2.6 mV mean, 8.7 mV sigma at code 64 (−8.5 to 28.5 mV); after trim 0.47 mV mean, 1.00 mV worst | after trim at most 6 mV | bench offset, 20 samples |
-| threshold DAC reach, low / high | 102.4 / 101.2 mV typical, 92.1 mV worst (fast_cold) | at least 80 mV | benches/dac.py, every corner |
-| threshold DAC largest step | 1.615 mV typical, 1.809 mV worst (slow_hot) | at most 2 mV | benches/dac.py, every corner |
-| sampler-input eye, 100 µApp | 266 mVppd, 0.89 UI typical; 210 mVppd, 0.87 UI slow_hot; 301 mVppd, 0.87 UI slow_cold; both threshold DACs real | at least 120 mVppd and 0.55 UI, extracted | benches/frontend.py eye, 254 bits |
-| input-referred noise, 10 MHz to 12 GHz | 0.85 µA rms typical, 0.69 slow_hot, 0.82 slow_cold, both threshold DACs real | at most 1.5 µA rms, extracted | benches/frontend.py noise |
-| smallest HBT tail VCE in the front end | 0.36 V (slow_cold) | at least 0.3 V | benches/frontend.py op, every corner |
-| residual offset at the sampler inputs | 1.16 mV worst (fast_hot) | at most 10 mV | benches/frontend.py op, every corner |
-| bias references after a start from zero | every block within 0.10% of its DC solve (worst the offset loop at fast_cold); the bias block's branches settle last, 153 to 243 ns | at most 2% (project row) | signoff sim, bench cold_start, every corner |
-| deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each; also from a word-divider ring started outside its Johnson states | error-free, at least 256 bits, every corner | benches/deser.py, both cases |
-| converter window margin | 124.9 mV typical, 47.7 slow_hot, 42.0 slow_cold, 155.3 fast_hot, 127.8 fast_cold (open at the slow corners) | at least 100 mV | benches/converter_op.py |
-| converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | benches/converter_op.py |
-| energy | 21.5 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | signoff run, bench lane with its deserialiser run |
-| model against the transistor lane, sampler-input eye at 100 µApp | 1.56% at typical (model 268.0 mVppd, lane 263.9), 3.55% at slow_cold, 3.18% at fast_cold, 10.84% at slow_hot (model 229.5, lane 207.0), 8.21% at fast_hot (model 176.1, lane 162.7) | at most 20% | signoff run, bench lane with its model fit |
-| DAC codes found by the logic on the fitted model | 6 of 6 at every corner in the lane bench (64 for all six at slow_hot, 65 for all six at fast_hot) | 6 | signoff run, bench lane |
-| model against a transistor sub-receiver, sampler-input eye | worst 12.8% typical, 16.7% slow_hot, 10.8% slow_cold, 9.6% fast_hot, 16.0% fast_cold, each at 30 µApp; at 100 µApp 0.5% to 9.6% | | benches/model_fit.py, every corner |
-| sensitivity for a voted error rate of 1e-12 (model estimate) | 26.0 µApp typical, 35.1 slow_hot, 26.0 slow_cold, 27.2 fast_hot, 28.2 fast_cold, with each corner's fitted noise (0.69 to 0.92 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit; the model's eye reads 10% to 17% high near 30 µApp | at most 45 µApp (stretch) | signoff run, bench model (fit and budget) |
-| logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | benches/logic.py, model with fixed test parameters |
+| strike run, 100 fC at four places in sub-receiver B, typical | 0 voted errors in 180 bits; 4 of 4 places upset (3, 1, 1 and 3 decisions, the TIA input drawn on a one, PA2's collector, the sampler output, the TIA input injected on a zero); longest recovery 3 UI. At slow_cold 0 voted errors in 179 bits, 4 places upset, recovery 6 UI; at slow_hot 0 voted errors in 179 bits, 4 places upset, recovery 14 UI (the injected strike) | 0 voted errors, 3 places upset (4, project row), recovery at most 10 UI at typical | signoff run, bench strike |
+| sampler-input eye in the lane, typical | 262.5 mVppd, 0.94 UI | | signoff run, bench lane |
+| largest HBT collector-emitter voltage in the lane's operating point | base fed from a high impedance: 1.238 V typical, 1.242 slow_hot, 1.384 slow_cold (the clk2 converter's level-shift follower), 1.317 fast_hot (PA1's input device), 1.270 fast_cold; every npn13G2: 1.900 V worst (the TIA's follower, fast_hot) | at most 1.4 V and 2.6 V (project rows) | signoff run, bench lane |
+| demultiplexer sampling margins | 0.479 of the bit (first level), 0.442 (second level) at typical; 0.475 and 0.434 at slow_cold; 0.479 and 0.455 at fast_cold; 0.478 and 0.421 at slow_hot; 0.493 and 0.443 at fast_hot | at least 0.2 | signoff run, bench lane |
+| clk2 setup and hold at the deserialiser clock pins | 232 and 249 ps at typical, 224 and 237 ps at slow_cold, 231 and 248 ps at fast_cold, 224 and 248 ps at slow_hot, 228 and 255 ps at fast_hot | at least 50 ps | signoff run, bench lane |
+| sampler input offset, 20 mismatch samples, typical | 0.05 mV mean, 9.7 mV sigma at code 64 (−18.6 to 17.1 mV); after trim 0.40 mV mean, 1.06 mV worst; hysteresis 2.9 to 4.0 mV | after trim at most 6 mV | signoff run, bench offset, 20 samples |
+| threshold DAC reach, low / high | 102.5 / 101.3 mV typical, 92.2 mV worst (fast_cold) | at least 80 mV | signoff run, bench dac, every corner |
+| threshold DAC largest step | 1.613 mV typical, 1.807 mV worst (slow_hot), monotonic at every corner | at most 2 mV | signoff run, bench dac, every corner |
+| sampler-input eye, 100 µApp | 205 mVppd, 0.89 UI slow_hot; 305 mVppd, 0.89 UI slow_cold; 267 mVppd, 0.91 UI typical (by hand); both threshold DACs real, samplers swapped as in the sub-receiver | at least 120 mVppd and 0.55 UI, extracted | signoff run, bench eye (benches/frontend.py eye, 254 bits) |
+| input-referred noise, 10 MHz to 12 GHz | 0.66 µA rms slow_hot, 0.80 slow_cold, both threshold DACs real | at most 1.5 µA rms, extracted | signoff run, bench noise |
+| smallest HBT tail or sink VCE in the front end, samplers and DACs | 0.316 V (a DAC unit sink, slow_cold), 0.518 V at typical, over 43 devices | at least 0.3 V | signoff run, bench afe_op, every corner |
+| residual offset at the sampler inputs | 0.97 mV worst (fast_cold) | at most 10 mV | signoff run, bench afe_op, every corner |
+| bias references after a start from zero | every block within 0.087% of its DC solve (worst the offset loop at typical), supplies ramped in 20 ns; the bias block's branches settle last, 161 to 251 ns | at most 2% (project row) | signoff run, bench cold_start, every corner |
+| front end powered up from zero, real bias block, clock held | the residual at the sampler input stays within 10 mV from 5.47 µs at typical and 7.44 µs at slow_cold, and ends at 0.88 and 0.96 mV | at most 20 µs and 10 mV (project rows) | signoff run, bench afe_start, 21 µs |
+| trim on transistors, one sub-receiver with a mismatched even sampler, typical | threshold 47.2 mV high; code 64 made 64 errors in 129 bits, the code that a search on the transistors found (34) made 0 errors in 129 bits, and a code step moved the threshold the same way as the model | untrimmed at least 1 error, trimmed 0 (project rows) | signoff run, bench trim, 4 µApp a sub-diode |
+| deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each; a word-divider ring started outside its Johnson states in reset clears, and one started in 10010010 with rst low returns to the valid sequence in 1 word period at every corner | error-free, at least 256 bits, every corner; ring back within 2 word periods (project row) | signoff run, bench deser, all cases |
+| converter window margin | 125.0 mV typical, 47.4 slow_hot, 41.0 slow_cold, 155.3 fast_hot, 127.6 fast_cold (open at the slow corners) | at least 100 mV | signoff run, bench converter_op |
+| converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | signoff run, bench converter_op |
+| energy | 21.6 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | signoff run, bench lane with its deserialiser run |
+| model against the transistor lane, sampler-input eye at 100 µApp | 2.75% at typical (model 269.7 mVppd, lane 262.5), 3.25% at slow_cold, 4.28% at fast_cold, 8.95% at slow_hot (model 219.5, lane 201.4), 8.47% at fast_hot (model 175.1, lane 161.4) | at most 20% | signoff run, bench lane with its model fit |
+| DAC codes found by the logic on the fitted model | 6 of 6 at every corner in the lane bench (64 for all six at slow_hot, 64 or 65 elsewhere) | 6 | signoff run, bench lane |
+| model against a transistor sub-receiver, sampler-input eye | worst of 30 and 100 µApp: 11.1% typical, 11.4% slow_hot, 9.0% slow_cold, 10.3% fast_hot, 12.9% fast_cold | | signoff run, bench model (benches/model_fit.py, full fit) |
+| sensitivity for a voted error rate of 1e-12 (model estimate) | 24.4 µApp typical, 36.2 slow_hot, 24.2 slow_cold, 25.2 fast_hot, 26.3 fast_cold, with each corner's fitted noise (0.66 to 0.88 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit | at most 45 µApp (stretch) | signoff run, bench model (fit and budget) |
+| logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | signoff run, bench logic, model with fixed test parameters |
 
-The lane, strike, model, offset and cold-start figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of the revision that added the hot-corner start, which took 2448 s on this machine's 8 cores, tests included; `signoff sim` runs of the hot-corner lanes and the slow_hot strike beforehand gave the same figures. At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 2 ps largest step (2.5 CPU s a bit). The energy table and the cost figures below come from benches/lane.py at typical with every code at 64. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
+The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of this revision, with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 2 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
 ## Lane runs
 
-The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md). At typical its bias reference currents were within 0.37% of the blocks' own solves, the residual at the sampler inputs was 1.02 mV and the TIA references were within 0.01 mV of their steady value. The run took 1.88 CPU s a bit over its 336 bits, with 26 time points and 106 Newton iterations a bit, against an aim of 2 CPU s a bit. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). The strike run took 330 CPU s for its 192 bits. In `signoff run`, with the other benches running beside it, the lane took 1.74 CPU s a bit at typical, 1.51 at slow_hot, 2.10 at the cold corners and 2.47 at fast_hot. CI took 2448 s on 8 cores, over its aim of 30 minutes. Its time on 2 cores has not been measured. The CPU time of the sign-off run, summed from the benches' own run times, is about 240 CPU minutes (the lane about 87, the strike runs 30, the deserialiser 36, the offset samples 18, the cold starts 20, the converter 17, the model fits 16), so on 2 cores CI would take about two hours, beyond the 120 minutes it must end in. The deserialiser's deck then moved to trtol = 20, which takes about a quarter off its 36 CPU minutes with the same bits (doc/notes/deserialiser.md).
+The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py with --for-lane, which stops the fit's own transistor eye runs after their operating point), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md): every block's bias reference within 2% of its own block solve, every bias branch within 2% of the bias block's solve, the residual at every sampler input within 10 mV, and each offset loop's integrator node, taken against its own sub-receiver's vcc, within 5 mV of the closed front-end solve. In the sign-off run at typical the references were within 0.37%, the residual was 1.04 mV and the integrators were within 0.98 mV (3.48 mV at slow_hot, the largest). It then reads the collector and emitter of every npn13G2 at the first time point, which is the operating point, and prints the largest VCE. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). It runs the one-lane deserialiser run for the energy only at typical, where the energy row binds. ngspice's rusage reports wall time on this machine, so the lane's cpu_s_per_bit (2.20 at typical in the sign-off run, 26.3 time points and 105.7 Newton iterations a bit) is wall time, and every bench's own cpu_s figure, read from the process's rusage, is the CPU measure.
 
 | block group | energy at typical (pJ/bit) |
 |---|---|
-| TIA, post-amplifiers, offset loops | 4.57 |
-| samplers and threshold DACs | 3.11 |
+| TIA, post-amplifiers, offset loops | 4.56 |
+| samplers and threshold DACs | 3.12 |
 | voters | 1.51 |
-| demultiplexers | 3.87 |
+| demultiplexers | 3.90 |
 | clock buffers and dividers | 5.28 |
 | CML-to-CMOS converters | 2.08 |
 | bias | 0.40 |
 | deserialisers' first stages in the lane deck | 0.02 |
 | deserialisers and word divider (one-lane run, word divider counted eight times) | 0.70 |
-| total from both board supplies | 21.53 |
+| total from both board supplies | 21.57 |
 
-doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's three places (strike_typical.png), all at typical. The last two were drawn by benches/plot_lane.py from the lane and strike runs above. The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
+doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's four places (strike_typical.png), all at typical. benches/plot_lane.py drew the last two, the eye from the sign-off run's lane at typical and the strikes from a strike run of this revision by hand (`python3 benches/lane.py --strike --corner typical`, the same figures as the sign-off run's). The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
+
+## Cost
+
+`.ci/run` on a clean clone of this revision, with an empty HOME, took 2939 s of wall time on this machine's 8 cores and 346 CPU minutes (343 user, 3 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is about 173 minutes at the least, beyond the 120 minutes in which CI must end, so ci_two_cores stays on the pending list with these figures. The benches' own cpu_s figures in that run, summed over their corners and samples:
+
+| bench | corners or samples | CPU minutes |
+|---|---|---|
+| lane, with its model fit, code search and (at typical) deserialiser run | 5 | 119.6 |
+| offset | 20 samples | 39.5 |
+| deser, all four cases | 5 | 38.6 |
+| strike | 3 | 37.6 |
+| model, full fit and budget | 5 | 37.5 |
+| converter_op | 5 | 15.5 |
+| cold_start | 5 | 8.1 |
+| trim | 1 | 4.9 |
+| eye, noise, afe_op, afe_start | 2, 2, 5, 2 | 5.5 |
+
+The largest single run was the lane at fast_hot, 1624 CPU s, which needs a 2 ps largest step. The unit tests took 216 s of wall time on eight workers (pytest-xdist) and about 13 CPU minutes. The CPU times were counted while every core was busy, which inflates them by up to a fifth against a run alone (doc/notes/ci_cost.md). The savings made in this revision (tests in parallel, the lane's deserialiser run at typical alone and a lighter model fit, the offset bench's alter in place of reset, shorter cold starts, the converter sweep at 5 ps, the eye at 5 ps with KLU) are recorded in that note. The deserialiser bench costs more than before, because of its new cases and the tighter charge tolerance that its TSPC edges need.
 
 ## Getting started
 
@@ -85,6 +106,7 @@ make deps test
 | lane, strike | the transistor lane with PRBS7, and the strike run, at CORNER (default typical) |
 | dac, deser, frontend | the block benches at CORNER |
 | model-fit | the sub-receiver's model parameters and the model-against-transistor eye check at CORNER |
+| afe-start, trim, hbt-vce | the front end's power-up from zero, the trim bench on one sub-receiver, and every HBT's VCE from the lane's block solves, at CORNER |
 | offset | the sampler offset bench over 20 mismatch samples, through signoff |
 | logic | the logic bench on the lane model and the logic's reset test |
 | plots | the input network's loss plot |
