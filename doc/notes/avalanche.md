@@ -99,3 +99,9 @@ The helpers' rhigh pull-downs are 81 kΩ (w = 0.5 µm, l = 25 µm, tia and posta
 **Voter helper saturated by a resistor.** The voter's helper first had a 6.5 kΩ collector resistor like the demultiplexer's. Each tail that a select switches off draws 0.25 mA from the rail through its 4 kΩ, so with two tails off the helper carries about 0.4 mA to 0.6 mA, and the resistor saturated it. The voter bench stopped at the first time point of its case that passes one input ("timestep too small", at xqhelp). A diode-connected npn13G2 moves its drop by only a few tens of millivolts over that range, and all six voter cases pass at typical and slow_cold.
 
 **Front-end bandwidth lost to the input pair's collector resistors.** The 650 Ω resistors that hold PA1's xq2 at 1.32 V at fast_hot let each input device's collector swing with a gain of gm·650 Ω, about 12 at 0.46 mA, which multiplies its Cbc onto the TIA's output and adds a pole at the collector. At slow_hot the front end's bandwidth was 4.93 GHz against 5.61 GHz with xrc1 and xrc2 shorted (TIA to PA1, 5.88 GHz against 6.62 GHz), and the eye at the sampler input 120.8 mVppd and 0.787 UI against 199.3 mVppd and 0.890 UI. The output tails' 750 Ω resistors cost another 0.3 GHz, because they take the tails' collector capacitance, and so part of the followers' peaking, off the outputs. Each collector resistor of the input pair is now bypassed by 1 pF of cap_cmim and each output tail's by 0.25 pF. The resistors still set the DC collector-emitter voltage, so `benches/hbt_vce.py` gives the figures of the Results section unchanged at all five corners, and the front end is back at 5.81 GHz and the eye at 204.6 mVppd and 0.887 UI. Frontend design notes, section "Eye at slow_hot with the collector resistors", gives the sizing runs and the other corners.
+
+## Open points
+
+PA2 carries PA1's input-pair resistors and their 1 pF bypasses, because both are the one postamp subcircuit. PA2's inputs come from PA1's emitter followers, so its input pair is not fed from a high impedance and needs neither. They cost PA2 about 1.4 kµm² of MIM and some of its own bandwidth. A subcircuit parameter that leaves them out of PA2 is the better fix, and it needs the eye, noise and lane runs again.
+
+A helper with a collector resistor can source only about (vcc − bl)/R, 30 µA for the sampler's 47 kΩ, before it saturates. In the cold-start bench's first 5 ns supply ramp the sampler's and demux2's helpers saturated while they charged their tail bases, and the runs stopped at fast_hot and fast_cold. The bench now ramps in 20 ns, which a real supply does far more slowly, so the start is shown. A diode in place of the resistor, as in the voter, does not saturate on such a transient. It drops 0.55 to 0.6 V at fast_hot at the helpers' 10 to 20 µA, and would leave them near 1.35 V there against the 1.3 V aim. A diode with a smaller resistor in series may meet both, and it is left for the next change to these blocks.
