@@ -39,9 +39,13 @@ REF_LIMIT_PCT = 2.0
 SETTLE = 30e-9
 OP_STOP = 36e-9
 
-# At fast_hot demux2 stops at a clock edge with a 5 ps maximum step (NaN in its
-# tail's self-heating), even with no converter in the deck. It runs with 2 ps.
-MAX_STEP = 2e-12
+# At fast_hot a 5 ps or a 4 ps largest step stops the run 0.15 ns after the
+# inputs start (NaN in the self-heating of xc1's level-shift follower), and
+# demux2 alone stopped at a clock edge with 5 ps before. A run that stops so
+# runs again with 2 ps. At 2 ps the 18 ns in which every input is held still
+# took 9000 of the 21800 time points at typical.
+MAX_STEP = 5e-12
+RETRY_STEP = 2e-12
 
 # After the running pattern every input is held high, then low, so the swing of
 # the chain's input is read at the settled operating point of both data states.
@@ -413,7 +417,7 @@ def bias_source(name, node):
     return f"i{name} vcc {node} 50u\nr{name} vcc {node} 1meg\n"
 
 
-def op_deck(folder, header, netlist, use_demux, probe_nodes):
+def op_deck(folder, header, netlist, use_demux, probe_nodes, max_step=MAX_STEP):
     """Transient of the converters in their lane setting, written as op.sp."""
     low, high = -1.0, 1.0
     if use_demux:
@@ -468,7 +472,7 @@ xwl1 lane1 0 cparasitic c=5f
 set wr_singlescale
 set wr_vecnames
 save {save} i(vvcv) i(vvdd)
-tran 5p {HOLD_STOP * 1e9:.3f}n 0 {MAX_STEP * 1e12:.1f}p uic
+tran 5p {HOLD_STOP * 1e9:.3f}n 0 {max_step * 1e12:.1f}p uic
 meas tran ivcc avg i(vvcv) from={SETTLE * 1e9:.3f}n to={OP_STOP * 1e9:.3f}n
 meas tran ivdd avg i(vvdd) from={SETTLE * 1e9:.3f}n to={OP_STOP * 1e9:.3f}n
 wrdata op.dat {save}
@@ -633,15 +637,29 @@ def main():
     stage = {name: f"{name}.xpath.sh" for name in CONVERTERS}
     probes = list(stage.values()) + ["lane0", "lane1", "clk2"]
 
-    # Run the converters in place
-    log = bench.run_ngspice(folder, op_deck(folder, header, netlist, use_demux, probes))
+    # Run the converters in place, again with the shorter step if the first stops
+    for step in (MAX_STEP, RETRY_STEP):
+        try:
+            log = bench.run_ngspice(folder, op_deck(folder, header, netlist, use_demux, probes, step))
+        except bench.BenchError:
+            run_log = Path(folder) / "op.log"
+            stopped = run_log.is_file() and "timestep too small" in run_log.read_text().lower()
+            if not stopped or step == RETRY_STEP:
+                raise
+            kept = Path(folder) / f"op_step_{step * 1e12:.0f}ps.log"
+            (Path(folder) / "op.log").replace(kept)
+            print(f"converter_op: a {step * 1e12:.0f} ps largest step was too long for this corner "
+                  f"(see {kept.name}), running again with {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
+            continue
+        break
+    print(f"op_max_step_ps = {step * 1e12:.1f}")
     data = waves.read_wrdata(Path(folder) / "op.dat")
     t = data["time"]
     running = t <= OP_STOP
-    after = (t > SETTLE) & running
     vcc_ma = -parse_measure(log, "ivcc") * 1e3 / 3
     vdd_ma = -parse_measure(log, "ivdd") * 1e3 / 3
-    common = {name: float(np.mean(data[f"v({node})"][after])) for name, node in stage.items()}
+    # Time means, which the simulator's choice of time points does not move
+    common = {name: time_mean(t[running], data[f"v({node})"][running], SETTLE) for name, node in stage.items()}
     print(f"converter_op: op run done, {cpu_seconds(log)} s of analysis", file=sys.stderr)
 
     # Read the swing of sh from the settled high and low states

@@ -10,6 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from mazlib import cache  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 128
 COARSE_LIMIT = 0.16
@@ -300,9 +304,37 @@ def run_ngspice(rundir, deck, log_name):
     return text
 
 
+# Files that a sweep writes, kept with its thresholds
+SWEEP_FILES = ("dac_ends.sp", "dac_ends.log", "dac.sp", "dac.log", "sweep.txt", "dac_steps.log")
+
+
 def measure(corner, header, netlist, rundir):
-    """Threshold of every code at the sampler input, in volts; also written to dac_steps.log."""
+    """Threshold of every code at the sampler input, in volts, made here or kept from an earlier run.
+
+    The DAC bench and the model fit sweep the same cells at each corner.
+    Whichever runs first keeps the thresholds and the sweep's files under
+    build/cache, named by the cells, the header and the bench sources, and
+    the other copies them (benches/mazlib/cache.py).
+    """
     rundir = Path(rundir)
+    digest = cache.key("dac_measure", Path(header).read_text(), Path(netlist).read_text(),
+                       ["sampler", "threshold_dac"])
+    with cache.entry("dac_measure", digest) as kept:
+        if kept.complete:
+            record = kept.restore(rundir)
+            log(f"reused the sweep kept as {digest}, made at {record['made_at']} in {record['made_by']} "
+                "from the same cells, header and bench sources")
+            thresholds = np.array(record["output"], dtype=float)
+            if thresholds.shape != (CODES,) or not np.all(np.isfinite(thresholds)):
+                raise RuntimeError(f"the kept sweep {digest} holds no {CODES} thresholds")
+            return thresholds
+        thresholds = sweep_codes(corner, header, netlist, rundir)
+        kept.store(rundir, [float(value) for value in thresholds], rundir, SWEEP_FILES)
+        return thresholds
+
+
+def sweep_codes(corner, header, netlist, rundir):
+    """Threshold of every code at the sampler input, in volts; also written to dac_steps.log."""
     vcc = header_param(header, "vcc")
     vdd = header_param(header, "vdd")
     # Guess the operating point from VBE at 1 mA, which the fast_hot

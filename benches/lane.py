@@ -26,6 +26,8 @@ START_DECK = bench.ROOT / "benches" / "lane_start.sp"
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
+CLOCK_SWING = 0.5
+CLOCK_EDGE = 20e-12
 TOTAL_UAPP = 100.0
 EXTINCTION_DB = 6.0
 SUBRECEIVERS = "abc"
@@ -46,10 +48,11 @@ EDGE_RAMP = 2e-12
 # less the clock buffer's.
 DATA_PHASE = 40e-12
 
-# A run that stops with a step-size failure runs again with this largest
-# step. At fast_hot the clk2 converter's follower stops a 5 ps run as the
-# dividers start after rst.
-RETRY_STEP = 2e-12
+# A run that stops with a step-size failure runs again with the next of
+# these largest steps. At fast_hot the clk2 converter's follower stops a
+# 5 ps run about 1.1 ns in, as the dividers start after rst; a 4 ps run
+# passed there with 80 iterations a bit against 132 at 2 ps.
+RETRY_STEPS = (4e-12, 2e-12)
 
 # Settledness before the first compared bit
 BIAS_TOLERANCE = 0.02
@@ -132,6 +135,13 @@ def timing(n_bits):
         "t_data": T_DATA,
         "t_stop": T_DATA + n_bits * UI,
     }
+
+
+def retry_ladder(max_step):
+    """Largest steps to try in turn: the one asked for, then each shorter retry step."""
+    if not max_step > 0:
+        raise ValueError(f"the largest step must be positive, got {max_step!r}")
+    return [max_step] + [step for step in RETRY_STEPS if step < max_step]
 
 
 def unused_branches():
@@ -265,6 +275,49 @@ def saved_vectors(references, strikes, extra_nodes):
             + sorted(references))
 
 
+def clock_corners(times, vcc, stop_margin=CLOCK_PERIOD):
+    """Corners of the clk8p source: 0.5 V swing below vcc, 20 ps edges, held low until t_clock."""
+    low, high = vcc - CLOCK_SWING, vcc
+    t = times["t_clock"]
+    corners = [(0.0, low), (t, low)]
+    while t < times["t_stop"] + stop_margin:
+        corners += [(t + CLOCK_EDGE, high), (t + CLOCK_PERIOD / 2, high),
+                    (t + CLOCK_PERIOD / 2 + CLOCK_EDGE, low), (t + CLOCK_PERIOD, low)]
+        t += CLOCK_PERIOD
+    return corners
+
+
+def clock_lines(corners, t_data=None):
+    """Sources of clk8p and clk8n: breakpoints up to the first period start after t_data, none after.
+
+    With no t_data the PWL sources run the whole clock, with every breakpoint.
+
+    ngspice cuts the step to a tenth of the time to the next breakpoint at
+    each source corner. Through the start the clock's corners keep the steps
+    short while the dividers start; once data run, the same corners from a
+    behavioural source leave the step to the circuit, which at typical took
+    the lane from 26.3 to 14.7 time points and from 106 to 73 iterations a bit
+    with every figure within its printed digits or 0.01 UI (doc/notes/ci_cost.md).
+    """
+    low, t_clock = corners[0][1], corners[1][0]
+    if t_data is None:
+        return [f"vclk{name} clks{name} 0 pwl(" + " ".join(
+            f"{t:.6e} {rest + sign * (v - low):.6f}" for t, v in corners) + ")"
+            for name, sign, rest in (("p", 1.0, low), ("n", -1.0, low + CLOCK_SWING))]
+    split = t_clock + max(0, np.ceil((t_data - t_clock) / CLOCK_PERIOD - 1e-9)) * CLOCK_PERIOD
+    if split > corners[-1][0]:
+        raise ValueError("the clock has no period start after t_data")
+    early = [(t, v) for t, v in corners if t <= split + 1e-15]
+    late = [(t, v) for t, v in corners if t >= split - 1e-15]
+    lines = []
+    for name, sign, rest in (("p", 1.0, low), ("n", -1.0, low + CLOCK_SWING)):
+        lines.append(f"vclk{name} clks{name} clkm{name} pwl(" + " ".join(
+            f"{t:.6e} {rest + sign * (v - low):.6f}" for t, v in early) + ")")
+        lines.append(f"bclk{name} clkm{name} 0 v = pwl(time, 0, 0, " + ", ".join(
+            f"{t:.6e}, {sign * (v - low) + 0.0:.6f}" for t, v in late) + ")")
+    return lines
+
+
 def write_stimulus(folder, sent, times, code, strikes, vectors, max_step, vcc, vdd):
     """Write lane_stimulus.sp: timing, photocurrent, codes, strikes, start values and the run."""
     i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB)
@@ -273,10 +326,18 @@ def write_stimulus(folder, sent, times, code, strikes, vectors, max_step, vcc, v
     lines += [f".param {name}={value:.6e}" for name, value in times.items()]
     lines += [f".param vcc_board={vcc:.6g} vdd_board={vdd:.6g}"]
 
-    # photocurrent in uA as a voltage, the same into every sub-diode
-    points = " ".join(f"{t:.6e} {i * 1e6:.5f}" for t, i in zip(t_pwl, i_pwl))
+    # photocurrent in uA as a voltage, the same into every sub-diode, from a
+    # behavioural source, whose pwl() of time sets no breakpoints
+    points = ", ".join(f"{t:.6e}, {i * 1e6:.5f}" for t, i in zip(t_pwl, i_pwl))
     for sub in SUBRECEIVERS:
-        lines.append(f"vph_{sub} phv_{sub} 0 pwl({points})")
+        lines.append(f"bph_{sub} phv_{sub} 0 v = pwl(time, {points})")
+
+    # 8 GHz clock, held low until t_clock: a PWL source with breakpoints
+    # through the start, in series with a behavioural source once data run.
+    # The strike run keeps every breakpoint: with none after the start, its
+    # fourth strike stopped a 5 ps run at typical (NaN in the struck TIA's
+    # self-heating 136 ps after the strike), and a 2 ps run costs twice as much.
+    lines += clock_lines(clock_corners(times, vcc), None if strikes else times["t_data"])
 
     lines += code_lines(code)
     for index, (node, times_s, values_s, injected) in enumerate(strikes):
@@ -636,8 +697,9 @@ def report_strikes(data, sent, plan, t_start, t_settle, voted_errors, voted_bits
     print(f"recovery_ui = {worst}")
 
 
-# Words of the deser run that books the deserialisers' energy at the corner
-DESER_WORDS = 5
+# Words of the deser run that books the deserialisers' energy at the corner,
+# the deserialiser bench's own count, so that one run serves both
+DESER_WORDS = 18
 
 
 def start_bench(folder, corner, script, name, arguments=()):
@@ -669,10 +731,11 @@ def deser_energy(process):
 def start_model_fit(folder, corner):
     """Start the sub-receiver model fit at the same corner, for the codes and the model's eye.
 
-    The lane asks only for the parameters and the model's eyes, so the fit
-    runs its transistor eye decks to their operating point alone.
+    The model bench makes the same full fit at each corner. Whichever of the
+    two runs first keeps it under build/cache, and the other takes it from
+    there (benches/mazlib/cache.py).
     """
-    return start_bench(folder, corner, "model_fit.py", "model_fit", ("--for-lane",))
+    return start_bench(folder, corner, "model_fit.py", "model_fit")
 
 
 def model_eye(fit_output):
@@ -782,7 +845,7 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     nets = terminal_nets(devices)
     write_readout(folder, vectors, nets)
     (folder / "lane_run.json").write_text(json.dumps({"corner": corner, "times": times, "strikes": plan}, indent=1))
-    steps = [args.max_step] + ([RETRY_STEP] if args.max_step > RETRY_STEP else [])
+    steps = retry_ladder(args.max_step)
     for step in steps:
         write_stimulus(folder, sent, times, codes, strikes, vectors, step, vcc, vdd)
         print(f"running the lane: {n_bits} bits, {times['t_stop'] * 1e9:.2f} ns, "
@@ -795,7 +858,7 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
             kept = folder / f"lane_step_{step * 1e12:.0f}ps.log"
             (folder / "lane.log").replace(kept)
             print(f"a {step * 1e12:.0f} ps largest step was too long for this corner (see {kept.name}), "
-                  f"running again with {steps[-1] * 1e12:.0f} ps", file=sys.stderr)
+                  f"running again with {steps[steps.index(step) + 1] * 1e12:.0f} ps", file=sys.stderr)
             continue
         break
     print(f"max_step_ps = {step * 1e12:.1f}")

@@ -87,9 +87,8 @@ xpd_c pd_c pdk_c subdiode
 rpdk_c pdk_c pdbias 1
 xbw_c pd_c in_c bondwire
 
-* 8 GHz clock from 50 ohm with 20 ps edges, held with clk8p low until t_clock
-vclkp clksp 0 pulse({vcc_board - 0.5} {vcc_board} {t_clock} 20p 20p 42.5p 125p)
-vclkn clksn 0 pulse({vcc_board} {vcc_board - 0.5} {t_clock} 20p 20p 42.5p 125p)
+* 8 GHz clock from 50 ohm with 20 ps edges, held with clk8p low until
+* t_clock; its sources at clksp and clksn are in lane_stimulus.sp
 rclkp clksp clk8p 50
 rclkn clksn clk8n 50
 

@@ -110,7 +110,9 @@ let first_read = 175p
 let decisions = 4
 let full = first_read + (decisions - 1) * period + 10p
 let short = first_read + period + 10p
-let resolution = 50u
+* Each edge is bisected to 200 uV, a thirtieth of the 6 mV trimmed limit and
+* an eighth of a DAC step, in two bisections fewer than at 50 uV
+let resolution = 200u
 let trials = 0
 let read = vector(4)
 let last = 0

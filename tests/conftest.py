@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 # Files of the longest tests, longest first
-LONGEST = ("test_lane_start.py", "test_logic_bench.py", "test_find_codes.py")
+LONGEST = ("test_lane_start.py", "test_find_codes.py")
 
 
 def pytest_collection_modifyitems(items):

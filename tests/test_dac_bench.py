@@ -194,3 +194,69 @@ def test_header_temp(tmp_path):
     header = tmp_path / "header.sp"
     header.write_text("* fast_hot\n.temp 125\n.param vdd=1.26\n")
     assert dac.header_param(header, "temp") == pytest.approx(125)
+
+
+# Kept sweeps
+
+CELLS = """
+.subckt sampler a b
+r1 a b 1k
+.ends
+.subckt threshold_dac a b
+r1 a b 2k
+.ends
+"""
+
+
+def fake_sweep(calls, values):
+    def sweep(corner, header, netlist, rundir):
+        calls.append(rundir)
+        for name in dac.SWEEP_FILES:
+            (Path(rundir) / name).write_text(f"{name} of {rundir.name}\n")
+        return values
+    return sweep
+
+
+def corner_files(tmp_path, temp="27"):
+    header = tmp_path / "header.sp"
+    header.write_text(f"* corner\n.temp {temp}\n.param vcc=2.5\n.param vdd=1.2\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(CELLS)
+    return header, netlist
+
+
+def test_a_second_sweep_of_the_same_cells_is_copied(tmp_path, monkeypatch):
+    monkeypatch.setattr(dac.cache, "CACHE", tmp_path / "cache")
+    calls, values = [], np.linspace(-0.1, 0.1, dac.CODES)
+    monkeypatch.setattr(dac, "sweep_codes", fake_sweep(calls, values))
+    header, netlist = corner_files(tmp_path)
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir(), second.mkdir()
+    assert np.array_equal(dac.measure("typical", header, netlist, first), values)
+    assert np.array_equal(dac.measure("typical", header, netlist, second), values)
+    assert calls == [first]
+    assert (second / "dac_steps.log").read_text() == "dac_steps.log of first\n"
+
+
+def test_another_corner_sweeps_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(dac.cache, "CACHE", tmp_path / "cache")
+    calls = []
+    monkeypatch.setattr(dac, "sweep_codes", fake_sweep(calls, np.zeros(dac.CODES)))
+    for temp in ("27", "125"):
+        header, netlist = corner_files(tmp_path, temp)
+        folder = tmp_path / f"run_{temp}"
+        folder.mkdir()
+        dac.measure("corner", header, netlist, folder)
+    assert len(calls) == 2
+
+
+def test_a_garbled_kept_sweep_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dac.cache, "CACHE", tmp_path / "cache")
+    calls = []
+    monkeypatch.setattr(dac, "sweep_codes", fake_sweep(calls, np.zeros(5)))
+    header, netlist = corner_files(tmp_path)
+    for name in ("first", "second"):
+        (tmp_path / name).mkdir()
+    dac.measure("typical", header, netlist, tmp_path / "first")
+    with pytest.raises(RuntimeError):
+        dac.measure("typical", header, netlist, tmp_path / "second")

@@ -434,3 +434,32 @@ def test_recovery_figures_of_a_transistor_run():
 def test_recovery_figures_fail_on_a_garbled_file():
     with pytest.raises(MeasurementError):
         deser.recovery_figures(waves.read_wrdata(CASES / "ring_recovery_garbled.txt"), 1.2, 1e-9, 41e-9)
+
+
+# Kept power-up case
+
+def test_a_second_power_up_case_is_copied(tmp_path, monkeypatch):
+    monkeypatch.setattr(deser.cache, "CACHE", tmp_path / "cache")
+    calls = []
+
+    def run(folder, header, netlist, vdd, words):
+        calls.append(folder)
+        for suffix in ("sp", "log", "dat"):
+            (Path(folder) / f"deser_power_up.{suffix}").write_text(f"{suffix} of {Path(folder).name}\n")
+        return {"bit_errors": np.int64(0), "bits": np.int64(259), "energy_pj_per_bit": 0.7}
+
+    monkeypatch.setattr(deser, "run_power_up", run)
+    header = tmp_path / "header.sp"
+    header.write_text("* corner\n.temp 27\n")
+    netlist = tmp_path / "netlist.sp"
+    netlist.write_text(".subckt deser16 a\nr1 a 0 1k\n.ends\n.subckt word_divider a\nr1 a 0 1k\n.ends\n")
+    folders = [tmp_path / name for name in ("first", "second", "third")]
+    for folder in folders:
+        folder.mkdir()
+    first = deser.power_up(folders[0], header, netlist, 1.2, 18)
+    second = deser.power_up(folders[1], header, netlist, 1.2, 18)
+    assert first == second == {"bit_errors": 0, "bits": 259, "energy_pj_per_bit": 0.7}
+    assert calls == [folders[0]]
+    assert (folders[1] / "deser_power_up.dat").read_text() == "dat of first\n"
+    deser.power_up(folders[2], header, netlist, 1.2, 5)
+    assert calls == [folders[0], folders[2]]

@@ -485,4 +485,80 @@ def test_lane_asks_its_helpers_for_only_what_it_reads(monkeypatch):
     lane.start_deser(Path("run"), "typical")
     lane.start_model_fit(Path("run"), "typical")
     assert asked["deser.py"] == ["--case", "power_up", "--words", str(lane.DESER_WORDS)]
-    assert asked["model_fit.py"] == ["--for-lane"]
+    assert asked["model_fit.py"] == []
+
+
+def source_points(line):
+    """(times, values) of a PWL or behavioural pwl(time, ...) source line."""
+    body = line.split("pwl(", 1)[1].rsplit(")", 1)[0].replace(",", " ").split()
+    if body[0] == "time":
+        body = body[1:]
+    values = np.array([float(x) for x in body])
+    return values[0::2], values[1::2]
+
+
+def pulse(t, t_clock, low, high):
+    """The clk8p pulse source of earlier revisions: 20 ps edges, 125 ps period, held low before t_clock."""
+    phase = np.mod(t - t_clock, 125e-12)
+    rise = np.clip(phase / 20e-12, 0, 1)
+    fall = np.clip((phase - 62.5e-12) / 20e-12, 0, 1)
+    return np.where(t < t_clock, low, low + (high - low) * (rise - fall))
+
+
+def test_clock_sources_sum_to_the_pulse_and_split_after_data():
+    times = lane.timing(336)
+    lines = lane.clock_lines(lane.clock_corners(times, 2.5), times["t_data"])
+    assert [line.split()[0] for line in lines] == ["vclkp", "bclkp", "vclkn", "bclkn"]
+    t = np.linspace(0, times["t_stop"], 200001)
+    waves = {}
+    for line in lines:
+        tp, vp = source_points(line)
+        waves[line.split()[0]] = np.interp(t, tp, vp)
+        if line.startswith("v"):
+            assert tp[-1] >= times["t_data"] and tp[-1] < times["t_data"] + 125e-12
+        else:
+            periods = (tp[1] - times["t_clock"]) / 125e-12
+            assert tp[1] >= times["t_data"] and periods == pytest.approx(round(periods), abs=1e-6)
+    clkp = waves["vclkp"] + waves["bclkp"]
+    clkn = waves["vclkn"] + waves["bclkn"]
+    expected = pulse(t, times["t_clock"], 2.0, 2.5)
+    assert np.max(np.abs(clkp - expected)) < 1e-6
+    assert np.max(np.abs(clkn - (4.5 - expected))) < 1e-6
+    # the behavioural part is zero through the start, the PWL part is held after it
+    start = t < times["t_data"]
+    assert np.max(np.abs(waves["bclkp"][start])) == 0
+    late = t > times["t_data"] + 125e-12
+    assert np.ptp(waves["vclkp"][late]) == 0 and np.ptp(waves["vclkn"][late]) == 0
+
+
+def test_clock_without_a_period_after_data_fails():
+    times = lane.timing(336)
+    corners = lane.clock_corners(times, 2.5)
+    with pytest.raises(ValueError):
+        lane.clock_lines(corners, times["t_stop"] + 1e-9)
+
+
+def test_clock_with_every_breakpoint_is_the_pulse():
+    times = lane.timing(232)
+    lines = lane.clock_lines(lane.clock_corners(times, 2.5))
+    assert [line.split()[:4] for line in lines] == [["vclkp", "clksp", "0", lines[0].split()[3]],
+                                                    ["vclkn", "clksn", "0", lines[1].split()[3]]]
+    t = np.linspace(0, times["t_stop"], 100001)
+    tp, vp = source_points(lines[0])
+    assert np.max(np.abs(np.interp(t, tp, vp) - pulse(t, times["t_clock"], 2.0, 2.5))) < 1e-6
+    tn, vn = source_points(lines[1])
+    assert np.max(np.abs(np.interp(t, tn, vn) - (4.5 - pulse(t, times["t_clock"], 2.0, 2.5)))) < 1e-6
+
+
+def test_lane_asks_for_the_deserialiser_bench_s_own_power_up_case():
+    import deser
+    assert lane.DESER_WORDS == deser.READ_WORDS
+
+
+def test_retry_ladder_goes_down_from_the_step_asked_for():
+    assert lane.retry_ladder(5e-12) == [5e-12, 4e-12, 2e-12]
+    assert lane.retry_ladder(4e-12) == [4e-12, 2e-12]
+    assert lane.retry_ladder(3e-12) == [3e-12, 2e-12]
+    assert lane.retry_ladder(2e-12) == [2e-12]
+    with pytest.raises(ValueError):
+        lane.retry_ladder(0.0)

@@ -169,7 +169,7 @@ benches/logic.py builds the bench with Verilator and the reset test with Icarus 
 | timeout_flagged | 1 when case 6 ended in the flagged time-out both times |
 | reset_unknown_outputs | unknown output bits in the Icarus reset test |
 
-tests/test_logic_bench.py runs the bench on a copy with tests/faults/checker_lock_stuck.patch, whose checker never drops lock, and expects failures above 0.
+The sign-off's planted fault checker_lock_stuck applies tests/faults/checker_lock_stuck.patch, whose checker never drops lock, to a copy and expects the logic_failures row to fail there. A unit test that ran the same patch through the bench was dropped, since the sign-off runs that case in every CI run.
 
 ### Codes on a fitted model
 

@@ -158,8 +158,9 @@ A 96-bit run costs more a bit (3.13 CPU s with KLU, 4.32 with Sparse), because t
 
 Besides its own transient, the lane bench runs the sub-receiver model fit (benches/model_fit.py), the logic's code search on the fitted model (benches/find_codes.py) and, for the energy, the deserialiser bench's power-up case. Three rules keep that work to what the lane reads:
 
-- The deserialiser run books only the deserialisers' energy, and the energy row binds at typical only, so the bench runs it at typical alone and prints no energy figures at the other corners. It asks for the power-up case (`--case power_up --words 5`), because the deserialiser bench runs all its cases unless told otherwise.
-- The fit runs with `--for-lane`. Its two transistor eye decks then stop one step after their operating point, which gives the offsets the model needs, and the lane compares the model's eye with its own three sub-receivers' eyes. model_params.txt is the same as from a full fit. The model bench keeps the full fit and its transistor eye check.
+- The deserialiser run books only the deserialisers' energy, and the energy row binds at typical only, so the bench runs it at typical alone and prints no energy figures at the other corners. It asks for the power-up case alone (`--case power_up`), because the deserialiser bench runs all its cases unless told otherwise. It asked for 5 words until the kept results below; it now asks for the deserialiser bench's own 18, so that one run of the case serves both benches at typical.
+- The fit ran with `--for-lane` until the kept results below. Its two transistor eye decks then stopped one step after their operating point, which gives the offsets the model needs, and the lane compared the model's eye with its own three sub-receivers' eyes. model_params.txt is the same as from a full fit.
+- Kept results (benches/mazlib/cache.py): the lane and the model bench now ask for the same full fit, and the lane and the deserialiser bench for the same power-up case. Whichever bench runs a step first at a corner keeps its output and files under build/cache, named by a hash of the step, the corner's header, the cells the step uses and every file under benches, circuits and channel; the other waits on the step's lock and copies them. A kept step is read only for the same inputs, and CI starts from a clean clone with none kept. doc/notes/ci_cost.md gives what this saved.
 - The bench prints its own CPU seconds with its children's (cpu_s), as the model bench now does too.
 
 These are user plus system CPU seconds of each command with its children, measured at typical by hand while other benches shared the machine (load 7 to 10 on 8 cores). Each is one run, on the schematic.
