@@ -326,17 +326,24 @@ def write_stimulus(folder, sent, times, code, strikes, vectors, max_step, vcc, v
     lines += [f".param {name}={value:.6e}" for name, value in times.items()]
     lines += [f".param vcc_board={vcc:.6g} vdd_board={vdd:.6g}"]
 
-    # photocurrent in uA as a voltage, the same into every sub-diode, from a
-    # behavioural source, whose pwl() of time sets no breakpoints
-    points = ", ".join(f"{t:.6e}, {i * 1e6:.5f}" for t, i in zip(t_pwl, i_pwl))
+    # photocurrent in uA as a voltage, the same into every sub-diode. The
+    # PRBS run takes it from a behavioural source, whose pwl() of time sets
+    # no breakpoints; the strike run keeps the PWL source's breakpoints.
     for sub in SUBRECEIVERS:
-        lines.append(f"bph_{sub} phv_{sub} 0 v = pwl(time, {points})")
+        if strikes:
+            points = " ".join(f"{t:.6e} {i * 1e6:.5f}" for t, i in zip(t_pwl, i_pwl))
+            lines.append(f"vph_{sub} phv_{sub} 0 pwl({points})")
+        else:
+            points = ", ".join(f"{t:.6e}, {i * 1e6:.5f}" for t, i in zip(t_pwl, i_pwl))
+            lines.append(f"bph_{sub} phv_{sub} 0 v = pwl(time, {points})")
 
     # 8 GHz clock, held low until t_clock: a PWL source with breakpoints
     # through the start, in series with a behavioural source once data run.
-    # The strike run keeps every breakpoint: with none after the start, its
-    # fourth strike stopped a 5 ps run at typical (NaN in the struck TIA's
-    # self-heating 136 ps after the strike), and a 2 ps run costs twice as much.
+    # The strike run keeps every breakpoint of both sources. With the clock
+    # behavioural after the start, its 5 ps run stopped at typical 136 ps
+    # after the fourth strike (NaN in the struck TIA's input device); with the
+    # photocurrent behavioural, 5 ps and 4 ps runs stopped at slow_hot 90 ps
+    # after it, in sub-receiver A's sampler; a 2 ps run costs twice as much.
     lines += clock_lines(clock_corners(times, vcc), None if strikes else times["t_data"])
 
     lines += code_lines(code)

@@ -562,3 +562,19 @@ def test_retry_ladder_goes_down_from_the_step_asked_for():
     assert lane.retry_ladder(2e-12) == [2e-12]
     with pytest.raises(ValueError):
         lane.retry_ladder(0.0)
+
+
+def test_strike_run_keeps_every_breakpoint_and_the_prbs_run_drops_them_after_the_start(tmp_path):
+    sent = prbs.prbs7(64, seed=0x7F)
+    times = lane.timing(64)
+    strike = ("in_b",) + lane.strike_pwl(100e-15, 3e-9) + (False,)
+    for strikes, folder in (([], tmp_path / "prbs"), ([strike], tmp_path / "strike")):
+        folder.mkdir()
+        lane.write_stimulus(folder, sent, times, 64, strikes, ["v(lane0)"], 5e-12, 2.5, 1.2)
+        heads = [line.split()[0] for line in (folder / "lane_stimulus.sp").read_text().splitlines() if line]
+        if strikes:
+            assert {"vph_a", "vph_b", "vph_c", "vclkp", "vclkn", "istrike0"} <= set(heads)
+            assert not any(head.startswith("b") for head in heads)
+        else:
+            assert {"bph_a", "bph_b", "bph_c", "vclkp", "bclkp", "vclkn", "bclkn"} <= set(heads)
+            assert not any(head.startswith("vph") for head in heads)

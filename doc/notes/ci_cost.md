@@ -143,3 +143,80 @@ Runs of `python3 benches/converter_op.py --corner CORNER`, CPU seconds from /usr
 | CPU s | 266 | 217 | 244 | 190 |
 
 Every other figure stayed the same. A corner takes about 50 CPU seconds less, about 4 CPU minutes over five corners. The in-place run is now about half of a corner, and its 20 ns hold at a 2 ps step is about half of that run. A shorter hold would move the reference check.
+
+# Second round
+
+The clean-clone CI after the first round took 346 CPU minutes (343 user and 3 system, from `times` at the end of .ci/run) and 2939 s on 8 cores. By bench, from each run's `cpu_s`: the lane 120 over five corners, the offset samples 40, the deserialiser 39, the strike runs 38, the model fits 38, the converter 16, the cold starts 8, the unit tests about 13. This round cut the work that two benches did twice and the time points that the sources' breakpoints forced, and changed no circuit, row, corner, sample or bit count. Every figure below was measured on the schematic of one revision (07265e6, the circuits of the CI run above), one run each, on this machine.
+
+## What ran twice
+
+- **The model fit.** The lane bench and the model bench fitted the same sub-receiver at each corner, the lane with `--for-lane` (178 CPU s at typical) and the model bench in full (286 to 650 CPU s a corner). Both now ask for the full fit, which keeps its output and files under build/cache (benches/mazlib/cache.py), named by a hash of the corner's header, the fit's cells and every file under benches, circuits and channel. Whichever bench runs first at a corner makes it; the other waits on its lock and copies it. In a run of the lane and the model bench at fast_hot side by side, the model bench waited 5.6 minutes for the lane's fit and then took 5 CPU s, and printed the same figures as a fit of its own (model_error_pct 10.26, sensitivity 25.16 µApp).
+- **The DAC sweep.** The model fit sweeps all 128 codes of the threshold DAC at each corner, as the DAC bench does (97 CPU s at typical). The sweep is kept the same way, so the second of the two copies it.
+- **The deserialiser's power-up case.** The lane booked the deserialisers' energy at typical from a 5-word power-up run (143 CPU s) beside the deserialiser bench's own 18-word run of the same case. The lane now asks for 18 words, and the case is kept, so one run serves both.
+- **A unit test.** tests/test_logic_bench.py applied tests/faults/checker_lock_stuck.patch to a copy and ran the logic bench, 160 to 220 s, which is what the sign-off's planted fault checker_lock_stuck does in every run. It was dropped.
+
+A kept result is read only for the same inputs: a changed cell, header or bench source gives another name, and CI starts from a clean clone with nothing kept. tests/test_cache.py, and the kept-sweep and kept-case tests of the DAC and deserialiser benches, check the names and the copies.
+
+## Breakpoints in the lane
+
+ngspice cuts the step to a tenth of the time to the next breakpoint at every corner of a PWL or pulse source. In the typical lane run 37% of the steps were under 1 ps, gathered at the photocurrent's 2 ps edges and the 8 GHz clock's four corners a period; the run took 26.3 time points a bit against the 12.5 that its 5 ps largest step allows. A behavioural source's `pwl(time, ...)` gives the same waveform with no breakpoints (a two-source test deck: 142 time points with a PWL source, 110 with the behavioural one alone).
+
+| lane at typical, 336 bits, 5 ps | time points a bit | iterations a bit |
+|---|---|---|
+| PWL photocurrent, pulse clock (before) | 26.3 | 105.7 |
+| behavioural photocurrent | 21.3 | 92.2 |
+| behavioural photocurrent, clock from a behavioural source after the start | 14.7 | 73.1 |
+| behavioural photocurrent and clock from t = 0 | stopped at 1.35 ns (NaN in the clk2 converter's follower), ran again at 2 ps | |
+
+The clock now comes from a PWL source with every breakpoint until the first period start after t_data, in series with a behavioural source that carries it from there, so the start, where the dividers begin after rst, is stepped as before. tests/test_lane_bench.py checks that the two sources sum to the pulse source of before.
+
+| figure, typical | before | after |
+|---|---|---|
+| bit errors, bits | 0, 284 | 0, 284 |
+| eye height (mVppd), width (UI) | 262.5, 0.940 | 262.2, 0.932 |
+| demultiplexer margins (UI) | 0.479, 0.442 | 0.483, 0.442 |
+| clk2 setup and hold (ps) | 232.1, 248.5 | 232.2, 248.5 |
+| model error (%) | 2.75 | 2.89 |
+| energy (pJ/bit) | 21.572 | 21.570 |
+| start: references, residual, integrators | 0.369%, 1.043 mV, 0.984 mV | the same |
+
+At slow_cold the new sources gave 14.7 time points and 93.2 iterations a bit, 0 errors in 283 bits, margins 0.476 and 0.433 UI, setup and hold 224.2 and 236.7 ps and a model error of 3.24% (0.475, 0.434, 224, 237 and 3.25% before, README).
+
+The strike run keeps every breakpoint of both sources, as before. With the clock behavioural after the start, its 5 ps run stopped at typical 136 ps after the fourth strike (NaN in the struck TIA's input device), and a 2 ps run costs about twice as much. With the behavioural photocurrent alone it took 28.4 time points and 112.2 iterations a bit at typical against 33.5 and 125 before, with the same upsets (3, 1, 1 and 3 decisions), recoveries (3, 1, 1 and 3 UI) and 0 voted errors in 180 bits; but in the clean-clone CI of that revision (8659c4d) its 5 ps and 4 ps runs at slow_hot both stopped at 13.2373 ns, 90 ps after the fourth strike, in sub-receiver A's sampler (xse.xms.xfront.xmaster.xqxn), and the corner ran again at 2 ps. The strike run's stimulus is therefore the same as before this round, whose 5 ps runs passed at all three corners.
+
+## Retry step of the lane
+
+At fast_hot a 5 ps run stops about 1.1 ns in, as the dividers start after rst, and the lane ran again with 2 ps. A run now tries 4 ps before 2 ps. At fast_hot with code 64 (`--code 64`, so without the model fit):
+
+| largest step | time points a bit | iterations a bit | CPU s | eye (mVppd, UI) | margins (UI) | setup, hold (ps) |
+|---|---|---|---|---|---|---|
+| 2 ps (the logic's codes) | 35.6 | 131.9 | 1937 with the bench's full model fit, which took about 5.5 minutes on two threads | 161.3, 0.947 | 0.492, 0.443 | 227.7, 254.7 |
+| 3 ps | 24.0 | 95.8 | 819 | 161.1, 0.939 | 0.491, 0.443 | 227.7, 254.7 |
+| 4 ps | 18.2 | 79.9 | 697 | 160.8, 0.927 | 0.490, 0.443 | 227.7, 254.8 |
+
+All three gave 0 errors in 285 bits and the same start check. The eye width follows the step by up to 0.02 UI, because the crossings are interpolated between time points; the lane prints it only beside its eye height, which the model agreement row reads.
+
+## Converter
+
+The in-place run had a 2 ps largest step at every corner because demux2 stopped a 5 ps run at fast_hot. It now runs at 5 ps and runs again at 2 ps when a run stops. Its levels are now time means, as the sweep's are, because a sample mean follows the time points. At typical:
+
+| figure | 2 ps, sample mean (before) | 5 ps, time mean |
+|---|---|---|
+| time points of the in-place run | 21801 | 9269 |
+| stage_cm_mv | 606.2 (time mean of the same run 607.3) | 607.4 |
+| window_margin_mv | 125.0 | 124.4 |
+| duty_data_pct, duty_clock_pct | 0.73, 1.45 | 0.78, 1.40 |
+| ref_start_error_pct | 0.11 | 0.11 |
+| CPU s | 270.5 | 193.1 |
+
+At fast_hot both a 5 ps and a 4 ps run stop 0.15 ns after the inputs start, at xc1's level-shift follower, so the corner takes its 2 ps run after a failed 5 ps run: 286.9 CPU s against 190 before, with every figure as before (window margin 155.3 mV, duty 0.71 and 1.45%).
+
+## Sampler offset
+
+Each edge is now bisected to 200 µV in place of 50 µV, a thirtieth of the trimmed limit of 6 mV and an eighth of a DAC step. On sample 2 at typical the run took 47 transients and 74 CPU s in place of 59 and 92; the trimmed offset (0.120 mV), the code (66) and the hysteresis (3.711 mV) stayed the same, and the untrimmed offset moved from −3.476 to −3.405 mV.
+
+## What did not help
+
+- Deserialiser: looser abstol and vntol (1 nA, 0.1 mV) took 40560 iterations against 41936; gear 53478; reltol = 3e-3 38400, with the power-up energy 2% off. Behavioural clock and data sources with no breakpoints halved the iterations, but word_clk then toggled 3 times in place of 37, because with trtol = 40 the step went over the 2 to 3 fC TSPC nodes' edges. The PSP model's evaluation sets the cost of an iteration (perf: 31% in psp103.osdi and most of a further 16% in libm in the lane; about 10 ms an iteration in the deserialiser).
+- A fast sine on a dummy RC as a step limiter for the lane's start: with trtol = 40 the truncation error never limited the step, up to 3 THz.
+- CPU seconds of one and the same deck (the deserialiser's ring-recovery case) were 20.1 alone, 23.8 to 25.2 with eight copies at once and 26.0 with two copies at another time, so one run's CPU time moves by about 20% with the machine's load.
