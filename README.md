@@ -18,13 +18,13 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | quantity | figure | specification | run |
 |---|---|---|---|
 | transistor lane, PRBS7 at 16 GBd, 100 µApp, typical | 0 errors in 284 bits at the eight converter outputs, with the codes that the logic found on the fitted model (64 65 64 65 64 64) | error-free, at least 254 bits | signoff run, bench lane |
-| transistor lane at the other corners | slow_cold: 0 errors in 283 bits, fast_cold: 0 errors in 294 bits, slow_hot: 0 errors in 283 bits, fast_hot: 0 errors in 285 bits with a 2 ps largest step; each with the logic's codes and its start check passed | error-free at every corner, extracted front end | signoff run, bench lane |
+| transistor lane at the other corners | slow_cold: 0 errors in 283 bits, fast_cold: 0 errors in 294 bits, slow_hot: 0 errors in 283 bits, fast_hot: 0 errors in 285 bits with a 4 ps largest step; each with the logic's codes and its start check passed | error-free at every corner, extracted front end | signoff run, bench lane |
 | strike run, 100 fC at four places in sub-receiver B, typical | 0 voted errors in 180 bits; 4 of 4 places upset (3, 1, 1 and 3 decisions, the TIA input drawn on a one, PA2's collector, the sampler output, the TIA input injected on a zero); longest recovery 3 UI. At slow_cold 0 voted errors in 179 bits, 4 places upset, recovery 6 UI; at slow_hot 0 voted errors in 179 bits, 4 places upset, recovery 14 UI (the injected strike) | 0 voted errors, 3 places upset (4, project row), recovery at most 10 UI at typical | signoff run, bench strike |
-| sampler-input eye in the lane, typical | 262.5 mVppd, 0.94 UI | | signoff run, bench lane |
+| sampler-input eye in the lane, typical | 262.2 mVppd, 0.93 UI | | signoff run, bench lane |
 | largest HBT collector-emitter voltage in the lane's operating point | base fed from a high impedance: 1.238 V typical, 1.242 slow_hot, 1.384 slow_cold (the clk2 converter's level-shift follower), 1.317 fast_hot (PA1's input device), 1.270 fast_cold; every npn13G2: 1.900 V worst (the TIA's follower, fast_hot) | at most 1.4 V and 2.6 V (project rows) | signoff run, bench lane |
-| demultiplexer sampling margins | 0.479 of the bit (first level), 0.442 (second level) at typical; 0.475 and 0.434 at slow_cold; 0.479 and 0.455 at fast_cold; 0.478 and 0.421 at slow_hot; 0.493 and 0.443 at fast_hot | at least 0.2 | signoff run, bench lane |
+| demultiplexer sampling margins | 0.483 of the bit (first level), 0.442 (second level) at typical; 0.476 and 0.433 at slow_cold; 0.478 and 0.455 at fast_cold; 0.478 and 0.420 at slow_hot; 0.490 and 0.443 at fast_hot | at least 0.2 | signoff run, bench lane |
 | clk2 setup and hold at the deserialiser clock pins | 232 and 249 ps at typical, 224 and 237 ps at slow_cold, 231 and 248 ps at fast_cold, 224 and 248 ps at slow_hot, 228 and 255 ps at fast_hot | at least 50 ps | signoff run, bench lane |
-| sampler input offset, 20 mismatch samples, typical | 0.05 mV mean, 9.7 mV sigma at code 64 (−18.6 to 17.1 mV); after trim 0.40 mV mean, 1.06 mV worst; hysteresis 2.9 to 4.0 mV | after trim at most 6 mV | signoff run, bench offset, 20 samples |
+| sampler input offset, 20 mismatch samples, typical | 0.05 mV mean, 9.7 mV sigma at code 64 (−18.6 to 17.1 mV); after trim 0.40 mV mean, 1.03 mV worst; hysteresis 2.9 to 3.9 mV (each edge bisected to 200 µV) | after trim at most 6 mV | signoff run, bench offset, 20 samples |
 | threshold DAC reach, low / high | 102.5 / 101.3 mV typical, 92.2 mV worst (fast_cold) | at least 80 mV | signoff run, bench dac, every corner |
 | threshold DAC largest step | 1.613 mV typical, 1.807 mV worst (slow_hot), monotonic at every corner | at most 2 mV | signoff run, bench dac, every corner |
 | sampler-input eye, 100 µApp | 205 mVppd, 0.89 UI slow_hot; 305 mVppd, 0.89 UI slow_cold; 267 mVppd, 0.91 UI typical (by hand); both threshold DACs real, samplers swapped as in the sub-receiver | at least 120 mVppd and 0.55 UI, extracted | signoff run, bench eye (benches/frontend.py eye, 254 bits) |
@@ -35,20 +35,20 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | front end powered up from zero, real bias block, clock held | the residual at the sampler input stays within 10 mV from 5.47 µs at typical and 7.44 µs at slow_cold, and ends at 0.88 and 0.96 mV | at most 20 µs and 10 mV (project rows) | signoff run, bench afe_start, 21 µs |
 | trim on transistors, one sub-receiver with a mismatched even sampler, typical | threshold 47.2 mV high; code 64 made 64 errors in 129 bits, the code that a search on the transistors found (34) made 0 errors in 129 bits, and a code step moved the threshold the same way as the model | untrimmed at least 1 error, trimmed 0 (project rows) | signoff run, bench trim, 4 µApp a sub-diode |
 | deserialiser, one lane at 2 Gb/s | 0 errors at every corner, 258 or 259 bits each; a word-divider ring started outside its Johnson states in reset clears, and one started in 10010010 with rst low returns to the valid sequence in 1 word period at every corner | error-free, at least 256 bits, every corner; ring back within 2 word periods (project row) | signoff run, bench deser, all cases |
-| converter window margin | 125.0 mV typical, 47.4 slow_hot, 41.0 slow_cold, 155.3 fast_hot, 127.6 fast_cold (open at the slow corners) | at least 100 mV | signoff run, bench converter_op |
-| converter duty error, lv stress | 3.56% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | signoff run, bench converter_op |
+| converter window margin | 124.4 mV typical, 46.9 slow_hot, 40.5 slow_cold, 155.2 fast_hot, 127.5 fast_cold (open at the slow corners) | at least 100 mV | signoff run, bench converter_op |
+| converter duty error, lv stress | 3.52% worst (slow_hot, clk2); 0.0 mV at every corner | at most 10%; 0 mV | signoff run, bench converter_op |
 | energy | 21.6 pJ/bit at typical, both supplies, deserialisers included (see below) | at most 32 pJ/bit | signoff run, bench lane with its deserialiser run |
-| model against the transistor lane, sampler-input eye at 100 µApp | 2.75% at typical (model 269.7 mVppd, lane 262.5), 3.25% at slow_cold, 4.28% at fast_cold, 8.95% at slow_hot (model 219.5, lane 201.4), 8.47% at fast_hot (model 175.1, lane 161.4) | at most 20% | signoff run, bench lane with its model fit |
+| model against the transistor lane, sampler-input eye at 100 µApp | 2.89% at typical (model 269.7 mVppd, lane 262.2), 3.24% at slow_cold, 4.32% at fast_cold, 10.91% at slow_hot (model 219.5, lane 197.9), 8.91% at fast_hot (model 175.1, lane 160.8) | at most 20% | signoff run, bench lane with its model fit |
 | DAC codes found by the logic on the fitted model | 6 of 6 at every corner in the lane bench (64 for all six at slow_hot, 64 or 65 elsewhere) | 6 | signoff run, bench lane |
 | model against a transistor sub-receiver, sampler-input eye | worst of 30 and 100 µApp: 11.1% typical, 11.4% slow_hot, 9.0% slow_cold, 10.3% fast_hot, 12.9% fast_cold | | signoff run, bench model (benches/model_fit.py, full fit) |
 | sensitivity for a voted error rate of 1e-12 (model estimate) | 24.4 µApp typical, 36.2 slow_hot, 24.2 slow_cold, 25.2 fast_hot, 26.3 fast_cold, with each corner's fitted noise (0.66 to 0.88 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit | at most 45 µApp (stretch) | signoff run, bench model (fit and budget) |
 | logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | signoff run, bench logic, model with fixed test parameters |
 
-The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of this revision, with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 2 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
+The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of c76cdc7 (this revision changes only documents after it), with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 4 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
 ## Lane runs
 
-The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py with --for-lane, which stops the fit's own transistor eye runs after their operating point), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md): every block's bias reference within 2% of its own block solve, every bias branch within 2% of the bias block's solve, the residual at every sampler input within 10 mV, and each offset loop's integrator node, taken against its own sub-receiver's vcc, within 5 mV of the closed front-end solve. In the sign-off run at typical the references were within 0.37%, the residual was 1.04 mV and the integrators were within 0.98 mV (3.48 mV at slow_hot, the largest). It then reads the collector and emitter of every npn13G2 at the first time point, which is the operating point, and prints the largest VCE. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). It runs the one-lane deserialiser run for the energy only at typical, where the energy row binds. ngspice's rusage reports wall time on this machine, so the lane's cpu_s_per_bit (2.20 at typical in the sign-off run, 26.3 time points and 105.7 Newton iterations a bit) is wall time, and every bench's own cpu_s figure, read from the process's rusage, is the CPU measure.
+The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py, the full fit that the model bench also asks for; whichever of the two runs first keeps it under build/cache and the other copies it, see doc/notes/ci_cost.md), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md): every block's bias reference within 2% of its own block solve, every bias branch within 2% of the bias block's solve, the residual at every sampler input within 10 mV, and each offset loop's integrator node, taken against its own sub-receiver's vcc, within 5 mV of the closed front-end solve. In the sign-off run at typical the references were within 0.37%, the residual was 1.04 mV and the integrators were within 0.98 mV (3.48 mV at slow_hot, the largest). It then reads the collector and emitter of every npn13G2 at the first time point, which is the operating point, and prints the largest VCE. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). A run that stops on its step runs again at 4 ps and then at 2 ps. Once data run, the photocurrent and the clock come from behavioural sources, which set no breakpoints; the start and the whole strike run keep the PWL sources' breakpoints (doc/notes/ci_cost.md, Second round). It runs the one-lane deserialiser's power-up case for the energy only at typical, where the energy row binds, with the deserialiser bench's own 18 words, and the two benches share that run as they share the fit. ngspice's rusage reports wall time on this machine, so the lane's cpu_s_per_bit (2.18 at typical in the sign-off run, 14.7 time points and 73.1 Newton iterations a bit) is wall time, and every bench's own cpu_s figure, read from the process's rusage, is the CPU measure.
 
 | block group | energy at typical (pJ/bit) |
 |---|---|
@@ -63,25 +63,25 @@ The lane bench first fits the sub-receiver model at its corner (benches/model_fi
 | deserialisers and word divider (one-lane run, word divider counted eight times) | 0.70 |
 | total from both board supplies | 21.57 |
 
-doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's four places (strike_typical.png), all at typical. benches/plot_lane.py drew the last two, the eye from the sign-off run's lane at typical and the strikes from a strike run of this revision by hand (`python3 benches/lane.py --strike --corner typical`, the same figures as the sign-off run's). The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
+doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's four places (strike_typical.png), all at typical. benches/plot_lane.py drew the last two from the sign-off run's lane and strike runs at typical (CI of c76cdc7). The lane's eye traces are straight between the simulator's time points, about 15 a bit once data run. The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
 
 ## Cost
 
-`.ci/run` on a clean clone of this revision, with an empty HOME, took 2939 s of wall time on this machine's 8 cores and 346 CPU minutes (343 user, 3 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is about 173 minutes at the least, beyond the 120 minutes in which CI must end, so ci_two_cores stays on the pending list with these figures. The benches' own cpu_s figures in that run, summed over their corners and samples:
+`.ci/run` on a clean clone of c76cdc7, whose code this revision keeps (only documents changed after it), with an empty HOME, took 2960 s of wall time on this machine's 8 cores and 329.8 CPU minutes (326.7 user, 3.0 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is about 165 minutes at the least, beyond the 120 minutes in which CI must end, so ci_two_cores stays on the pending list with these figures. The benches' own cpu_s figures in that run, summed over their corners and samples:
 
 | bench | corners or samples | CPU minutes |
 |---|---|---|
-| lane, with its model fit, code search and (at typical) deserialiser run | 5 | 119.6 |
-| offset | 20 samples | 39.5 |
-| deser, all four cases | 5 | 38.6 |
-| strike | 3 | 37.6 |
-| model, full fit and budget | 5 | 37.5 |
-| converter_op | 5 | 15.5 |
-| cold_start | 5 | 8.1 |
-| trim | 1 | 4.9 |
-| eye, noise, afe_op, afe_start | 2, 2, 5, 2 | 5.5 |
+| lane, with the model fit, the code search and (at typical) the deserialiser's power-up case | 5 | 131.8 |
+| strike | 3 | 45.1 |
+| offset | 20 samples | 39.1 |
+| deser, all four cases (typical copied the lane's power-up case) | 5 | 36.6 |
+| converter_op | 5 | 18.6 |
+| cold_start | 5 | 9.9 |
+| trim | 1 | 6.3 |
+| eye, noise, afe_op | 2, 2, 5 | 4.6 |
+| model (copied the lane's fit) and dac (copied the fit's sweep) | 5, 5 | 0.4 |
 
-The largest single run was the lane at fast_hot, 1624 CPU s, which needs a 2 ps largest step. The unit tests took 216 s of wall time on eight workers (pytest-xdist) and about 13 CPU minutes. The CPU times were counted while every core was busy, which inflates them by up to a fifth against a run alone (doc/notes/ci_cost.md). The savings made in this revision (tests in parallel, the lane's deserialiser run at typical alone and a lighter model fit, the offset bench's alter in place of reset, shorter cold starts, the converter sweep at 5 ps, the eye at 5 ps with KLU) are recorded in that note. The deserialiser bench costs more than before, because of its new cases and the tighter charge tolerance that its TSPC edges need.
+The largest single run was the lane at fast_cold, 1705 CPU s. The unit tests took 163 s of wall time on eight workers (pytest-xdist). The model fit, the DAC sweep and the deserialiser's power-up case are each made once a corner and kept for the other bench that asks for them (benches/mazlib/cache.py), and once data run the lane's photocurrent and clock sources set no breakpoints, which took the lane from 106 to 73 Newton iterations a bit at typical. What that saved shows in the lane and model benches together, 132 against 157 CPU minutes in the run before, but the CPU times were counted with 8 to 10 jobs sharing the machine's cache, and benches whose code did not change took about 30% to 70% more CPU time than alone (doc/notes/ci_cost.md, Second round, which also records what did not help and what is left to try).
 
 ## Getting started
 

@@ -220,3 +220,53 @@ Each edge is now bisected to 200 µV in place of 50 µV, a thirtieth of the trim
 - Deserialiser: looser abstol and vntol (1 nA, 0.1 mV) took 40560 iterations against 41936; gear 53478; reltol = 3e-3 38400, with the power-up energy 2% off. Behavioural clock and data sources with no breakpoints halved the iterations, but word_clk then toggled 3 times in place of 37, because with trtol = 40 the step went over the 2 to 3 fC TSPC nodes' edges. The PSP model's evaluation sets the cost of an iteration (perf: 31% in psp103.osdi and most of a further 16% in libm in the lane; about 10 ms an iteration in the deserialiser).
 - A fast sine on a dummy RC as a step limiter for the lane's start: with trtol = 40 the truncation error never limited the step, up to 3 THz.
 - CPU seconds of one and the same deck (the deserialiser's ring-recovery case) were 20.1 alone, 23.8 to 25.2 with eight copies at once and 26.0 with two copies at another time, so one run's CPU time moves by about 20% with the machine's load.
+
+## Clean-clone CI of this round
+
+CI on a clean clone of 8659c4d (this round with the strike run's photocurrent behavioural) ended SIGNOFF OPEN with exit 0 in 3122 s on 8 cores and took 347.7 CPU minutes (344.6 user, 3.1 system): no less than before. Its benches' own cpu_s, summed:
+
+| bench | runs | CPU minutes | before this round |
+|---|---|---|---|
+| lane, with the model fits, and at typical the deserialiser's power-up case | 5 | 123.9 | 119.6, and the model bench's fits 37.5 |
+| model (each copied the lane's fit) | 5 | 0.4 | |
+| strike | 3 | 64.9 (slow_hot 2264 CPU s at 2 ps after two stopped runs) | 37.6 |
+| offset | 20 | 40.9 | 39.5 |
+| deserialiser (typical copied the lane's power-up case: 68 CPU s) | 5 | 39.0 | 38.6 |
+| converter | 5 | 18.0 | 15.5 |
+| cold start | 5 | 11.0 | 8.1 |
+| trim | 1 | 6.9 | 4.9 |
+| eye, noise, afe_op | 12 | 4.8 | |
+| DAC (each copied the fit's sweep) | 5 | near 0 | |
+
+What this round removed shows in the lane and model benches together, 124.3 against 157.1 CPU minutes. Three things ate the rest:
+
+- The strike run at slow_hot ran a third time at 2 ps, since its photocurrent then had no breakpoints (above); its stimulus is now as before.
+- Contention. Benches whose code did not change took more CPU time than in the run before: the cold start 129 to 138 CPU s a corner against 65 to 95 by hand and 8.1 minutes in all before, the trim bench 413 s against 294. Signoff starts the five lane runs and three strike runs together, each with a matrix of some 3000 nodes and 1741 transistors, and with the fits, the deserialiser and the offset samples beside them the load stayed at 8 to 10 on 8 cores; every run then waits on the shared cache. One run's CPU time on this machine moved by about 20% with load on its own (the deserialiser ring deck above). A 2-core machine runs two jobs at a time, so this sum overstates what it would spend; how much was not measured, since a run with `signoff run -j 2` takes about three hours here.
+- Four of the twenty offset samples (7, 9, 13 and 19) took 298 to 323 CPU s against 64 to 96 s for the others, with as many transients (45 to 48, against 46 to 65): in those samples nearly every one of the 50 operating points fails the plain Newton iteration and dynamic gmin stepping and is found by true gmin stepping. That start costs about 16 CPU minutes a run, and the offset total of the run before (39.5 minutes) suggests it was there too; the offset deck's nodesets hold its latches at their balanced point, which mismatch moves.
+
+CI on a clean clone of c76cdc7, with the strike run's stimulus as before, ended SIGNOFF OPEN with exit 0 (553 tests passed; spec 46 of 54 items, the open ones all on the pending list; faults 4 of 4; lock passed) in 2960 s on 8 cores and took 329.8 CPU minutes (326.7 user, 3.0 system), against 346 before this round:
+
+| bench | runs | CPU minutes | largest run (CPU s) |
+|---|---|---|---|
+| lane, with the model fits and at typical the deserialiser's power-up case | 5 | 131.8 | 1705 (fast_cold) |
+| strike, all three at 5 ps | 3 | 45.1 | 1041 (typical) |
+| offset | 20 | 39.1 | 308 (sample 9); samples 7, 9, 13 and 19 took 268 to 308, the rest 62 to 90 |
+| deserialiser | 5 | 36.6 | 623 |
+| converter | 5 | 18.6 | 295 |
+| cold start | 5 | 9.9 | 125 |
+| trim | 1 | 6.3 | 377 |
+| eye, noise, afe_op | 9 | 4.6 | |
+| model, DAC (copied) | 10 | 0.4 | |
+
+The lane ran at 5 ps at four corners and at 4 ps at fast_hot, with 14.6 to 14.8 time points a bit at 5 ps and 68.4 (slow_hot) to 94.0 (fast_cold) iterations a bit. Every lane figure kept its row; against the run before, the sampler-input eye that the lane prints beside the model's moved from 262.5 to 262.2 mVppd at typical, from 201.4 to 197.9 at slow_hot (model error 8.95% to 10.91%) and from 161.4 to 160.8 at fast_hot (4 ps in place of 2 ps); the demultiplexer margins moved by at most 0.004 UI and clk2's setup and hold by at most 0.5 ps. The offset rows kept their statistics (untrimmed mean 0.05 mV, sigma 9.70 mV; trimmed worst 1.03 mV against 1.06).
+
+The same four offset samples (7, 9, 13 and 19) needed true gmin stepping in both runs, 48 to 51 times each, so it follows their mismatch draws; it is left for the next round.
+
+## Left to try
+
+- The offset deck's start: four samples a run spend about 16 CPU minutes on gmin stepping. Nodesets that put the held latches in a decided state, or an operating point kept from the first run of a sample, would remove most of it.
+- A run of CI with `signoff run -j 2`, about three hours here, would measure what a 2-core machine spends without the contention of eight jobs.
+- The model fit's two transistor eye decks, the front-end eye bench and the trim bench still drive their photocurrent and clock from PWL and pulse sources. With behavioural sources after their start, as in the lane, they would take about a third fewer iterations; together they cost about 20 CPU minutes a run.
+- The logic's Verilator harness is built again in every lane corner's code search (about 30 CPU s each).
+
+None of these reaches 200 CPU minutes on its own estimate: the lane's 336 bits at five corners, the strike's 232 at three, the deserialiser's 18 words at five and the twenty offset samples are what the rows ask for, at the steps that their edges need, and they alone took about 250 CPU minutes in this run.
