@@ -264,7 +264,7 @@ The same four offset samples (7, 9, 13 and 19) needed true gmin stepping in both
 
 ## Left to try
 
-- The offset deck's start: four samples a run spend about 16 CPU minutes on gmin stepping. Nodesets that put the held latches in a decided state, or an operating point kept from the first run of a sample, would remove most of it.
+- The offset deck's start: four samples a run spend about 16 CPU minutes on gmin stepping. An operating point of sample 7 alone (its deck from the CI run, `op` in place of the search), by hand: the plain Newton iteration from the deck's nodesets does not converge in 100, 300 or 1000 iterations, while sample 8's converges in 19 (0.07 s); true gmin stepping then finds sample 7's point in 1443 iterations (5.5 s), with the holding slave latch 8 mV from its balanced point (sample 8's is 9 mV from it, found directly). Nodesets that put the slave and retime latches in a decided state, leaving out the 100 Mohm shunts, and spice3 gmin stepping (gminsteps 5 or 20, which failed, and source stepping after it) did not help. A dynamic gmin factor of 100 converged in 2.6 s, but to a decided slave (2.229 V against 2.368 V), so it would change the start of every run and needs the twenty samples run again. An operating point kept from a sample's first run, loaded as the next runs' starting values, would remove most of it.
 - A run of CI with `signoff run -j 2`, about three hours here, would measure what a 2-core machine spends without the contention of eight jobs.
 - The model fit's two transistor eye decks, the front-end eye bench and the trim bench still drive their photocurrent and clock from PWL and pulse sources. With behavioural sources after their start, as in the lane, they would take about a third fewer iterations; together they cost about 20 CPU minutes a run.
 - The logic's Verilator harness is built again in every lane corner's code search (about 30 CPU s each).
