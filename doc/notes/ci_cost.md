@@ -260,7 +260,7 @@ CI on a clean clone of c76cdc7, with the strike run's stimulus as before, ended 
 
 The lane ran at 5 ps at four corners and at 4 ps at fast_hot, with 14.6 to 14.8 time points a bit at 5 ps and 68.4 (slow_hot) to 94.0 (fast_cold) iterations a bit. Every lane figure kept its row; against the run before, the sampler-input eye that the lane prints beside the model's moved from 262.5 to 262.2 mVppd at typical, from 201.4 to 197.9 at slow_hot (model error 8.95% to 10.91%) and from 161.4 to 160.8 at fast_hot (4 ps in place of 2 ps); the demultiplexer margins moved by at most 0.004 UI and clk2's setup and hold by at most 0.5 ps. The offset rows kept their statistics (untrimmed mean 0.05 mV, sigma 9.70 mV; trimmed worst 1.03 mV against 1.06).
 
-The lane at typical, run alone by hand after the CI (`signoff sim signoff/mazvote.toml lane --corner typical`, with nothing kept), took 1547 CPU s against 1656 in the CI run: the full fit, the 18-word power-up case and the transient (628 s, 14.7 time points and 73.1 iterations a bit), which the model and deserialiser benches then copy. So the lane's own runs lost less to contention (7%) than the short benches beside them.
+The lane at typical, run alone by hand after the CI (`signoff sim signoff/mazvote.toml lane --corner typical`, with nothing kept), took 1547 CPU s against 1656 in the CI run: the full fit, the 18-word power-up case and the transient (628 s of ngspice analysis time, which is wall time, on an otherwise idle machine; 14.7 time points and 73.1 iterations a bit), which the model and deserialiser benches then copy. So the lane's own runs lost less to contention (7%) than the short benches beside them.
 
 The same four offset samples (7, 9, 13 and 19) needed true gmin stepping in both runs, 48 to 51 times each, so it follows their mismatch draws; it is left for the next round.
 
