@@ -296,8 +296,9 @@ def clock_lines(corners, t_data=None):
     each source corner. Through the start the clock's corners keep the steps
     short while the dividers start; once data run, the same corners from a
     behavioural source leave the step to the circuit, which at typical took
-    the lane from 26.3 to 14.7 time points and from 106 to 73 iterations a bit
-    with every figure within its printed digits or 0.01 UI (doc/notes/ci_cost.md).
+    the lane from 26.3 to 14.7 time points and from 106 to 73 iterations a bit,
+    with the same errors, start and energy, the eye 0.3 mV and 0.008 UI
+    smaller and the margins within 0.004 UI (doc/notes/ci_cost.md).
     """
     low, t_clock = corners[0][1], corners[1][0]
     if t_data is None:

@@ -44,7 +44,7 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | sensitivity for a voted error rate of 1e-12 (model estimate) | 24.4 µApp typical, 36.2 slow_hot, 24.2 slow_cold, 25.2 fast_hot, 26.3 fast_cold, with each corner's fitted noise (0.66 to 0.88 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit | at most 45 µApp (stretch) | signoff run, bench model (fit and budget) |
 | logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | signoff run, bench logic, model with fixed test parameters |
 
-The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of c76cdc7 (this revision changes only documents after it), with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 4 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
+The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of c76cdc7 (after it this revision changes only documents and one docstring), with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 4 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
 ## Lane runs
 
@@ -67,7 +67,7 @@ doc/plots holds the input network's loss (channel_loss.png), the sampler-input e
 
 ## Cost
 
-`.ci/run` on a clean clone of c76cdc7, whose code this revision keeps (only documents changed after it), with an empty HOME, took 2960 s of wall time on this machine's 8 cores and 329.8 CPU minutes (326.7 user, 3.0 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is about 165 minutes at the least, beyond the 120 minutes in which CI must end, so ci_two_cores stays on the pending list with these figures. The benches' own cpu_s figures in that run, summed over their corners and samples:
+`.ci/run` on a clean clone of c76cdc7, whose code this revision keeps (after it only documents and one docstring changed), with an empty HOME, took 2960 s of wall time on this machine's 8 cores and 329.8 CPU minutes (326.7 user, 3.0 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is about 165 minutes at the least, beyond the 120 minutes in which CI must end, so ci_two_cores stays on the pending list with these figures. The benches' own cpu_s figures in that run, summed over their corners and samples:
 
 | bench | corners or samples | CPU minutes |
 |---|---|---|
