@@ -49,7 +49,7 @@ The supplies ramp from zero in 1 ns and the transient starts without an operatin
 
 The lv stress is read from a DC solve of two converters held in opposite input states (inp at vcc and inn 0.25 V below, then swapped), each loaded by nine clock inputs. This is the settled operating point itself, so neither edge overshoot nor the slow tails of a transient hold enter it.
 
-The transient runs with a 2 ps maximum step and KLU. At fast_hot, demux2 with its bench drivers stops at a clock edge with a 5 ps step even with no converter in the deck (see the design failures), and it runs with 2 ps. The window sweep has no demux2 and runs with a 5 ps maximum step, at which every copy passes or fails as with 2 ps at slow_cold and fast_hot. Its levels are time means because a plain mean of the samples moved with the step (42.0 mV of margin at slow_cold with 2 ps, 42.9 mV with 5 ps), while the time means gave 41.2 mV and 41.0 mV.
+The transient runs with a 5 ps maximum step and KLU, and a run that stops on its step runs again with 2 ps (2 ps at every corner before the second round of CI cuts, doc/notes/ci_cost.md). At fast_hot, demux2 with its bench drivers stops at a clock edge with a 5 ps step even with no converter in the deck (see the design failures), and a 5 ps or 4 ps run of the whole deck stops 0.15 ns after the inputs start, so that corner runs with 2 ps. Its common mode is a time mean too. The window sweep has no demux2 and runs with a 5 ps maximum step, at which every copy passes or fails as with 2 ps at slow_cold and fast_hot. Its levels are time means because a plain mean of the samples moved with the step (42.0 mV of margin at slow_cold with 2 ps, 42.9 mV with 5 ps), while the time means gave 41.2 mV and 41.0 mV.
 
 The bench prints the figures after the run in place, the reference check and the window after the sweep. Only then does it exit with an error that names any output that does not toggle or any reference that did not start, so a failing corner still gives the other figures. Run it by hand with `python3 benches/converter_op.py --corner typical --rundir build/converter/typical`. A corner takes 3 to 4 CPU minutes, about 2 for the transient and 1.5 for the window sweep, and the bench prints its CPU seconds as cpu_s.
 

@@ -229,7 +229,7 @@ The 659-device attempt missed 30 HBTs because the netlist reader split demux2's 
 
 The block solves had the same trouble at the hot corners. They reached their operating point by gmin stepping from the junction guess, which leaves a symmetric latch balanced, and the re-solve from a decided state took the same path. At fast_hot the even samplers' output latches, the voters and the demultiplexers started balanced (ea_p and ea_n within 0.1 mV), the lane resolved them 0.15 ns into the run, and the converters' references rose 1.6% and the DACs' fell 1.4%, so the start check failed with 2.07%. With every HBT of a block started off, the re-solve decides the latches. The lane's own gmin stepping at slow_hot then still ended with them balanced (the data converters' references 1.5% to 1.7% off, start check 1.98%), which the `.ic` holds remove (0.29%).
 
-At fast_hot the transient then stopped 1.109 ns into the run with a 5 ps largest step ("timestep too small" at the clk2 converter's follower xqs, as the dividers start after rst), the same failure the converter bench meets at fast_hot (doc/notes/converter.md). A run that stops with a step-size failure now runs again with a 2 ps largest step, and the bench prints the step it used (max_step_ps).
+At fast_hot the transient then stopped 1.109 ns into the run with a 5 ps largest step ("timestep too small" at the clk2 converter's follower xqs, as the dividers start after rst), the same failure the converter bench meets at fast_hot (doc/notes/converter.md). A run that stops with a step-size failure now runs again with a 2 ps largest step, and the bench prints the step it used (max_step_ps). Since the second round of CI cuts it tries 4 ps before 2 ps, which passes at fast_hot (doc/notes/ci_cost.md).
 
 | corner | run | start | result |
 |---|---|---|---|
