@@ -638,20 +638,10 @@ def main():
     probes = list(stage.values()) + ["lane0", "lane1", "clk2"]
 
     # Run the converters in place, again with the shorter step if the first stops
-    for step in (MAX_STEP, RETRY_STEP):
-        try:
-            log = bench.run_ngspice(folder, op_deck(folder, header, netlist, use_demux, probes, step))
-        except bench.BenchError:
-            run_log = Path(folder) / "op.log"
-            stopped = run_log.is_file() and "timestep too small" in run_log.read_text().lower()
-            if not stopped or step == RETRY_STEP:
-                raise
-            kept = Path(folder) / f"op_step_{step * 1e12:.0f}ps.log"
-            (Path(folder) / "op.log").replace(kept)
-            print(f"converter_op: a {step * 1e12:.0f} ps largest step was too long for this corner "
-                  f"(see {kept.name}), running again with {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
-            continue
-        break
+    step, log = bench.run_with_retries(
+        (MAX_STEP, RETRY_STEP),
+        lambda step: bench.run_ngspice(folder, op_deck(folder, header, netlist, use_demux, probes, step)),
+        Path(folder) / "op.log", "converter_op")
     print(f"op_max_step_ps = {step * 1e12:.1f}")
     data = waves.read_wrdata(Path(folder) / "op.dat")
     t = data["time"]

@@ -853,22 +853,14 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     nets = terminal_nets(devices)
     write_readout(folder, vectors, nets)
     (folder / "lane_run.json").write_text(json.dumps({"corner": corner, "times": times, "strikes": plan}, indent=1))
-    steps = retry_ladder(args.max_step)
-    for step in steps:
+
+    def run_lane(step):
         write_stimulus(folder, sent, times, codes, strikes, vectors, step, vcc, vdd)
         print(f"running the lane: {n_bits} bits, {times['t_stop'] * 1e9:.2f} ns, "
               f"largest step {step * 1e12:.0f} ps", file=sys.stderr)
-        try:
-            log = operating.run_started(folder, str(DECK), "lane.log")
-        except bench.BenchError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
-            kept = folder / f"lane_step_{step * 1e12:.0f}ps.log"
-            (folder / "lane.log").replace(kept)
-            print(f"a {step * 1e12:.0f} ps largest step was too long for this corner (see {kept.name}), "
-                  f"running again with {steps[steps.index(step) + 1] * 1e12:.0f} ps", file=sys.stderr)
-            continue
-        break
+        return operating.run_started(folder, str(DECK), "lane.log")
+
+    step, log = bench.run_with_retries(retry_ladder(args.max_step), run_lane, folder / "lane.log", "lane")
     print(f"max_step_ps = {step * 1e12:.1f}")
     data = read_run(folder / "lane.dat")
     spent = cost(log, n_bits)

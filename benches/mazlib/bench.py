@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -98,6 +99,32 @@ def run_ngspice(folder, deck_name, log_name=None, timeout_s=None, tolerate=()):
             if message in low and message not in tolerate:
                 raise BenchError(f"ngspice failed on {deck_name}: {line.strip()}")
     return log
+
+
+def run_with_retries(steps, run, log_path, label):
+    """Run with each largest step in turn until a run does not stop on its step.
+
+    run(step) writes its deck, runs it with that largest step and returns
+    its log. A run that stops with "timestep too small" keeps its log as
+    NAME_step_Nps.log beside log_path and the next step is tried; any other
+    failure, or a stop at the last step, is raised. Returns (step, log).
+    """
+    steps = list(steps)
+    if not steps or not all(step > 0 for step in steps):
+        raise ValueError(f"the largest steps must be positive, got {steps!r}")
+    log_path = Path(log_path)
+    for index, step in enumerate(steps):
+        try:
+            return step, run(step)
+        except BenchError as error:
+            text = log_path.read_text().lower() if log_path.is_file() else ""
+            if "timestep too small" not in f"{error} {text}".lower() or index == len(steps) - 1:
+                raise
+            kept = log_path.with_name(f"{log_path.stem}_step_{step * 1e12:.0f}ps.log")
+            log_path.replace(kept)
+            print(f"{label}: a {step * 1e12:.0f} ps largest step was too long for this corner (see {kept.name}), "
+                  f"running again with {steps[index + 1] * 1e12:.0f} ps", file=sys.stderr)
+    raise AssertionError("unreachable")
 
 
 def parse_measure(log, name):
