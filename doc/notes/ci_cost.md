@@ -272,3 +272,11 @@ The same four offset samples (7, 9, 13 and 19) needed true gmin stepping in both
 - The logic's Verilator harness is built again in every lane corner's code search (about 30 CPU s each).
 
 None of these reaches 200 CPU minutes on its own estimate: the lane's 336 bits at five corners, the strike's 232 at three, the deserialiser's 18 words at five and the twenty offset samples are what the rows ask for, at the steps that their edges need, and they alone took about 250 CPU minutes in this run.
+
+## Review of this round
+
+Read again as at a design review, after the CI runs above:
+
+- The lane and the converter bench each had a copy of the same retry loop (run, keep the stopped run's log, run again with a shorter step). Both now call mazlib.bench.run_with_retries, tested in tests/test_retries.py with a stop followed by a pass, a stop seen only in the log, a stop at the last step, another failure, and missing or garbled steps.
+- The three kept steps (the model fit, the DAC sweep, the deserialiser's power-up case) repeat one shape: take the lock, copy a complete entry or make it and keep it. Each checks its own output differently, so they were left as they are; a helper in mazlib/cache.py taking the step's maker and its check would hold that shape once.
+- The step retries at fast_hot are a fix at the simulator's depth for a stop at the level-shift followers (xqs) of cml_to_cmos, behind the 0.8 kohm collector resistor that keeps their VCE under 1.4 V: both the lane (the clk2 converter, as the dividers start) and the converter bench (xc1, as its inputs start) stop there with NaN in the device's self-heating at 5 ps. Whether that follower saturates on its edges at fast_hot, which a diode or a smaller resistor with a lower collector node would avoid, was not checked; it goes with the collector-resistor open points in doc/notes/avalanche.md.
