@@ -105,4 +105,5 @@ The helpers' rhigh pull-downs are 81 kΩ (w = 0.5 µm, l = 25 µm, tia and posta
 PA2 carries PA1's input-pair resistors and their 1 pF bypasses, because both are the one postamp subcircuit. PA2's inputs come from PA1's emitter followers, so its input pair is not fed from a high impedance and needs neither. They cost PA2 about 1.4 kµm² of MIM and some of its own bandwidth. A subcircuit parameter that leaves them out of PA2 is the better fix, and it needs the eye, noise and lane runs again.
 
 A helper with a collector resistor can source only about (vcc − bl)/R, 30 µA for the sampler's 47 kΩ, before it saturates. In the cold-start bench's first 5 ns supply ramp the sampler's and demux2's helpers saturated while they charged their tail bases, and the runs stopped at fast_hot and fast_cold. The bench now ramps in 20 ns, which a real supply does far more slowly, so the start is shown. A diode in place of the resistor, as in the voter, does not saturate on such a transient. It drops 0.55 to 0.6 V at fast_hot at the helpers' 10 to 20 µA, and would leave them near 1.35 V there against the 1.3 V aim. A diode with a smaller resistor in series may meet both, and it is left for the next change to these blocks.
-- At fast_hot the level-shift followers (xqs) of cml_to_cmos, behind their 0.8 kohm collector resistors, are where a 5 ps run stops with NaN in the device's self-heating: in the lane as the dividers start (the clk2 converter) and in the converter bench as its inputs start (xc1, at 4 ps too). The benches run those corners again with a shorter step (doc/notes/ci_cost.md). Whether the follower saturates on its edges there was not checked.
+
+At fast_hot the level-shift followers (xqs) of cml_to_cmos, behind their 0.8 kohm collector resistors, are where a 5 ps run stops with NaN in the device's self-heating: in the lane as the dividers start (the clk2 converter) and in the converter bench as its inputs start (xc1, at 4 ps too). The benches run those corners again with a shorter step (doc/notes/ci_cost.md). Whether the follower saturates on its edges there was not checked.
