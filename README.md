@@ -67,7 +67,7 @@ doc/plots holds the input network's loss (channel_loss.png), the sampler-input e
 
 ## Cost
 
-`.ci/run` on a clean clone of c76cdc7, whose code this revision keeps (after it only documents and one docstring changed), with an empty HOME, took 2960 s of wall time on this machine's 8 cores and 329.8 CPU minutes (326.7 user, 3.0 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is about 165 minutes at the least, beyond the 120 minutes in which CI must end, so ci_two_cores stays on the pending list with these figures. The benches' own cpu_s figures in that run, summed over their corners and samples:
+`.ci/run` on a clean clone of c76cdc7, with an empty HOME, took 2960 s of wall time on this machine's 8 cores and 329.8 CPU minutes (326.7 user, 3.0 system, from bash `times` at its end and `time`); a clean clone of 6308738, this revision's code after the retry loops were merged, took 2943 s and 323.3 CPU minutes, unit tests and the four planted faults included. On 2 cores that is about 165 minutes at the least, beyond the 120 minutes in which CI must end, so ci_two_cores stays on the pending list with these figures. The benches' own cpu_s figures in that run, summed over their corners and samples:
 
 | bench | corners or samples | CPU minutes |
 |---|---|---|
