@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from mazlib import MeasurementError, bench, bits, energy, hbt, operating, prbs, strike, waves  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
 from mazlib.photocurrent import corner_pwl, levels  # noqa: E402
+from mazlib.sources import merge_windows, split_pwl  # noqa: E402
 
 CELLS = [
     "input_pad", "tia", "postamp", "offset_loop", "sampler", "threshold_dac", "voter",
@@ -90,6 +91,13 @@ STRIKE_Q = 100e-15
 STRIKE_TAU_A = 20e-12
 STRIKE_TAU_B = 5e-12
 STRIKE_SPACING = 40
+
+# The strike run's photocurrent and clock keep every breakpoint from two bits
+# before each strike's onset to sixteen after it, and through the start; between
+# those windows they come from behavioural sources, as in the PRBS run.
+# Without the breakpoints around the strikes the run stopped 90 to 136 ps
+# after the fourth strike (doc/notes/ci_cost.md).
+STRIKE_WINDOW = (2, 16)
 
 
 def parse():
@@ -287,10 +295,37 @@ def clock_corners(times, vcc, stop_margin=CLOCK_PERIOD):
     return corners
 
 
-def clock_lines(corners, t_data=None):
-    """Sources of clk8p and clk8n: breakpoints up to the first period start after t_data, none after.
+def start_window(corners, t_data):
+    """(0, split): the clock's breakpoints through the start, up to the first period start after t_data."""
+    t_clock = corners[1][0]
+    split = t_clock + max(0, np.ceil((t_data - t_clock) / CLOCK_PERIOD - 1e-9)) * CLOCK_PERIOD
+    if split > corners[-1][0]:
+        raise ValueError("the clock has no period start after t_data")
+    return (0.0, split)
 
-    With no t_data the PWL sources run the whole clock, with every breakpoint.
+
+def strike_windows(plan, t_data, t_clock):
+    """Windows of every breakpoint around each strike: (photocurrent, clock) lists.
+
+    The photocurrent's run from STRIKE_WINDOW[0] bits before each strike's
+    onset to STRIKE_WINDOW[1] bits after it, widened to bit centres, where the
+    current is flat; the clock's are those widened to period starts.
+    """
+    before, after = STRIKE_WINDOW
+    current, clock = [], []
+    for item in plan:
+        start = t_data + (np.floor((item["onset"] - t_data) / UI - before - 0.5) + 0.5) * UI
+        end = t_data + (np.ceil((item["onset"] - t_data) / UI + after - 0.5) + 0.5) * UI
+        current.append((start, end))
+        clock.append((t_clock + np.floor((start - t_clock) / CLOCK_PERIOD) * CLOCK_PERIOD,
+                      t_clock + np.ceil((end - t_clock) / CLOCK_PERIOD) * CLOCK_PERIOD))
+    return merge_windows(current), merge_windows(clock)
+
+
+def clock_lines(corners, windows=None):
+    """Sources of clk8p and clk8n: a PWL source with breakpoints in the windows, a behavioural one elsewhere.
+
+    With no windows the PWL sources run the whole clock, with every breakpoint.
 
     ngspice cuts the step to a tenth of the time to the next breakpoint at
     each source corner. Through the start the clock's corners keep the steps
@@ -300,52 +335,52 @@ def clock_lines(corners, t_data=None):
     with the same errors, start and energy, the eye 0.3 mV and 0.008 UI
     smaller and the margins within 0.004 UI (doc/notes/ci_cost.md).
     """
-    low, t_clock = corners[0][1], corners[1][0]
-    if t_data is None:
+    low = corners[0][1]
+    if windows is None:
         return [f"vclk{name} clks{name} 0 pwl(" + " ".join(
             f"{t:.6e} {rest + sign * (v - low):.6f}" for t, v in corners) + ")"
             for name, sign, rest in (("p", 1.0, low), ("n", -1.0, low + CLOCK_SWING))]
-    split = t_clock + max(0, np.ceil((t_data - t_clock) / CLOCK_PERIOD - 1e-9)) * CLOCK_PERIOD
-    if split > corners[-1][0]:
-        raise ValueError("the clock has no period start after t_data")
-    early = [(t, v) for t, v in corners if t <= split + 1e-15]
-    late = [(t, v) for t, v in corners if t >= split - 1e-15]
+    kept, smooth = split_pwl([(t, v - low) for t, v in corners], windows)
     lines = []
     for name, sign, rest in (("p", 1.0, low), ("n", -1.0, low + CLOCK_SWING)):
         lines.append(f"vclk{name} clks{name} clkm{name} pwl(" + " ".join(
-            f"{t:.6e} {rest + sign * (v - low):.6f}" for t, v in early) + ")")
-        lines.append(f"bclk{name} clkm{name} 0 v = pwl(time, 0, 0, " + ", ".join(
-            f"{t:.6e}, {sign * (v - low) + 0.0:.6f}" for t, v in late) + ")")
+            f"{t:.6e} {rest + sign * v:.6f}" for t, v in kept) + ")")
+        lines.append(f"bclk{name} clkm{name} 0 v = pwl(time, " + ", ".join(
+            f"{t:.6e}, {sign * v + 0.0:.6f}" for t, v in smooth) + ")")
     return lines
 
 
-def write_stimulus(folder, sent, times, code, strikes, vectors, max_step, vcc, vdd):
+def write_stimulus(folder, sent, times, code, strikes, vectors, max_step, vcc, vdd, plan=()):
     """Write lane_stimulus.sp: timing, photocurrent, codes, strikes, start values and the run."""
     i_one, i_zero = levels(TOTAL_UAPP, EXTINCTION_DB)
     t_pwl, i_pwl = corner_pwl(sent, UI, i_one, i_zero, times["t_data"], EDGE_RAMP)
     lines = ["* lane stimulus, written by benches/lane.py"]
     lines += [f".param {name}={value:.6e}" for name, value in times.items()]
     lines += [f".param vcc_board={vcc:.6g} vdd_board={vdd:.6g}"]
+    corners = clock_corners(times, vcc)
+    current_windows, clock_windows = strike_windows(plan, times["t_data"], corners[1][0])
+    clock_windows = merge_windows([start_window(corners, times["t_data"])] + clock_windows)
 
-    # photocurrent in uA as a voltage, the same into every sub-diode. The
-    # PRBS run takes it from a behavioural source, whose pwl() of time sets
-    # no breakpoints; the strike run keeps the PWL source's breakpoints.
+    # photocurrent in uA as a voltage, the same into every sub-diode, from a
+    # behavioural source, whose pwl() of time sets no breakpoints; around each
+    # strike a PWL source in series with it sets them.
+    kept, smooth = split_pwl(list(zip(t_pwl, i_pwl * 1e6)), current_windows)
     for sub in SUBRECEIVERS:
-        if strikes:
-            points = " ".join(f"{t:.6e} {i * 1e6:.5f}" for t, i in zip(t_pwl, i_pwl))
-            lines.append(f"vph_{sub} phv_{sub} 0 pwl({points})")
+        points = ", ".join(f"{t:.6e}, {i:.5f}" for t, i in smooth)
+        if current_windows:
+            lines.append(f"vph_{sub} phv_{sub} phm_{sub} pwl(" + " ".join(f"{t:.6e} {i:.5f}" for t, i in kept) + ")")
+            lines.append(f"bph_{sub} phm_{sub} 0 v = pwl(time, {points})")
         else:
-            points = ", ".join(f"{t:.6e}, {i * 1e6:.5f}" for t, i in zip(t_pwl, i_pwl))
             lines.append(f"bph_{sub} phv_{sub} 0 v = pwl(time, {points})")
 
     # 8 GHz clock, held low until t_clock: a PWL source with breakpoints
-    # through the start, in series with a behavioural source once data run.
-    # The strike run keeps every breakpoint of both sources. With the clock
-    # behavioural after the start, its 5 ps run stopped at typical 136 ps
-    # after the fourth strike (NaN in the struck TIA's input device); with the
-    # photocurrent behavioural, 5 ps and 4 ps runs stopped at slow_hot 90 ps
-    # after it, in sub-receiver A's sampler; a 2 ps run costs twice as much.
-    lines += clock_lines(clock_corners(times, vcc), None if strikes else times["t_data"])
+    # through the start and around each strike, in series with a behavioural
+    # source elsewhere. With the clock behavioural after the start, the strike
+    # run's 5 ps run stopped at typical 136 ps after the fourth strike (NaN in
+    # the struck TIA's input device); with the photocurrent behavioural, 5 ps
+    # and 4 ps runs stopped at slow_hot 90 ps after it, in sub-receiver A's
+    # sampler; a 2 ps run costs twice as much.
+    lines += clock_lines(corners, clock_windows)
 
     lines += code_lines(code)
     for index, (node, times_s, values_s, injected) in enumerate(strikes):
@@ -855,7 +890,7 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     (folder / "lane_run.json").write_text(json.dumps({"corner": corner, "times": times, "strikes": plan}, indent=1))
 
     def run_lane(step):
-        write_stimulus(folder, sent, times, codes, strikes, vectors, step, vcc, vdd)
+        write_stimulus(folder, sent, times, codes, strikes, vectors, step, vcc, vdd, plan)
         print(f"running the lane: {n_bits} bits, {times['t_stop'] * 1e9:.2f} ns, "
               f"largest step {step * 1e12:.0f} ps", file=sys.stderr)
         return operating.run_started(folder, str(DECK), "lane.log")

@@ -2,6 +2,7 @@
 """Logic bench on the lane model"""
 
 import argparse
+import hashlib
 import os
 import re
 import resource
@@ -54,17 +55,49 @@ def check_inputs(params, tools):
     return params
 
 
+# Build on two threads with the default target flags
+VERILATOR_FLAGS = ("--binary", "--timing", "-j", "2", "--top-module", "logic_bench")
+VERILATOR_TOP = ROOT / "tb" / "logic" / "logic_bench.sv"
+
+
 def build_verilator(rundir):
-    # Build on two threads with the default target flags
     model, rtl = sources()
-    bench = ROOT / "tb" / "logic" / "logic_bench.sv"
-    result = run(["verilator", "--binary", "--timing", "-j", "2", "--top-module", "logic_bench",
-                  "-Mdir", rundir / "obj", "-o", "logic_bench", *model, *rtl, bench],
-                 rundir, "build_verilator.log")
+    result = run(["verilator", *VERILATOR_FLAGS, "-Mdir", rundir / "obj", "-o", "logic_bench", *model, *rtl,
+                  VERILATOR_TOP], rundir, "build_verilator.log")
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
         raise BenchError("the Verilator build failed, see build_verilator.log")
     return rundir / "obj" / "logic_bench"
+
+
+def verilator_key():
+    """Hash of the Verilator version, the build's flags and every source it compiles."""
+    model, rtl = sources()
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout.strip()
+    digest = hashlib.sha256(version.encode() + b"\0" + " ".join(VERILATOR_FLAGS).encode())
+    for path in [*model, *rtl, VERILATOR_TOP]:
+        digest.update(b"\0" + Path(path).name.encode() + b"\0" + Path(path).read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def kept_verilator(rundir):
+    """The Verilator binary, built here or copied from an earlier build of the same sources.
+
+    The logic bench and the code search of each lane corner build the same
+    bench from the same sources; the first build is kept under build/cache,
+    named by a hash of the sources, the flags and Verilator's version.
+    """
+    from mazlib import cache
+    digest = verilator_key()
+    with cache.entry("verilator", digest) as kept:
+        obj = Path(rundir) / "obj"
+        if kept.complete:
+            record = kept.restore(obj)
+            log(f"reused the Verilator build kept as {digest}, made at {record['made_at']} in {record['made_by']}")
+            return obj / "logic_bench"
+        binary = build_verilator(rundir)
+        kept.store(obj, "", rundir, names=["logic_bench"])
+        return binary
 
 
 def build_icarus(rundir):
@@ -136,7 +169,7 @@ def main():
 
     # Build both benches
     log(f"building in {rundir}")
-    binary = build_verilator(rundir)
+    binary = kept_verilator(rundir)
     image = build_icarus(rundir)
 
     # Run the cases on the model, then the reset test

@@ -83,3 +83,51 @@ def test_an_unfinished_store_is_not_complete(tmp_path, monkeypatch):
     with cache.entry("fit", "abc") as kept:
         (kept.folder / "kept.json.part").write_text("{")
         assert not kept.complete
+
+
+def test_verilator_build_is_kept_and_rebuilt_for_other_sources(tmp_path, monkeypatch):
+    import logic
+    monkeypatch.setattr(cache, "CACHE", tmp_path / "cache")
+    builds = []
+
+    def fake_build(rundir):
+        builds.append(rundir)
+        binary = rundir / "obj" / "logic_bench"
+        binary.parent.mkdir(parents=True)
+        binary.write_text(f"binary {len(builds)}")
+        return binary
+
+    monkeypatch.setattr(logic, "build_verilator", fake_build)
+    monkeypatch.setattr(logic, "verilator_key", lambda: "a" * 32)
+    first = logic.kept_verilator(tmp_path / "one")
+    second = logic.kept_verilator(tmp_path / "two")
+    assert len(builds) == 1
+    assert second == tmp_path / "two" / "obj" / "logic_bench" and second.read_text() == first.read_text()
+    monkeypatch.setattr(logic, "verilator_key", lambda: "b" * 32)
+    third = logic.kept_verilator(tmp_path / "three")
+    assert len(builds) == 2 and third.read_text() == "binary 2"
+
+
+def test_a_failed_verilator_build_keeps_nothing(tmp_path, monkeypatch):
+    import logic
+    monkeypatch.setattr(cache, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(logic, "verilator_key", lambda: "c" * 32)
+
+    def failing_build(rundir):
+        raise logic.BenchError("the Verilator build failed")
+
+    monkeypatch.setattr(logic, "build_verilator", failing_build)
+    with pytest.raises(logic.BenchError):
+        logic.kept_verilator(tmp_path / "one")
+    assert not (tmp_path / "cache" / "verilator" / ("c" * 32) / "kept.json").exists()
+
+
+def test_verilator_key_follows_every_source(tmp_path, monkeypatch):
+    import logic
+    model, rtl = logic.sources()
+    first = logic.verilator_key()
+    assert first == logic.verilator_key() and len(first) == 32
+    changed = tmp_path / "extra.sv"
+    changed.write_text("module extra; endmodule\n")
+    monkeypatch.setattr(logic, "sources", lambda: (model, [*rtl[:-1], changed]))
+    assert logic.verilator_key() != first

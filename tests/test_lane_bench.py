@@ -507,7 +507,8 @@ def pulse(t, t_clock, low, high):
 
 def test_clock_sources_sum_to_the_pulse_and_split_after_data():
     times = lane.timing(336)
-    lines = lane.clock_lines(lane.clock_corners(times, 2.5), times["t_data"])
+    corners = lane.clock_corners(times, 2.5)
+    lines = lane.clock_lines(corners, [lane.start_window(corners, times["t_data"])])
     assert [line.split()[0] for line in lines] == ["vclkp", "bclkp", "vclkn", "bclkn"]
     t = np.linspace(0, times["t_stop"], 200001)
     waves = {}
@@ -535,7 +536,7 @@ def test_clock_without_a_period_after_data_fails():
     times = lane.timing(336)
     corners = lane.clock_corners(times, 2.5)
     with pytest.raises(ValueError):
-        lane.clock_lines(corners, times["t_stop"] + 1e-9)
+        lane.start_window(corners, times["t_stop"] + 1e-9)
 
 
 def test_clock_with_every_breakpoint_is_the_pulse():
@@ -564,17 +565,59 @@ def test_retry_ladder_goes_down_from_the_step_asked_for():
         lane.retry_ladder(0.0)
 
 
-def test_strike_run_keeps_every_breakpoint_and_the_prbs_run_drops_them_after_the_start(tmp_path):
+def test_strike_run_keeps_breakpoints_around_its_strikes_and_the_prbs_run_only_through_the_start(tmp_path):
     sent = prbs.prbs7(64, seed=0x7F)
     times = lane.timing(64)
     strike = ("in_b",) + lane.strike_pwl(100e-15, 3e-9) + (False,)
+    plan = [{"bit": 8, "onset": 3e-9}]
     for strikes, folder in (([], tmp_path / "prbs"), ([strike], tmp_path / "strike")):
         folder.mkdir()
-        lane.write_stimulus(folder, sent, times, 64, strikes, ["v(lane0)"], 5e-12, 2.5, 1.2)
+        lane.write_stimulus(folder, sent, times, 64, strikes, ["v(lane0)"], 5e-12, 2.5, 1.2,
+                            plan if strikes else ())
         heads = [line.split()[0] for line in (folder / "lane_stimulus.sp").read_text().splitlines() if line]
+        assert {"bph_a", "bph_b", "bph_c", "vclkp", "bclkp", "vclkn", "bclkn"} <= set(heads)
         if strikes:
-            assert {"vph_a", "vph_b", "vph_c", "vclkp", "vclkn", "istrike0"} <= set(heads)
-            assert not any(head.startswith("b") for head in heads)
+            assert {"vph_a", "vph_b", "vph_c", "istrike0"} <= set(heads)
         else:
-            assert {"bph_a", "bph_b", "bph_c", "vclkp", "bclkp", "vclkn", "bclkn"} <= set(heads)
             assert not any(head.startswith("vph") for head in heads)
+
+
+def test_strike_windows_cover_each_strike_from_bit_centre_to_period_start():
+    times = lane.timing(lane.STRIKE_BITS)
+    sent = prbs.prbs7(lane.STRIKE_BITS, seed=0x7F)
+    plan, _ = lane.plan_strikes(sent, times["t_data"])
+    t_clock = lane.clock_corners(times, 2.5)[1][0]
+    current, clock = lane.strike_windows(plan, times["t_data"], t_clock)
+    assert len(current) == len(clock) == 4
+    for item, (a, b), (c, d) in zip(plan, current, clock):
+        # from a bit centre 2 to 3 bits before the onset to one 16 to 17 bits after it
+        for edge in (a, b):
+            bits = (edge - times["t_data"]) / lane.UI - 0.5
+            assert bits == pytest.approx(round(bits), abs=1e-6)
+        assert 2 * lane.UI <= item["onset"] - a <= 3 * lane.UI
+        assert 16 * lane.UI <= b - item["onset"] <= 17 * lane.UI
+        assert c <= a and d >= b and d - c < b - a + 2 * lane.CLOCK_PERIOD
+        for edge in (c, d):
+            periods = (edge - t_clock) / lane.CLOCK_PERIOD
+            assert periods == pytest.approx(round(periods), abs=1e-6)
+
+
+def test_strike_stimulus_sums_to_the_wave_of_every_breakpoint(tmp_path):
+    sent = prbs.prbs7(lane.STRIKE_BITS, seed=0x7F)
+    times = lane.timing(lane.STRIKE_BITS)
+    plan, sources = lane.plan_strikes(sent, times["t_data"])
+    lane.write_stimulus(tmp_path, sent, times, 64, sources, ["v(lane0)"], 5e-12, 2.5, 1.2, plan)
+    lines = {line.split()[0]: line for line in (tmp_path / "lane_stimulus.sp").read_text().splitlines()
+             if "pwl(" in line}
+    t = np.linspace(0, times["t_stop"], 400001)
+    i_one, i_zero = lane.levels(lane.TOTAL_UAPP, lane.EXTINCTION_DB)
+    t_pwl, i_pwl = lane.corner_pwl(sent, lane.UI, i_one, i_zero, times["t_data"], lane.EDGE_RAMP)
+    for sub in lane.SUBRECEIVERS:
+        total = np.interp(t, *source_points(lines[f"vph_{sub}"])) + np.interp(t, *source_points(lines[f"bph_{sub}"]))
+        assert np.max(np.abs(total - np.interp(t, t_pwl, i_pwl * 1e6))) < 1e-4
+        # breakpoints only near the strikes
+        tk, _ = source_points(lines[f"vph_{sub}"])
+        assert all(t_k == 0 or any(item["onset"] - 3 * lane.UI <= t_k <= item["onset"] + 17 * lane.UI
+                                   for item in plan) for t_k in tk)
+    clkp = np.interp(t, *source_points(lines["vclkp"])) + np.interp(t, *source_points(lines["bclkp"]))
+    assert np.max(np.abs(clkp - pulse(t, times["t_clock"], 2.0, 2.5))) < 1e-6

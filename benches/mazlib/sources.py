@@ -1,0 +1,101 @@
+"""Stimulus sources that set time-step breakpoints only where a run needs them.
+
+ngspice cuts the step to a tenth of the time to the next breakpoint at every
+corner of a PWL or pulse source. A behavioural source's pwl() of time sets
+none, and leaves the step to the circuit. A wave is split into a PWL part
+that carries its corners inside chosen windows (a start, a strike) and a
+behavioural part that carries the rest; the two in series sum to the wave.
+"""
+
+import numpy as np
+
+
+def merge_windows(windows):
+    """Windows in time order, those that meet or overlap joined."""
+    merged = []
+    for start, end in sorted(windows):
+        if end <= start:
+            raise ValueError(f"window ({start!r}, {end!r}) ends before it starts")
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def split_pwl(corners, windows):
+    """Split a PWL wave into a part with breakpoints and a behavioural part.
+
+    corners are (t, v) in time order; windows are (start, end) in time order,
+    apart, and inside the wave's span. Returns (kept, smooth) as corner lists:
+    kept is the wave less the straight line across each window inside the
+    windows and zero outside them, smooth is the wave outside the windows and
+    that straight line inside them. kept + smooth is the wave everywhere, both
+    are continuous, and kept has its corners inside the windows alone, so that
+    a PWL source of kept sets breakpoints there and nowhere else.
+    """
+    t = np.array([c[0] for c in corners], dtype=float)
+    v = np.array([c[1] for c in corners], dtype=float)
+    if t.size < 2 or np.any(np.diff(t) < 0):
+        raise ValueError("corners must be two or more, in time order")
+    last_end = -np.inf
+    for start, end in windows:
+        if not (t[0] <= start < end <= t[-1]) or start <= last_end:
+            raise ValueError(f"window ({start!r}, {end!r}) is not inside the wave, in order and apart")
+        last_end = end
+    kept, smooth = [], []
+    inside = np.zeros(t.size, dtype=bool)
+    on_edge = np.zeros(t.size, dtype=bool)
+    for start, end in windows:
+        v_start, v_end = np.interp(start, t, v), np.interp(end, t, v)
+        kept.append((start, 0.0))
+        for k in np.nonzero((t > start) & (t < end))[0]:
+            inside[k] = True
+            line = v_start + (v_end - v_start) * (t[k] - start) / (end - start)
+            kept.append((float(t[k]), float(v[k] - line)))
+        kept.append((end, 0.0))
+        smooth += [(start, float(v_start)), (end, float(v_end))]
+        on_edge |= (t == start) | (t == end)
+    smooth += [(float(t[k]), float(v[k])) for k in range(t.size) if not inside[k] and not on_edge[k]]
+    smooth.sort(key=lambda point: point[0])
+    if not kept or kept[0][0] > t[0]:
+        kept.insert(0, (float(t[0]), 0.0))
+    return kept, smooth
+
+
+def pulse_corners(v1, v2, delay, rise, fall, width, period, t_end):
+    """Corners of SPICE's pulse(v1 v2 delay rise fall width period) from 0 to one period past t_end."""
+    if min(rise, fall, width) < 0 or rise + fall + width > period or period <= 0 or delay < 0:
+        raise ValueError("pulse times must be positive and fit in the period")
+    corners = [(0.0, v1)] if delay > 0 else []
+    t = delay
+    while t <= t_end:
+        corners += [(t, v1), (t + rise, v2), (t + rise + width, v2), (t + rise + width + fall, v1)]
+        t += period
+    corners.append((t, v1))
+    return [point for k, point in enumerate(corners) if k == 0 or point[0] > corners[k - 1][0]]
+
+
+def start_window(delay, period, t_start):
+    """(0, split): breakpoints through a pulse's start, up to its first period start at or after t_start."""
+    if period <= 0:
+        raise ValueError("period must be positive")
+    return (0.0, delay + max(0, np.ceil((t_start - delay) / period - 1e-9)) * period)
+
+
+def series_lines(name, plus, minus, corners, windows, digits=6):
+    """A PWL source from plus to an inner node and a behavioural source from there to minus.
+
+    The PWL source vNAME holds the wave's first value plus its corners in the
+    windows; the behavioural source bNAME holds the rest, so that their sum
+    is the wave. With no windows only bNAME is written, from plus to minus.
+    """
+    rest = corners[0][1]
+    kept, smooth = split_pwl([(t, v - rest) for t, v in corners], windows)
+    inner = f"{plus}_pwl"
+    behavioural = ", ".join(f"{t:.6e}, {v + 0.0:.{digits}f}" for t, v in smooth)
+    if not windows:
+        return [f"b{name} {plus} {minus} v = pwl(time, " + ", ".join(
+            f"{t:.6e}, {rest + v + 0.0:.{digits}f}" for t, v in smooth) + ")"]
+    return [f"v{name} {plus} {inner} pwl(" + " ".join(f"{t:.6e} {rest + v:.{digits}f}" for t, v in kept) + ")",
+            f"b{name} {inner} {minus} v = pwl(time, {behavioural})"]
