@@ -97,7 +97,7 @@ op
 echo "operating point"
 let icc_op = -i(vvccdut)
 let vce_tail = v(xdut.ta) - v(xdut.eta)
-let vce_buffer_tail = v(xdut.ebuf) - v(xdut.etbuf)
+let vce_buffer_tail = v(xdut.ctbuf) - v(xdut.etbuf)
 print v(ib) v(xdut.rail) v(xdut.nref) vce_tail vce_buffer_tail icc_op
 
 foreach case 1 2 3 4 5 6

@@ -280,3 +280,41 @@ Read again as at a design review, after the CI runs above:
 - The lane and the converter bench each had a copy of the same retry loop (run, keep the stopped run's log, run again with a shorter step). Both now call mazlib.bench.run_with_retries, tested in tests/test_retries.py with a stop followed by a pass, a stop seen only in the log, a stop at the last step, another failure, and missing or garbled steps.
 - The three kept steps (the model fit, the DAC sweep, the deserialiser's power-up case) repeat one shape: take the lock, copy a complete entry or make it and keep it. Each checks its own output differently, so they were left as they are; a helper in mazlib/cache.py taking the step's maker and its check would hold that shape once.
 - The step retries at fast_hot are a fix at the simulator's depth for a stop at the level-shift followers (xqs) of cml_to_cmos, behind the 0.8 kohm collector resistor that keeps their VCE under 1.4 V: both the lane (the clk2 converter, as the dividers start) and the converter bench (xc1, as its inputs start) stop there with NaN in the device's self-heating at 5 ps. Whether that follower saturates on its edges at fast_hot, which a diode or a smaller resistor with a lower collector node would avoid, was not checked; it goes with the collector-resistor open points in doc/notes/avalanche.md.
+
+# Third round
+
+This round took the cuts that the second round left to try and that keep every row's figure. It changed no circuit, row, corner, sample or bit count. Every figure below is a schematic figure from one run each on this machine, on the circuits of the second round's CI, with other runs beside it (a load of 6 to 8 on 8 cores), so CPU seconds are compared through time points and iterations, which do not move with the load.
+
+## Breakpoints of the strike run
+
+The strike run kept every breakpoint of its photocurrent and clock, since without them its runs stopped 90 ps (slow_hot, photocurrent) and 136 ps (typical, clock) after the fourth strike. Both sources are now split as the lane's clock is: a PWL source carries the wave's corners inside windows, and a behavioural source in series carries the rest (benches/mazlib/sources.py, which the lane's clock now uses too). The windows are the start, up to the first period start after t_data, and each strike from two bits before its onset to sixteen after it, widened to bit centres for the photocurrent and to period starts for the clock. tests/test_lane_bench.py and tests/test_sources.py check that the two sources sum to the wave and that the PWL source has corners only inside its windows. The PRBS run's stimulus is unchanged.
+
+| strike run, 232 bits, 5 ps | time points a bit, before and after | iterations a bit, before and after | cpu_s, CI before and this run |
+|---|---|---|---|
+| typical | 33.5, 25.9 | 125.7, 104.8 | 804, 668 |
+| slow_hot | 33.0, 25.8 | 117.5, 97.8 | 743, 620 |
+| slow_cold | 33.6, 26.0 | 157.4, 130.5 | 940, 789 |
+
+Every run passed at 5 ps and printed exactly the figures of the second round's CI: 0 voted errors, four upset places, upsets of 3, 1, 1 and 3 decisions at typical (7, 1, 1, 5 at slow_hot and 4, 1, 1, 3 at slow_cold) and recoveries of 3, 14 and 6 UI.
+
+## Model fit eyes
+
+The model fit's two transistor eye decks now take their photocurrent from a behavioural source, and their clock from a PWL source through the start in series with a behavioural one from the first period start after the data begin. The held clock of the small-signal and DC decks is the pulse source as before. At typical (`benches/model_fit.py --no-cache`):
+
+| figure | before (CI) | after |
+|---|---|---|
+| time points, 30 and 100 µApp | 3738, 3738 | 2465, 2462 |
+| iterations, 30 and 100 µApp | 13112, 13306 | 9868, 10078 |
+| transistor eye, 30 and 100 µApp (mV) | 157.2, 266.4 | 156.9, 266.1 |
+| model error (%) | 11.11 | 11.32 |
+| codes the logic finds (`make codes`) | 64 65 64 65 64 64 | the same |
+
+## Verilator build
+
+The code search of each lane corner, the logic bench and the find_codes tests built the same Verilator bench from the same sources, about 30 CPU s each. The build is now kept under build/cache, named by a hash of Verilator's version, the build's flags and every source it compiles (benches/logic.py), and the others copy the binary. A patched source, as in the planted fault checker_lock_stuck, gives another name and a build of its own. tests/test_cache.py checks the reuse, a rebuild for other sources and that a failed build keeps nothing.
+
+## Tried and dropped
+
+- The front-end eye bench with behavioural photocurrent and clock after the clock's first two periods: at slow_hot it took 3779 time points against 6745, but the eye came out 194.5 mVppd and 0.845 UI against 204.6 mVppd and 0.887 UI. That bench's figure is the one the eye rows read, and 5% of its height is not a cost to trade, so it keeps its PWL and pulse sources. The eye bench samples its sampler-input waveform at the time points, and with fewer of them the crossings and the eye's inner corners are interpolated over longer steps.
+- The trim bench with the same sources: its quiet runs took 320 time points against 394 to 403, but the PRBS run at code 64 stopped with a time step too small 0.77 ns in, at the odd DAC's fixed sink (xsr.xdaco.xcfix.xqsink). It keeps its sources.
+- The offset deck's start at samples 7, 9, 13 and 19: a dynamic gmin factor of 2, 3 or 30, and skipping the plain Newton iteration (noopiter), all end in true gmin stepping as before (an `op` of sample 7's deck alone). The plain iteration of those samples fails with NaN in VBIC's temperature limiting.
