@@ -21,7 +21,6 @@ from mazlib import MeasurementError, bench, cache, operating  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
 from mazlib.photocurrent import SUBDIODE_TAU, corner_pwl, levels  # noqa: E402
 from mazlib.prbs import prbs7  # noqa: E402
-from mazlib.sources import pulse_corners, series_lines, start_window  # noqa: E402
 from mazlib.waves import read_wrdata  # noqa: E402
 
 CELLS = ["input_pad", "tia", "postamp", "offset_loop", "sampler", "threshold_dac", "clock_buffer", "demux2"]
@@ -145,32 +144,6 @@ def write_values(folder, values):
     lines = ["* model fit values, written by benches/model_fit.py"]
     lines += [f".param {name}={value:.9g}" for name, value in values.items()]
     (folder / "model_fit_values.sp").write_text("\n".join(lines) + "\n")
-
-
-HELD_CLOCK = [
-    "vclkp clksp 0 pulse({vcc_chip} {vcc_chip - 0.5} {t_clock} 20p 20p 42.5p 125p)",
-    "vclkn clksn 0 pulse({vcc_chip - 0.5} {vcc_chip} {t_clock} 20p 20p 42.5p 125p)",
-]
-
-
-def write_clock(folder, lines=HELD_CLOCK):
-    (folder / "model_fit_clock.sp").write_text("\n".join(["* clock, written by benches/model_fit.py", *lines]) + "\n")
-
-
-def running_clock(vcc, t_clock, t_stop):
-    """The eye deck's clock: PWL sources through the start, behavioural ones once data run.
-
-    The corners are those of the pulse sources of the other decks. Through the
-    start they set breakpoints while the clock buffer starts; from the first
-    period start after T_DATA a behavioural source, which sets none, leaves
-    the step to the circuit, as in the lane.
-    """
-    lines = []
-    for name, v1, v2 in (("clkp", vcc, vcc - 0.5), ("clkn", vcc - 0.5, vcc)):
-        corners = pulse_corners(v1, v2, t_clock, 20e-12, 20e-12, 42.5e-12, CLOCK_PERIOD, t_stop)
-        window = [(0.0, min(start_window(t_clock, CLOCK_PERIOD, T_DATA)[1], corners[-1][0]))]
-        lines += series_lines(name, name.replace("clk", "clks"), "0", corners, window)
-    return lines
 
 
 def fresh(path):
@@ -334,7 +307,6 @@ def run_small_signal(folder, header, netlist, vcc, vdd):
     write_values(folder, {"vcc_chip": vcc, "vdd_chip": vdd, "iph_average": iph_average, "t_clock": 1.0,
                           "ac_points": round(AC_STOP / AC_STEP), "ac_start": AC_STEP, "ac_stop": AC_STOP,
                           "noise_start": NOISE_BAND[0], "noise_stop": NOISE_BAND[1]})
-    write_clock(folder)
     known = solve_blocks(folder, header, netlist, vcc, vdd, iph_average)
     started = start(folder, netlist, vcc, vdd, known)
     fresh(folder / "model_fit_ac.txt")
@@ -538,7 +510,6 @@ def run_dc(folder, header, netlist, vcc, vdd, small):
     started = small["started"]
     write_values(folder, {"vcc_chip": vcc, "vdd_chip": vdd, "t_clock": 1.0, "pa1_inp": started["xsr.tout"],
                           "pa1_inn": started["xsr.tref"], "sweep_half": SWEEP_HALF, "sweep_step": SWEEP_STEP})
-    write_clock(folder)
     write_chain(folder, started)
     fresh(folder / "model_fit_dc.txt")
     text = run_started(folder, "model_fit_dc.sp", "model_fit_dc.log")
@@ -606,16 +577,13 @@ def run_eye(folder, header, netlist, vcc, vdd, total_uapp, peak_time, known, off
     iph_average = 0.5 * (i_one + i_zero)
     t_stop = OFFSET_STOP if offset_only else T_DATA + len(bits) * UI
     write_setup(folder, header, netlist)
-    t_clock = clock_start(peak_time)
     write_values(folder, {"vcc_chip": vcc, "vdd_chip": vdd, "iph_average": iph_average,
-                          "t_clock": t_clock, "t_stop": t_stop, "max_step": MAX_STEP})
-    write_clock(folder, running_clock(vcc, t_clock, t_stop))
+                          "t_clock": clock_start(peak_time), "t_stop": t_stop, "max_step": MAX_STEP})
 
-    # Write the photocurrent in uA as a voltage, from a behavioural source,
-    # which sets no breakpoints; the RC below shapes its edges
+    # Write the photocurrent in uA as a voltage
     times, currents = corner_pwl(bits, UI, i_one, i_zero, T_DATA, EDGE_RAMP)
-    (folder / "model_fit_photocurrent.sp").write_text(
-        "\n".join(series_lines("ph", "phv", "0", list(zip(times, currents * 1e6)), [], digits=5)) + "\n")
+    points = " ".join(f"{t:.6e} {i * 1e6:.5f}" for t, i in zip(times, currents))
+    (folder / "model_fit_photocurrent.sp").write_text(f"vph phv 0 pwl({points})\n")
 
     # Start from the block solves, the front end solved at this photocurrent
     start(folder, netlist, vcc, vdd, known)

@@ -42,10 +42,9 @@ rco4 0 co4 1k
 rco5 0 co5 1k
 rco6 one co6 1k
 
-* 8 GHz clock from 50 ohm with 20 ps edges, held with clk8p high until
-* t_clock: pulse sources, or in the eye deck PWL sources through the start in
-* series with behavioural sources once data run (benches/model_fit.py)
-.include model_fit_clock.sp
+* 8 GHz clock from 50 ohm with 20 ps edges, held with clk8p high until t_clock
+vclkp clksp 0 pulse({vcc_chip} {vcc_chip - 0.5} {t_clock} 20p 20p 42.5p 125p)
+vclkn clksn 0 pulse({vcc_chip - 0.5} {vcc_chip} {t_clock} 20p 20p 42.5p 125p)
 rclkp clksp clk8p 50
 rclkn clksn clk8n 50
 xtermp clk8p vcc 0 rppd w=10u l=1.66u    $ 50 ohm on-chip termination as the lane has it

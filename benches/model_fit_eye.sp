@@ -15,8 +15,8 @@ xsr in clk8p clk8n
 + vcc vcc vcc vdd 0
 + b_tia b_pa1 b_pa2 b_ofs b_se b_so b_de b_do b_ck subreceiver
 
-* photocurrent from a behavioural source, which sets no breakpoints, shaped
-* by an RC of the sub-diode's 5.3 ps transit time
+* photocurrent: the PWL gives each edge two corners, and an RC of the
+* sub-diode's 5.3 ps transit time shapes it, so the edges add few breakpoints
 .include model_fit_photocurrent.sp
 rph phv phf 1k
 cph phf 0 5.305f

@@ -3,7 +3,7 @@
 ngspice cuts the step to a tenth of the time to the next breakpoint at every
 corner of a PWL or pulse source. A behavioural source's pwl() of time sets
 none, and leaves the step to the circuit. A wave is split into a PWL part
-that carries its corners inside chosen windows (a start, a strike) and a
+that carries its corners inside chosen windows (the start, a strike) and a
 behavioural part that carries the rest; the two in series sum to the wave.
 """
 
@@ -61,41 +61,3 @@ def split_pwl(corners, windows):
     if not kept or kept[0][0] > t[0]:
         kept.insert(0, (float(t[0]), 0.0))
     return kept, smooth
-
-
-def pulse_corners(v1, v2, delay, rise, fall, width, period, t_end):
-    """Corners of SPICE's pulse(v1 v2 delay rise fall width period) from 0 to one period past t_end."""
-    if min(rise, fall, width) < 0 or rise + fall + width > period or period <= 0 or delay < 0:
-        raise ValueError("pulse times must be positive and fit in the period")
-    corners = [(0.0, v1)] if delay > 0 else []
-    t = delay
-    while t <= t_end:
-        corners += [(t, v1), (t + rise, v2), (t + rise + width, v2), (t + rise + width + fall, v1)]
-        t += period
-    corners.append((t, v1))
-    return [point for k, point in enumerate(corners) if k == 0 or point[0] > corners[k - 1][0]]
-
-
-def start_window(delay, period, t_start):
-    """(0, split): breakpoints through a pulse's start, up to its first period start at or after t_start."""
-    if period <= 0:
-        raise ValueError("period must be positive")
-    return (0.0, delay + max(0, np.ceil((t_start - delay) / period - 1e-9)) * period)
-
-
-def series_lines(name, plus, minus, corners, windows, digits=6):
-    """A PWL source from plus to an inner node and a behavioural source from there to minus.
-
-    The PWL source vNAME holds the wave's first value plus its corners in the
-    windows; the behavioural source bNAME holds the rest, so that their sum
-    is the wave. With no windows only bNAME is written, from plus to minus.
-    """
-    rest = corners[0][1]
-    kept, smooth = split_pwl([(t, v - rest) for t, v in corners], windows)
-    inner = f"{plus}_pwl"
-    behavioural = ", ".join(f"{t:.6e}, {v + 0.0:.{digits}f}" for t, v in smooth)
-    if not windows:
-        return [f"b{name} {plus} {minus} v = pwl(time, " + ", ".join(
-            f"{t:.6e}, {rest + v + 0.0:.{digits}f}" for t, v in smooth) + ")"]
-    return [f"v{name} {plus} {inner} pwl(" + " ".join(f"{t:.6e} {rest + v:.{digits}f}" for t, v in kept) + ")",
-            f"b{name} {inner} {minus} v = pwl(time, {behavioural})"]
