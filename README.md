@@ -44,11 +44,11 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | sensitivity for a voted error rate of 1e-12 (model estimate) | 24.4 µApp typical, 36.2 slow_hot, 24.2 slow_cold, 25.2 fast_hot, 26.3 fast_cold, with each corner's fitted noise (0.66 to 0.88 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit | at most 45 µApp (stretch) | signoff run, bench model (fit and budget) |
 | logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | signoff run, bench logic, model with fixed test parameters |
 
-The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of c76cdc7 (after it this revision changes only documents and one docstring), with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 4 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
+The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of 00e2a4b (after it this revision changes only documents), with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 4 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
 ## Lane runs
 
-The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py, the full fit that the model bench also asks for; whichever of the two runs first keeps it under build/cache and the other copies it, see doc/notes/ci_cost.md), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md): every block's bias reference within 2% of its own block solve, every bias branch within 2% of the bias block's solve, the residual at every sampler input within 10 mV, and each offset loop's integrator node, taken against its own sub-receiver's vcc, within 5 mV of the closed front-end solve. In the sign-off run at typical the references were within 0.37%, the residual was 1.04 mV and the integrators were within 0.98 mV (3.48 mV at slow_hot, the largest). It then reads the collector and emitter of every npn13G2 at the first time point, which is the operating point, and prints the largest VCE. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). A run that stops on its step runs again at 4 ps and then at 2 ps. Once data run, the photocurrent and the clock come from behavioural sources, which set no breakpoints; the start and the whole strike run keep the PWL sources' breakpoints (doc/notes/ci_cost.md, Second round). It runs the one-lane deserialiser's power-up case for the energy only at typical, where the energy row binds, with the deserialiser bench's own 18 words, and the two benches share that run as they share the fit. ngspice's rusage reports wall time on this machine, so the lane's cpu_s_per_bit (2.18 at typical in the sign-off run, 14.7 time points and 73.1 Newton iterations a bit) is wall time, and every bench's own cpu_s figure, read from the process's rusage, is the CPU measure.
+The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py, the full fit that the model bench also asks for; whichever of the two runs first keeps it under build/cache and the other copies it, see doc/notes/ci_cost.md), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md): every block's bias reference within 2% of its own block solve, every bias branch within 2% of the bias block's solve, the residual at every sampler input within 10 mV, and each offset loop's integrator node, taken against its own sub-receiver's vcc, within 5 mV of the closed front-end solve. In the sign-off run at typical the references were within 0.37%, the residual was 1.04 mV and the integrators were within 0.98 mV (3.48 mV at slow_hot, the largest). It then reads the collector and emitter of every npn13G2 at the first time point, which is the operating point, and prints the largest VCE. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). A run that stops on its step runs again at 4 ps and then at 2 ps. Once data run, the photocurrent and the clock come from behavioural sources, which set no breakpoints; the start, and in the strike run a window around each strike, keep the PWL sources' breakpoints (doc/notes/ci_cost.md, Second round and Third round). It runs the one-lane deserialiser's power-up case for the energy only at typical, where the energy row binds, with the deserialiser bench's own 18 words, and the two benches share that run as they share the fit. ngspice's rusage reports wall time on this machine, so the lane's cpu_s_per_bit (2.18 at typical in the sign-off run, 14.7 time points and 73.1 Newton iterations a bit) is wall time, and every bench's own cpu_s figure, read from the process's rusage, is the CPU measure.
 
 | block group | energy at typical (pJ/bit) |
 |---|---|
@@ -63,25 +63,25 @@ The lane bench first fits the sub-receiver model at its corner (benches/model_fi
 | deserialisers and word divider (one-lane run, word divider counted eight times) | 0.70 |
 | total from both board supplies | 21.57 |
 
-doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's four places (strike_typical.png), all at typical. benches/plot_lane.py drew the last two from the sign-off run's lane and strike runs at typical (CI of c76cdc7). The lane's eye traces are straight between the simulator's time points, about 15 a bit once data run. The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
+doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's four places (strike_typical.png), all at typical. benches/plot_lane.py drew the last two from the sign-off run's lane and strike runs at typical (CI of 00e2a4b). The lane's eye traces are straight between the simulator's time points, about 15 a bit once data run. The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
 
 ## Cost
 
-`.ci/run` on a clean clone of c76cdc7, with an empty HOME, took 2960 s of wall time on this machine's 8 cores and 329.8 CPU minutes (326.7 user, 3.0 system, from bash `times` at its end and `time`); a clean clone of 6308738, this revision's code after the retry loops were merged, took 2943 s and 323.3 CPU minutes, unit tests and the four planted faults included. On 2 cores that is about 165 minutes at the least, beyond the 120 minutes in which CI must end, so ci_two_cores stays on the pending list with these figures. The benches' own cpu_s figures in that run, summed over their corners and samples:
+`.ci/run` on a clean clone of 00e2a4b, with an empty HOME, took 2366 s of wall time on this machine's 8 cores and 263.5 CPU minutes (261.5 user, 2.0 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is over two hours, beyond the 120 minutes in which CI must end, and the drawn front end and the logic's flow are still to be added, so ci_two_cores stays on the pending list with this figure. The benches' own cpu_s figures in that run, summed over their corners and samples:
 
 | bench | corners or samples | CPU minutes |
 |---|---|---|
-| lane, with the model fit, the code search and (at typical) the deserialiser's power-up case | 5 | 131.8 |
-| strike | 3 | 45.1 |
-| offset | 20 samples | 39.1 |
-| deser, all four cases (typical copied the lane's power-up case) | 5 | 36.6 |
-| converter_op | 5 | 18.6 |
-| cold_start | 5 | 9.9 |
-| trim | 1 | 6.3 |
-| eye, noise, afe_op | 2, 2, 5 | 4.6 |
-| model (copied the lane's fit) and dac (copied the fit's sweep) | 5, 5 | 0.4 |
+| lane, with the model fit, the code search and (at typical) the deserialiser's power-up case | 5 | 108.6 |
+| strike | 3 | 34.6 |
+| deser, all four cases (typical copied the lane's power-up case) | 5 | 31.5 |
+| offset | 20 samples | 26.8 |
+| converter_op | 5 | 16.0 |
+| cold_start | 5 | 8.2 |
+| trim | 1 | 5.6 |
+| eye, noise, afe_op | 2, 2, 5 | 3.7 |
+| model (copied the lane's fit) and dac (copied the fit's sweep) | 5, 5 | 0.3 |
 
-The largest single run was the lane at fast_cold, 1705 CPU s. The unit tests took 163 s of wall time on eight workers (pytest-xdist). The model fit, the DAC sweep and the deserialiser's power-up case are each made once a corner and kept for the other bench that asks for them (benches/mazlib/cache.py), and once data run the lane's photocurrent and clock sources set no breakpoints, which took the lane from 106 to 73 Newton iterations a bit at typical. What that saved shows in the lane and model benches together, 132 against 157 CPU minutes in the run before, but the CPU times were counted with 8 to 10 jobs sharing the machine's cache, and benches whose code did not change took about 30% to 70% more CPU time than alone (doc/notes/ci_cost.md, Second round, which also records what did not help and what is left to try).
+The largest single run was the lane at typical, 1461 CPU s with the deserialiser's power-up case. The unit tests took 148 s of wall time on eight workers (pytest-xdist). The model fit, the DAC sweep, the deserialiser's power-up case and the logic's Verilator build are each made once and kept for the other runs that ask for them (benches/mazlib/cache.py), and the lane's and the strike run's photocurrent and clock sources set breakpoints only through the start and around the strikes. The CPU sum moves with the machine's other load by a fifth or more from run to run (239.4 CPU minutes for the revision before, 323.3 before this round's cuts, which come to about 10 CPU minutes), so the figures are those of one run (doc/notes/ci_cost.md, Third round, which also records what was tried and dropped and what is left to try).
 
 ## Getting started
 

@@ -283,7 +283,7 @@ Read again as at a design review, after the CI runs above:
 
 # Third round
 
-This round took the cuts that the second round left to try and that keep every row's figure. It changed no circuit, row, corner, sample or bit count. Every figure below is a schematic figure from one run each on this machine, on the circuits of the second round's CI, with other runs beside it (a load of 6 to 8 on 8 cores), so CPU seconds are compared through time points and iterations, which do not move with the load.
+This round took the cuts that the second round left to try and that keep every figure. It changed no circuit, row, corner, sample or bit count. Every figure below is a schematic figure from one run each on this machine, on the circuits of the second round's CI, with other runs beside it (a load of 6 to 8 on 8 cores), so CPU seconds are compared through time points and iterations, which do not move with the load.
 
 ## Breakpoints of the strike run
 
@@ -297,24 +297,38 @@ The strike run kept every breakpoint of its photocurrent and clock, since withou
 
 Every run passed at 5 ps and printed exactly the figures of the second round's CI: 0 voted errors, four upset places, upsets of 3, 1, 1 and 3 decisions at typical (7, 1, 1, 5 at slow_hot and 4, 1, 1, 3 at slow_cold) and recoveries of 3, 14 and 6 UI.
 
-## Model fit eyes
-
-The model fit's two transistor eye decks now take their photocurrent from a behavioural source, and their clock from a PWL source through the start in series with a behavioural one from the first period start after the data begin. The held clock of the small-signal and DC decks is the pulse source as before. At typical (`benches/model_fit.py --no-cache`):
-
-| figure | before (CI) | after |
-|---|---|---|
-| time points, 30 and 100 µApp | 3738, 3738 | 2465, 2462 |
-| iterations, 30 and 100 µApp | 13112, 13306 | 9868, 10078 |
-| transistor eye, 30 and 100 µApp (mV) | 157.2, 266.4 | 156.9, 266.1 |
-| model error (%) | 11.11 | 11.32 |
-| codes the logic finds (`make codes`) | 64 65 64 65 64 64 | the same |
-
 ## Verilator build
 
 The code search of each lane corner, the logic bench and the find_codes tests built the same Verilator bench from the same sources, about 30 CPU s each. The build is now kept under build/cache, named by a hash of Verilator's version, the build's flags and every source it compiles (benches/logic.py), and the others copy the binary. A patched source, as in the planted fault checker_lock_stuck, gives another name and a build of its own. tests/test_cache.py checks the reuse, a rebuild for other sources and that a failed build keeps nothing.
 
 ## Tried and dropped
 
-- The front-end eye bench with behavioural photocurrent and clock after the clock's first two periods: at slow_hot it took 3779 time points against 6745, but the eye came out 194.5 mVppd and 0.845 UI against 204.6 mVppd and 0.887 UI. That bench's figure is the one the eye rows read, and 5% of its height is not a cost to trade, so it keeps its PWL and pulse sources. The eye bench samples its sampler-input waveform at the time points, and with fewer of them the crossings and the eye's inner corners are interpolated over longer steps.
+- The model fit's two transistor eye decks with their photocurrent from a behavioural source and their clock from a PWL source through the start in series with a behavioural one. At typical (`benches/model_fit.py --no-cache`) they took 2465 and 2462 time points against 3738, and 9868 and 10078 iterations against 13112 and 13306, with the transistor eyes at 30 and 100 µApp 156.9 and 266.1 mV against 157.2 and 266.4, and the same codes from the logic (`make codes`). In a clean-clone CI of that revision (600cb8f) the slow_hot eyes came out 69.5 and 199.7 mV against 72.5 and 204.2, and the fit's eye check there moved from 11.43% to 16.11% against the specification's 20% (slow_cold 9.00% to 9.80%, fast_cold 12.92% to 13.16%). The transistor eye is the reference that the model is judged against, and the longer steps took up to 4% off it at slow_hot, as they took 5% off the front-end eye bench's eye (below), so the decks keep their PWL and pulse sources. It would have saved about 4 CPU minutes a run.
+- The front-end eye bench with behavioural photocurrent and clock after the clock's first two periods: at slow_hot it took 3779 time points against 6745, but the eye came out 194.5 mVppd and 0.845 UI against 204.6 mVppd and 0.887 UI. That bench's figure is the one the eye rows read, and 5% of its height is not a cost to trade, so it keeps its PWL and pulse sources. Whether the loss comes from interpolating the eye between fewer time points or from integrating over longer steps was not isolated.
 - The trim bench with the same sources: its quiet runs took 320 time points against 394 to 403, but the PRBS run at code 64 stopped with a time step too small 0.77 ns in, at the odd DAC's fixed sink (xsr.xdaco.xcfix.xqsink). It keeps its sources.
 - The offset deck's start at samples 7, 9, 13 and 19: a dynamic gmin factor of 2, 3 or 30, and skipping the plain Newton iteration (noopiter), all end in true gmin stepping as before (an `op` of sample 7's deck alone). The plain iteration of those samples fails with NaN in VBIC's temperature limiting.
+
+## Clean-clone CI of this round
+
+CI ran twice on a clean clone in this round. The first, of 600cb8f, still had the model fit's eye decks on behavioural sources (Tried and dropped); it ended SIGNOFF OPEN with exit 0 in 2242 s and took 239.4 CPU minutes (237.4 user, 2.1 system). The second, of 00e2a4b, this round's code with those decks as before, ended SIGNOFF OPEN with exit 0 (569 tests passed in 148 s of wall time; spec 46 of 54 items, the open ones all on the pending list; faults 4 of 4; lock passed) in 2366 s on 8 cores and took 263.5 CPU minutes (261.5 user, 2.0 system):
+
+| bench | runs | CPU minutes, 00e2a4b | largest run (CPU s) | 600cb8f | second round (6308738) |
+|---|---|---|---|---|---|
+| lane, with the model fits and at typical the deserialiser's power-up case | 5 | 108.6 | 1461 (typical) | 90.9 | 131.8 |
+| strike, all three at 5 ps | 3 | 34.6 | 780 (slow_cold) | 27.2 | 45.1 |
+| deserialiser | 5 | 31.5 | 532 (fast_cold) | 27.5 | 36.6 |
+| offset | 20 | 26.8 | 227 (sample 19); samples 7, 9, 13 and 19 took 202 to 227, the rest 41 to 62 | 31.3 | 39.1 |
+| converter | 5 | 16.0 | 250 (fast_cold) | 14.2 | 18.6 |
+| cold start | 5 | 8.2 | 102 | 7.0 | 9.9 |
+| trim | 1 | 5.6 | 333 | 5.9 | 6.3 |
+| eye, noise, afe_op | 9 | 3.7 | | 2.8 | 4.6 |
+| model, DAC (copied) | 10 | 0.3 | | 0.3 | 0.4 |
+| whole run (bash time) | | 263.5 | | 239.4 | 323.3 |
+
+Both runs met every row met before, with the same figures as the second round's CI (values.csv of 00e2a4b and 6308738 are identical): the lane's errors, codes, eyes and model errors at all five corners (262.2 mVppd and 2.89% at typical, 197.9 mVppd and 10.91% at slow_hot), the strike run's upsets and recoveries, the energy (21.57 pJ/bit), the eye bench's 204.56 and 304.8 mVppd and the offset samples. The model bench's eye check of 00e2a4b is back at 11.11% (typical) to 12.92% (fast_cold), with 11.43% at slow_hot.
+
+The sums move with the machine's other load more than with this round's cuts. The lane's PRBS transient at typical, with the same stimulus, 14.7 time points and 73.1 iterations a bit in all three runs, took 675, 429 and 616 CPU s, and benches whose code did not change (the deserialiser, the converter, the cold start) took 24% to 29% less in the run of 600cb8f and 14% to 17% less in that of 00e2a4b than in the second round's. Measured by iterations, this round's own cuts are about 10 CPU minutes of the second round's run: about 8 in the strike runs (17% to 20% fewer iterations a bit, which in CI took the strike's ngspice time at typical from 957 to 796 CPU s) and about 2.5 in the Verilator builds.
+
+## Where the bar stands
+
+This is the third recorded round on the 200 CPU minute bar: 346 CPU minutes after the first, 329.8 and 323.3 after the second, and 263.5 after this one (239.4 for 600cb8f, whose model fit change was dropped), with the machine's own load moving each sum by a fifth or more. The benches that the rows ask for, at the steps that their edges need, took about 201 CPU minutes in the run of 00e2a4b on their own: the lane's 336 bits at five corners with its fits (108.6), the strike's 232 bits at three (34.6), the deserialiser's 18 words at five (31.5) and the twenty offset samples (26.8). With the converter, the cold starts, the trim bench, the unit tests and the planted faults the whole run comes to 264 minutes, and the drawn front end's extracted netlist, its DRC and LVS and the logic's flow are still to be added. On 2 cores that is over two hours, beyond the 120 minutes in which CI must end. What is left to try is the same list as before, less what this round took: a kept operating point for the offset samples that need true gmin stepping (about 11 CPU minutes in this run) and a CI run with `signoff run -j 2` to measure a 2-core machine without the contention of eight jobs. ci_two_cores stays on the pending list with the measured sum.
