@@ -322,10 +322,8 @@ def strike_windows(plan, t_data, t_clock):
     return merge_windows(current), merge_windows(clock)
 
 
-def clock_lines(corners, windows=None):
+def clock_lines(corners, windows):
     """Sources of clk8p and clk8n: a PWL source with breakpoints in the windows, a behavioural one elsewhere.
-
-    With no windows the PWL sources run the whole clock, with every breakpoint.
 
     ngspice cuts the step to a tenth of the time to the next breakpoint at
     each source corner. Through the start the clock's corners keep the steps
@@ -336,10 +334,6 @@ def clock_lines(corners, windows=None):
     smaller and the margins within 0.004 UI (doc/notes/ci_cost.md).
     """
     low = corners[0][1]
-    if windows is None:
-        return [f"vclk{name} clks{name} 0 pwl(" + " ".join(
-            f"{t:.6e} {rest + sign * (v - low):.6f}" for t, v in corners) + ")"
-            for name, sign, rest in (("p", 1.0, low), ("n", -1.0, low + CLOCK_SWING))]
     kept, smooth = split_pwl([(t, v - low) for t, v in corners], windows)
     lines = []
     for name, sign, rest in (("p", 1.0, low), ("n", -1.0, low + CLOCK_SWING)):

@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from mazlib import cache
+
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
 BENCH_FIGURES = ("failures", "cases", "timeout_flagged")
@@ -87,7 +89,6 @@ def kept_verilator(rundir):
     bench from the same sources; the first build is kept under build/cache,
     named by a hash of the sources, the flags and Verilator's version.
     """
-    from mazlib import cache
     digest = verilator_key()
     with cache.entry("verilator", digest) as kept:
         obj = Path(rundir) / "obj"

@@ -539,18 +539,6 @@ def test_clock_without_a_period_after_data_fails():
         lane.start_window(corners, times["t_stop"] + 1e-9)
 
 
-def test_clock_with_every_breakpoint_is_the_pulse():
-    times = lane.timing(232)
-    lines = lane.clock_lines(lane.clock_corners(times, 2.5))
-    assert [line.split()[:4] for line in lines] == [["vclkp", "clksp", "0", lines[0].split()[3]],
-                                                    ["vclkn", "clksn", "0", lines[1].split()[3]]]
-    t = np.linspace(0, times["t_stop"], 100001)
-    tp, vp = source_points(lines[0])
-    assert np.max(np.abs(np.interp(t, tp, vp) - pulse(t, times["t_clock"], 2.0, 2.5))) < 1e-6
-    tn, vn = source_points(lines[1])
-    assert np.max(np.abs(np.interp(t, tn, vn) - (4.5 - pulse(t, times["t_clock"], 2.0, 2.5)))) < 1e-6
-
-
 def test_lane_asks_for_the_deserialiser_bench_s_own_power_up_case():
     import deser
     assert lane.DESER_WORDS == deser.READ_WORDS
@@ -615,9 +603,13 @@ def test_strike_stimulus_sums_to_the_wave_of_every_breakpoint(tmp_path):
     for sub in lane.SUBRECEIVERS:
         total = np.interp(t, *source_points(lines[f"vph_{sub}"])) + np.interp(t, *source_points(lines[f"bph_{sub}"]))
         assert np.max(np.abs(total - np.interp(t, t_pwl, i_pwl * 1e6))) < 1e-4
+        for name in (f"vph_{sub}", f"bph_{sub}"):
+            assert np.all(np.diff(source_points(lines[name])[0]) > 0)
         # breakpoints only near the strikes
         tk, _ = source_points(lines[f"vph_{sub}"])
         assert all(t_k == 0 or any(item["onset"] - 3 * lane.UI <= t_k <= item["onset"] + 17 * lane.UI
                                    for item in plan) for t_k in tk)
+    for name in ("vclkp", "bclkp", "vclkn", "bclkn"):
+        assert np.all(np.diff(source_points(lines[name])[0]) > 0), f"{name} repeats a time point"
     clkp = np.interp(t, *source_points(lines["vclkp"])) + np.interp(t, *source_points(lines["bclkp"]))
     assert np.max(np.abs(clkp - pulse(t, times["t_clock"], 2.0, 2.5))) < 1e-6

@@ -49,3 +49,15 @@ def test_merge_windows_joins_overlaps_in_either_order():
     assert sources.merge_windows([(0, 2), (2, 4)]) == [(0, 4)]
     with pytest.raises(ValueError):
         sources.merge_windows([(2, 1)])
+
+
+def test_split_pwl_takes_a_corner_a_rounding_away_from_an_edge_as_the_edge():
+    corners = [(0.0, 0.0), (1e-9 + 3e-22, 0.0), (1.02e-9, 1.0), (2e-9 - 2e-22, 1.0), (3e-9, 1.0)]
+    for windows in ([(1e-9, 2e-9)], [(1e-9 + 6e-22, 2e-9 - 5e-22)]):
+        kept, smooth = sources.split_pwl(corners, windows)
+        for points in (kept, smooth):
+            times = [round(t * 1e15) for t, _ in points]
+            assert times == sorted(set(times)), points
+        t = np.linspace(0, 3e-9, 30001)
+        total = np.interp(t, *zip(*kept)) + np.interp(t, *zip(*smooth))
+        assert np.max(np.abs(total - np.interp(t, *zip(*corners)))) < 1e-9

@@ -43,19 +43,22 @@ def split_pwl(corners, windows):
         if not (t[0] <= start < end <= t[-1]) or start <= last_end:
             raise ValueError(f"window ({start!r}, {end!r}) is not inside the wave, in order and apart")
         last_end = end
+    # A corner within a femtosecond of a window's edge is that edge, so that
+    # rounding of the edge's time gives no second point at the same time
+    tolerance = 1e-15
     kept, smooth = [], []
     inside = np.zeros(t.size, dtype=bool)
     on_edge = np.zeros(t.size, dtype=bool)
     for start, end in windows:
         v_start, v_end = np.interp(start, t, v), np.interp(end, t, v)
         kept.append((start, 0.0))
-        for k in np.nonzero((t > start) & (t < end))[0]:
+        for k in np.nonzero((t > start + tolerance) & (t < end - tolerance))[0]:
             inside[k] = True
             line = v_start + (v_end - v_start) * (t[k] - start) / (end - start)
             kept.append((float(t[k]), float(v[k] - line)))
         kept.append((end, 0.0))
         smooth += [(start, float(v_start)), (end, float(v_end))]
-        on_edge |= (t == start) | (t == end)
+        on_edge |= (np.abs(t - start) <= tolerance) | (np.abs(t - end) <= tolerance)
     smooth += [(float(t[k]), float(v[k])) for k in range(t.size) if not inside[k] and not on_edge[k]]
     smooth.sort(key=lambda point: point[0])
     if not kept or kept[0][0] > t[0]:

@@ -287,7 +287,7 @@ This round took the cuts that the second round left to try and that keep every f
 
 ## Breakpoints of the strike run
 
-The strike run kept every breakpoint of its photocurrent and clock, since without them its runs stopped 90 ps (slow_hot, photocurrent) and 136 ps (typical, clock) after the fourth strike. Both sources are now split as the lane's clock is: a PWL source carries the wave's corners inside windows, and a behavioural source in series carries the rest (benches/mazlib/sources.py, which the lane's clock now uses too). The windows are the start, up to the first period start after t_data, and each strike from two bits before its onset to sixteen after it, widened to bit centres for the photocurrent and to period starts for the clock. tests/test_lane_bench.py and tests/test_sources.py check that the two sources sum to the wave and that the PWL source has corners only inside its windows. The PRBS run's stimulus is unchanged.
+The strike run kept every breakpoint of its photocurrent and clock, since without them its runs stopped 90 ps (slow_hot, photocurrent) and 136 ps (typical, clock) after the fourth strike. Both sources are now split as the lane's clock is: a PWL source carries the wave's corners inside windows, and a behavioural source in series carries the rest (benches/mazlib/sources.py, which the lane's clock now uses too). The windows are the start, up to the first period start after t_data, and each strike from two bits before its onset to sixteen after it, widened to bit centres for the photocurrent and to period starts for the clock. tests/test_lane_bench.py and tests/test_sources.py check that the two sources sum to the wave, that the PWL source has corners only inside its windows and that no source repeats a time point. The PRBS run's stimulus is unchanged.
 
 | strike run, 232 bits, 5 ps | time points a bit, before and after | iterations a bit, before and after | cpu_s, CI before and this run |
 |---|---|---|---|
@@ -328,6 +328,13 @@ CI ran twice on a clean clone in this round. The first, of 600cb8f, still had th
 Both runs met every row met before, with the same figures as the second round's CI (values.csv of 00e2a4b and 6308738 are identical): the lane's errors, codes, eyes and model errors at all five corners (262.2 mVppd and 2.89% at typical, 197.9 mVppd and 10.91% at slow_hot), the strike run's upsets and recoveries, the energy (21.57 pJ/bit), the eye bench's 204.56 and 304.8 mVppd and the offset samples. The model bench's eye check of 00e2a4b is back at 11.11% (typical) to 12.92% (fast_cold), with 11.43% at slow_hot.
 
 The sums move with the machine's other load more than with this round's cuts. The lane's PRBS transient at typical, with the same stimulus, 14.7 time points and 73.1 iterations a bit in all three runs, took 675, 429 and 616 CPU s, and benches whose code did not change (the deserialiser, the converter, the cold start) took 24% to 29% less in the run of 600cb8f and 14% to 17% less in that of 00e2a4b than in the second round's. Measured by iterations, this round's own cuts are about 10 CPU minutes of the second round's run: about 8 in the strike runs (17% to 20% fewer iterations a bit, which in CI took the strike's ngspice time at typical from 957 to 796 CPU s) and about 2.5 in the Verilator builds.
+
+## Review of this round
+
+Read again as at a design review, beside the stimulus files of the CI run:
+
+- The strike run's clock windows end at period starts computed from t_clock, while the clock's corners are summed period by period, and the two differed by a rounding. The split then kept both the window's edge and the corner beside it, so the clock's PWL and behavioural sources each repeated a time point three or four times. The sum was the same wave and ngspice accepted it, but a PWL source with a repeated time is at ngspice's mercy. A corner within a femtosecond of a window's edge is now taken as that edge; the strike stimulus has the same wave with four points fewer, and the PRBS stimulus is unchanged. The lane's split before this round had a tolerance of its own for the same reason, which the shared split had lost.
+- clock_lines could still write the clock as PWL sources alone, as the strike run once had it. No run asks for that now, so the branch and its test were dropped.
 
 ## Where the bar stands
 
