@@ -185,5 +185,5 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - C9
      - CI of the head before this review took 336 CPU minutes of user time in a clean clone, with 434 unit tests run one after another, so a 2-core machine would need about 170 minutes against the 120-minute limit, before the new benches were added.
      - high
-     - The unit tests run in parallel (pytest-xdist, the two longest first on separate workers). The lane runs its deserialiser run for the energy only at typical, where the energy row binds, and its model fit stops the transistor eye runs after their operating point. The offset bench changes its input level with an alter in place of reloading the deck and ends a run after the decisions it needs. The cold-start bench runs each block no longer than its slowest reference needs, the bias block at a 50 ps step. The converter's window sweep runs at a 5 ps step, the eye bench with KLU, trap and a 5 ps step. Every bench prints its own CPU seconds (cpu_s). No corner, sample, bit or row was dropped. The deserialiser bench costs more than before, because its new cases and the tighter charge tolerance that its TSPC edges need outweigh what its step saved (deserialiser note). CI on a clean clone then took 346 CPU minutes (user plus system) and 2939 s on 8 cores, against the 200 CPU minutes asked for. A second round kept the model fit, the DAC sweep and the deserialiser's power-up case for the second bench that asks for them, dropped the breakpoints of the lane's photocurrent and clock once data run (106 to 73 iterations a bit at typical), retried a stopped lane at 4 ps before 2 ps, ran the converter at 5 ps with a 2 ps retry, bisected the offset to 200 µV and dropped a unit test that repeated a planted fault. CI on a clean clone of c76cdc7 then took 329.8 CPU minutes and 2960 s: the lane with its fits 132 over five corners, the strike runs 45, the offset samples 39 and the deserialiser 37, counted with 8 to 10 jobs sharing the machine's cache, under which benches whose code did not change took 30% to 70% more CPU time than alone (ci_cost note, Second round). A third round set the strike run's breakpoints only through the start and around each strike (17% to 20% fewer iterations a bit, the same upsets and recoveries) and kept the logic's Verilator build; behavioural sources in the model fit's eye decks, the front-end eye bench and the trim bench were tried and dropped, because they took up to 5% off the transistor eyes at slow_hot or stopped the trim run. CI on a clean clone of 00e2a4b then took 263.5 CPU minutes and 2366 s (239.4 for the revision before it, with the same circuits and benches but for the model fit's sources), and the sum moves with the machine's other load by a fifth or more. After three recorded rounds the bar is out of reach without dropping content: the lane, strike, deserialiser and offset benches that the rows ask for take about 201 CPU minutes on their own (ci_cost note, Third round). The finding stays open in ci_two_cores with the measured sum.
+     - The unit tests run in parallel (pytest-xdist, the two longest first on separate workers). The lane runs its deserialiser run for the energy only at typical, where the energy row binds, and its model fit stops the transistor eye runs after their operating point. The offset bench changes its input level with an alter in place of reloading the deck and ends a run after the decisions it needs. The cold-start bench runs each block no longer than its slowest reference needs, the bias block at a 50 ps step. The converter's window sweep runs at a 5 ps step, the eye bench with KLU, trap and a 5 ps step. Every bench prints its own CPU seconds (cpu_s). No corner, sample, bit or row was dropped. The deserialiser bench costs more than before, because its new cases and the tighter charge tolerance that its TSPC edges need outweigh what its step saved (deserialiser note). CI on a clean clone then took 346 CPU minutes (user plus system) and 2939 s on 8 cores, against the 200 CPU minutes asked for. A second round kept the model fit, the DAC sweep and the deserialiser's power-up case for the second bench that asks for them, dropped the breakpoints of the lane's photocurrent and clock once data run (106 to 73 iterations a bit at typical), retried a stopped lane at 4 ps before 2 ps, ran the converter at 5 ps with a 2 ps retry, bisected the offset to 200 µV and dropped a unit test that repeated a planted fault. CI on a clean clone of c76cdc7 then took 329.8 CPU minutes and 2960 s: the lane with its fits 132 over five corners, the strike runs 45, the offset samples 39 and the deserialiser 37, counted with 8 to 10 jobs sharing the machine's cache, under which benches whose code did not change took 30% to 70% more CPU time than alone (ci_cost note, Second round). A third round set the strike run's breakpoints only through the start and around each strike (17% to 20% fewer iterations a bit, the same upsets and recoveries) and kept the logic's Verilator build; behavioural sources in the model fit's eye decks, the front-end eye bench and the trim bench were tried and dropped, because they took up to 5% off the transistor eyes at slow_hot or stopped the trim run. CI on a clean clone of 32c775c then took 264.9 CPU minutes and 2358 s (263.5 for 00e2a4b and 239.4 for 600cb8f, which had the model fit on behavioural sources), and the sum moves with the machine's other load by a fifth or more. After three recorded rounds the bar is out of reach without dropping content: the lane, strike, deserialiser and offset benches that the rows ask for take about 201 CPU minutes on their own (ci_cost note, Third round). The finding stays open in ci_two_cores with the measured sum.
      - .ci/run prints its CPU time (bash times) at its end; the README gives the sum and the largest single bench run of a clean-clone CI.

@@ -44,7 +44,7 @@ Every figure below is a schematic figure from ngspice 45 with the kit's models, 
 | sensitivity for a voted error rate of 1e-12 (model estimate) | 24.4 µApp typical, 36.2 slow_hot, 24.2 slow_cold, 25.2 fast_hot, 26.3 fast_cold, with each corner's fitted noise (0.66 to 0.88 µA rms input-referred), 0.5 ps rms jitter and the worst PRBS7 bit | at most 45 µApp (stretch) | signoff run, bench model (fit and budget) |
 | logic bench on the real-number lane model | 9 cases, 0 failed checks; an offset beyond the DAC's reach ended in a flagged time-out; 0 unknown outputs after reset (Icarus) | no failed check, at least 5 cases, the time-out flagged, no unknown output | signoff run, bench logic, model with fixed test parameters |
 
-The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of 00e2a4b (after it this revision changes only documents), with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 4 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
+The lane, strike, model, offset, cold-start and other sign-off figures come from `signoff run signoff/mazvote.toml` in `.ci/run` on a clean clone of 32c775c (after it this revision changes only documents), with an empty HOME and the locked limits beside it (see Cost below). At fast_hot the 5 ps run stops 1.1 ns in, as the dividers start, and the bench runs it again with a 4 ps largest step. The energy table comes from the same run's lane at typical. A transient of this length proves no low error rate: it shows 284 bits without error, and ngspice's devices are silent in a transient.
 
 ## Lane runs
 
@@ -63,25 +63,25 @@ The lane bench first fits the sub-receiver model at its corner (benches/model_fi
 | deserialisers and word divider (one-lane run, word divider counted eight times) | 0.70 |
 | total from both board supplies | 21.57 |
 
-doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's four places (strike_typical.png), all at typical. benches/plot_lane.py drew the last two from the sign-off run's lane and strike runs at typical (CI of 00e2a4b). The lane's eye traces are straight between the simulator's time points, about 15 a bit once data run. The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
+doc/plots holds the input network's loss (channel_loss.png), the sampler-input eye of the front-end bench (eye_frontend_typical.png) and of the lane (eye_lane_typical.png), and the strike run's four places (strike_typical.png), all at typical. benches/plot_lane.py drew the last two from the sign-off run's lane and strike runs at typical (CI of 00e2a4b, whose lane and strike figures 32c775c repeats). The lane's eye traces are straight between the simulator's time points, about 15 a bit once data run. The rows still open, each with its reason and best figure, are listed in signoff/pending, which CI prints.
 
 ## Cost
 
-`.ci/run` on a clean clone of 00e2a4b, with an empty HOME, took 2366 s of wall time on this machine's 8 cores and 263.5 CPU minutes (261.5 user, 2.0 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is over two hours, beyond the 120 minutes in which CI must end, and the drawn front end and the logic's flow are still to be added, so ci_two_cores stays on the pending list with this figure. The benches' own cpu_s figures in that run, summed over their corners and samples:
+`.ci/run` on a clean clone of 32c775c, with an empty HOME, took 2358 s of wall time on this machine's 8 cores and 264.9 CPU minutes (262.9 user, 2.0 system, from bash `times` at its end and `time`), unit tests and the four planted faults included. On 2 cores that is over two hours, beyond the 120 minutes in which CI must end, and the drawn front end and the logic's flow are still to be added, so ci_two_cores stays on the pending list with this figure. The benches' own cpu_s figures in that run, summed over their corners and samples:
 
 | bench | corners or samples | CPU minutes |
 |---|---|---|
-| lane, with the model fit, the code search and (at typical) the deserialiser's power-up case | 5 | 108.6 |
-| strike | 3 | 34.6 |
-| deser, all four cases (typical copied the lane's power-up case) | 5 | 31.5 |
-| offset | 20 samples | 26.8 |
+| lane, with the model fit, the code search and (at typical) the deserialiser's power-up case | 5 | 103.7 |
+| strike | 3 | 32.5 |
+| deser, all four cases (typical copied the lane's power-up case) | 5 | 33.1 |
+| offset | 20 samples | 30.2 |
 | converter_op | 5 | 16.0 |
-| cold_start | 5 | 8.2 |
-| trim | 1 | 5.6 |
-| eye, noise, afe_op | 2, 2, 5 | 3.7 |
+| cold_start | 5 | 10.4 |
+| trim | 1 | 5.2 |
+| eye, noise, afe_op | 2, 2, 5 | 3.8 |
 | model (copied the lane's fit) and dac (copied the fit's sweep) | 5, 5 | 0.3 |
 
-The largest single run was the lane at typical, 1461 CPU s with the deserialiser's power-up case. The unit tests took 148 s of wall time on eight workers (pytest-xdist). The model fit, the DAC sweep, the deserialiser's power-up case and the logic's Verilator build are each made once and kept for the other runs that ask for them (benches/mazlib/cache.py), and the lane's and the strike run's photocurrent and clock sources set breakpoints only through the start and around the strikes. The CPU sum moves with the machine's other load by a fifth or more from run to run (239.4 CPU minutes for the revision before, 323.3 before this round's cuts, which come to about 10 CPU minutes), so the figures are those of one run (doc/notes/ci_cost.md, Third round, which also records what was tried and dropped and what is left to try).
+The largest single run was the lane at typical, 1381 CPU s with the deserialiser's power-up case. The unit tests took 135 s of wall time on eight workers (pytest-xdist). The model fit, the DAC sweep, the deserialiser's power-up case and the logic's Verilator build are each made once and kept for the other runs that ask for them (benches/mazlib/cache.py), and the lane's and the strike run's photocurrent and clock sources set breakpoints only through the start and around the strikes. The CPU sum moves with the machine's other load by a fifth or more from run to run (263.5 and 239.4 CPU minutes for two revisions before it, 323.3 before this round's cuts, which come to about 10 CPU minutes), so the figures are those of one run (doc/notes/ci_cost.md, Third round, which also records what was tried and dropped and what is left to try).
 
 ## Getting started
 

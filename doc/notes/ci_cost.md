@@ -336,6 +336,10 @@ Read again as at a design review, beside the stimulus files of the CI run:
 - The strike run's clock windows end at period starts computed from t_clock, while the clock's corners are summed period by period, and the two differed by a rounding. The split then kept both the window's edge and the corner beside it, so the clock's PWL and behavioural sources each repeated a time point three or four times. The sum was the same wave and ngspice accepted it, but a PWL source with a repeated time is at ngspice's mercy. A corner within a femtosecond of a window's edge is now taken as that edge; the strike stimulus has the same wave with four points fewer, and the PRBS stimulus is unchanged. The lane's split before this round had a tolerance of its own for the same reason, which the shared split had lost.
 - clock_lines could still write the clock as PWL sources alone, as the strike run once had it. No run asks for that now, so the branch and its test were dropped.
 
+## CI after the review
+
+CI on a clean clone of 32c775c, with the review's change to the strike run's clock sources, ended SIGNOFF OPEN with exit 0 (569 tests passed in 135 s; spec 46 of 54 items, the open ones all on the pending list; faults 4 of 4; lock passed) in 2358 s on 8 cores and took 264.9 CPU minutes (262.9 user, 2.0 system). Its values.csv is identical to that of 00e2a4b, and the strike runs took the same time points and iterations a bit with the same upsets and recoveries. By bench: the lane 103.7 CPU minutes (1381 CPU s at typical, the largest run), the deserialiser 33.1, the strike runs 32.5, the offset samples 30.2, the converter 16.0, the cold starts 10.4, the trim bench 5.2, the eye, noise and afe_op benches 3.8.
+
 ## Where the bar stands
 
-This is the third recorded round on the 200 CPU minute bar: 346 CPU minutes after the first, 329.8 and 323.3 after the second, and 263.5 after this one (239.4 for 600cb8f, whose model fit change was dropped), with the machine's own load moving each sum by a fifth or more. The benches that the rows ask for, at the steps that their edges need, took about 201 CPU minutes in the run of 00e2a4b on their own: the lane's 336 bits at five corners with its fits (108.6), the strike's 232 bits at three (34.6), the deserialiser's 18 words at five (31.5) and the twenty offset samples (26.8). With the converter, the cold starts, the trim bench, the unit tests and the planted faults the whole run comes to 264 minutes, and the drawn front end's extracted netlist, its DRC and LVS and the logic's flow are still to be added. On 2 cores that is over two hours, beyond the 120 minutes in which CI must end. What is left to try is the same list as before, less what this round took: a kept operating point for the offset samples that need true gmin stepping (about 11 CPU minutes in this run) and a CI run with `signoff run -j 2` to measure a 2-core machine without the contention of eight jobs. ci_two_cores stays on the pending list with the measured sum.
+This is the third recorded round on the 200 CPU minute bar: 346 CPU minutes after the first, 329.8 and 323.3 after the second, and 263.5 and 264.9 after this one (239.4 for 600cb8f, whose model fit change was dropped), with the machine's own load moving each sum by a fifth or more. The benches that the rows ask for, at the steps that their edges need, took about 201 CPU minutes in the run of 00e2a4b on their own: the lane's 336 bits at five corners with its fits (108.6), the strike's 232 bits at three (34.6), the deserialiser's 18 words at five (31.5) and the twenty offset samples (26.8). With the converter, the cold starts, the trim bench, the unit tests and the planted faults the whole run comes to 264 minutes, and the drawn front end's extracted netlist, its DRC and LVS and the logic's flow are still to be added. On 2 cores that is over two hours, beyond the 120 minutes in which CI must end. What is left to try is the same list as before, less what this round took: a kept operating point for the offset samples that need true gmin stepping (about 11 CPU minutes in this run) and a CI run with `signoff run -j 2` to measure a 2-core machine without the contention of eight jobs. ci_two_cores stays on the pending list with the measured sum.
