@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 RUN ?= build/run
 
-.PHONY: all deps test lane strike deser dac offset frontend afe-start trim hbt-vce model-fit codes logic plots lane-plots signoff pending clean
+.PHONY: all deps test lane strike deser dac voter offset frontend afe-start trim hbt-vce model-fit codes logic plots lane-plots signoff pending clean
 
 all: test
 
@@ -32,6 +32,10 @@ deser:
 
 dac:
 	$(PYTHON) benches/dac.py --corner $(CORNER) --rundir $(RUN)/dac_$(CORNER)
+
+# Voter at every select code
+voter:
+	$(PYTHON) benches/voter.py --corner $(CORNER) --rundir $(RUN)/voter_$(CORNER)
 
 # Sampler offset over 20 mismatch samples, as the offset rows run it
 offset:

@@ -10,9 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from mazlib import cache  # noqa: E402
+from mazlib import operating
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 128
@@ -304,37 +302,23 @@ def run_ngspice(rundir, deck, log_name):
     return text
 
 
-# Files that a sweep writes, kept with its thresholds
-SWEEP_FILES = ("dac_ends.sp", "dac_ends.log", "dac.sp", "dac.log", "sweep.txt", "dac_steps.log")
+def hot_start_lines(netlist, deck_text):
+    """Start every npn13G2 of the deck off, as the lane does from 100 C up.
+
+    At fast_hot the junction starting guess of the code-127 static sweep
+    runs VBIC's self-heating away at the bench's input follower.
+    """
+    cells = operating.read_subckts(Path(netlist).read_text())
+    top = operating.read_top_instances(deck_text)
+    paths = [path for path, _ in operating.npn_instances(cells, top)]
+    if not paths:
+        raise RuntimeError("no npn13G2 in the DAC deck to start off")
+    return operating.off_lines(paths)
 
 
 def measure(corner, header, netlist, rundir):
-    """Threshold of every code at the sampler input, in volts, made here or kept from an earlier run.
-
-    The DAC bench and the model fit sweep the same cells at each corner.
-    Whichever runs first keeps the thresholds and the sweep's files under
-    build/cache, named by the cells, the header and the bench sources, and
-    the other copies them (benches/mazlib/cache.py).
-    """
-    rundir = Path(rundir)
-    digest = cache.key("dac_measure", Path(header).read_text(), Path(netlist).read_text(),
-                       ["sampler", "threshold_dac"])
-    with cache.entry("dac_measure", digest) as kept:
-        if kept.complete:
-            record = kept.restore(rundir)
-            log(f"reused the sweep kept as {digest}, made at {record['made_at']} in {record['made_by']} "
-                "from the same cells, header and bench sources")
-            thresholds = np.array(record["output"], dtype=float)
-            if thresholds.shape != (CODES,) or not np.all(np.isfinite(thresholds)):
-                raise RuntimeError(f"the kept sweep {digest} holds no {CODES} thresholds")
-            return thresholds
-        thresholds = sweep_codes(corner, header, netlist, rundir)
-        kept.store(rundir, [float(value) for value in thresholds], rundir, SWEEP_FILES)
-        return thresholds
-
-
-def sweep_codes(corner, header, netlist, rundir):
     """Threshold of every code at the sampler input, in volts; also written to dac_steps.log."""
+    rundir = Path(rundir)
     vcc = header_param(header, "vcc")
     vdd = header_param(header, "vdd")
     # Guess the operating point from VBE at 1 mA, which the fast_hot
@@ -354,6 +338,9 @@ def sweep_codes(corner, header, netlist, rundir):
     inputs, codes, control = static_sources(vdd)
     deck = rundir / "dac_ends.sp"
     deck.write_text(BENCH.format(inputs=inputs, codes=codes, control=control, **common))
+    if operating.hot_start(header_param(header, "temp")):
+        control = "\n".join(hot_start_lines(netlist, deck.read_text()) + [control])
+        deck.write_text(BENCH.format(inputs=inputs, codes=codes, control=control, **common))
     lowest, highest = end_thresholds(run_ngspice(rundir, deck, "dac_ends.log"))
     log(f"end thresholds {lowest * 1e3:.2f} mV and {highest * 1e3:.2f} mV at the source")
 

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mazlib import MeasurementError, bench, bits, cache, prbs, waves  # noqa: E402
+from mazlib import MeasurementError, bench, bits, prbs, waves  # noqa: E402
 from mazlib.bench import parse_measure  # noqa: E402
 
 CELLS = ["deser16", "word_divider"]
@@ -589,34 +589,6 @@ def ring_log(states):
 
 
 def power_up(folder, header, netlist, vdd, words):
-    """The power-up case, run here or kept from an earlier run with the same inputs.
-
-    The lane books the deserialisers' energy from this case at typical, and
-    the deserialiser bench runs it at every corner. Whichever runs first at
-    a corner keeps its figures and files under build/cache, and the other
-    copies them (benches/mazlib/cache.py).
-    """
-    digest = cache.key("deser_power_up", Path(header).read_text(), Path(netlist).read_text(), CELLS,
-                       extra=f"words={words}")
-    with cache.entry("deser_power_up", digest) as kept:
-        if kept.complete:
-            record = kept.restore(folder)
-            print(f"deser: reused the power-up case kept as {digest}, made at {record['made_at']} in "
-                  f"{record['made_by']} from the same cells, header, bench sources and words", file=sys.stderr)
-            figures = record["output"]
-            if sorted(figures) != sorted(POWER_UP_FIGURES):
-                raise MeasurementError(f"the kept power-up case {digest} holds {sorted(figures)}")
-            return figures
-        figures = {name: (value.item() if hasattr(value, "item") else value)
-                   for name, value in run_power_up(folder, header, netlist, vdd, words).items()}
-        kept.store(folder, figures, folder, [f"deser_power_up.{suffix}" for suffix in ("sp", "log", "dat")])
-        return figures
-
-
-POWER_UP_FIGURES = ("bit_errors", "bits", "energy_pj_per_bit")
-
-
-def run_power_up(folder, header, netlist, vdd, words):
     """Supplies ramped from zero, reset released with the clock running: bits, errors and energy."""
     first_edge = RST_RELEASE + 12 * UI
     t_stop = first_edge + (words - 1) * WORD * UI + 2e-9

@@ -7,7 +7,7 @@ import resource
 import sys
 from pathlib import Path
 
-from logic import BenchError, check_inputs, kept_verilator, log, run
+from logic import BenchError, build_verilator, check_inputs, log, run
 
 TOOLS = ("verilator", "make")
 SAMPLERS = 6
@@ -57,7 +57,7 @@ def main():
 
     # Build the logic bench and run its start-up calibration
     log(f"building in {rundir}")
-    binary = kept_verilator(rundir)
+    binary = build_verilator(rundir)
     log(f"calibrating on constant light with {params}")
     figures, output = find_codes(binary, params, rundir)
     for line in output.splitlines():

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mazlib import MeasurementError, bench, operating  # noqa: E402
+from mazlib import MeasurementError, bench, hbt, operating, soa  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
 from mazlib.photocurrent import SUBDIODE_TAU, corner_pwl, levels  # noqa: E402
 from mazlib.prbs import prbs7  # noqa: E402
@@ -334,12 +334,26 @@ def sampler_inputs(top):
     return {side: tuple(instances[name].nodes[:2]) for side, name in SAMPLERS.items()}
 
 
+def deck_hbts(netlist, top):
+    """Every npn13G2 of a front-end deck; the deck's own nets are the sub-receiver's."""
+    return hbt.npn_devices(deck_cells(netlist), top, top_cell="subreceiver")
+
+
+def report_soa(folder, log, devices, name):
+    """Print the run's SOA count and write every device over a card limit to NAME_soa.md."""
+    findings = soa.measure(log, devices)
+    soa.report(findings, devices, soa.read_readout(log, devices), sys.stdout, sys.stderr, f"frontend {name}")
+    (folder / f"{name}_soa.md").write_text(soa.table(findings))
+
+
 def run_op(header, netlist, folder, vcc, vdd, temperature):
     photocurrent = [f"iph vcc anode dc {average_photocurrent():.6e}"]
     lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, static_clock(vcc))
     top = operating.read_top_instances("\n".join(lines))
     tails = tail_devices(deck_cells(netlist), top)
     inputs = sampler_inputs(top)
+    hbts = deck_hbts(netlist, top)
+    lines += ["", "* every HBT against its model card's limits", soa.options_line(hbts)]
     control = ["op"]
 
     # Tails and sinks, block currents and sampler inputs
@@ -361,10 +375,12 @@ def run_op(header, netlist, folder, vcc, vdd, temperature):
     for device in devices:
         control += echo(f"ic.{device}", f"@q.{device}.qnpn13g2[ic]")
     control += echo("corr_current", "@n.xofs.xm5.nsg13_hv_pmos[ids]")
+    control += soa.control_lines(hbts, temperature, transient=False)
 
     deck = write_deck(folder, "afe_op.sp", "front-end operating point", lines, control + ["rusage time", "quit"])
     print(f"frontend op: running {folder / deck}, {len(tails)} tails and sinks", file=sys.stderr)
-    values = tagged_values(run_started(header, netlist, folder, deck, vcc, vdd, temperature))
+    output = run_started(header, netlist, folder, deck, vcc, vdd, temperature)
+    values = tagged_values(output)
 
     vce = dict(zip([device for device, _, _ in tails], require(values, [f"vce.{device}" for device, _, _ in tails])))
     residual = dict(zip(inputs, require(values, [f"sampler.{side}" for side in inputs])))
@@ -382,6 +398,7 @@ def run_op(header, netlist, folder, vcc, vdd, temperature):
         print(f"frontend op: {block} draws {current * 1e3:.3f} mA", file=sys.stderr)
     print(f"tail_vce_min_v = {least:.4f}")
     print(f"residual_mv = {max(abs(value) for value in residual.values()) * 1e3:.3f}")
+    report_soa(folder, output, hbts, "op")
 
 
 def noise_shares(log, total):
@@ -472,18 +489,26 @@ def run_eye(header, netlist, folder, vcc, vdd, temperature, settle_bits=32, peri
     first_edge = t_start + 0.1e-9
     lines = front_end_lines(header, netlist, vcc, vdd, photocurrent, running_clock(vcc, first_edge))
     lines += ["", "* integration", EYE_OPTIONS]
+
+    # Every HBT against its model card's limits at every time point
+    devices = deck_hbts(netlist, operating.read_top_instances("\n".join(lines)))
+    lines += [soa.options_line(devices)]
+    gms = [soa.gm_vector(device.path) for device in devices]
+    lines += [".save all " + " ".join(gms[:8])] + [".save " + " ".join(gms[start:start + 8])
+                                                   for start in range(8, len(gms), 8)]
     control = [
         f"tran 1p {t_stop:.6e} 0 {EYE_MAX_STEP:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "let vdiff = v(smp)-v(smn)",
         "wrdata afe_eye.txt vdiff",
+        *soa.control_lines(devices, temperature),
         "rusage time traniter tranpoints rejected",
         "quit",
     ]
     deck = write_deck(folder, "afe_eye.sp", "front-end eye", lines, control)
     print(f"frontend eye: running {len(bits)} bits in {folder / deck}", file=sys.stderr)
-    run_started(header, netlist, folder, deck, vcc, vdd, temperature, klu=True)
+    log = run_started(header, netlist, folder, deck, vcc, vdd, temperature, klu=True)
 
     data = read_wrdata(folder / "afe_eye.txt", ["vdiff"])
     t = data["time"]
@@ -496,6 +521,7 @@ def run_eye(header, netlist, folder, vcc, vdd, temperature, settle_bits=32, peri
     print(f"height_mvppd = {height * 1e3:.2f}")
     print(f"width_ui = {width:.4f}")
     print(f"input_uapp = {TOTAL_UAPP:g}")
+    report_soa(folder, log, devices, "eye")
 
 
 def run_ac(header, netlist, folder, vcc, vdd, temperature):

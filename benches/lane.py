@@ -1,5 +1,15 @@
 #!/usr/bin/env python3
-"""Transistor lane bench: PRBS7 through the whole lane, and the strike run."""
+"""Transistor lane bench: PRBS7 through the whole lane, and the strike run.
+
+Both runs judge every npn13G2 against the kit's model card. hbt_vce_max_v
+is the largest collector-emitter voltage in the run's operating point over
+the devices that conduct there (transport current above 1 uA), because
+the card's vce_max binds conducting devices. hbt_open_base_vce_max_v takes
+every device whose base is fed from a high impedance, conducting or not.
+soa_devices counts the conducting devices past vce_max, vbe_max or vbc_max
+at any time of the run, and a device past one only while it carries no
+current is listed on stderr with its base drive.
+"""
 
 import argparse
 import json
@@ -13,7 +23,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mazlib import MeasurementError, bench, bits, energy, hbt, operating, prbs, strike, waves  # noqa: E402
+from mazlib import MeasurementError, bench, bits, energy, hbt, operating, prbs, soa, strike, waves  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
 from mazlib.photocurrent import corner_pwl, levels  # noqa: E402
 from mazlib.sources import merge_windows, split_pwl  # noqa: E402
@@ -398,25 +408,33 @@ def terminal_nets(devices):
     return sorted({net for device in devices for net in (device.nets[0], device.nets[2]) if net != "0"})
 
 
-def write_readout(folder, vectors, nets, per_line=8):
-    """Write lane_readout.sp: the HBT nets saved, printed at the operating point, and the run's file.
+def write_readout(folder, vectors, devices, temperature, per_line=8):
+    """Write lane_readout.sp: the HBTs' nets and gm, the run's file and the SOA readout.
 
-    The HBT nets are saved for the whole run but printed only at index 0,
-    the transient's first point, so lane.dat keeps the run's own vectors.
+    Every HBT's collector, base and emitter net and its gm are saved for the
+    whole run. The collector and emitter nets and gm are printed at index
+    0, the transient's first point, for the operating point's VCE, and
+    lane.dat keeps the run's own vectors. The SOA readout comes after
+    wrdata, because it sets a longer number format.
     """
-    lines = ["* HBT nets at the operating point, the run's vectors and its cost, written by benches/lane.py"]
-    for start in range(0, len(nets), per_line):
-        lines.append(".save " + " ".join(f"v({net})" for net in nets[start:start + per_line]))
+    nets = terminal_nets(devices)
+    saved = [f"v({net})" for net in soa.nets(devices)] + [soa.gm_vector(device.path) for device in devices]
+    printed = [f"v({net})[0]" for net in nets] + [f"{soa.gm_vector(device.path)}[0]" for device in devices]
+    lines = ["* HBT nets and gm, the run's vectors, the SOA readout and the cost, written by benches/lane.py",
+             soa.options_line(devices)]
+    for start in range(0, len(saved), per_line):
+        lines.append(".save " + " ".join(saved[start:start + per_line]))
     lines += [".control"]
-    for start in range(0, len(nets), per_line):
-        lines.append("print " + " ".join(f"v({net})[0]" for net in nets[start:start + per_line]))
-    lines += ["wrdata lane.dat " + " ".join(vectors),
+    for start in range(0, len(printed), per_line):
+        lines.append("print " + " ".join(printed[start:start + per_line]))
+    lines += ["wrdata lane.dat " + " ".join(vectors), *soa.control_lines(devices, temperature),
               "rusage time totiter traniter tranpoints accept rejected trantime",
               "quit", ".endc"]
     (folder / "lane_readout.sp").write_text("\n".join(lines) + "\n")
 
 
 _OPERATING_LINE = re.compile(r"^v\((\S+)\)\[0\]\s*=\s*(\S+)\s*$", re.MULTILINE)
+_GM_LINE = re.compile(r"^@q\.(\S+)\.qnpn13g2\[gm\]\[0\]\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 def operating_voltages(log, nets):
@@ -434,16 +452,51 @@ def operating_voltages(log, nets):
     return {net: found[net.lower()] for net in nets}
 
 
-def report_vce(devices, voltages, vcc, vdd):
-    """Print the largest VCE of the open-base HBTs and of every HBT; return them."""
+def operating_currents(log, devices, temperature):
+    """Transport current of every device at the run's first point, gm times kT/q, by path."""
+    found = {}
+    for name, value in _GM_LINE.findall(log):
+        try:
+            found[name.lower()] = abs(float(value)) * soa.thermal_voltage(temperature)
+        except ValueError:
+            raise MeasurementError(f"unparsed operating-point gm {value!r} of {name}") from None
+    missing = [device.path for device in devices if device.path.lower() not in found]
+    if missing:
+        raise MeasurementError(f"the run printed no operating-point gm for {len(missing)} HBTs, "
+                               f"{missing[0]} first")
+    return {device.path: found[device.path.lower()] for device in devices}
+
+
+def report_vce(devices, voltages, currents, vcc, vdd):
+    """Print the largest VCE of the open-base HBTs and of the conducting HBTs; return them.
+
+    The open-base figure takes every device whose base is fed from a high
+    impedance, the other every device whose transport current is above
+    soa.CONDUCTING, as the model card's vce_max binds conducting devices.
+    """
     table = hbt.vce_table(devices, voltages, vcc, vdd)
     open_path, open_vce = hbt.worst(table, open_base_only=True)
-    any_path, any_vce = hbt.worst(table)
+    conducting = [row for row in table if currents[row[0]] > soa.CONDUCTING]
+    off = [row for row in table if currents[row[0]] <= soa.CONDUCTING]
+    any_path, any_vce = hbt.worst(conducting)
     print(f"hbt_open_base_vce_max_v = {open_vce:.4f}")
     print(f"hbt_vce_max_v = {any_vce:.4f}")
     print(f"HBT VCE at the operating point: open base {open_vce:.3f} V ({open_path}), "
-          f"all {any_vce:.3f} V ({any_path}), {len(table)} devices", file=sys.stderr)
+          f"conducting {any_vce:.3f} V ({any_path}), {len(conducting)} of {len(table)} devices conducting",
+          file=sys.stderr)
+    if off:
+        off_path, off_vce = hbt.worst(off)
+        print(f"HBT VCE at the operating point: largest without current {off_vce:.3f} V ({off_path})",
+              file=sys.stderr)
     return open_vce, any_vce
+
+
+def report_soa(folder, log, devices):
+    """Print the run's SOA count and write every device over a card limit to soa_devices.md."""
+    findings = soa.measure(log, devices)
+    count = soa.report(findings, devices, soa.read_readout(log, devices), sys.stdout, sys.stderr)
+    (folder / "soa_devices.md").write_text(soa.table(findings))
+    return count
 
 
 def write_setup(folder, header, netlist):
@@ -766,13 +819,12 @@ def deser_energy(process):
 
 
 def start_model_fit(folder, corner):
-    """Start the sub-receiver model fit at the same corner, for the codes and the model's eye.
+    """Start the lane's own model fit at the same corner, for the codes and the model's eye.
 
-    The model bench makes the same full fit at each corner. Whichever of the
-    two runs first keeps it under build/cache, and the other takes it from
-    there (benches/mazlib/cache.py).
+    The fit runs without its transistor eye check (--for-lane), because the
+    lane compares the model's eye with its own transistor eyes.
     """
-    return start_bench(folder, corner, "model_fit.py", "model_fit")
+    return start_bench(folder, corner, "model_fit.py", "model_fit", ("--for-lane",))
 
 
 def model_eye(fit_output):
@@ -879,8 +931,7 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     extra = [item["other"] for item in plan if item["other"]]
     vectors = saved_vectors(solved, strikes, extra)
     devices = lane_hbts(netlist)
-    nets = terminal_nets(devices)
-    write_readout(folder, vectors, nets)
+    write_readout(folder, vectors, devices, temperature)
     (folder / "lane_run.json").write_text(json.dumps({"corner": corner, "times": times, "strikes": plan}, indent=1))
 
     def run_lane(step):
@@ -895,6 +946,12 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
     spent = cost(log, n_bits)
     print(f"cost: {spent['total_seconds']:.0f} CPU s, {spent['points']:.1f} time points and "
           f"{spent['iterations']:.1f} iterations a bit", file=sys.stderr)
+
+    # Every HBT against the model card's limits over the whole run
+    try:
+        report_soa(folder, log, devices)
+    except MeasurementError as error:
+        print(f"not measured, its row fails: SOA: {error}", file=sys.stderr)
 
     # Prove the start before any bit is compared
     t_data = times["t_data"]
@@ -913,7 +970,8 @@ def run(args, header, netlist, folder, corner, vcc, vdd, deser, fit):
         raise bench.BenchError("the lane was not settled before the first compared bit")
 
     # HBT collector-emitter voltages at the operating point
-    report_vce(devices, operating_voltages(log, nets), vcc, vdd)
+    report_vce(devices, operating_voltages(log, terminal_nets(devices)),
+               operating_currents(log, devices, temperature), vcc, vdd)
 
     # lanes at the clk2 edges
     t_settle = t_data + 1.5e-9

@@ -2,7 +2,6 @@
 """Logic bench on the lane model"""
 
 import argparse
-import hashlib
 import os
 import re
 import resource
@@ -10,8 +9,6 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
-
-from mazlib import cache
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
@@ -70,35 +67,6 @@ def build_verilator(rundir):
         sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
         raise BenchError("the Verilator build failed, see build_verilator.log")
     return rundir / "obj" / "logic_bench"
-
-
-def verilator_key():
-    """Hash of the Verilator version, the build's flags and every source it compiles."""
-    model, rtl = sources()
-    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout.strip()
-    digest = hashlib.sha256(version.encode() + b"\0" + " ".join(VERILATOR_FLAGS).encode())
-    for path in [*model, *rtl, VERILATOR_TOP]:
-        digest.update(b"\0" + Path(path).name.encode() + b"\0" + Path(path).read_bytes())
-    return digest.hexdigest()[:32]
-
-
-def kept_verilator(rundir):
-    """The Verilator binary, built here or copied from an earlier build of the same sources.
-
-    The logic bench and the code search of each lane corner build the same
-    bench from the same sources; the first build is kept under build/cache,
-    named by a hash of the sources, the flags and Verilator's version.
-    """
-    digest = verilator_key()
-    with cache.entry("verilator", digest) as kept:
-        obj = Path(rundir) / "obj"
-        if kept.complete:
-            record = kept.restore(obj)
-            log(f"reused the Verilator build kept as {digest}, made at {record['made_at']} in {record['made_by']}")
-            return obj / "logic_bench"
-        binary = build_verilator(rundir)
-        kept.store(obj, "", rundir, names=["logic_bench"])
-        return binary
 
 
 def build_icarus(rundir):
@@ -170,7 +138,7 @@ def main():
 
     # Build both benches
     log(f"building in {rundir}")
-    binary = kept_verilator(rundir)
+    binary = build_verilator(rundir)
     image = build_icarus(rundir)
 
     # Run the cases on the model, then the reset test

@@ -2,13 +2,11 @@
 """Sub-receiver model fit"""
 
 import argparse
-import io
 import math
 import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +15,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dac  # noqa: E402
-from mazlib import MeasurementError, bench, cache, operating  # noqa: E402
+from mazlib import MeasurementError, bench, operating  # noqa: E402
 from mazlib.eye import eye_opening  # noqa: E402
 from mazlib.photocurrent import SUBDIODE_TAU, corner_pwl, levels  # noqa: E402
 from mazlib.prbs import prbs7  # noqa: E402
@@ -797,49 +795,18 @@ def fit(corner, header, netlist, folder, for_lane=False):
     return worst
 
 
-def kept_fit(corner, header, netlist, folder):
-    """The full fit, made here or taken from an earlier run with the same inputs.
-
-    The model bench and the lane bench fit the same cells at each corner.
-    Whichever runs first makes the full fit and keeps it under build/cache;
-    the other waits for it and copies it into its own folder.
-    """
-    digest = cache.key("model_fit", header.read_text(), netlist.read_text(), CELLS)
-    with cache.entry("model_fit", digest) as kept:
-        if kept.complete:
-            record = kept.restore(folder)
-            log(f"reused the full fit kept as {digest}, made at {record['made_at']} in {record['made_by']} "
-                "from the same cells, header and bench sources")
-            lines = [line for line in record["output"].splitlines() if not line.startswith("cpu_s =")]
-            print("\n".join(lines))
-            print("fit_reused = 1")
-            return
-        output = io.StringIO()
-        with redirect_stdout(output):
-            fit(corner, header, netlist, folder)
-        sys.stdout.write(output.getvalue())
-        print("fit_reused = 0")
-        kept.store(folder, output.getvalue(), folder)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the sub-receiver's model parameters at one corner")
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--rundir", help="run folder when run outside signoff")
     parser.add_argument("--for-lane", action="store_true",
-                        help="fit the parameters and print the model's eyes, without the transistor eye check, "
-                             "and keep nothing")
-    parser.add_argument("--no-cache", action="store_true",
-                        help="make the full fit here, and neither read nor keep a fit under build/cache")
+                        help="fit the parameters and print the model's eyes, without the transistor eye check")
     args = parser.parse_args(argv)
     try:
         header, netlist, folder, corner = bench.setup(CELLS, args.corner, args.rundir)
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        if args.for_lane or args.no_cache:
-            fit(corner, Path(header).resolve(), Path(netlist).resolve(), folder, args.for_lane)
-        else:
-            kept_fit(corner, Path(header).resolve(), Path(netlist).resolve(), folder)
+        fit(corner, Path(header).resolve(), Path(netlist).resolve(), folder, args.for_lane)
     except (bench.BenchError, MeasurementError, OSError, ValueError, RuntimeError) as error:
         log(f"failed: {error}")
         return 1

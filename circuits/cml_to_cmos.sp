@@ -28,21 +28,34 @@ xinv5 m4 y vdd gnd cml_to_cmos_inv wn=19u wp=61u          $ nine clock pins and 
 .ends cml_to_cmos_chain
 
 .subckt cml_to_cmos_path inp inn out vcc vdd gnd nb g
-* drop the inputs one VBE for the gain stage
-xqfp vcc inp bp gnd npn13G2 Nx=1                                                              $ 0.1 mA is enough to drive one pair base
+* drop the inputs one VBE for the input pair
+xqfp vcc inp bp gnd npn13G2 Nx=1                                                              $ 50 uA is enough to drive one base of the input pair
 xqfn vcc inn bn gnd npn13G2 Nx=1                                                              $ same
-xmfp bp nb gnd gnd sg13_hv_nmos w=10u l=1u ng=2 m=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u         $ 100 uA, hv because bp sits near 1.5 V
-xmfn bn nb gnd gnd sg13_hv_nmos w=10u l=1u ng=2 m=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u         $ same
+xmfp bp nb gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u             $ 50 uA, hv because bp sits near 1.5 V
+xmfn bn nb gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u             $ same
+
+* input pair, limiting at 0.25 V
+* The gain stage takes its bases straight from these loads, so its off side
+* stands one VBE and the drop of xrti below vcc instead of two VBE, as it
+* did behind the followers. xrti's drop keeps its on side out of saturation.
+xrti vcc ti gnd rppd w=0.5u l=5.49u                                                           $ 3 kohm, 0.44 V at 150 uA keeps the gain stage out of saturation
+xcti ti gnd cap_cmim w=12u l=12u                                                              $ 0.2 pF, holds ti still through the edges
+xrlia ti an gnd rppd w=1u l=6.19u                                                             $ 1.67 kohm, 0.25 V swing switches the gain stage fully
+xrlib ti ap gnd rppd w=1u l=6.19u                                                             $ same
+xqia an bp ei gnd npn13G2 Nx=1                                                                $ 150 uA switched, one emitter
+xqib ap bn ei gnd npn13G2 Nx=1                                                                $ matches xqia
+xmti ei nb gnd gnd sg13_hv_nmos w=10u l=1u ng=2 m=3 as=1.7p ad=1.7p ps=11.4u pd=11.4u         $ 150 uA, three units of xmb, enough to drive the gain stage's bases
 
 * gain stage, limiting at 0.68 V
-xqa cn bp et gnd npn13G2 Nx=1                                                                 $ 0.45 mA switched, one emitter
-xqb cp bn et gnd npn13G2 Nx=1                                                                 $ matches xqa
-xmt et nb gnd gnd sg13_hv_nmos w=10u l=1u ng=2 m=9 as=1.7p ad=1.7p ps=11.4u pd=11.4u          $ 450 uA, hv keeps 0.25 V of headroom at slow_cold
+xqa cn ap et gnd npn13G2 Nx=1                                                                 $ 0.45 mA switched, one emitter, base on 4.6 kohm so held under 1.4 V
+xqb cp an et gnd npn13G2 Nx=1                                                                 $ matches xqa
+xret et td gnd rppd w=1u l=3u                                                                 $ 0.85 kohm, keeps xmt's drain where it was and hides its capacitance from et
+xmt td nb gnd gnd sg13_hv_nmos w=10u l=1u ng=2 m=9 as=1.7p ad=1.7p ps=11.4u pd=11.4u          $ 450 uA, hv keeps 0.25 V of headroom at slow_cold
 xrla vcc cn gnd rppd w=1u l=5.5u                                                              $ 1.5 kohm, 0.68 V swing
 xrlb vcc cp gnd rppd w=1u l=5.5u                                                              $ same load on both sides keeps the inputs balanced
 
 * follower and level shift to the chain's trip point
-xrc vcc cs gnd rppd w=1u l=2.82u                                                              $ 0.8 kohm, holds VCE of xqs under 1.4 V at slow_cold
+xrc vcc cs gnd rhigh w=3u l=1.3u                                                              $ 0.65 kohm, holds VCE of xqs under 1.4 V at slow_cold, rhigh so its drop falls at fast_hot
 xqs cs cn en gnd npn13G2 Nx=2                                                                 $ twice the replica follower at twice its current
 xrs en sh gnd rppd w=1u l=9.35u                                                               $ 2.5 kohm, 0.75 V shift at 0.3 mA at typical
 xcs sh en cap_cmim w=16.3u l=16.3u                                                            $ 400 fF, passes 95% of each edge around xrs, bottom plate on en
@@ -58,12 +71,13 @@ xmb ibias ibias gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=11.4u pd
 
 * replica of the load's mid level, half the swing
 xrr1 vcc rr gnd rppd w=1u l=5.5u                                                            $ one load
-xrr2 rr rl gnd rppd w=2u l=2.59u                                                             $ half a load less 57 mV, centres the loop in the window
+xrr2 rr rl gnd rppd w=2u l=2.38u                                                             $ half a load less 61 mV, centres the loop in the window
 xrd rl rd gnd rppd w=0.5u l=16.5u                                                            $ 8.6 kohm, brings xmr to the tail's drain voltage
 xmr rd ibias gnd gnd sg13_hv_nmos w=10u l=1u ng=2 m=3 as=1.7p ad=1.7p ps=11.4u pd=11.4u      $ a third of the tail into 1.5 loads
 
 * replica follower and level shift at half current
-xrcr vcc csr gnd rppd w=0.5u l=2.82u                                                          $ twice xrc at half the current
+xrcr1 vcc cr gnd rhigh w=3u l=1.3u                                                            $ twice xrc at half the current
+xrcr2 cr csr gnd rhigh w=3u l=1.3u                                                            $ same
 xqr csr rl fr gnd npn13G2 Nx=1                                                               $ same emitter density as xqs
 xrs1 fr rm gnd rppd w=1u l=9.35u                                                             $ two shift resistors in series
 xrs2 rm rep gnd rppd w=1u l=9.35u                                                            $ same

@@ -29,8 +29,19 @@ xrtail er gnd gnd rppd w=4u l=1.28u m=2 $ 50 ohm, 50 mV degeneration
 .subckt sampler_front inp inn clkp clkn dacp dacn mp mn vcc gnd bl
 xrap vcc ap gnd rppd w=1u l=1.67u $ 500 ohm, gain about 1.2 into the master
 xran vcc an gnd rppd w=1u l=1.67u $ 500 ohm, gain about 1.2 into the master
-xqinp an inp dacp gnd npn13G2 Nx=1 $ input pair, 0.41 mA with the DAC share
-xqinn ap inn dacn gnd npn13G2 Nx=1 $ input pair, 0.41 mA with the DAC share
+xqinp cn inp dacp gnd npn13G2 Nx=1 $ input pair, 0.41 mA with the DAC share
+xqinn cp inn dacn gnd npn13G2 Nx=1 $ input pair, 0.41 mA with the DAC share
+
+* Cascode the pair, because its VCE follows two VBE and passed 1.6 V cold.
+* The data swing stays on the cascodes' collectors, so a long run moves
+* neither device towards 1.6 V or saturation, which a collector resistor did.
+xqcp an cb cn gnd npn13G2 Nx=1 $ cascode, one emitter as in the pair, so its VBE cancels the pair's
+xqcn ap cb cp gnd npn13G2 Nx=1 $ cascode, one emitter as in the pair, so its VBE cancels the pair's
+xrcbt vcc cb gnd rppd w=1u l=13u $ 3.4 kohm, cb 0.18 V below vcc puts both stacks' VBC near zero
+xrcbb cb gnd gnd rppd w=0.5u l=88u $ 45 kohm, 51 uA, the rppd ratio tracks vcc
+xccb cb vcc cap_cmim w=10u l=10u $ 0.15 pF, cb follows vcc ripple as the loads do
+xcwcb cb gnd cparasitic c=3f $ divider to both cascodes, 30 um
+
 * The threshold is R_E (I_dacn - I_dacp) / 2, because both devices carry
 * equal current at the decision point and r_e drops out.
 xre dacp dacn gnd rppd w=1u l=2.17u $ R_E 627 ohm, 1.6 mV step with the 2.5 uA DAC unit

@@ -146,7 +146,7 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - Every beta helper's base sits on a current-fed reference collector, and the helpers ran at 1.63 V (tia, postamp), 1.68 V (sampler) and 1.785 V (threshold_dac) collector to emitter at typical, 2.06 V at fast_hot, with their base currents reversed by avalanche (−3 to −16 nA at typical, down to −221 nA at fast_hot). PA1's and PA2's output tails ran at 1.47 V and 1.42 V with their bases on the helper-driven line (−1959 nA at fast_hot), and the reference devices of every block sat at up to 1.74 V at slow_cold.
      - high
      - An rppd resistor in series with the collector of every npn13G2 whose base is fed from a high impedance: the helpers (37 to 85 kΩ from vcc, sized at fast_hot), the current-fed reference devices (2.5 to 8.2 kΩ, sized at the cold corners), the post-amplifiers' output and second-stage tails (750 Ω and 280 Ω), PA1's input pair, whose inn is the TIA reference behind 10 kΩ (650 Ω), and the voter's tails and buffer tail. The voter's helper takes a diode, because a resistor there saturated it when a select pulls tails off. The largest open-base VCE over the block solves is 1.38 V (the converter's level-shift follower at slow_cold), every reversed base current turned positive, and no helper is closer than 0.53 V to saturation (avalanche note).
-     - lane bench at every corner, rows lane_hbt_open_base_vce (at most 1.4 V) and lane_hbt_vce (at most 2.6 V), from the lane's own operating point; benches/hbt_vce.py lists every device from the block solves at a corner; tests/test_hbt.py checks the classification and the figures.
+     - lane bench at every corner, rows lane_hbt_open_base_vce (at most 1.4 V) and lane_hbt_vce (at most 1.6 V since D4), from the lane's own operating point; benches/hbt_vce.py lists every device from the block solves at a corner; tests/test_hbt.py checks the classification and the figures.
    * - C2
      - At 100 µApp the lane's eye at the sampler (about ±132 mV) is wider than the DAC's whole reach (±101 mV) and the lane has no mismatch, so every code decides the same bits, and the lane never shows that a code matters or that the DAC's sign is right through the sub-receiver's swapped sampler inputs.
      - high
@@ -187,3 +187,58 @@ The plan was reviewed before design work, and reviewed a second time later. The 
      - high
      - The unit tests run in parallel (pytest-xdist, the two longest first on separate workers). The lane runs its deserialiser run for the energy only at typical, where the energy row binds, and its model fit stops the transistor eye runs after their operating point. The offset bench changes its input level with an alter in place of reloading the deck and ends a run after the decisions it needs. The cold-start bench runs each block no longer than its slowest reference needs, the bias block at a 50 ps step. The converter's window sweep runs at a 5 ps step, the eye bench with KLU, trap and a 5 ps step. Every bench prints its own CPU seconds (cpu_s). No corner, sample, bit or row was dropped. The deserialiser bench costs more than before, because its new cases and the tighter charge tolerance that its TSPC edges need outweigh what its step saved (deserialiser note). CI on a clean clone then took 346 CPU minutes (user plus system) and 2939 s on 8 cores, against the 200 CPU minutes asked for. A second round kept the model fit, the DAC sweep and the deserialiser's power-up case for the second bench that asks for them, dropped the breakpoints of the lane's photocurrent and clock once data run (106 to 73 iterations a bit at typical), retried a stopped lane at 4 ps before 2 ps, ran the converter at 5 ps with a 2 ps retry, bisected the offset to 200 µV and dropped a unit test that repeated a planted fault. CI on a clean clone of c76cdc7 then took 329.8 CPU minutes and 2960 s: the lane with its fits 132 over five corners, the strike runs 45, the offset samples 39 and the deserialiser 37, counted with 8 to 10 jobs sharing the machine's cache, under which benches whose code did not change took 30% to 70% more CPU time than alone (ci_cost note, Second round). A third round set the strike run's breakpoints only through the start and around each strike (17% to 20% fewer iterations a bit, the same upsets and recoveries) and kept the logic's Verilator build; behavioural sources in the model fit's eye decks, the front-end eye bench and the trim bench were tried and dropped, because they took up to 5% off the transistor eyes at slow_hot or stopped the trim run. CI on a clean clone of 32c775c then took 264.9 CPU minutes and 2358 s (263.5 for 00e2a4b and 239.4 for 600cb8f, which had the model fit on behavioural sources), and the sum moves with the machine's other load by a fifth or more. After three recorded rounds the bar is out of reach without dropping content: the lane, strike, deserialiser and offset benches that the rows ask for take about 201 CPU minutes on their own (ci_cost note, Third round). The finding stays open in ci_two_cores with the measured sum.
      - .ci/run prints its CPU time (bash times) at its end; the README gives the sum and the largest single bench run of a clean-clone CI.
+   * - D1
+     - At fast_hot the TIA's follower xq2 sat at 1.907 V collector to emitter with a base current of −2.7 µA, and the replica's follower xq4 at 1.906 V with −1.3 µA, reversed by avalanche. Their bases are the 570 Ω and 1.14 kΩ loads, and the lane's list of high-impedance bases left xq4 out.
+     - high
+     - Each follower has an rppd collector resistor (1.95 kΩ on xq2, 3.85 kΩ on xq4) decoupled to ground by a cap_cmim (0.5 pF and 0.25 pF, a 0.17 GHz corner). The block solves give 1.298 V and 1.302 V at fast_hot with base currents of +353 nA and +179 nA, and the collector-base junctions are at most +0.22 V forward on data at slow_cold. The TIA's bandwidth at slow_hot moved from 6.517 to 6.480 GHz, the noise from 0.660 to 0.657 µA rms, and the eye from 204.6 to 203.1 mVppd (frontend note, TIA followers under BVCEO).
+     - lane bench at every corner, rows lane_hbt_open_base_vce (xq2 and xq4 listed as high-impedance bases) and lane_soa_devices; afe_op bench, row afe_op_soa_devices; eye and noise benches at the slow corners.
+   * - D2
+     - In the slow_cold lane solve the odd sampler's input device xqinn sat at 1.863 V with −101 nA of base current, and on data every sampler input device reached 2.01 V, against the model card's vce_max of 1.6 V.
+     - high
+     - The pair is cascoded (xqcp, xqcn, one emitter each, base 0.18 V below vcc from a 3.4 kΩ over 45 kΩ rppd divider with 0.15 pF to vcc). A resistor with a MIM across it could not keep both limits on a long run: the resistance that brought VCE under 1.6 V at slow_cold forward-biased the collector-base junction at slow_hot (sampler note). The pair now sits at 0.70 V to 0.93 V at every corner; the DAC steps, the offsets, the sampler's timing and the eye moved by at most 0.12 mV, 0.5 mV, 0 ps and 1.3 mV.
+     - lane and eye benches, rows lane_soa_devices and eye_soa_devices; afe_op bench, row afe_op_soa_devices; dac, offset and trim benches.
+   * - D3
+     - The diode in the voter helper's collector forward-biased its collector-base junction at slow_cold, +0.33 V at select code 0 and +0.42 V at codes 1 to 3, because the helper's current grew sixfold when a select pulled tails off.
+     - medium
+     - Every tail is steered, to its pair or to a 1.15 kΩ dummy load, by hv NMOS switches from a MOS level shifter, so every tail conducts and the helper draws the same current at every code. The helper then takes a 6.8 kΩ collector resistor with 600 fF to ground and the old diode across it. Its collector-base junction is at most +0.183 V forward (slow_cold) and its VCE at most 1.274 V (fast_hot) over every code (voter note).
+     - voter bench at every corner, rows voter_select_errors (0 errors at every code) and voter_helper_vbc (at most 0.3 V).
+   * - D4
+     - The all-device limit of 2.6 V had no source, the kit's card gives vce_max = 1.6 V, and the rows read only the operating point, while devices move on data (PA1's xq2 from 1.31 V to 1.38 V at fast_hot).
+     - high
+     - lane_hbt_vce is at most 1.6 V. Every transistor run of the lane (PRBS and strike), the eye and the front-end operating point counts the conducting npn13G2 past the card's vce_max, vbe_max or vbc_max at any time of the run, from ngspice's own check (warn=1) and a readout of every device's largest voltages, which must agree. The lane's first run with the count found the sampler input pairs (2.01 V), the converter's gain stage (1.83 V) and the TIA's followers; the converter's gain stage now hangs its bases on a new input pair's loads (1.49 V at most on data, converter note). The kit's MOS models print no SOA check in ngspice 45, which the measurement says.
+     - rows lane_soa_devices (every corner), afe_op_soa_devices (every corner), eye_soa_devices (slow corners) and lane_hbt_vce; tests/test_soa.py.
+   * - D5
+     - The open-base list was a table of high-impedance nets alone, so a base net left off it, such as the replica follower's rep, was judged against the wider limit without a word.
+     - medium
+     - benches/mazlib/hbt.py lists every base net as high or low impedance by cell, and fails on a device whose base net is in neither table. The TIA's out and rep, the sub-receiver's tout, the sampler cascodes' cb and the converter's new gain-stage bases are high impedance.
+     - tests/test_hbt.py (an unlisted base net fails, a table entry no circuit uses fails); every lane and block-solve run.
+   * - D6
+     - The lane and the model bench shared one model fit, the DAC bench and the fit one DAC sweep, the deserialiser bench and the lane's energy one deserialiser run, and the logic benches one Verilator build, through build/cache, so a bench's figure could come from another bench's run.
+     - high
+     - benches/mazlib/cache.py and build/cache are gone. The lane makes its own fit (--for-lane), the model bench its own full fit, the fit and the DAC bench each sweep the DAC, the deserialiser bench and the lane at typical each run the power-up case, and each bench that uses the logic's Verilator model builds it in its own run folder.
+     - tests/test_dac_bench.py, tests/test_deser_bench.py and tests/test_find_codes.py run each step in two folders and see a run or build in each; no file under benches/ names build/cache.
+   * - D7
+     - trim.sign_agrees was printed and never judged: with the model's DAC table reversed the trim bench printed 0 and passed both rows.
+     - low
+     - A project row holds it at 1.
+     - trim bench at typical, row trim_sign_agrees (at least 1); tests/test_trim.py reads the direction from a falling DAC table and a reversed calibration.
+   * - D8
+     - The trim note gave the even sampler's input as 17 to 42 mV from zero, and the strike note named the sub-diode's anode as a p region on the TIA input.
+     - low
+     - The trim bench prints the even sampler's input range at its instants (even_input_min_mv, even_input_max_mv) and the trim note gives it from the sign-off run. The strike note names the p regions on the TIA input as the input device's base and the p+ anode of the pad's diode to vcc; the sub-diode's anode sits across the bond wire, off chip.
+     - trim bench at typical; strike note.
+   * - D9
+     - With the voter's select at 1 to 3 the switched-off tails sat at 2.14 V (typical) to 2.39 V (fast_hot) with no current and their bases held low, which a plain SOA count would report though their limit is nearer BVCBO. No run set those codes.
+     - medium
+     - Devices that carry no current (transport current under 1 µA at every point past a limit) with a base held from a low impedance are listed by name with their largest VCE and base drive, not counted. No voter tail is switched off any more; the voter bench lists the unpowered pairs' devices (0.36 V to 0.67 V), and the lane lists the dividers' reset devices, whose base the level shifter holds low after rst (up to 1.91 V at slow_cold).
+     - voter bench at every select code and corner; lane bench's list; tests/test_soa.py (an off device over the limit is listed, not counted).
+   * - D10
+     - ngspice's SOA check prints at most maxwarns lines a run (5 by default, shared by every device), so a device that passes the limit later is never named.
+     - medium
+     - maxwarns is set above devices times time points, and the readout of every device's largest voltage over the run must agree with ngspice's lines both ways, so a check cut short fails.
+     - tests/test_soa.py: a real deck with two devices over the limit from the start and a third past 1.6 V after 110 ps counts three; the default maxwarns hides the third, and the bench then fails.
+   * - D11
+     - The 265 CPU minutes on the pending list came from a CI that shared results through the cache.
+     - medium
+     - The sum is measured again in a clean-clone CI without the cache and booked in ci_two_cores, which stays open after its three recorded rounds; no further round of cuts is made before the layout, the flow and the datasheet stand.
+     - .ci/run prints its CPU time; README, Cost; signoff/pending, ci_two_cores.

@@ -196,67 +196,47 @@ def test_header_temp(tmp_path):
     assert dac.header_param(header, "temp") == pytest.approx(125)
 
 
-# Kept sweeps
+# Each run sweeps the DAC itself
 
-CELLS = """
-.subckt sampler a b
-r1 a b 1k
-.ends
-.subckt threshold_dac a b
-r1 a b 2k
-.ends
-"""
+def test_every_measure_runs_its_own_decks(tmp_path, monkeypatch):
+    # Stop each run at its transient, once both decks are written
+    calls = []
 
+    def fake_ngspice(rundir, deck, log_name):
+        calls.append((rundir, deck.name))
+        if deck.name == "dac.sp":
+            raise RuntimeError("stopped at the transient")
+        return "end threshold 0 -1.2e-01\nend threshold 127 1.1e-01\n"
 
-def fake_sweep(calls, values):
-    def sweep(corner, header, netlist, rundir):
-        calls.append(rundir)
-        for name in dac.SWEEP_FILES:
-            (Path(rundir) / name).write_text(f"{name} of {rundir.name}\n")
-        return values
-    return sweep
-
-
-def corner_files(tmp_path, temp="27"):
+    monkeypatch.setattr(dac, "run_ngspice", fake_ngspice)
     header = tmp_path / "header.sp"
-    header.write_text(f"* corner\n.temp {temp}\n.param vcc=2.5\n.param vdd=1.2\n")
+    header.write_text("* corner\n.temp 27\n.param vcc=2.5\n.param vdd=1.2\n")
     netlist = tmp_path / "netlist.sp"
-    netlist.write_text(CELLS)
-    return header, netlist
-
-
-def test_a_second_sweep_of_the_same_cells_is_copied(tmp_path, monkeypatch):
-    monkeypatch.setattr(dac.cache, "CACHE", tmp_path / "cache")
-    calls, values = [], np.linspace(-0.1, 0.1, dac.CODES)
-    monkeypatch.setattr(dac, "sweep_codes", fake_sweep(calls, values))
-    header, netlist = corner_files(tmp_path)
-    first, second = tmp_path / "first", tmp_path / "second"
-    first.mkdir(), second.mkdir()
-    assert np.array_equal(dac.measure("typical", header, netlist, first), values)
-    assert np.array_equal(dac.measure("typical", header, netlist, second), values)
-    assert calls == [first]
-    assert (second / "dac_steps.log").read_text() == "dac_steps.log of first\n"
-
-
-def test_another_corner_sweeps_again(tmp_path, monkeypatch):
-    monkeypatch.setattr(dac.cache, "CACHE", tmp_path / "cache")
-    calls = []
-    monkeypatch.setattr(dac, "sweep_codes", fake_sweep(calls, np.zeros(dac.CODES)))
-    for temp in ("27", "125"):
-        header, netlist = corner_files(tmp_path, temp)
-        folder = tmp_path / f"run_{temp}"
+    netlist.write_text(".subckt sampler a b\nr1 a b 1k\n.ends\n")
+    folders = [tmp_path / "first", tmp_path / "second"]
+    for folder in folders:
         folder.mkdir()
-        dac.measure("corner", header, netlist, folder)
-    assert len(calls) == 2
+        with pytest.raises(RuntimeError):
+            dac.measure("typical", header, netlist, folder)
+    assert calls == [(folder, deck) for folder in folders for deck in ("dac_ends.sp", "dac.sp")]
+    for folder in folders:
+        assert str(netlist) in (folder / "dac.sp").read_text()
 
 
-def test_a_garbled_kept_sweep_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(dac.cache, "CACHE", tmp_path / "cache")
-    calls = []
-    monkeypatch.setattr(dac, "sweep_codes", fake_sweep(calls, np.zeros(5)))
-    header, netlist = corner_files(tmp_path)
-    for name in ("first", "second"):
-        (tmp_path / name).mkdir()
-    dac.measure("typical", header, netlist, tmp_path / "first")
+# Hot start
+
+def test_hot_start_lines_name_every_npn(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt pair a b e\nxq1 a b e 0 npn13G2 Nx=1\nxq2 b a e 0 npn13G2 Nx=1\n"
+                       "xr a 0 0 rppd w=1u l=1u\n.ends pair\n")
+    deck = "* deck\nxp n1 n2 n3 pair\nxf vcc n1 n3 0 npn13G2 Nx=2\n.end\n"
+    lines = dac.hot_start_lines(netlist, deck)
+    assert sorted(lines) == ["alter @q.xf.qnpn13g2[off]=1", "alter @q.xp.xq1.qnpn13g2[off]=1",
+                             "alter @q.xp.xq2.qnpn13g2[off]=1"]
+
+
+def test_hot_start_lines_without_npn_fails(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt load a\nxr a 0 0 rppd w=1u l=1u\n.ends load\n")
     with pytest.raises(RuntimeError):
-        dac.measure("typical", header, netlist, tmp_path / "second")
+        dac.hot_start_lines(netlist, "* deck\nxl n1 load\n.end\n")

@@ -436,30 +436,26 @@ def test_recovery_figures_fail_on_a_garbled_file():
         deser.recovery_figures(waves.read_wrdata(CASES / "ring_recovery_garbled.txt"), 1.2, 1e-9, 41e-9)
 
 
-# Kept power-up case
+# Each run simulates its own power-up case
 
-def test_a_second_power_up_case_is_copied(tmp_path, monkeypatch):
-    monkeypatch.setattr(deser.cache, "CACHE", tmp_path / "cache")
+def test_every_power_up_case_runs_its_own_deck(tmp_path, monkeypatch):
+    # Stop each run at ngspice, once its deck is written
     calls = []
 
-    def run(folder, header, netlist, vdd, words):
-        calls.append(folder)
-        for suffix in ("sp", "log", "dat"):
-            (Path(folder) / f"deser_power_up.{suffix}").write_text(f"{suffix} of {Path(folder).name}\n")
-        return {"bit_errors": np.int64(0), "bits": np.int64(259), "energy_pj_per_bit": 0.7}
+    def fake_ngspice(folder, deck, *args, **kwargs):
+        calls.append((Path(folder), deck))
+        raise deser.bench.BenchError("stopped at ngspice")
 
-    monkeypatch.setattr(deser, "run_power_up", run)
+    monkeypatch.setattr(deser.bench, "run_ngspice", fake_ngspice)
     header = tmp_path / "header.sp"
     header.write_text("* corner\n.temp 27\n")
     netlist = tmp_path / "netlist.sp"
     netlist.write_text(".subckt deser16 a\nr1 a 0 1k\n.ends\n.subckt word_divider a\nr1 a 0 1k\n.ends\n")
-    folders = [tmp_path / name for name in ("first", "second", "third")]
+    folders = [tmp_path / name for name in ("first", "second")]
     for folder in folders:
         folder.mkdir()
-    first = deser.power_up(folders[0], header, netlist, 1.2, 18)
-    second = deser.power_up(folders[1], header, netlist, 1.2, 18)
-    assert first == second == {"bit_errors": 0, "bits": 259, "energy_pj_per_bit": 0.7}
-    assert calls == [folders[0]]
-    assert (folders[1] / "deser_power_up.dat").read_text() == "dat of first\n"
-    deser.power_up(folders[2], header, netlist, 1.2, 5)
-    assert calls == [folders[0], folders[2]]
+        with pytest.raises(deser.bench.BenchError):
+            deser.power_up(folder, header, netlist, 1.2, 18)
+    assert [folder for folder, _ in calls] == folders
+    for folder in folders:
+        assert str(netlist) in (folder / "deser_power_up.sp").read_text()

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 import find_codes as script
+import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
@@ -76,3 +77,29 @@ def test_require_outside_the_samplers_is_refused(tmp_path, count):
     assert result.returncode == 2
     assert "--require" in result.stderr
     assert not rundir.exists()
+
+
+def test_each_run_builds_the_logic_in_its_own_folder(tmp_path, monkeypatch):
+    builds = []
+
+    def fake_run(command, rundir, log_name):
+        builds.append((command, rundir))
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(logic, "run", fake_run)
+    folders = [tmp_path / "one", tmp_path / "two"]
+    for folder in folders:
+        assert logic.build_verilator(folder) == folder / "obj" / "logic_bench"
+    assert [rundir for _, rundir in builds] == folders
+    for (command, _), folder in zip(builds, folders):
+        assert command[command.index("-Mdir") + 1] == folder / "obj"
+
+
+def test_a_failed_logic_build_fails(tmp_path, monkeypatch):
+
+    def failing_run(command, rundir, log_name):
+        return subprocess.CompletedProcess(command, 1, "", "error")
+
+    monkeypatch.setattr(logic, "run", failing_run)
+    with pytest.raises(logic.BenchError):
+        logic.build_verilator(tmp_path)

@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import frontend  # noqa: E402
-from mazlib import MeasurementError  # noqa: E402
-from mazlib import bench, operating  # noqa: E402
+from mazlib import MeasurementError, hbt  # noqa: E402
+from mazlib import bench, operating, soa  # noqa: E402
 from mazlib.bench import BenchError  # noqa: E402
 
 
@@ -189,17 +189,35 @@ def test_smallest_picks_the_least_in_either_order():
         frontend.smallest({})
 
 
-def op_log(tails, vce, residual):
+def soa_lines(devices, over=None):
+    """An op run's SOA readout: every device conducting at 1.0 V, each of over at its VCE with ngspice's line."""
+    over = over or {}
+    lines = []
+    for index, device in enumerate(devices):
+        vce = over.get(device.path, 1.0)
+        values = dict(points=1, on=1, it=1e-4, vce=vce, vce_on=vce, vbe=0.85, vbe_on=0.85, vbc=vce - 0.85,
+                      vbc_on=vce - 0.85, vb=1.5, fwd=0.85, t_vce=0)
+        lines.append(f"@@soa {index} {device.path}")
+        lines += [f"soa{index}_{field} = {values[field]:.12e}" for field in soa.FIELDS]
+        if device.path in over:
+            lines.append(f"Instance: q.{device.path}.qnpn13g2 Model: {device.path}:npn13g2_nx_vbic |Vce|={vce:g} "
+                         f"has exceeded Vce_max=1.6")
+    return lines
+
+
+def op_log(tails, vce, residual, over=None):
     lines = [f"@@ vce.{device} {vce.get(device, 0.6)}" for device, _, _ in tails]
     lines += [f"@@ current.{block} -0.001" for block in frontend.BLOCKS]
     lines += [f"@@ sampler.{side} {residual}" for side in frontend.SAMPLERS]
+    top = operating.read_top_instances("\n".join(deck_lines()))
+    lines += soa_lines(hbt.npn_devices(operating.read_subckts(cells_text()), top, top_cell="subreceiver"), over)
     return "\n".join(lines) + "\n"
 
 
-def run_op_with(tmp_path, monkeypatch, capsys, vce, residual=-0.0009, drop=None):
+def run_op_with(tmp_path, monkeypatch, capsys, vce, residual=-0.0009, drop=None, over=None):
     (tmp_path / "cells.spice").write_text(cells_text())
     tails = deck_tails()
-    log = op_log(tails, vce, residual)
+    log = op_log(tails, vce, residual, over)
     if drop:
         log = "\n".join(line for line in log.splitlines() if drop not in line)
     monkeypatch.setattr(frontend, "run_started", lambda *args, **kwargs: log)
@@ -227,6 +245,23 @@ def test_op_prints_each_sampler_residual_once(tmp_path, monkeypatch, capsys):
 def test_op_with_a_missing_tail_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(MeasurementError, match="xdaco.xcfix.xqsink"):
         run_op_with(tmp_path, monkeypatch, capsys, {}, drop="xdaco.xcfix.xqsink")
+
+
+def test_op_counts_devices_over_the_card_limit(tmp_path, monkeypatch, capsys):
+    out = run_op_with(tmp_path, monkeypatch, capsys, {})
+    assert "soa_devices = 0" in out.out
+    over = {"xtia.xq2": 1.91, "xse.xms.xfront.xqinn": 1.86}
+    out = run_op_with(tmp_path, monkeypatch, capsys, {}, over=over)
+    assert "soa_devices = 2" in out.out
+    assert "worst xtia.xq2 vce 1.910 V against 1.6 V" in out.err
+    assert "| xse.xms.xfront.xqinn | yes |" in (tmp_path / "op_soa.md").read_text()
+
+
+def test_op_without_the_soa_readout_or_with_a_hidden_device_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasurementError, match="xtia.xq4"):
+        run_op_with(tmp_path, monkeypatch, capsys, {}, drop=" xtia.xq4")
+    with pytest.raises(MeasurementError, match="never names"):
+        run_op_with(tmp_path, monkeypatch, capsys, {}, over={"xtia.xq4": 1.9}, drop="Instance:")
 
 
 # Eye photocurrent

@@ -6,10 +6,9 @@ import pytest
 
 from mazlib import MeasurementError, hbt, operating
 
-# A made-up bias reference and follower, named as a real cell so that the
-# open-base table applies: the helper's base is the current-fed ibias, the
-# reference's and the tail's base the helper's emitter line bl, and the
-# follower's base the low-impedance node out.
+# A made-up bias reference and follower: the helper's base is the
+# current-fed ibias, the reference's and the tail's base the helper's
+# emitter line bl, and the follower's base the low-impedance node out.
 CELLS = """
 .subckt tia out vcc gnd ibias
 xqref cref bl eref gnd npn13G2 Nx=1
@@ -24,6 +23,8 @@ xtwo b vcc gnd ib2 tia
 .ends pair
 """
 TOP = "xtop o1 o2 vcc 0 p1 p2 pair\n"
+HIGH = {"tia": ("ibias", "bl")}
+LOW = {"tia": ("out",)}
 
 
 def voltages(helper_emitter=0.80, follower_emitter=0.90):
@@ -38,8 +39,8 @@ def voltages(helper_emitter=0.80, follower_emitter=0.90):
     return volts
 
 
-def devices(text=CELLS, top=TOP):
-    return hbt.npn_devices(operating.read_subckts(text), operating.read_top_instances(top))
+def devices(text=CELLS, top=TOP, high=HIGH, low=LOW, top_cell=None):
+    return hbt.npn_devices(operating.read_subckts(text), operating.read_top_instances(top), top_cell, high, low)
 
 
 def test_classification():
@@ -120,14 +121,43 @@ xr tout tref gnd rppd w=1u l=38.6u
 """
 
 
+NESTED_HIGH = {"postamp": ("ibias",), "subreceiver": ("tref",)}
+NESTED_LOW = {"postamp": ("inp", "inn", "midn", "midp")}
+
+
 def test_net_listed_above_the_device():
-    found = {device.path: device for device in devices(NESTED, "xsr in vcc 0 subreceiver\n")}
+    # PA1's inn is listed low in its own cell and high a level up: high wins
+    found = {device.path: device for device in devices(NESTED, "xsr in vcc 0 subreceiver\n", NESTED_HIGH,
+                                                       NESTED_LOW)}
     print({path: device.open_base for path, device in found.items()})
     assert found["xsr.xpa1.xq2"].open_base
     assert found["xsr.xpa1.xq2"].nets[1] == "xsr.tref"
     assert not found["xsr.xpa2.xq2"].open_base
     assert not found["xsr.xpa1.xq1"].open_base
     assert not found["xsr.xpa1.xq5"].open_base
+
+
+def test_top_cell_judges_the_deck_s_own_nets():
+    # A deck that builds the sub-receiver's level itself, as the front-end bench does
+    top = "xpa1 tout tref p1 vcc 0 postamp\nxpa2 p1 p1n p2 vcc 0 postamp\n"
+    found = {device.path: device for device in devices(NESTED, top, NESTED_HIGH, NESTED_LOW, "subreceiver")}
+    assert found["xpa1.xq2"].open_base and not found["xpa2.xq2"].open_base
+    found = {device.path: device for device in devices(NESTED, top, NESTED_HIGH, NESTED_LOW)}
+    assert not found["xpa1.xq2"].open_base
+
+
+def test_unlisted_base_net_fails():
+    # Without its entry, xq5's base midp is in neither table
+    unlisted = {"postamp": ("inp", "inn", "midn")}
+    with pytest.raises(MeasurementError, match=r"xsr\.xpa1\.xq5: base net midp of cell postamp"):
+        devices(NESTED, "xsr in vcc 0 subreceiver\n", NESTED_HIGH, unlisted)
+    assert len(devices(NESTED, "xsr in vcc 0 subreceiver\n", NESTED_HIGH, NESTED_LOW)) == 6
+
+
+def test_unlisted_follower_base_fails():
+    with pytest.raises(MeasurementError, match=r"xtop\.xone\.xqfol: base net out of cell tia"):
+        devices(low={})
+
 
 def test_missing_net_fails():
     volts = voltages()
@@ -163,25 +193,54 @@ def test_port_count_mismatch_fails():
         devices(text=CELLS.replace("xtwo b vcc gnd ib2 tia", "xtwo b vcc gnd tia"))
 
 
-def test_every_listed_cell_exists():
-    # A cell renamed in circuits/ would leave its row of the table unused
+def circuit_cells():
     text = "\n".join(path.read_text() for path in (operating.bench.ROOT / "circuits").glob("*.sp"))
-    cells = operating.read_subckts(text)
-    missing = [cell for cell in hbt.OPEN_BASE_NETS if cell not in cells]
-    print("missing cells", missing)
-    assert not missing
+    return operating.read_subckts(text)
+
+
+def test_every_listed_cell_and_net_exists():
+    # A cell or net renamed in circuits/ would leave its entry unused
+    cells = circuit_cells()
+    unused = []
+    for table in (hbt.HIGH_IMPEDANCE_BASES, hbt.LOW_IMPEDANCE_BASES):
+        for cell, nets in table.items():
+            if cell not in cells:
+                unused.append(cell)
+                continue
+            used = set(cells[cell].ports) | {node for inst in cells[cell].instances for node in inst.nodes}
+            unused += [f"{cell}.{net}" for net in nets if net not in used]
+    print("unused entries", unused)
+    assert not unused
+
+
+def test_no_net_is_listed_both_ways():
+    both = [(cell, net) for cell, nets in hbt.HIGH_IMPEDANCE_BASES.items() for net in nets
+            if net in hbt.LOW_IMPEDANCE_BASES.get(cell, ())]
+    assert not both
+
+
+def test_every_cell_classifies_alone():
+    # Each cell with its ports as the deck's nets, so a port base needs its own entry
+    cells = circuit_cells()
+    counted = 0
+    for name, cell in cells.items():
+        counted += len(hbt.npn_devices(cells, [operating.Instance("xdut", list(cell.ports), name, [])]))
+    print("devices in cells alone", counted)
+    assert counted > 100
 
 
 def test_lane_classification():
     # Walk the real lane from its top cell, without a simulation
-    text = "\n".join(path.read_text() for path in (operating.bench.ROOT / "circuits").glob("*.sp"))
-    cells = operating.read_subckts(text)
+    cells = circuit_cells()
     top = operating.Instance("xlane", list(cells["lane_core"].ports), "lane_core", [])
     found = {device.path: device.open_base for device in hbt.npn_devices(cells, [top])}
     print("open-base devices", sum(found.values()), "of", len(found))
-    assert found["xlane.xsra.xpa1.xq2"]
+    assert found["xlane.xsra.xpa1.xq2"] and found["xlane.xsra.xpa1.xq1"]
     assert not found["xlane.xsra.xpa2.xq2"]
-    assert not found["xlane.xsra.xpa1.xq1"]
+    assert not found["xlane.xsra.xpa1.xq3"]
     assert found["xlane.xsra.xtia.xqhelp"] and found["xlane.xsra.xtia.xqref"]
     assert found["xlane.xsrb.xpa2.xqt5"] and found["xlane.xve.xqtbuf"]
-    assert not found["xlane.xsra.xtia.xq2"]
+
+    # Both TIA followers: the gain stage's 570 ohm and the replica's 1.14 kohm
+    assert found["xlane.xsra.xtia.xq2"] and found["xlane.xsrc.xtia.xq4"]
+    assert not found["xlane.xsra.xtia.xqc"]

@@ -1,5 +1,6 @@
 """Tests of the lane bench's own measurements."""
 
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
-from mazlib import MeasurementError, bench, hbt, prbs  # noqa: E402
+from mazlib import MeasurementError, bench, hbt, operating, prbs  # noqa: E402
 
 
 def square(t, period, delay, low=0.0, high=1.2, edge=10e-12):
@@ -402,27 +403,41 @@ def test_terminal_nets_leave_out_ground():
 
 
 def test_write_readout_prints_at_index_zero_and_writes_the_vectors(tmp_path):
-    nets = lane.terminal_nets(DEVICES)
-    lane.write_readout(tmp_path, ["v(lane0)", "i(vboard_vcc)"], nets, per_line=2)
+    lane.write_readout(tmp_path, ["v(lane0)", "i(vboard_vcc)"], DEVICES, 27, per_line=2)
     text = (tmp_path / "lane_readout.sp").read_text()
-    assert ".save v(vcc_afe_a) v(xlane.xsra.xtia.c1)" in text
-    assert "print v(xlane.xsra.xtia.hx)[0]" in text
+    assert ".save v(vcc_afe_a) v(xlane.xsra.xtia.bl)" in text
+    assert ".save v(xlane.xsra.xtia.hx) @q.xlane.xsra.xtia.xqh.qnpn13g2[gm]\n" in text
+    assert ".save @q.xlane.xsra.xtia.xq1.qnpn13g2[gm]\n" in text
+    assert "print v(xlane.xsra.xtia.hx)[0] @q.xlane.xsra.xtia.xqh.qnpn13g2[gm][0]" in text
+    assert "let soa_it = abs(@q.xlane.xsra.xtia.xq1.qnpn13g2[gm]) * 2.586" in text
+    assert ".options warn=1 maxwarns=2000000" in text
     assert "wrdata lane.dat v(lane0) i(vboard_vcc)" in text
-    assert text.index(".control") < text.index("print") < text.index("wrdata") < text.index("quit")
+    assert "echo @@soa 1 xlane.xsra.xtia.xq1" in text
+    assert "let soa_vce = abs(v(xlane.xsra.xtia.c1) - 0)" in text
+    order = [text.index(key) for key in (".control", "print", "wrdata", "set numdgt", "@@soa 0", "rusage", "quit")]
+    assert order == sorted(order)
 
 
 LOG = """No. of Data Rows : 9123
 v(vcc_afe_a)[0] = 2.492000e+00
 v(xlane.xsra.xtia.c1)[0] = 1.100000e+00
 v(xlane.xsra.xtia.hx)[0] = 1.050000e+00
+@q.xlane.xsra.xtia.xqh.qnpn13g2[gm][0] = 7.735000e-04
+@q.xlane.xsra.xtia.xq1.qnpn13g2[gm][0] = -5.801000e-02
 """
 
 
+def operating_point(log=LOG):
+    return (lane.operating_voltages(log, lane.terminal_nets(DEVICES)), lane.operating_currents(log, DEVICES, 27))
+
+
 def test_operating_voltages_and_vce_known_answer(capsys):
-    nets = lane.terminal_nets(DEVICES)
-    voltages = lane.operating_voltages(LOG, nets)
+    voltages, currents = operating_point()
     assert voltages["vcc_afe_a"] == pytest.approx(2.492)
-    open_vce, any_vce = lane.report_vce(DEVICES, voltages, 2.5, 1.2)
+    # gm times kT/q at 27 C, 25.87 mV, in magnitude
+    assert currents == {"xlane.xsra.xtia.xqh": pytest.approx(2.001e-5, rel=1e-3),
+                        "xlane.xsra.xtia.xq1": pytest.approx(1.5007e-3, rel=1e-3)}
+    open_vce, any_vce = lane.report_vce(DEVICES, voltages, currents, 2.5, 1.2)
     assert open_vce == pytest.approx(1.442)
     assert any_vce == pytest.approx(1.442)
     out = capsys.readouterr().out
@@ -430,13 +445,26 @@ def test_operating_voltages_and_vce_known_answer(capsys):
 
 
 def test_vce_worst_in_either_order():
-    nets = lane.terminal_nets(DEVICES)
-    voltages = lane.operating_voltages(LOG, nets)
+    voltages, currents = operating_point()
     voltages["xlane.xsra.xtia.c1"] = 2.0
     for devices in (DEVICES, DEVICES[::-1]):
-        open_vce, any_vce = lane.report_vce(devices, voltages, 2.5, 1.2)
+        open_vce, any_vce = lane.report_vce(devices, voltages, currents, 2.5, 1.2)
         assert open_vce == pytest.approx(1.442)
         assert any_vce == pytest.approx(2.0)
+
+
+def test_vce_of_conducting_devices_only(capsys):
+    # xq1 at 2.0 V carries 0.5 uA, so the conducting figure is the helper's
+    voltages, currents = operating_point()
+    voltages["xlane.xsra.xtia.c1"] = 2.0
+    currents["xlane.xsra.xtia.xq1"] = 0.5e-6
+    for devices in (DEVICES, DEVICES[::-1]):
+        open_vce, any_vce = lane.report_vce(devices, voltages, currents, 2.5, 1.2)
+        assert any_vce == pytest.approx(1.442)
+    assert "largest without current 2.000 V (xlane.xsra.xtia.xq1)" in capsys.readouterr().err
+    currents["xlane.xsra.xtia.xqh"] = 0.5e-6
+    with pytest.raises(MeasurementError):
+        lane.report_vce(DEVICES, voltages, currents, 2.5, 1.2)
 
 
 def test_operating_voltages_fail_on_a_missing_or_garbled_net():
@@ -447,6 +475,14 @@ def test_operating_voltages_fail_on_a_missing_or_garbled_net():
         lane.operating_voltages(LOG.replace("1.050000e+00", "1.05x"), nets)
     with pytest.raises(MeasurementError):
         lane.operating_voltages("", nets)
+
+
+def test_operating_currents_fail_on_a_missing_or_garbled_device():
+    with pytest.raises(MeasurementError, match="xlane.xsra.xtia.xq1"):
+        lane.operating_currents(LOG.replace("@q.xlane.xsra.xtia.xq1.qnpn13g2[gm][0] = -5.801000e-02\n", ""),
+                                DEVICES, 27)
+    with pytest.raises(MeasurementError):
+        lane.operating_currents(LOG.replace("7.735000e-04", "7.7e-04x"), DEVICES, 27)
 
 
 def test_lane_hbts_cover_the_lane(tmp_path):
@@ -485,7 +521,7 @@ def test_lane_asks_its_helpers_for_only_what_it_reads(monkeypatch):
     lane.start_deser(Path("run"), "typical")
     lane.start_model_fit(Path("run"), "typical")
     assert asked["deser.py"] == ["--case", "power_up", "--words", str(lane.DESER_WORDS)]
-    assert asked["model_fit.py"] == []
+    assert asked["model_fit.py"] == ["--for-lane"]
 
 
 def source_points(line):
@@ -613,3 +649,29 @@ def test_strike_stimulus_sums_to_the_wave_of_every_breakpoint(tmp_path):
         assert np.all(np.diff(source_points(lines[name])[0]) > 0), f"{name} repeats a time point"
     clkp = np.interp(t, *source_points(lines["vclkp"])) + np.interp(t, *source_points(lines["bclkp"]))
     assert np.max(np.abs(clkp - pulse(t, times["t_clock"], 2.0, 2.5))) < 1e-6
+
+
+def test_readout_runs_in_ngspice_and_counts_the_case(tmp_path, capsys):
+    # The SOA case deck run as the lane runs: its own control block, then lane_readout.sp
+    case = (ROOT / "tests" / "cases" / "soa_late.sp").read_text()
+    devices = hbt.npn_devices(operating.read_subckts(case), operating.read_top_instances(case),
+                              high={"soa_case": ("b5",)}, low={"soa_case": ("b1", "b2", "b3", "b4", "b6")})
+    lane.write_readout(tmp_path, ["v(c3)"], devices, 27)
+    header = subprocess.run([str(ROOT / "benches" / "corner_header.sh"), "typical"], capture_output=True, text=True,
+                            check=True).stdout
+    deck = ["* lane readout case", header, case, ".tran 1p 300p 0 5p", ".control", "set num_threads=1",
+            "set wr_singlescale", "set wr_vecnames", *operating.off_lines(["xtop.xq4", "xtop.xq6"]), "run", ".endc",
+            ".include lane_readout.sp", ".end"]
+    (tmp_path / "case.sp").write_text("\n".join(deck) + "\n")
+    log = bench.run_ngspice(tmp_path, "case.sp")
+    print(f"readout case: {log.count('exceeded')} SOA lines")
+
+    voltages = lane.operating_voltages(log, lane.terminal_nets(devices))
+    currents = lane.operating_currents(log, devices, 27)
+    assert currents["xtop.xq4"] < 1e-9 and currents["xtop.xq1"] > 1e-5
+    open_vce, any_vce = lane.report_vce(devices, voltages, currents, 2.5, 1.2)
+    assert open_vce == pytest.approx(1.2, abs=1e-6) and any_vce == pytest.approx(2.5, abs=1e-6)
+    assert lane.report_soa(tmp_path, log, devices) == 3
+    assert "soa_devices = 3" in capsys.readouterr().out
+    assert "| xtop.xq6 | no |" in (tmp_path / "soa_devices.md").read_text()
+    assert lane.read_run(tmp_path / "lane.dat")["v(c3)"][-1] == pytest.approx(2.0)

@@ -5,36 +5,58 @@ import math
 from . import MeasurementError
 from .operating import OperatingError, _resolve, device_walk, supply_level
 
-# Base nets fed from a high impedance, by the cell that holds the net: a
-# current source, a current-fed reference collector, a helper's emitter
-# line, or more than about 1 kohm. A device counts when its base is such a
-# net of the cell that instantiates it or of any cell above it. Such a
-# device avalanches at BVCEO (1.4 V), so its VCE is held below that. A
-# device whose base a follower or a load of 1 kohm or less drives counts
-# against 2.6 V only.
-OPEN_BASE_NETS = {
-    "tia": ("ibias", "bl", "in", "corr"),
+# Base nets by the cell that holds the net. A base is fed from a high
+# impedance when a current source, a current-fed collector, a helper's
+# emitter line or more than about 1 kohm drives it; such a device avalanches
+# at BVCEO (1.4 V), so its VCE is held below that. A base that a follower, a
+# supply, a diode or a load of about 1 kohm or less drives is low impedance.
+# A device's base is judged by the entries of the cell that instantiates it
+# and of every cell above it, high impedance first. A base net listed in
+# neither table fails, so a new or renamed net can't pass unjudged.
+HIGH_IMPEDANCE_BASES = {
+    # The feedback input, the offset loop's current, and the gain stage's
+    # and replica's loads (570 ohm and 1.14 kohm), the followers' bases
+    "tia": ("ibias", "bl", "in", "corr", "out", "rep"),
     "postamp": ("ibias", "bl"),
     "sampler_bias": ("ibias", "bl"),
-    "sampler_front": ("bl",),
+    # The input cascodes' base divider is 3.2 kohm
+    "sampler_front": ("bl", "cb"),
     "sampler_latch": ("bl",),
     "threshold_dac": ("iref", "bl"),
     "dac_cell": ("bl",),
-    "voter": ("nref", "rail", "basea", "baseb", "basec"),
+    "voter": ("nref", "rail"),
     "demux2": ("nref", "rail"),
     "demux2_latch": ("rail",),
+    # The reset's weak pull-up drives the clearing devices
+    "divider2": ("clear",),
     "cml_to_cmos": ("rl",),
-    "cml_to_cmos_path": ("cn",),
-    # The TIA's reference reaches PA1's inn through the 10 kohm filter
-    "subreceiver": ("tref",),
+    # The gain stage's bases hang on the input pair's 1.67 kohm loads below 2.96 kohm
+    "cml_to_cmos_path": ("cn", "ap", "an"),
+    # The TIA's output reaches PA1's inp, and its reference inn through the 10 kohm filter
+    "subreceiver": ("tout", "tref"),
+}
+LOW_IMPEDANCE_BASES = {
+    # The cascode line's diodes, 0.74 kohm and decoupled
+    "tia": ("vb", "dcas"),
+    "postamp": ("inp", "inn", "midn", "midp", "chp", "chn"),
+    "sampler_front": ("inp", "inn"),
+    "sampler_latch": ("dp", "dn", "qp", "qn", "trk", "hld"),
+    "voter": ("vcc", "ap", "an", "bp", "bn", "cp", "cn", "sump", "sumn"),
+    "demux2_latch": ("dp", "dn", "cp", "cn", "qp", "qn"),
+    "divider2": ("clkp", "clkn", "outp", "outn", "ap", "an"),
+    "clock_buffer": ("inp", "inn", "colp", "coln"),
+    "cml_to_cmos_path": ("inp", "inn", "bp", "bn"),
 }
 
 OPEN_BASE_LIMIT = 1.4
-VCE_LIMIT = 2.6
+VCE_LIMIT = 1.6
 
 
 class Device:
-    """One npn13G2: its path, the cell it sits in, its local and resolved (c, b, e) nets."""
+    """One npn13G2: its path, the cell it sits in, its local and resolved (c, b, e) nets.
+
+    open_base is true when its base is fed from a high impedance.
+    """
 
     def __init__(self, path, parent, local, nets, open_base):
         self.path = path
@@ -44,8 +66,15 @@ class Device:
         self.open_base = open_base
 
 
-def npn_devices(cells, top_instances):
-    """Every npn13G2 below the top instances, as Device objects."""
+def npn_devices(cells, top_instances, top_cell=None, high=None, low=None):
+    """Every npn13G2 below the top instances, as Device objects.
+
+    The deck's own nets are judged by the entries of top_cell, for a deck
+    that builds a cell's level itself. Fails on a device whose base net is
+    in neither table.
+    """
+    high = HIGH_IMPEDANCE_BASES if high is None else high
+    low = LOW_IMPEDANCE_BASES if low is None else low
     try:
         walked = device_walk(cells, top_instances)
     except OperatingError as error:
@@ -58,9 +87,16 @@ def npn_devices(cells, top_instances):
             raise MeasurementError(f"{path}: {len(nets)} nodes for an npn13G2")
 
         # Resolve the listed nets of every cell above, so a device below can match them
-        open_nets = {_resolve(net, prefix, ports) for holder, prefix, ports in ancestors
-                     for net in OPEN_BASE_NETS.get(holder, ())}
-        found.append(Device(path, parent, tuple(local[:3]), tuple(nets[:3]), nets[1] in open_nets))
+        holders = ancestors + (((top_cell, "", {}),) if top_cell else ())
+        high_nets = {_resolve(net, prefix, ports) for holder, prefix, ports in holders
+                     for net in high.get(holder, ())}
+        low_nets = {_resolve(net, prefix, ports) for holder, prefix, ports in holders
+                    for net in low.get(holder, ())}
+        base = nets[1]
+        if base not in high_nets and base not in low_nets:
+            raise MeasurementError(f"{path}: base net {local[1]} of cell {parent} ({base}) is listed as neither a "
+                                   f"high- nor a low-impedance base")
+        found.append(Device(path, parent, tuple(local[:3]), tuple(nets[:3]), base in high_nets))
     return found
 
 

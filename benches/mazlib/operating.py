@@ -497,7 +497,7 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
 
     known = {}
     references = {}
-    cache = {}
+    solutions = {}
     solved = 0
     for path, cell, params, nodes in others + bias_blocks:
         port_lines, key, ports = [], [cell, tuple(params)], []
@@ -512,7 +512,7 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
             port_lines += lines or []
             key.append(spec)
         key = tuple(key)
-        if key not in cache:
+        if key not in solutions:
             latches = state_pairs(cells, cell, "xblk.", {p: f"p{i}" for i, p in enumerate(cells[cell].ports)})
             state = state_nodesets(latches, vcc)
             off = []
@@ -536,10 +536,10 @@ def solve_lane_blocks(folder, header, netlist, vcc, vdd, boundary, deck="lane_ru
                 deck_text = _block_deck(name + "b", header, includes, cell, params, port_lines, ports, start, vcc,
                                         off)
                 result = solve_block(work, name + "b", deck_text, probe_vectors(cell, "xblk"))
-            cache[key] = result
-        _map(cache[key], path, nodes, known)
+            solutions[key] = result
+        _map(solutions[key], path, nodes, known)
         for solved_vector, lane_vector in zip(probe_vectors(cell, "xblk"), probe_vectors(cell, path)):
-            references[lane_vector] = cache[key][solved_vector]
+            references[lane_vector] = solutions[key][solved_vector]
 
     return known, references
 

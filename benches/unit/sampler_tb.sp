@@ -9,6 +9,10 @@
 .param clkswing=0.25
 .option method=gear
 
+* Shunt every node with 1 Gohm, because without it the slow_hot operating
+* point failed in gmin and source stepping once the input pair had cascodes
+.option rshunt=1e9
+
 * Supplies and bias
 btemp temperature 0 v=temper
 vcc vcc 0 {vcc}

@@ -48,7 +48,7 @@ The lane, strike, model, offset, cold-start and other sign-off figures come from
 
 ## Lane runs
 
-The lane bench first fits the sub-receiver model at its corner (benches/model_fit.py, the full fit that the model bench also asks for; whichever of the two runs first keeps it under build/cache and the other copies it, see doc/notes/ci_cost.md), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md): every block's bias reference within 2% of its own block solve, every bias branch within 2% of the bias block's solve, the residual at every sampler input within 10 mV, and each offset loop's integrator node, taken against its own sub-receiver's vcc, within 5 mV of the closed front-end solve. In the sign-off run at typical the references were within 0.37%, the residual was 1.04 mV and the integrators were within 0.98 mV (3.48 mV at slow_hot, the largest). It then reads the collector and emitter of every npn13G2 at the first time point, which is the operating point, and prints the largest VCE. It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). A run that stops on its step runs again at 4 ps and then at 2 ps. Once data run, the photocurrent and the clock come from behavioural sources, which set no breakpoints; the start, and in the strike run a window around each strike, keep the PWL sources' breakpoints (doc/notes/ci_cost.md, Second round and Third round). It runs the one-lane deserialiser's power-up case for the energy only at typical, where the energy row binds, with the deserialiser bench's own 18 words, and the two benches share that run as they share the fit. ngspice's rusage reports wall time on this machine, so the lane's cpu_s_per_bit (2.18 at typical in the sign-off run, 14.7 time points and 73.1 Newton iterations a bit) is wall time, and every bench's own cpu_s figure, read from the process's rusage, is the CPU measure.
+The lane bench first fits the sub-receiver model at its corner in its own run folder (benches/model_fit.py --for-lane, the fit without the model bench's transistor eye check), runs the logic on that model through calibration to find the six DAC codes (benches/find_codes.py), and runs the transistor lane with those codes. It compares the lane's sampler-input eye with the fitted model's. It starts the whole transistor lane from its DC operating point and proves the start before the first compared bit (doc/notes/lane_operating_point.md): every block's bias reference within 2% of its own block solve, every bias branch within 2% of the bias block's solve, the residual at every sampler input within 10 mV, and each offset loop's integrator node, taken against its own sub-receiver's vcc, within 5 mV of the closed front-end solve. In the sign-off run at typical the references were within 0.37%, the residual was 1.04 mV and the integrators were within 0.98 mV (3.48 mV at slow_hot, the largest). It then reads the collector and emitter of every npn13G2 at the first time point, which is the operating point, and prints the largest VCE. Over the whole run it counts the conducting npn13G2 that pass a limit of the kit's model card (vce_max 1.6 V, vbe_max 1.6 V, vbc_max 5.1 V) at any time point, from ngspice's own check (warn=1, with maxwarns above devices times time points) and a readout of every device's largest voltages, which must agree, and it lists by name the devices that pass a limit only while they carry no current (doc/notes/avalanche.md, Safe operating area over the run). It solves with KLU, trap integration, a 5 ps largest step, chgtol = 1e-16 and trtol = 40, and its figures agree with a 2 ps gear run (doc/notes/lane_operating_point.md, Cost). A run that stops on its step runs again at 4 ps and then at 2 ps. Once data run, the photocurrent and the clock come from behavioural sources, which set no breakpoints; the start, and in the strike run a window around each strike, keep the PWL sources' breakpoints (doc/notes/ci_cost.md, Second round and Third round). It runs the one-lane deserialiser's power-up case for the energy only at typical, where the energy row binds, with the deserialiser bench's own 18 words. No bench reads what another bench made: the lane, the model bench, the DAC bench and the deserialiser bench each run their own fit, sweep or case, and each bench that uses the logic's Verilator model builds it in its own run folder. ngspice's rusage reports wall time on this machine, so the lane's cpu_s_per_bit (2.18 at typical in the sign-off run, 14.7 time points and 73.1 Newton iterations a bit) is wall time, and every bench's own cpu_s figure, read from the process's rusage, is the CPU measure.
 
 | block group | energy at typical (pJ/bit) |
 |---|---|

@@ -1,8 +1,8 @@
 # Collector-emitter voltage of the HBTs
 
-An npn13G2 whose base is fed from a high impedance (a current source, a current-fed collector, a beta helper's emitter line or more than about 1 kΩ) must stay at or below 1.4 V collector to emitter (BVCEO) at every corner, and every other npn13G2 at or below 2.6 V. The design aims at 1.3 V for the first group, because at fast_hot the kit's avalanche model puts (M − 1)·β near 0.8 at 1.4 V and past 1 at 1.45 V. Where a device sat higher, an rppd resistor (or, in one place, a diode) in series with its collector takes up the difference. It carries the device's own current, so no block's current and no output level moves beyond the drop itself.
+An npn13G2 whose base is fed from a high impedance (a current source, a current-fed collector, a beta helper's emitter line or more than about 1 kΩ) must stay at or below 1.4 V collector to emitter (BVCEO) at every corner, and every conducting npn13G2 within the safe operating area of the kit's npn13G2 model card (vce_max = 1.6 V, vbe_max = 1.6 V, vbc_max = 5.1 V), in the operating point and on data. The design aims at 1.3 V for the first group, because at fast_hot the kit's avalanche model puts (M − 1)·β near 0.8 at 1.4 V and past 1 at 1.45 V. Where a device sat higher, an rppd resistor (or, in one place, a diode) in series with its collector takes up the difference. It carries the device's own current, so no block's current and no output level moves beyond the drop itself.
 
-rppd is used rather than rhigh because rhigh falls by about a quarter at hot corners. A helper's current is mostly the current of its rhigh pull-down, which rises at fast_hot where the helper's voltage is highest, so a collector resistor with little temperature coefficient takes more there, where it is needed. A diode-connected npn13G2 drops more at cold corners, where the helpers already have the least voltage, and would leave them at about 0.6 V at slow_cold against 0.9 V to 1.0 V with the resistors. It is used only for the voter's helper, whose current changes with the select code.
+rppd is used rather than rhigh because rhigh falls by about a quarter at hot corners. A helper's current is mostly the current of its rhigh pull-down, which rises at fast_hot where the helper's voltage is highest, so a collector resistor with little temperature coefficient takes more there, where it is needed. A diode-connected npn13G2 drops more at cold corners, where the helpers already have the least voltage, and would leave them at about 0.6 V at slow_cold against 0.9 V to 1.0 V with the resistors. The voter's helper once had a diode for that reason, because its current changed with the select code. Its tails are now steered and never switched off, so its current no longer changes with the code, and it has a resistor decoupled by a MIM capacitor with the old diode across it (voter note).
 
 ## Devices and their collector elements
 
@@ -14,16 +14,19 @@ rppd is used rather than rhigh because rhigh falls by about a quarter at hot cor
 | postamp | xqhelp | ibias | xrchelp, 37 kΩ | fast_hot, 19 µA |
 | sampler_bias | xqhelp | ibias | xrchelp, 47 kΩ | fast_hot, 15 µA (odd sampler) |
 | threshold_dac | xqhelp | iref | xrchelp, 85 kΩ | fast_hot, 10 µA |
+| tia | xq2, xq4 (followers) | the 570 Ω load out, the replica's 1.14 kΩ load rep | xrc2, xrc4, 1.95 kΩ and 3.85 kΩ from vcc, decoupled to ground by 0.5 pF and 0.25 pF | fast_hot, 0.34 mA and 0.17 mA |
 | postamp | xqt5, xqt6 (output tails) | bl | xrct5, xrct6, 750 Ω from the output, bypassed by 0.25 pF | fast_hot, 0.65 mA |
 | postamp | xqt2 (second-stage tail) | bl | xrct2, 280 Ω from e2 | fast_hot, 0.9 to 1.2 mA |
 | postamp | xq1, xq2 (input pair) | PA1's inn, the TIA's reference behind 10 kΩ | xrc1, xrc2, 650 Ω from midn, midp, each bypassed by 1 pF | fast_hot, 0.46 mA |
 | voter, demux2 | xqref | PMOS-fed nref (collector), rail (base) | xrcref, 2.5 kΩ from nref | slow_cold, 200 µA |
-| voter | xqhelp | nref | xdhelp, a diode-connected npn13G2 (Nx = 1) from vcc | 0.1 mA voting, 0.4 mA to 0.6 mA passing one input |
+| voter | xqhelp | nref | xrchelp, 6.8 kΩ from vcc with 600 fF to ground, and the diode xdhelp across it | fast_hot and slow_cold, the same current at every select code |
 | demux2 | xqhelp | nref | xrchelp, 6.5 kΩ from vcc | fast_hot, 90 µA |
 | voter | xqtbuf | rail | xrctbuf, 360 Ω from ebuf | fast_hot, 1.5 mA |
-| voter | xqta, xqtb, xqtc | rail through 4 kΩ | xrcta to xrctc, 400 Ω raised to 500 Ω | fast_hot, 1 mA |
+| voter | xqta, xqtb, xqtc | rail, steered to the pair or a dummy load | see the voter note | fast_hot, 1 mA |
+| sampler_front | xqinp, xqinn (input pair, base on PA2's followers) | low impedance, but above vce_max cold | the cascodes xqcp, xqcn, base cb 0.18 V below vcc (3.2 kΩ divider, so themselves high-impedance bases) | slow_cold, 0.41 mA |
+| cml_to_cmos_path | xqa, xqb (gain stage) | the new input pair's 1.67 kΩ loads under 2.96 kΩ | the loads' top ti, 0.44 V below vcc (converter note) | slow_cold, 0.45 mA |
 
-The converter's level-shift follower xqs keeps its 0.8 kΩ collector resistor and reaches 1.38 V at slow_cold, the highest open-base figure left. Its base current there (228 nA at 210 µA) is within 8% of what the current gain of the other devices at that corner gives, and it sits at 1.05 V at fast_hot, where avalanche is strongest. A 1.2 kΩ resistor brought it to 1.29 V, but the converter bench's input sweep at slow_cold then stopped on a singular matrix at the follower's collector, so the change was not kept.
+The converter's level-shift follower xqs had a 0.8 kΩ collector resistor and reached 1.38 V at slow_cold. It now has 0.65 kΩ of rhigh, whose drop falls when hot (1.36 V at slow_cold, converter note). Its base current there (228 nA at 210 µA) is within 8% of what the current gain of the other devices at that corner gives, and it sits at 1.05 V at fast_hot, where avalanche is strongest. A 1.2 kΩ resistor brought it to 1.29 V, but the converter bench's input sweep at slow_cold then stopped on a singular matrix at the follower's collector, so the change was not kept.
 
 The reference devices carry the fixed bias current, so their resistor drops the same voltage at every corner, and it is sized where the two VBE across them are largest (the cold corners). It leaves the base-collector junction reverse biased by at least 0.13 V at slow_hot. The PA1 input pair has both collectors fitted, so the pair stays balanced, and PA2 carries the same resistors at a lower current.
 
@@ -35,6 +38,7 @@ The figures come from `benches/hbt_vce.py` at each corner, which solves every bl
 |---|---|---|---|---|---|
 | tia xqref | 1.48 → 1.07 | 1.27 → 0.81 | 1.64 → 1.19 | 1.24 → 0.87 | 1.62 → 1.26 |
 | tia xqhelp | 1.63 → 1.11 | 1.59 → 0.98 | 1.42 → 0.99 | 1.88 → 1.22 | 1.70 → 1.17 |
+| tia xq2, xq4 | 1.70 → 0.99 | 1.66 → 0.88 | 1.52 → 0.71 | 1.91 → 1.30 | 1.76 → 1.13 |
 | PA1, PA2 xqref | 1.49 → 1.08 | 1.29 → 0.83 | 1.64 → 1.20 | 1.23 → 0.87 | 1.62 → 1.26 |
 | PA1, PA2 xqhelp | 1.63 → 1.08 | 1.59 → 0.67 | 1.42 → 0.93 | 1.88 → 1.25 | 1.70 → 1.24 |
 | PA1 xqt5, xqt6 | 1.47 → 0.95 | 1.39 → 0.82 | 1.25 → 0.66 | 1.71 → 1.27 | 1.56 → 1.10 |
@@ -53,6 +57,8 @@ The figures come from `benches/hbt_vce.py` at each corner, which solves every bl
 | voter xqtbuf | 1.54 → 0.99 | 1.47 → 0.88 | 1.34 → 0.76 | 1.76 → 1.25 | 1.63 → 1.12 |
 | voter xqta to xqtc | 1.14 → 1.04 | 1.08 → 0.97 | 0.92 → 0.81 | 1.38 → 1.29 | 1.25 → 1.15 |
 | converter xqs | 1.23 | 1.24 | 1.38 | 1.05 | 1.21 |
+
+The row of the TIA's followers gives their figures before and after their own collector resistors, which were added after the others. Before them, the followers were the largest VCE of all at slow_hot and fast_hot in the table below.
 
 | corner | largest open-base VCE (V), before → after | largest VCE of all (V), after |
 |---|---|---|
@@ -86,9 +92,9 @@ The lowest collector-emitter voltages of the helpers are the voter's, 0.53 V at 
 
 ## Classification
 
-The table OPEN_BASE_NETS in benches/mazlib/hbt.py names the nets that count as a high impedance, by the cell that holds the net. A device counts when its base is such a net of its own cell or of any cell above it. PA1's inn reaches the TIA's reference through the 10 kΩ filter and the replica's 1.14 kΩ load, so the sub-receiver's tref is listed. PA2's inn comes from PA1's followers and does not count.
+The tables HIGH_IMPEDANCE_BASES and LOW_IMPEDANCE_BASES in benches/mazlib/hbt.py name the base nets of every npn13G2 by the cell that holds the net. A device's base is judged by the entries of its own cell and of every cell above it, high impedance first, and a base net that neither table lists fails the run with the device, cell and net named, so a new or renamed net cannot be judged silently against the wider limit (design review D5). tests/test_hbt.py fails on an unlisted net and on a table entry that no circuit uses. PA1's inn reaches the TIA's reference through the 10 kΩ filter and the replica's 1.14 kΩ load, so the sub-receiver's tref is listed. PA2's inn comes from PA1's followers and does not count.
 
-Two bases are counted as low impedance although they are near the limit. The TIA's replica follower xq4 takes its base from the replica's 1.14 kΩ load, and the cascodes xqc and xqcr take theirs from a diode stack of about 0.7 kΩ to 1 kΩ decoupled by 0.5 pF. The cascodes stay under 1 V. xq4 and the main follower xq2 (base on the 570 Ω load) sit at 1.91 V at fast_hot, where their base currents are −1.3 µA and −2.6 µA. Through their loads that moves the TIA's output and its reference by about 1.5 mV each, in the same direction, and the base resistance is a hundredth of the devices' rπ (about 100 kΩ), so neither can run away.
+The TIA's followers take their bases from the TIA's loads, xq2 from the 570 Ω load (out) and xq4 from the replica's 1.14 kΩ load (rep), and both count as high-impedance bases, so the TIA's out and rep are listed as such. They were first counted as low impedance, which hid their avalanche at fast_hot (see Design failures). The cascodes xqc and xqcr take their bases from a diode stack of about 0.7 kΩ to 1 kΩ decoupled by 0.5 pF, which counts as a low impedance, and they stay under 1 V.
 
 ## Pull-down resistors
 
@@ -99,6 +105,8 @@ The helpers' rhigh pull-downs are 81 kΩ (w = 0.5 µm, l = 25 µm, tia and posta
 **Voter helper saturated by a resistor.** The voter's helper first had a 6.5 kΩ collector resistor like the demultiplexer's. Each tail that a select switches off draws 0.25 mA from the rail through its 4 kΩ, so with two tails off the helper carries about 0.4 mA to 0.6 mA, and the resistor saturated it. The voter bench stopped at the first time point of its case that passes one input ("timestep too small", at xqhelp). A diode-connected npn13G2 moves its drop by only a few tens of millivolts over that range, and all six voter cases pass at typical and slow_cold.
 
 **Front-end bandwidth lost to the input pair's collector resistors.** The 650 Ω resistors that hold PA1's xq2 at 1.32 V at fast_hot let each input device's collector swing with a gain of gm·650 Ω, about 12 at 0.46 mA, which multiplies its Cbc onto the TIA's output and adds a pole at the collector. At slow_hot the front end's bandwidth was 4.93 GHz against 5.61 GHz with xrc1 and xrc2 shorted (TIA to PA1, 5.88 GHz against 6.62 GHz), and the eye at the sampler input 120.8 mVppd and 0.787 UI against 199.3 mVppd and 0.890 UI. The output tails' 750 Ω resistors cost another 0.3 GHz, because they take the tails' collector capacitance, and so part of the followers' peaking, off the outputs. Each collector resistor of the input pair is now bypassed by 1 pF of cap_cmim and each output tail's by 0.25 pF. The resistors still set the DC collector-emitter voltage, so `benches/hbt_vce.py` gives the figures of the Results section unchanged at all five corners, and the front end is back at 5.81 GHz and the eye at 204.6 mVppd and 0.887 UI. Frontend design notes, section "Eye at slow_hot with the collector resistors", gives the sizing runs and the other corners.
+
+**TIA followers in avalanche.** The TIA's follower xq2 and its replica's follower xq4 had their collectors on vcc and were counted as low-impedance bases. `benches/hbt_vce.py` gave them 1.907 V and 1.906 V at fast_hot, and the front end's operating point (`python3 benches/frontend.py op`) gave base currents of −2.7 µA and −1.3 µA there, reversed by avalanche, and −12 nA on xq2 even at typical (design review, D1). Each follower now has an rppd collector resistor (1.95 kΩ on xq2, 3.85 kΩ on xq4) decoupled to ground by a cap_cmim (0.5 pF and 0.25 pF), which keeps the collector an AC ground above about 0.17 GHz. The same runs give 1.298 V and 1.302 V at fast_hot with base currents of +353 nA and +179 nA, and collector-base junctions forward biased by at most +0.20 V at slow_cold. The TIA's bandwidth at slow_hot (`python3 benches/frontend.py ac`) falls from 6.517 GHz to 6.480 GHz. Frontend design notes, section "TIA followers under BVCEO", gives the sizing runs and the other corners.
 
 ## Open points
 

@@ -2,12 +2,13 @@
 
 ## Design
 
-cml_to_cmos takes a CML-C pair (inp, inn) and gives a CMOS signal on out. The signal path (cml_to_cmos_path) has four parts:
+cml_to_cmos takes a CML-C pair (inp, inn) and gives a CMOS signal on out. The signal path (cml_to_cmos_path) has five parts:
 
-1. Two one-emitter npn13G2 followers (0.1 mA each) drop the inputs by one VBE.
-2. A limiting npn13G2 pair on a 0.45 mA tail switches its current between two 1.5 kΩ rppd loads, so its collectors swing 0.68 V at typical, about twice the 0.25 V CML-C input and more than three times the 0.2 V class minimum.
-3. A two-emitter follower on the collector cn of the device driven by inp, then a 2.5 kΩ rppd shift resistor to sh, bypassed by 400 fF of MIM for the edges. An lv NMOS sink on sh, whose gate g the replica loop drives, sets the current and so the size of the shift.
-4. A chain of five plain inverters from sh to out.
+1. Two one-emitter npn13G2 followers (50 µA each) drop the inputs by one VBE.
+2. An input pair of one-emitter npn13G2 on a 150 µA tail switches its current between two 1.67 kΩ rppd loads, so its collectors ap and an swing 0.25 V. The loads hang from ti, which the 2.96 kΩ rppd resistor xrti holds 0.44 V below vcc at typical. A 0.2 pF MIM capacitor keeps ti still through the edges.
+3. The gain stage, a one-emitter pair on a 0.45 mA tail with its bases straight on ap and an, switches its current between two 1.5 kΩ rppd loads, so its collectors swing 0.66 V at typical, more than three times the 0.2 V class minimum. A 0.85 kΩ rppd resistor xret sits between its emitters and the tail's drain.
+4. A two-emitter follower on the collector cn of the gain-stage device that a high inp turns on, then a 2.5 kΩ rppd shift resistor to sh, bypassed by 400 fF of MIM for the edges. An lv NMOS sink on sh, whose gate g the replica loop drives, sets the current and so the size of the shift.
+5. A chain of five plain inverters from sh to out.
 
 The sink current comes from a replica loop that holds sh at the trip point of the chain's first inverter. Its parts are:
 
@@ -19,19 +20,62 @@ The sink current comes from a replica loop that holds sh at the trip point of th
 | xtrip | a copy of the chain's first inverter with its input on its output, which gives the trip point on x |
 | xamp, xcg | a self-biased complementary amplifier compares rep with x and drives g. The 0.1 pF MIM capacitor on g is the loop's dominant pole |
 
-Because the pair limits, its collectors' levels do not depend on the input common mode, so the replica needs no copy of the input. The loop's amplifier has a finite gain and the chain's window is not centred on its trip point, so xrr2 is 57 mV short of half a load. That puts the running common mode near the centre of the measured windows, which lie 10 mV to 45 mV below the trip point.
+Because the pair limits, its collectors' levels do not depend on the input common mode, so the replica needs no copy of the input. The loop's amplifier has a finite gain and the chain's window is not centred on its trip point, so xrr2 is 61 mV short of half a load. That puts the running common mode near the centre of the measured windows, which lie 10 mV to 45 mV below the trip point.
 
 | port | description |
 |---|---|
 | inp, inn | CML-C input, taken only by HBT bases |
 | out | CMOS output, follows inp |
-| vcc | 2.5 V, followers, gain stage and replica |
+| vcc | 2.5 V, followers, both pairs and replica |
 | vdd | 1.2 V, sinks, loop amplifier and inverters |
 | ibias | 50 µA sunk in the hv NMOS diode |
 
-The nodes you will want to probe are `xpath.sh` (the chain's input), `rep`, `x` and `g`, for example `v(xcv0.xpath.sh)`. Only sh, rep and the chain reach lv devices from the vcc side, and they stay below vdd in steady operation. The hv devices carry the follower sinks and the tail, whose drains sit between 0.6 V and 1.95 V.
+The nodes you will want to probe are `xpath.sh` (the chain's input), `rep`, `x` and `g`, for example `v(xcv0.xpath.sh)`. Only sh, rep and the chain reach lv devices from the vcc side, and they stay below vdd in steady operation. The hv devices carry the follower sinks and both tails, whose drains sit between 0.6 V and 1.95 V.
 
-The followers xqs and xqr have their bases fed from the 1.5 kΩ loads or their replica, which the project counts as a high impedance, so they must stay under 1.4 V collector to emitter. xrc (0.8 kΩ) in the collector of xqs, and twice that in xqr's, take up part of the 0.68 V swing. At fast_hot, where the shift current is highest, the same drop forward-biases the base-collector junction of xqs by 0.31 V when cn is high.
+The followers xqs and xqr have their bases fed from the 1.5 kΩ loads or their replica, which the project counts as a high impedance, so they must stay under 1.4 V collector to emitter. xrc (0.65 kΩ of rhigh) in the collector of xqs, and twice that in xqr's, take up part of the 0.68 V swing. From slow_cold to fast_hot the shift current nearly doubles while rhigh's drop falls by more than half, so one value holds xqs under 1.4 V at slow_cold and its collector-base junction out of saturation at fast_hot, where the 0.8 kΩ rppd resistor it replaces forward-biased it by 0.31 V.
+
+## Safe operating area
+
+Behind the followers, the gain stage's emitters sat two VBE below the input's high level, so its device that was off stood at two VBE collector to emitter, 1.765 V at slow_cold and 1.735 V at fast_cold. That is above the model card's vce_max of 1.6 V, and a device passes that level each time it turns off, while it still conducts.
+
+The gain stage now takes its bases from the input pair's collectors, one VBE above its emitters. Its off side stands at the drop of xrti plus one VBE, and the collector-base junction of its on side is forward-biased by its own swing less that drop. The drop therefore has a window: at most about 0.5 V, so that VCE stays under 1.4 V at slow_cold, and at least the swing less 0.3 V, 0.43 V at slow_hot. xrti and both sets of loads are rppd, so the drop follows the swing over the corners, from 0.40 V at fast_cold to 0.49 V at slow_hot. The gain stage's bases are fed through 1.67 kΩ and 2.96 kΩ, a high impedance, so its devices are held under 1.4 V rather than 1.6 V. The input pair's bases are the followers' emitters, and its off side stands at two VBE less the drop, 1.29 V at most. The measurement library's table of base nets must list ap and an of cml_to_cmos_path as high-impedance bases, or hbt_vce stops on them. The figures below were read with them listed so.
+
+Largest VCE of each converter HBT, in volts, from hbt_vce at each corner (the lane's block solves, schematic). The gain stage's figure is its off side's, the follower's is with cn low.
+
+| device | typical | slow_hot | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| gain stage xqa, xqb, before | 1.632 | 1.471 | 1.765 | 1.426 | 1.735 |
+| gain stage xqa, xqb | 1.282 | 1.264 | 1.371 | 1.159 | 1.285 |
+| input pair xqia, xqib | 1.133 | 0.898 | 1.249 | 0.939 | 1.294 |
+| follower xqs, before | 1.234 | 1.238 | 1.382 | 1.046 | 1.208 |
+| follower xqs | 1.271 | 1.280 | 1.364 | 1.169 | 1.258 |
+| input followers xqfp, xqfn | 1.064 | 0.981 | 1.158 | 0.928 | 1.110 |
+| replica follower xqr | 0.870 | 0.836 | 0.935 | 0.796 | 0.893 |
+
+Largest forward bias of the collector-base junctions, in volts, from a DC solve of two converters held in opposite input states (inp at vcc and inn 0.25 V below, then swapped, schematic). Every base current stays positive, 4.8 pA on the gain stage's off side at slow_cold.
+
+| device | typical | slow_hot | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| gain stage, on side, before | −0.128 | 0.034 | −0.160 | −0.058 | −0.249 |
+| gain stage, on side | 0.221 | 0.230 | 0.235 | 0.206 | 0.208 |
+| input pair, on side | −0.083 | 0.094 | −0.116 | −0.009 | −0.213 |
+| xqs with cn high, before | 0.260 | 0.245 | 0.212 | 0.315 | 0.281 |
+| xqs with cn high | 0.217 | 0.181 | 0.233 | 0.174 | 0.231 |
+
+On data a switching device passes above its DC level. At the crossing both devices share the tail, and the emitters sit lower than when one device carries it all, by up to about 60 mV with a 0.25 V input. The edges add the recharge of the emitter node. xret keeps the drain capacitance of the nine hv tail devices off the emitters. The data deck below is one converter with its output on nine clock inputs and 40 fF, each input driven from a 0.25 V step source through 190 Ω and 10 fF (30 ps edges), with a 26-bit pattern at 2 Gb/s that holds runs of up to four bits, a 2 ps largest step, and a device counted while its collector current is above 1 µA. It is a schematic figure at each corner.
+
+| largest on data (V) | typical | slow_hot | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| gain stage VCE while conducting, before | 1.695 | 1.518 | 1.840 | 1.478 | 1.813 |
+| gain stage VCE while conducting | 1.374 | 1.354 | 1.486 | 1.220 | 1.368 |
+| gain stage collector-base | 0.288 | 0.286 | 0.298 | 0.264 | 0.277 |
+| input pair VCE while conducting | 1.199 | 0.951 | 1.324 | 0.993 | 1.369 |
+| xqs VCE while conducting, before | 1.455 | 1.411 | 1.562 | 1.302 | 1.464 |
+| xqs VCE while conducting | 1.466 | 1.421 | 1.576 | 1.306 | 1.477 |
+| xqs collector-base, before | 0.490 | 0.452 | 0.426 | 0.534 | 0.532 |
+| xqs collector-base | 0.436 | 0.328 | 0.507 | 0.304 | 0.488 |
+
+The bench's own transient deck (converter_op's op.sp at slow_cold, demux2 as the driver, 5 ps largest step, read from 21 ns to 36 ns) gives 1.478 V for the gain stage (1.829 V before) and 1.580 V for xqs (1.560 V before). xqs thus stays under the card's 1.6 V on data but passes 1.4 V there at every corner except fast_hot, as it did before. When cn falls, xqs nearly cuts off, its collector rises towards vcc, and the shift's bypass pulls en below its settled level. Its collector is left without a decoupling capacitor, because one cost the slow_cold window (see the design failures).
 
 ## Window and duty cycle
 
@@ -69,25 +113,34 @@ The bench prints the figures after the run in place, the reference check and the
 
 ## Results
 
-Schematic figures of benches/converter_op.py with demux2 as the driver. The window figures below were read with plain means of the samples and a 2 ps sweep. With time means and the 5 ps sweep they read 41.0 mV of margin at slow_cold and 155.3 mV at fast_hot, and each window edge moved by at most 1.1 mV. Every output toggles rail to rail at every corner, the fast_hot run starts, and the references reach their DC solve from the cold start. The window margin meets 100 mV at typical, fast_hot and fast_cold and falls short at slow_hot and slow_cold (see the design failures).
+Schematic figures of benches/converter_op.py with demux2 as the driver, run at each corner as `python3 benches/converter_op.py --corner C --rundir build/converter/C` (5 ps largest step for the transient, 2 ps at fast_hot, and 5 ps for the sweep). Every output toggles rail to rail at every corner, and the references reach their DC solve from the cold start. The window margin meets 100 mV at typical, fast_hot and fast_cold and falls short at slow_hot and slow_cold (see the design failures).
 
 | figure | typical | slow_hot | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|---|
-| window_margin_mv | 124.9 | 47.7 | 42.0 | 155.3 | 127.8 |
-| data window (V) | 0.476 to 0.732 | 0.449 to 0.674 | 0.486 to 0.637 | 0.503 to 0.827 | 0.497 to 0.790 |
-| clock window (V) | 0.482 to 0.744 | 0.490 to 0.646 | 0.516 to 0.612 | 0.507 to 0.834 | 0.522 to 0.800 |
-| stage common mode, data and clk2 (V) | 0.606, 0.615 | 0.587, 0.598 | 0.557, 0.570 | 0.671, 0.678 | 0.661, 0.654 |
-| stage_side_mv | 292 | 310 | 309 | 271 | 264 |
+| window_margin_mv | 124.8 | 50.3 | 49.5 | 156.7 | 141.6 |
+| data window (V) | 0.476 to 0.730 | 0.462 to 0.673 | 0.485 to 0.635 | 0.504 to 0.826 | 0.496 to 0.808 |
+| clock window (V) | 0.481 to 0.739 | 0.491 to 0.644 | 0.513 to 0.628 | 0.507 to 0.831 | 0.501 to 0.814 |
+| stage common mode, data and clk2 (V) | 0.603, 0.606 | 0.586, 0.593 | 0.553, 0.562 | 0.669, 0.670 | 0.656, 0.643 |
+| stage_side_mv | 291.0 | 305.8 | 307.7 | 268.8 | 265.7 |
 | lv_over_vdd_mv | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lv_shift_over_vdd_mv | −0.2 | −0.2 | 0.0 | −10.3 | −0.9 |
-| duty_data_pct, duty_clock_pct | 0.77, 1.45 | 2.05, 3.56 | 0.71, 1.69 | 0.71, 1.45 | 2.22, 1.37 |
-| vcc_ma, vdd_ma | 1.29, 0.78 | 1.22, 0.70 | 1.15, 0.67 | 1.47, 1.00 | 1.39, 0.90 |
-| replica after start, DC solve (µA) | 156.53, 156.56 | 135.33, 135.23 | 115.56, 115.62 | 209.26, 209.22 | 186.05, 186.12 |
-| tail after start, DC solve (µA) | 461.40, 461.88 | 459.42, 461.00 | 446.69, 447.04 | 474.56, 475.63 | 465.29, 465.48 |
-| ref_start_error_pct | 0.10 | 0.34 | 0.19 | 0.22 | 0.04 |
-| CPU s (transient, sweep, whole bench) | 120, 184, 307 | 91, 164, 262 | 91, 141, 240 | 130, 194, 329 | 121, 193, 318 |
+| lv_shift_over_vdd_mv | −0.1 | −0.2 | 0.0 | −10.3 | −0.8 |
+| duty_data_pct, duty_clock_pct | 0.45, 0.79 | 1.85, 2.98 | 0.05, 0.68 | 0.86, 1.07 | 1.93, 0.63 |
+| vcc_ma, vdd_ma | 1.34, 0.78 | 1.26, 0.70 | 1.19, 0.67 | 1.52, 1.00 | 1.44, 0.90 |
+| replica after start, DC solve (µA) | 157.52, 157.36 | 136.46, 136.00 | 116.56, 116.38 | 210.36, 210.10 | 186.99, 186.96 |
+| tail after start, DC solve (µA) | 458.21, 460.08 | 448.66, 452.98 | 444.18, 445.75 | 469.74, 472.71 | 467.55, 468.48 |
+| ref_start_error_pct | 0.41 | 0.95 | 0.35 | 0.63 | 0.20 |
+| CPU s (transient, sweep, whole bench) | 55, 137, 207 | 58, 146, 218 | 60, 113, 186 | 126, 136, 293 | 66, 109, 187 |
 
-lv_over_vdd_mv is 0.0 mV because the largest DC voltage is that of a device from vdd to ground. The nearest window edge is the data window's upper edge at typical, fast_hot and fast_cold, and the clock window's upper edge at slow_hot and slow_cold. In a DC solve the followers xqs stay at or below 1.38 V collector to emitter (slow_cold), the gain stage's devices below 1.77 V with their bases on the followers' emitters, and the input followers at one VBE. At typical a converter takes 4.2 mW.
+The same bench on the netlist before the input pair (same command and steps, schematic) gave these figures, which the rows above are compared with:
+
+| figure | typical | slow_hot | slow_cold | fast_hot | fast_cold |
+|---|---|---|---|---|---|
+| window_margin_mv | 124.4 | 46.9 | 40.5 | 155.2 | 127.5 |
+| duty_error_pct | 1.40 | 3.52 | 1.65 | 1.45 | 2.22 |
+| vcc_ma | 1.29 | 1.22 | 1.15 | 1.47 | 1.39 |
+| ref_start_error_pct | 0.11 | 0.34 | 0.19 | 0.22 | 0.04 |
+
+lv_over_vdd_mv is 0.0 mV because the largest DC voltage is that of a device from vdd to ground. The nearest window edge is the clock window's lower edge at typical, slow_cold and fast_cold, its upper edge at slow_hot, and the data window's upper edge at fast_hot. At typical a converter takes 4.3 mW, 0.1 mW more than before: the input pair's 150 µA less the 100 µA taken from the followers.
 
 ## Design failures
 
@@ -103,15 +156,15 @@ lv_over_vdd_mv is 0.0 mV because the largest DC voltage is that of a device from
 
 **Start-up failure at fast_hot.** The first converter's run stopped at 5.3 ns at fast_hot ("timestep too small" after "The temperature limiting function received NaN"), naming the converter's follower xqn. The cause is not in the converter, which was only the device named when the Newton solve failed. With every converter removed from the deck, demux2 and its bench drivers stop at the same time, 5.3475 ns, naming demux2's tail xqt, and with self-heating off on every HBT they stop there at demux2's node pgate. Holding the clock still lets the run pass. With the clock started at 15 ns, after demux2's bias had settled, the run stopped 0.65 ns later, so the clock edges at fast_hot cause it and not the bias start. The run passes with a maximum step of 1 ps or 2 ps, and `method=gear` fails earlier (5.1 ns), so it is a Newton solve in demux2's latch at a clock edge that fails or not with the step history. `.option rshunt=1e9` and `reltol=0.003` had failed as well. The bench now runs with a 2 ps maximum step, which costs about twice the time points, and any deck with demux2 at fast_hot needs the same until demux2 converges with the usual step.
 
-**Replica load current.** The first replica put 100 µA into two loads with the hv mirror's drain at about 2.2 V, while the tail's drain sits at 0.6 V to 1.2 V. Channel-length modulation made the replica current 7% high, and the stage sat 21 mV to 31 mV above the trip point. A resistor in the mirror's drain brings it to the tail's drain voltage, and the offset fell to 9 mV to 23 mV in a DC solve. In the running converters the common mode still sat above the centre of the measured windows, which moved with each change of the chain and of the bypass capacitor, so xrr2 was shortened by 57 mV in four steps.
+**Replica load current.** The first replica put 100 µA into two loads with the hv mirror's drain at about 2.2 V, while the tail's drain sits at 0.6 V to 1.2 V. Channel-length modulation made the replica current 7% high, and the stage sat 21 mV to 31 mV above the trip point. A resistor in the mirror's drain brings it to the tail's drain voltage, and the offset fell to 9 mV to 23 mV in a DC solve. In the running converters the common mode still sat above the centre of the measured windows, which moved with each change of the chain and of the bypass capacitor, so xrr2 was shortened by 57 mV in four steps, and by 4 mV more with the input pair.
 
-**Swing lost in the shift sink.** With a 0.4 mA tail and 1.24 kΩ loads, the sink's output conductance took 0.1 V of the 0.46 V swing at sh (the lv NMOS current rose 44 µA over the 0.36 V swing at fast_hot), leaving 0.18 V a side at fast_hot and 0.19 V at typical. Longer sinks helped little (0.195 V at fast_hot with 8 µm by 1 µm), because the lv NMOS keeps a high output conductance even at 3 µm. The tail went to 0.45 mA and the loads to 1.5 kΩ, which gives 0.26 V to 0.32 V a side. The larger swing put xqs at 1.56 V collector to emitter at slow_cold, so xrc was added. A first try of xrc with the smaller swing (0.6 kΩ) forward-biased xqs's base-collector junction by 0.24 V at fast_hot, where the shift current is highest, and 0.8 kΩ now gives 1.39 V at slow_cold and 0.31 V forward at fast_hot.
+**Swing lost in the shift sink.** With a 0.4 mA tail and 1.24 kΩ loads, the sink's output conductance took 0.1 V of the 0.46 V swing at sh (the lv NMOS current rose 44 µA over the 0.36 V swing at fast_hot), leaving 0.18 V a side at fast_hot and 0.19 V at typical. Longer sinks helped little (0.195 V at fast_hot with 8 µm by 1 µm), because the lv NMOS keeps a high output conductance even at 3 µm. The tail went to 0.45 mA and the loads to 1.5 kΩ, which gives 0.26 V to 0.32 V a side. The larger swing put xqs at 1.56 V collector to emitter at slow_cold, so xrc was added. A first try of xrc with the smaller swing (0.6 kΩ) forward-biased xqs's base-collector junction by 0.24 V at fast_hot, where the shift current is highest, and 0.8 kΩ gave 1.39 V at slow_cold and 0.31 V forward at fast_hot. The 0.65 kΩ rhigh resistor that replaced it is described under Safe operating area.
 
 **Chain duty cycle at slow_cold.** With PMOS twice NMOS in every inverter, the clk2 duty error at slow_cold was 13% (high time 185 ps), because the path to a rising output, through three PMOS, took 50 ps longer than the path to a falling one. PMOS three times NMOS brought it to 1.7% at slow_cold and 2.8% to 4.5% at the other corners in a bench of one converter.
 
 **Slow tail on the chain's input.** With 30 fF across the shift resistor, sh took 70% of each step at once and the rest with a time constant of several hundred picoseconds, and the first inverter's delay followed that tail. 100 fF cut the data duty error at ±50 mV of offset at slow_cold from 37% and 20% to 23% and 16%, and 400 fF, which passes about 95% of each step, widened the windows by a further half (see the table under the next entry). 600 fF gave no more. The remaining tail is a data-dependent shift of sh of about 5% of its swing.
 
-**Window of the inverter chain.** This is open at the slow corners. The clock windows are 96 mV wide at slow_cold and 156 mV at slow_hot, centred 6 mV and 30 mV below the clk2 converter's common mode, so the margin is 42 mV and 48 mV there (see Results). The kept chain with 100 fF across the shift resistor and xrr2 25 mV short gave 83 mV at typical, 51 mV at slow_hot, 28 mV at slow_cold, 98 mV at fast_hot and 91 mV at fast_cold. With 400 fF and xrr2 40 mV short it gave 112 mV, 36 mV, 27 mV and 144 mV at the first four. The cause is the first inverter's delay, which depends steeply on how far its input swings beyond its trip point. At slow_cold the trip point (0.58 V) sits close to both lv thresholds on 1.14 V, so 100 mV of common-mode offset removes about a third of the overdrive on one edge and adds it to the other. Each change below was measured on the whole path at the class minimum input, as the data duty error at offsets from the trip point:
+**Window of the inverter chain.** This is open at the slow corners. The clock windows are 115 mV wide at slow_cold and 153 mV at slow_hot, centred 8 mV above and 25 mV below the clk2 converter's common mode, so the margin is 49.5 mV and 50.3 mV there (see Results). The figures that follow were taken before the input pair was added. The kept chain with 100 fF across the shift resistor and xrr2 25 mV short gave 83 mV at typical, 51 mV at slow_hot, 28 mV at slow_cold, 98 mV at fast_hot and 91 mV at fast_cold. With 400 fF and xrr2 40 mV short it gave 112 mV, 36 mV, 27 mV and 144 mV at the first four. The cause is the first inverter's delay, which depends steeply on how far its input swings beyond its trip point. At slow_cold the trip point (0.58 V) sits close to both lv thresholds on 1.14 V, so 100 mV of common-mode offset removes about a third of the overdrive on one edge and adds it to the other. Each change below was measured on the whole path at the class minimum input, as the data duty error at offsets from the trip point:
 
 | chain or change | typical, −100 mV and +100 mV | slow_cold |
 |---|---|---|
@@ -135,3 +188,13 @@ Two more attempts were made in a bench of the chain alone, fed from ideal source
 **Reference read too early.** With the patterns starting at 15 ns, the tail current after the cold start was still 1% to 1.6% low, because the 50 µA reference charges about 0.6 pF of hv gates and then settles with a time constant of about 2 ns. The inputs are now held until 20 ns, and the currents agree within 0.4%.
 
 **DC map from zero.** The map's first operating point, with a whole converter and two path copies, failed gmin stepping with a singular matrix at typical, because from 0 V the 50 µA source sees only gmin. A nodeset of 0.95 V on the reference node starts it.
+
+**Common resistor above the gain stage.** A resistor from vcc to the top of both loads of the single gain stage, carrying the constant tail current, lowers its off side by the same drop. The drop had to be at least 0.26 V at slow_cold and 0.23 V at fast_cold, and at most 0.27 V at slow_hot, where the on side already stood 0.03 V forward-biased and rppd drops most. No rppd value fits, and rhigh fits only within 7 mV. With rhigh carrying the tail and the follower's current (the follower's collector under the same resistor, so its VCE did not grow), 0.5 kΩ of rsil in each input follower's emitter, four-emitter pair devices and the replica given three times the drop, a trial reached 1.39 V to 1.42 V at DC, but 1.50 V to 1.52 V on data at slow_cold and fast_cold (data deck, schematic). Lowering cn also took the drop from the level shift, whose shift current at slow_cold fell from 210 µA to 119 µA, and the slower falling edge of sh narrowed the windows: two trials of it gave 54.0 mV at typical and 33.2 mV at slow_cold in converter_op, with a 66 mV data window there (schematic). Holding the shift current would have needed about 0.7 mA at fast_hot by estimate. The input pair keeps cn, the level shift and the replica as they were.
+
+**Tail capacitance on the gain stage's emitters.** The first trial of the input pair had the tail's drain on the emitters, and the on side's collector-base peaked at 0.38 V on data at slow_cold (data deck, schematic). At each crossing the emitters dip, and the nine hv tail devices' drain capacitance recharges through the device turning on, which takes about twice its current for some 10 ps and undershoots its collector by 0.1 V to 0.2 V. xret between the emitters and the drain brought the peak to 0.30 V.
+
+**Decoupling xqs's collector.** A 0.4 pF MIM capacitor from cs to ground held xqs at 1.44 V and its collector-base junction at 0.27 V on data at slow_cold (data deck, schematic), and 0.15 pF held it at 1.49 V. Both raised the lower edge of the slow_cold clock window from 0.513 V to 0.528 V, which gave 34.0 mV and 33.9 mV of margin there (converter_op at slow_cold, schematic), because the saturating follower had added about 35 mV to the swing of sh. Moving the loop's level up to re-centre slow_cold takes margin from slow_hot, whose clk2 converter already sits above its window's centre, so cs has no capacitor.
+
+**Bias start with more hv gates.** With 100 µA input followers and the 150 µA input tail on the same reference, the hv gate load on the bias line grew by a fifth, and the tail current after the cold start was still 1.55% below its DC solve at slow_hot (converter_op at slow_hot, schematic). 50 µA followers bring it to 0.95%.
+
+**Singular matrix in the fast_cold sweep.** A trial with a 200 µA input pair stopped converter_op at fast_cold on "singular matrix" in the window sweep's operating point, after "The temperature limiting function received NaN" and gmin stepping, which then completed. The netlist before the input pair shows the same NaN and gmin stepping in that operating point without the warning, and the kept netlist solved without it. The sweep's operating point from zero stays fragile.

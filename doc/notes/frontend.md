@@ -142,3 +142,77 @@ At fast_cold tia_bandwidth_ghz reads 36 GHz both with the bypass and without any
 
 With the bypass capacitors the eye run at typical stops at 10.5 ns with "timestep too small" at the odd DAC's fixed sink (xdaco.xcfix.xqsink). It stops the same way, between 1.3 ns and 4 ns, with the post-amplifier of commit d33a54c and with xrc1 and xrc2 shorted, and also with trtol = 7. Only the slowed front end with unbypassed resistors got through (263.03 mVppd, 0.8515 UI). With trtol = 20 in a copy of the bench, the typical eye is 267.47 mVppd and 0.9080 UI with the bypass, against 263.03 mVppd and 0.8514 UI without it. The eye deck's trtol = 40 therefore fails at typical whenever the front end has its full bandwidth. eye_height and eye_width are signed off at slow_hot and slow_cold only, where the present deck runs.
 
+
+## TIA followers under BVCEO
+
+The TIA's follower xq2 takes its base from the 570 Ω load (out) and the replica's follower xq4 from the 1.14 kΩ load (rep). Both count as bases fed from a high impedance, so both must stay at or below 1.4 V collector to emitter at every corner (the aim is 1.3 V). With their collectors on vcc they sat at 1.91 V at fast_hot with their base currents reversed by avalanche (design review, D1). Each collector now has an rppd resistor from vcc, decoupled to ground by a cap_cmim (bottom plate on ground), so that the collector stays an AC ground:
+
+| device | resistor | capacitor | corner of the collector node |
+|---|---|---|---|
+| xq2 | xrc2, 1.95 kΩ (w = 1 µm, l = 7.3 µm) | xcc2, 0.5 pF (18 µm square) | 0.17 GHz |
+| xq4 | xrc4, 3.85 kΩ (w = 0.5 µm, l = 7.3 µm) | xcc4, 0.25 pF (13 µm square) | 0.17 GHz |
+
+The resistor is sized at fast_hot, where it must take 0.6 V at 0.34 mA with rppd 8% under typical, and checked at slow_cold, where it drops most (rppd 9% over typical at 0.39 mA) and the followers' collector-base junctions are forward biased by up to +0.20 V in the operating point and +0.22 V on data, under the 0.3 V limit. The replica's resistor is twice the main one at half the current, so it drops the same voltage.
+
+### Operating point of the followers
+
+VCE, VBC and base current of each follower before and after, from the deck of `python3 benches/frontend.py op` at each corner, run again with the followers' terminal voltages and base currents read as well. The last column is the VCE from `python3 benches/hbt_vce.py`, which solves every block alone in its lane context. All are schematic figures. The front-end bench's 1 MΩ shunt on each bias branch adds 1.3 µA to the TIA's 50 µA, which puts about 3% more current in the follower tails and about 20 mV less VCE on the followers than the lane's block solves.
+
+| corner | device | VCE before (V) | VCE after (V) | VBC before (V) | VBC after (V) | base current before (nA) | base current after (nA) | hbt_vce.py, before → after (V) |
+|---|---|---|---|---|---|---|---|---|
+| typical | xq2 | 1.699 | 0.972 | −0.891 | −0.163 | −12.3 | 473 | 1.699 → 0.988 |
+| typical | xq4 | 1.693 | 0.964 | −0.885 | −0.155 | 2.8 | 240 | 1.698 → 0.993 |
+| slow_hot | xq2 | 1.659 | 0.854 | −0.935 | −0.128 | 580 | 1416 | 1.659 → 0.874 |
+| slow_hot | xq4 | 1.639 | 0.818 | −0.913 | −0.091 | 353 | 731 | 1.658 → 0.879 |
+| slow_cold | xq2 | 1.520 | 0.695 | −0.644 | +0.184 | 378 | 463 | 1.520 → 0.707 |
+| slow_cold | xq4 | 1.514 | 0.684 | −0.637 | +0.195 | 194 | 235 | 1.520 → 0.713 |
+| fast_hot | xq2 | 1.907 | 1.278 | −1.207 | −0.576 | −2713 | 353 | 1.907 → 1.298 |
+| fast_hot | xq4 | 1.903 | 1.275 | −1.202 | −0.573 | −1338 | 179 | 1.906 → 1.302 |
+| fast_cold | xq2 | 1.764 | 1.110 | −0.903 | −0.248 | −300 | 134 | 1.764 → 1.124 |
+| fast_cold | xq4 | 1.763 | 1.112 | −0.902 | −0.250 | −149 | 67 | 1.763 → 1.128 |
+
+Note that xq2's base current was already reversed at typical and fast_cold. The collector currents move by under 1%.
+
+On data, the eye deck of `python3 benches/frontend.py eye` run with the followers' voltages written as well gives the following. At slow_cold the eye run completes, xq2 moves between 0.659 V and 0.726 V, and its VBC peaks at +0.222 V (xq4 at +0.201 V). At fast_hot the eye run stops at 0.80 ns with "timestep too small" at the odd DAC's fixed sink (xdaco.xcfix.xqsink), both before and after this change, as at typical (see Eye at typical). With trtol = 7 in a copy of the bench it reaches 10.1 ns before it stops at the same device, and up to then xq2 peaks at 1.314 V and xq4 at 1.283 V.
+
+### Cost in bandwidth, noise and eye
+
+The capacitors were sized with the ac mode at slow_hot, with a first resistor pair of 1.84 kΩ and 3.64 kΩ. Without them, the collector follows the follower's signal current, and the TIA loses 0.3 GHz and peaks by 0.6 dB more:
+
+| collector of xq2, xq4 | TIA (GHz) | front end (GHz) | peaking (dB) |
+|---|---|---|---|
+| on vcc (before) | 6.517 | 5.809 | 0.607 |
+| resistors, no capacitor | 6.196 | 5.667 | 1.218 |
+| resistors, 0.25 pF and 0.125 pF | 6.449 | 5.759 | 0.621 |
+| resistors, 0.5 pF and 0.25 pF | 6.480 | 5.783 | 0.617 |
+| resistors, 1 pF and 0.5 pF | 6.498 | 5.798 | 0.617 |
+
+The 1.84 kΩ pair left the followers at 1.330 V and 1.334 V in the lane's block solves at fast_hot, so the resistors were raised to 1.95 kΩ and 3.85 kΩ. The bandwidths at slow_hot did not change to the printed digits, and the peaking rose by 0.001 dB.
+
+The figures below are from `python3 benches/frontend.py` (mode and corner as given) on the schematic, before and after the change. The noise and eye figures before are those of the section "Eye at slow_hot with the collector resistors", and the power-up figures before are those of the README's Results.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| tia_bandwidth_ghz | slow_hot | 6.517 | 6.480 |
+| bandwidth_ghz | slow_hot | 5.809 | 5.783 |
+| peaking_db | slow_hot | 0.607 | 0.618 |
+| tia_bandwidth_ghz | fast_hot | 12.692 | 12.582 |
+| bandwidth_ghz | fast_hot | 10.454 | 10.396 |
+| peaking_db | fast_hot | 1.062 | 1.076 |
+| bandwidth_ghz | fast_cold | 19.721 | 19.597 |
+| peaking_db | fast_cold | 1.688 | 1.678 |
+| peaking of the TIA's output alone (dB) | fast_cold | 2.350 | 2.322 |
+| noise input_ua_rms | slow_hot | 0.6599 | 0.6573 |
+| noise input_ua_rms | slow_cold | 0.7957 | 0.7924 |
+| eye height_mvppd | slow_hot | 204.56 | 203.06 |
+| eye width_ui | slow_hot | 0.8874 | 0.8853 |
+| eye height_mvppd | slow_cold | 304.80 | 304.81 |
+| eye width_ui | slow_cold | 0.8901 | 0.8885 |
+| op tail_vce_min_v, residual_mv | typical | 0.5182, 0.866 | 0.5182, 0.862 |
+| op tail_vce_min_v, residual_mv | slow_hot | 0.4531, 0.496 | 0.4531, 0.494 |
+| op tail_vce_min_v, residual_mv | slow_cold | 0.3163, 0.944 | 0.3163, 0.939 |
+| op tail_vce_min_v, residual_mv | fast_hot | 0.6343, 0.897 | 0.6357, 0.892 |
+| op tail_vce_min_v, residual_mv | fast_cold | 0.6007, 0.968 | 0.6007, 0.963 |
+| afe_start settle_us, residual_mv | typical | 5.47, 0.88 | 5.467, 0.878 |
+
+The peaking of the TIA's output alone is the largest of its response over its 1 GHz value, read in the ac mode's own deck. The power-up figures come from `signoff sim signoff/mazvote.toml afe_start --corner typical`. The 0.75 pF of new capacitance charges through the followers' own collector resistors in about 1 ns, so the power-up does not change. Every row of the specification that was met is still met.

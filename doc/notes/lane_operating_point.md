@@ -37,7 +37,7 @@ The integrator check replaces an earlier one that compared each TIA reference wi
 
 ## HBT collector-emitter voltages
 
-Every run, PRBS or strike, prints the largest collector-emitter voltage of the npn13G2 devices whose base a high impedance feeds (hbt_open_base_vce_max_v, against BVCEO of 1.4 V) and of every npn13G2 (hbt_vce_max_v, against 2.6 V), with the worst device's path on stderr. The voltages are the lane's own operating point, the transient's first point. The device list and the open-base rule come from benches/mazlib/hbt.py, which the block-solve design run benches/hbt_vce.py also uses.
+Every run, PRBS or strike, prints the largest collector-emitter voltage of the npn13G2 devices whose base a high impedance feeds (hbt_open_base_vce_max_v, against BVCEO of 1.4 V) and of every conducting npn13G2 (hbt_vce_max_v, against vce_max = 1.6 V of the kit's npn13G2 model card), with the worst device's path on stderr. The voltages are the lane's own operating point, the transient's first point. The device list and the open-base rule come from benches/mazlib/hbt.py, which the block-solve design run benches/hbt_vce.py also uses.
 
 At typical the lane's 691 npn13G2 gave 1.238 V for the open-base devices (the clk2 converter's xlane.xcvk.xpath.xqs) and 1.692 V for all (the TIA's xlane.xsra.xtia.xq2). These are figures from benches/lane.py on the schematic.
 
@@ -159,8 +159,8 @@ A 96-bit run costs more a bit (3.13 CPU s with KLU, 4.32 with Sparse), because t
 Besides its own transient, the lane bench runs the sub-receiver model fit (benches/model_fit.py), the logic's code search on the fitted model (benches/find_codes.py) and, for the energy, the deserialiser bench's power-up case. Three rules keep that work to what the lane reads:
 
 - The deserialiser run books only the deserialisers' energy, and the energy row binds at typical only, so the bench runs it at typical alone and prints no energy figures at the other corners. It asks for the power-up case alone (`--case power_up`), because the deserialiser bench runs all its cases unless told otherwise. It asked for 5 words until the kept results below; it now asks for the deserialiser bench's own 18, so that one run of the case serves both benches at typical.
-- The fit ran with `--for-lane` until the kept results below. Its two transistor eye decks then stopped one step after their operating point, which gives the offsets the model needs, and the lane compared the model's eye with its own three sub-receivers' eyes. model_params.txt is the same as from a full fit.
-- Kept results (benches/mazlib/cache.py): the lane and the model bench now ask for the same full fit, and the lane and the deserialiser bench for the same power-up case. Whichever bench runs a step first at a corner keeps its output and files under build/cache, named by a hash of the step, the corner's header, the cells the step uses and every file under benches, circuits and channel; the other waits on the step's lock and copies them. A kept step is read only for the same inputs, and CI starts from a clean clone with none kept. doc/notes/ci_cost.md gives what this saved.
+- The fit runs with `--for-lane`. Its two transistor eye decks stop one step after their operating point, which gives the offsets the model needs, and the lane compares the model's eye with its own three sub-receivers' eyes. model_params.txt is the same as from a full fit.
+- Every step is the lane's own run in its own folder: the fit, the code search with its own Verilator build, and at typical the deserialiser's power-up case. For two rounds these steps were kept under build/cache and copied by the second bench that asked for the same inputs. That was removed, because a bench's figure must come from its own run in whatever order and copy the sign-off runs it (design review D6, doc/notes/ci_cost.md).
 - The bench prints its own CPU seconds with its children's (cpu_s), as the model bench now does too.
 
 These are user plus system CPU seconds of each command with its children, measured at typical by hand while other benches shared the machine (load 7 to 10 on 8 cores). Each is one run, on the schematic.

@@ -67,7 +67,7 @@ Each deck starts from its DC operating point, and the script tries three methods
 
 `--for-lane` runs each eye deck only to one step past its operating point, which gives offset_v and offset_scan_v, and prints the model's eyes (eye_model_30uapp_mv, eye_model_100uapp_mv) without the transistor eye check. model_params.txt is the same as in a full fit. `make codes` and the planted sampler fault use it, and it keeps nothing.
 
-The lane bench and the model bench both run the full fit, which keeps its output and files under build/cache, named by a hash of the corner's header, the cells of the fit and every file under benches, circuits and channel (benches/mazlib/cache.py). Whichever of the two runs first at a corner makes the fit; the other waits on its lock, copies it and prints fit_reused = 1. The DAC sweep inside the fit is kept the same way and shared with the DAC bench. `--no-cache` makes the full fit without reading or keeping anything.
+Every fit is made in its own run folder and reads nothing that another bench made. The model bench runs the full fit, and the lane bench runs its own fit with `--for-lane`. The DAC sweep inside the fit is the fit's own run of benches/dac.py, apart from the DAC bench's.
 
 A key whose bench failed is left out, and the script says which and why. The voter delay is not measured here: its unit bench runs six cases, each with its own operating point, which took 53 CPU s at typical and 92 at slow_hot, more than the rest of the timing together.
 

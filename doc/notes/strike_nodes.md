@@ -9,7 +9,7 @@ The strike run (`benches/lane.py --strike`) sends 232 PRBS7 bits through the tra
 | sampler_output | xlane.eb_p or eb_n, whichever is high | an even bit | drawn from the high node | as the even sampler's third latch closes on that bit |
 | tia_input_injected | in_b | a 0 | injected into the node | at the bit centre |
 
-A strike that lands on an n+ region draws electrons from a node, which is the worst case at a node that is high. At the TIA input the p regions collect holes as well (the input device's base and the sub-diode's anode), which inject current into the node. On a 0 bit that current adds to the light and drives the input device towards saturation, from which it recovers more slowly, so the fourth strike is that case. The run checks after the fact that each paired strike was drawn from the node that was high just before it.
+A strike that lands on an n+ region draws electrons from a node, which is the worst case at a node that is high. At the TIA input the p regions collect holes as well, which inject current into the node. The p regions on that node are the input device's base and the p+ anode of the pad's diode to vcc (xesd_vcc in circuits/input_pad.sp); the n+ cathode of the diode to ground is the region that draws electrons. The sub-diode's anode is not among them, because it sits across the bond wire, off chip. On a 0 bit that current adds to the light and drives the input device towards saturation, from which it recovers more slowly, so the fourth strike is that case. The run checks after the fact that each paired strike was drawn from the node that was high just before it.
 
 For each place the bench prints upsets_PLACE (bits of sub-receiver B's own decisions that differ from the sent bits in the 14 bits from the struck bit) and recovery_PLACE_ui (the last of those bits, counted from the struck bit). Over the run it prints voted_errors and bits (the voted lanes against the sent bits), upset_places (places with at least one upset bit), charge_fc and recovery_ui (the longest recovery). The voted lanes must show no error, at least three places must upset the struck sub-receiver (four with the injected strike), and its decisions must recover within 10 UI.
 

@@ -51,13 +51,13 @@ So the quiet input crosses the threshold between codes 34 and 35, and the offset
 
 ## Sign of a code step
 
-sign_agrees is 1 when three directions agree. The trials must show the ones falling as the code rises, with every mostly-ones code below every mostly-zeros code (the bench fails if the two kinds overlap or one is missing). The lane model must take them to fall: its fitted DAC table rises from code 0 to code 127, and it decides a one where its input lies above the threshold. The calibration must take them to fall too: it raises the code on too many ones. The bench reads the model's direction from model/params_typical.txt and model/subreceiver_model.sv, and the calibration's from rtl/offset_cal.sv.
+sign_agrees is 1 when three directions agree. The trials must show the ones falling as the code rises, with every mostly-ones code below every mostly-zeros code (the bench fails if the two kinds overlap or one is missing). The lane model must take them to fall: its fitted DAC table rises from code 0 to code 127, and it decides a one where its input lies above the threshold. The calibration must take them to fall too: it raises the code on too many ones. The bench reads the model's direction from model/params_typical.txt and model/subreceiver_model.sv, and the calibration's from rtl/offset_cal.sv. The project row trim_sign_agrees holds it at 1, so a sign that the three do not share fails the sign-off.
 
 Because the samplers take PA2's outputs swapped, agreement shows that a code step moves the threshold in the light's terms the same way as in the model.
 
 ## Error runs
 
-The average photocurrent is the lane's, 27.85 µA a sub-diode (the mean of 100 µApp at 6 dB extinction), so the front end runs at the lane's operating point. Only the swing is cut, to 4 µApp a sub-diode (12 µApp for the whole diode). At the even sampler's instants its input then lies 17 to 42 mV from zero, below the sample's 47 mV offset. The clock keeps the lane's sampling phase.
+The average photocurrent is the lane's, 27.85 µA a sub-diode (the mean of 100 µApp at 6 dB extinction), so the front end runs at the lane's operating point. Only the swing is cut, to 4 µApp a sub-diode (12 µApp for the whole diode). At the even sampler's instants its input then lies 33.2 to 39.2 mV from zero, below the sample's 47 mV offset (benches/trim.py at typical on the schematic with the cascoded input pair, which prints the range of the untrimmed run as even_input_min_mv and even_input_max_mv; the sampler before its cascode gave 33.0 to 39.2 mV). The clock keeps the lane's sampling phase.
 
 Each error run sends 260 bits of PRBS7, so the even sampler takes all 127 bits of the pattern, once at code 64 and once at the code found. The decisions are read 60 ps after each falling crossing of the sampler clock, about 50 ps after both samplers' outputs change. The even sampler decides every other bit, so the bench searches both bit phases and latencies of 0 to 8 decisions. A run shows an alignment when its best one leaves under 30% of the bits wrong and every other one at least twice as many. Every run that shows one must show the same, at least one run must show one, and both runs are counted there. The bench fails on fewer than 64 compared bits.
 
