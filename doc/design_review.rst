@@ -205,7 +205,7 @@ The plan was reviewed before design work, and reviewed a second time later. The 
    * - D4
      - The all-device limit of 2.6 V had no source, the kit's card gives vce_max = 1.6 V, and the rows read only the operating point, while devices move on data (PA1's xq2 from 1.31 V to 1.38 V at fast_hot).
      - high
-     - lane_hbt_vce is at most 1.6 V. Every transistor run of the lane (PRBS and strike), the eye and the front-end operating point counts the conducting npn13G2 past the card's vce_max, vbe_max or vbc_max at any time of the run, from ngspice's own check (warn=1) and a readout of every device's largest voltages, which must agree. The lane's first run with the count found the sampler input pairs (2.01 V), the converter's gain stage (1.83 V) and the TIA's followers; the converter's gain stage now hangs its bases on a new input pair's loads (1.49 V at most on data, converter note). The kit's MOS models print no SOA check in ngspice 45, which the measurement says.
+     - lane_hbt_vce is at most 1.6 V. Every transistor run of the lane (PRBS and strike), the eye and the front-end operating point counts the conducting npn13G2 past the card's vce_max, vbe_max or vbc_max at any time of the run, from ngspice's own check (warn=1) and a readout of every device's largest voltages, which must agree. The lane's first run with the count found the sampler input pairs (2.01 V), the converter's gain stage (1.83 V) and the TIA's followers; the converter's gain stage now hangs its bases on a new input pair's loads (1.49 V at most on data, converter note). At slow_hot it then found the dividers' clearing device xdiv2.xqrstb conducting a few µA at 1.618 V as rst was released; a 32 µm pull-down on clear now releases it first (1.487 V at most over eight release phases, clocking note). The kit's MOS models print no SOA check in ngspice 45, which the measurement says.
      - rows lane_soa_devices (every corner), afe_op_soa_devices (every corner), eye_soa_devices (slow corners) and lane_hbt_vce; tests/test_soa.py.
    * - D5
      - The open-base list was a table of high-impedance nets alone, so a base net left off it, such as the replica follower's rep, was judged against the wider limit without a word.

@@ -90,6 +90,22 @@ No open-base device has a negative base current after the change. Before it, the
 
 The lowest collector-emitter voltages of the helpers are the voter's, 0.53 V at slow_cold (0.49 V with two tails pulled off and 406 µA through it), and the even sampler's, 0.55 V at slow_hot, where its current peaks at 21 µA. Their current gains there (848, 812 and 265) match those of their references at the same corners (843 and 268), so none is saturated. Every other helper keeps at least 0.67 V. The tails fitted with a resistor keep at least 0.59 V (PA2's xqt2 at slow_cold).
 
+## Safe operating area over the run
+
+Every transistor run of the lane (PRBS and strike), the front-end eye and the front-end operating point counts the conducting npn13G2 that pass a limit of the kit's model card (vce_max 1.6 V, vbe_max 1.6 V, vbc_max 5.1 V) at any time point of the run, the operating point included (benches/mazlib/soa.py). The deck sets `.options warn=1` with maxwarns above devices times time points, so ngspice's own check names every device at every accepted point where it passes a limit, and it saves every device's collector, base and emitter and its gm. The control script then gives, for each device, its largest VCE, VBE and VBC over all points and over the points where it conducts. A device conducts where its transport current, gm times kT/q, exceeds 1 µA; ngspice's ic is not used, because it includes the junction capacitances' charging current, which gave an off device on a 1 V, 20 ps collector edge 17 µA. The two readings must agree both ways with the same largest value, every line that ngspice prints about a limit must parse, and a device that ngspice names but the deck does not hold fails the run, so a check cut short by maxwarns or a garbled line cannot pass (design review D10, tests/test_soa.py). A device that passes a limit only while it carries no current is listed by name with its largest VCE, its base voltage and its base net's class, and is not counted (design review D9). The kit's MOS models are OSDI (PSP), and ngspice 45 checks none of their limits: an hv PMOS at 2.5 V drain to bulk and an lv NMOS at 2.5 V drain to source, both against their cards' 1.6 V, printed nothing. The lv devices' stress is the converter's own row.
+
+The first lane run with the count, at slow_cold on the circuits with the TIA followers' resistors, found 34 devices over vce_max (benches/lane.py with every code at 64, schematic): the twelve sampler input devices at 2.01 V on data (1.77 V in the operating point), the eighteen devices of the converters' gain stages at up to 1.83 V on the off side as they switched, and the four dividers' clearing devices, which then counted only because ic was used. The sampler's input pair is now cascoded (sampler note), the converter's gain stage takes its bases from a new input pair's loads (converter note), and the dividers' clearing devices are released by a 32 µm pull-down (clocking note), because at slow_hot the 16 µm one left xdiv2's xqrstb conducting a few µA at 1.618 V.
+
+In the clean-clone CI of 7bd0ecf (signoff run, bench lane, schematic) typical, slow_cold, fast_hot and fast_cold each counted 0 devices, and so did the strike runs at typical, slow_cold and slow_hot. The slow_hot lane of that CI was still running at 2 ps when this note was written (its 5 ps and 4 ps runs stopped at 1.21 ns); `signoff sim` of the lane at slow_hot on a5de819, before the dividers' faster release, counted the one clearing device described above. The nearest conducting devices were:
+
+| corner | soa_devices | nearest conducting device over the run | listed without current |
+|---|---|---|---|
+| typical | 0 | xdiv2.xqca (the divider's clock pair), 1.547 V | the four clearing devices, up to 1.80 V |
+| slow_cold | 0 | xcvk.xpath.xqs (the clk2 converter's level-shift follower), 1.568 V | the four clearing devices, up to 1.91 V |
+| fast_cold | 0 | xsrb.xpa2.xq2 (PA2's input device), 1.531 V | the four clearing devices |
+| fast_hot | 0 | xdiv2.xqca, 1.476 V | none (the clearing devices reach 1.599 V) |
+The clearing devices' bases are the divider's clear node, which the level shift's 32 µm NMOS holds at ground once rst is low, and their collectors are the latch outputs, so they stand near BVCBO rather than BVCEO. The table class of clear is high impedance, because while rst is high the weak PMOS of the level shift drives it and the devices conduct. The front-end operating point counted 0 devices at every corner and the eye 0 at both slow corners in the same CI.
+
 ## Classification
 
 The tables HIGH_IMPEDANCE_BASES and LOW_IMPEDANCE_BASES in benches/mazlib/hbt.py name the base nets of every npn13G2 by the cell that holds the net. A device's base is judged by the entries of its own cell and of every cell above it, high impedance first, and a base net that neither table lists fails the run with the device, cell and net named, so a new or renamed net cannot be judged silently against the wider limit (design review D5). tests/test_hbt.py fails on an unlisted net and on a table entry that no circuit uses. PA1's inn reaches the TIA's reference through the 10 kΩ filter and the replica's 1.14 kΩ load, so the sub-receiver's tref is listed. PA2's inn comes from PA1's followers and does not count.

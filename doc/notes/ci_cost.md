@@ -343,3 +343,22 @@ CI on a clean clone of 32c775c, with the review's change to the strike run's clo
 ## Where the bar stands
 
 This is the third recorded round on the 200 CPU minute bar: 346 CPU minutes after the first, 329.8 and 323.3 after the second, and 263.5 and 264.9 after this one (239.4 for 600cb8f, whose model fit change was dropped), with the machine's own load moving each sum by a fifth or more. The benches that the rows ask for, at the steps that their edges need, took about 201 CPU minutes in the run of 00e2a4b on their own: the lane's 336 bits at five corners with its fits (108.6), the strike's 232 bits at three (34.6), the deserialiser's 18 words at five (31.5) and the twenty offset samples (26.8). With the converter, the cold starts, the trim bench, the unit tests and the planted faults the whole run comes to 264 minutes, and the drawn front end's extracted netlist, its DRC and LVS and the logic's flow are still to be added. On 2 cores that is over two hours, beyond the 120 minutes in which CI must end. What is left to try is the same list as before, less what this round took: a kept operating point for the offset samples that need true gmin stepping (about 11 CPU minutes in this run) and a CI run with `signoff run -j 2` to measure a 2-core machine without the contention of eight jobs. ci_two_cores stays on the pending list with the measured sum.
+
+# Without kept results
+
+The kept results of the second and third rounds were removed, because a bench's figure must come from its own run in whatever order and copy the sign-off runs it (design review D6). The lane now makes its own model fit (`--for-lane`, without the model bench's transistor eye check, which the lane does not read), the model bench its own full fit, the fit and the DAC bench each sweep the DAC, the deserialiser bench and the lane at typical each run the power-up case, and every bench that uses the logic's Verilator model builds it in its own run folder (about 40 CPU s a build). The voter bench (46 to 72 CPU s a corner) and the safe-operating-area readout of every lane, eye and front-end run were added in the same change.
+
+The clean-clone CI of 7bd0ecf had not finished when this note was written: its slow_hot lane had stopped at 5 ps and at 4 ps at 1.21 ns and was running again at 2 ps, 60 minutes after .ci/run started on 8 cores, with the converter, trim, voter, power-up and logic benches and the planted faults still to come. The benches that had finished by then took these CPU minutes by their own cpu_s (the DAC bench prints none), 335.5 in all, against 264.9 for the whole of the CI with the kept results, so the whole sum is well above 335 CPU minutes and ci_two_cores stays open. No further round of cuts was made.
+
+| bench | corners or samples finished | CPU minutes |
+|---|---|---|
+| lane, with its own model fit, code search and Verilator build, and at typical its deserialiser run (slow_hot's own figure not yet in) | 5 | 137.1 |
+| strike, with the SOA readout | 3 | 77.0 |
+| model, full fit and budget | 5 | 39.9 |
+| offset | 20 samples | 35.7 |
+| deser | 4 | 26.7 |
+| cold_start | 5 | 7.6 |
+| converter_op | 2 | 5.8 |
+| eye, noise, afe_op | 2, 2, 5 | 5.9 |
+
+The strike runs rose from 32.5 to 77.0 CPU minutes (2262 CPU s at slow_hot) and the lane from 103.7 to over 137. Each transistor run now saves and reduces every HBT's collector, base and emitter and its gm for the SOA readout (about 700 devices), and the lane at typical needed the 4 ps retry in this run; the share of each was not measured apart.

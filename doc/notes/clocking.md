@@ -72,3 +72,5 @@ The divider divided correctly at every frequency run (2, 8, 9.6, 16 and 32 GHz) 
 **Settling of the clock bench.** The divider's figures in the table were read from 2 to 3 ns, with the earlier reset that cleared latch A only. The tail mirrors' gate line, charged by the 50 µA reference, is still rising then. In a 12 ns run of the same bench at typical, the reference device carried 42 µA at 2 to 3 ns and 47 µA at 11 to 12 ns with the earlier reset, and 34 µA and 44 µA with the present one, and the divider's current was 2.64 mA against 2.98 mA with the earlier reset. The table's divider swing and current are therefore about 10% low, and the bench has not been rerun to its settled state with the present reset. The lane starts from its DC operating point and proves its references settled, so its figures are not affected.
 
 **Control-script vectors lost between analyses.** In ngspice a vector set with `let` belongs to the current plot, and each new analysis opens a new plot, so loop counters and failure counts vanished inside a frequency loop. The benches keep them as shell variables (`set`) instead.
+
+**Clearing devices conducting past vce_max at release.** Once rst falls, the two clearing devices sit with their bases held low and their collectors on the latch outputs, at up to 1.91 V collector to emitter (slow_cold), which the lane lists as devices that carry no current. The lane's count of conducting devices past the kit's vce_max (1.6 V) found xdiv2's xqrstb at slow_hot at 1.618 V while it still carried a few µA, as clear fell through its last few hundred millivolts and the latch's output rose (signoff sim, bench lane, slow_hot, schematic). The clock bench with the release at eight phases of the 8 GHz clock, each device's largest VCE read over the points where its transport current exceeds 1 µA, gave 1.617 V at slow_hot with the 16 µm pull-down. The pull-down xmshn2 is now 32 µm and the rst inverter doubled again, so clear falls in half the time: the same bench gives at most 1.487 V at slow_hot and 1.083 V, 0.980 V, 0.876 V and 0.816 V at slow_cold, typical, fast_hot and fast_cold, over all eight phases. The faster release moves the first output edge one clock period earlier at some phases, which the lane's lane-to-bit mapping accepts for every reset phase.
