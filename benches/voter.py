@@ -142,7 +142,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save all {currents}
-tran 1p {stop_ps:g}p 0 {step_ps:g}p
+{start}tran 1p {stop_ps:g}p 0 {step_ps:g}p
 rusage totiter
 wrdata {wave} {vectors}
 quit
@@ -419,7 +419,7 @@ def summary(results):
 
 # Runs
 
-def write_deck(folder, code, corner, header, netlist, vcc, vdd, devices):
+def write_deck(folder, code, corner, header, netlist, vcc, vdd, devices, start=""):
     inputs, _ = patterns(code)
     sel0, sel1 = select_levels(code, vdd)
     sources = "\n".join(pwl_source(f"vpat{name}", f"pat{name}", bits) for name, bits in zip(INPUTS, inputs))
@@ -427,7 +427,7 @@ def write_deck(folder, code, corner, header, netlist, vcc, vdd, devices):
     text = DECK.format(
         code=code, corner=corner, header=header, netlist=netlist, vcc=f"{vcc:g}", vdd=f"{vdd:g}",
         sel0=sel0, sel1=sel1, sources=sources, edge_ps=EDGE * 1e12, clock_ps=(LEAD + UI / 2) * 1e12,
-        stop_ps=stop_time(BITS) * 1e12, step_ps=MAX_STEP * 1e12, wave=wave,
+        stop_ps=stop_time(BITS) * 1e12, step_ps=MAX_STEP * 1e12, wave=wave, start=start,
         currents=" ".join(device.current() for device in devices),
         vectors=" ".join(wave_vectors(devices)))
     deck = f"voter_code{code}.sp"
@@ -435,11 +435,29 @@ def write_deck(folder, code, corner, header, netlist, vcc, vdd, devices):
     return deck, Path(folder) / wave
 
 
+def off_start(netlist, deck):
+    """Control lines that start every npn13G2 of a deck off."""
+    text = Path(deck).read_text()
+    cells = operating.read_subckts(Path(netlist).read_text() + "\n" + text)
+    paths = [path for path, _ in operating.npn_instances(cells, operating.read_top_instances(text))]
+    if not paths:
+        raise bench.BenchError(f"no npn13G2 in {deck} to start off")
+    return "\n".join(operating.off_lines(paths)) + "\n"
+
+
 def run_code(folder, code, corner, header, netlist, vcc, vdd, devices):
     deck, wave = write_deck(folder, code, corner, header, netlist, vcc, vdd, devices)
     if wave.exists():
         wave.unlink()
-    text = bench.run_ngspice(folder, deck)
+    try:
+        text = bench.run_ngspice(folder, deck)
+    except bench.BenchError as error:
+        # Start every HBT off when the junction guess finds no operating point,
+        # as code 2 at fast_cold needs (no stepping method converged there)
+        log(f"code {code}: {error}; running again with every npn13G2 started off")
+        deck, wave = write_deck(folder, code, corner, header, netlist, vcc, vdd, devices,
+                                off_start(netlist, Path(folder) / deck))
+        text = bench.run_ngspice(folder, deck)
     for line in text.splitlines():
         if "aborted" in line.lower() or line.lower().startswith("error"):
             raise bench.BenchError(f"ngspice failed at code {code}: {line.strip()}, see {Path(folder) / deck}")

@@ -96,13 +96,14 @@ Every transistor run of the lane (PRBS and strike), the front-end eye and the fr
 
 The first lane run with the count, at slow_cold on the circuits with the TIA followers' resistors, found 34 devices over vce_max (benches/lane.py with every code at 64, schematic): the twelve sampler input devices at 2.01 V on data (1.77 V in the operating point), the eighteen devices of the converters' gain stages at up to 1.83 V on the off side as they switched, and the four dividers' clearing devices, which then counted only because ic was used. The sampler's input pair is now cascoded (sampler note), the converter's gain stage takes its bases from a new input pair's loads (converter note), and the dividers' clearing devices are released by a 32 µm pull-down (clocking note), because at slow_hot the 16 µm one left xdiv2's xqrstb conducting a few µA at 1.618 V.
 
-In the clean-clone CI of 7bd0ecf (signoff run, bench lane, schematic) typical, slow_cold, fast_hot and fast_cold each counted 0 devices, and so did the strike runs at typical, slow_cold and slow_hot. The slow_hot lane of that CI was still running at 2 ps when this note was written (its 5 ps and 4 ps runs stopped at 1.21 ns); `signoff sim` of the lane at slow_hot on a5de819, before the dividers' faster release, counted the one clearing device described above. The nearest conducting devices were:
+In the clean-clone CI of 7bd0ecf (signoff run, bench lane, schematic) every corner counted 0 devices, slow_hot with a 2 ps largest step after its 5 ps and 4 ps runs stopped at 1.21 ns, and so did the strike runs at typical, slow_cold and slow_hot. The nearest conducting devices were:
 
 | corner | soa_devices | nearest conducting device over the run | listed without current |
 |---|---|---|---|
 | typical | 0 | xdiv2.xqca (the divider's clock pair), 1.547 V | the four clearing devices, up to 1.80 V |
 | slow_cold | 0 | xcvk.xpath.xqs (the clk2 converter's level-shift follower), 1.568 V | the four clearing devices, up to 1.91 V |
 | fast_cold | 0 | xsrb.xpa2.xq2 (PA2's input device), 1.531 V | the four clearing devices |
+| slow_hot | 0 | xdiv2.xqca, 1.539 V (2 ps run) | the four clearing devices |
 | fast_hot | 0 | xdiv2.xqca, 1.476 V | none (the clearing devices reach 1.599 V) |
 The clearing devices' bases are the divider's clear node, which the level shift's 32 µm NMOS holds at ground once rst is low, and their collectors are the latch outputs, so they stand near BVCBO rather than BVCEO. The table class of clear is high impedance, because while rst is high the weak PMOS of the level shift drives it and the devices conduct. The front-end operating point counted 0 devices at every corner and the eye 0 at both slow corners in the same CI.
 

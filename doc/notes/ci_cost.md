@@ -348,17 +348,19 @@ This is the third recorded round on the 200 CPU minute bar: 346 CPU minutes afte
 
 The kept results of the second and third rounds were removed, because a bench's figure must come from its own run in whatever order and copy the sign-off runs it (design review D6). The lane now makes its own model fit (`--for-lane`, without the model bench's transistor eye check, which the lane does not read), the model bench its own full fit, the fit and the DAC bench each sweep the DAC, the deserialiser bench and the lane at typical each run the power-up case, and every bench that uses the logic's Verilator model builds it in its own run folder (about 40 CPU s a build). The voter bench (46 to 72 CPU s a corner) and the safe-operating-area readout of every lane, eye and front-end run were added in the same change.
 
-The clean-clone CI of 7bd0ecf had not finished when this note was written: its slow_hot lane had stopped at 5 ps and at 4 ps at 1.21 ns and was running again at 2 ps, 60 minutes after .ci/run started on 8 cores, with the converter, trim, voter, power-up and logic benches and the planted faults still to come. The benches that had finished by then took these CPU minutes by their own cpu_s (the DAC bench prints none), 335.5 in all, against 264.9 for the whole of the CI with the kept results, so the whole sum is well above 335 CPU minutes and ci_two_cores stays open. No further round of cuts was made.
+The clean-clone CI of 7bd0ecf ran its sign-off rows in 3298 s on 8 cores; its planted faults were still running when this note was written, so its whole time and CPU sum are not given here. The rows' benches took 410.1 CPU minutes by their own cpu_s (the DAC, logic and power-up benches print none), against 264.9 for the whole of the CI with the kept results, so ci_two_cores stays open. No further round of cuts was made.
 
-| bench | corners or samples finished | CPU minutes |
+| bench | corners or samples | CPU minutes |
 |---|---|---|
-| lane, with its own model fit, code search and Verilator build, and at typical its deserialiser run (slow_hot's own figure not yet in) | 5 | 137.1 |
+| lane, with its own model fit, code search and Verilator build, and at typical its deserialiser run | 5 | 187.3 |
 | strike, with the SOA readout | 3 | 77.0 |
 | model, full fit and budget | 5 | 39.9 |
 | offset | 20 samples | 35.7 |
-| deser | 4 | 26.7 |
+| deser | 5 | 34.1 |
+| converter_op | 5 | 15.9 |
 | cold_start | 5 | 7.6 |
-| converter_op | 2 | 5.8 |
 | eye, noise, afe_op | 2, 2, 5 | 5.9 |
+| trim | 1 | 4.0 |
+| voter (fast_cold failed) | 4 | 2.8 |
 
-The strike runs rose from 32.5 to 77.0 CPU minutes (2262 CPU s at slow_hot) and the lane from 103.7 to over 137. Each transistor run now saves and reduces every HBT's collector, base and emitter and its gm for the SOA readout (about 700 devices), and the lane at typical needed the 4 ps retry in this run; the share of each was not measured apart.
+The largest runs were the lane at slow_hot (3080 CPU s, whose 5 ps and 4 ps runs stopped at 1.21 ns before the 2 ps run passed), at typical (2382 CPU s with a 4 ps retry and the deserialiser's power-up case) and at fast_hot (2279 CPU s), and the strike run at slow_hot (2262 CPU s). The strike runs rose from 32.5 to 77.0 CPU minutes and the lane from 103.7 to 187.3. Each transistor run now saves and reduces every HBT's collector, base and emitter and its gm for the SOA readout (about 700 devices), and three lanes needed step retries in this run; the share of each was not measured apart.

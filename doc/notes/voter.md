@@ -103,3 +103,5 @@ The cold-start bench (`signoff sim signoff/mazvote.toml cold_start --corner CORN
 **The helper's collector on data.** In the voter bench at slow_cold on a copy of the circuit with 6.5 kΩ and no capacitor, the rail moved by 19 mV peak to peak at code 0, the helper's current between 77 µA and 131 µA, and its collector by 0.2 V through the resistor. The junction reached +0.25 V on data against +0.16 V at its operating point. With the capacitor added, a run at slow_cold gave +0.16 V.
 
 **A peak current as the test of conduction.** The bench first called a device conducting when its collector current passed 1 µA at any time point. The unpowered pairs' devices then counted as conducting, because charging their junctions at data edges draws up to 9 µA, and the off list missed them. The bench now takes the operating point and the run's average.
+
+In the clean-clone CI of 7bd0ecf the operating point of code 2 at fast_cold failed (no stepping method converged, trouble at the bench driver xda.xq1), though the same deck had passed in the design runs. The bench now runs a code whose deck fails once more with every npn13G2 started off, which converges there and gives the figures above at fast_cold (signoff sim, bench voter, fast_cold).
