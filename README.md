@@ -69,7 +69,7 @@ doc/plots holds the input network's loss (channel_loss.png), the sampler-input e
 
 ## Cost
 
-Every bench makes what it reads in its own run folder: the lane its own model fit, code search, Verilator build and (at typical) deserialiser run, the model bench its own full fit, the DAC bench and the fit each their own DAC sweep. In the clean-clone `.ci/run` of 7bd0ecf with an empty HOME the unit tests (615, all passed) took 464 s on eight workers, and the sign-off rows 3298 s on 8 cores, with 410.1 CPU minutes in the benches' own cpu_s; its planted faults were still running when this README was written. The CI with the kept results of the revision before took 264.9 CPU minutes in all (2358 s), so a 2-core machine cannot finish this CI within 120 minutes, and ci_two_cores stays on the pending list (doc/notes/ci_cost.md, Without kept results).
+Every bench makes what it reads in its own run folder: the lane its own model fit, code search, Verilator build and (at typical) deserialiser run, the model bench its own full fit, the DAC bench and the fit each their own DAC sweep. In the clean-clone `.ci/run` of 7bd0ecf with an empty HOME the unit tests (615, all passed) took 464 s on eight workers, and the sign-off rows 3298 s on 8 cores, with 410.1 CPU minutes in the benches' own cpu_s, and the four planted faults were caught. The whole run took 3976 s and 455.4 CPU minutes (452.3 user, 3.2 system, from bash `time`), and it ended SIGNOFF FAIL on one item outside the pending list: the voter bench at fast_cold, whose code-2 operating point did not converge. b48aa58 retries such a code with every HBT started off, and `signoff sim` of the voter at fast_cold then met both voter rows; the CI has not been run again on it. The CI with the kept results of the revision before took 264.9 CPU minutes in all (2358 s), so a 2-core machine cannot finish this CI within 120 minutes, and ci_two_cores stays on the pending list (doc/notes/ci_cost.md, Without kept results).
 
 | bench | corners or samples | CPU minutes |
 |---|---|---|

@@ -348,7 +348,7 @@ This is the third recorded round on the 200 CPU minute bar: 346 CPU minutes afte
 
 The kept results of the second and third rounds were removed, because a bench's figure must come from its own run in whatever order and copy the sign-off runs it (design review D6). The lane now makes its own model fit (`--for-lane`, without the model bench's transistor eye check, which the lane does not read), the model bench its own full fit, the fit and the DAC bench each sweep the DAC, the deserialiser bench and the lane at typical each run the power-up case, and every bench that uses the logic's Verilator model builds it in its own run folder (about 40 CPU s a build). The voter bench (46 to 72 CPU s a corner) and the safe-operating-area readout of every lane, eye and front-end run were added in the same change.
 
-The clean-clone CI of 7bd0ecf ran its sign-off rows in 3298 s on 8 cores; its planted faults were still running when this note was written, so its whole time and CPU sum are not given here. The rows' benches took 410.1 CPU minutes by their own cpu_s (the DAC, logic and power-up benches print none), against 264.9 for the whole of the CI with the kept results, so ci_two_cores stays open. No further round of cuts was made.
+The clean-clone CI of 7bd0ecf ran its sign-off rows in 3298 s on 8 cores; the whole run, with the unit tests and the four planted faults (all caught), took 3976 s and 455.4 CPU minutes (452.3 user, 3.2 system, from bash `time`), and ended SIGNOFF FAIL on the voter bench at fast_cold alone (see the voter note). The rows' benches took 410.1 CPU minutes by their own cpu_s (the DAC, logic and power-up benches print none), against 264.9 for the whole of the CI with the kept results, so ci_two_cores stays open. No further round of cuts was made.
 
 | bench | corners or samples | CPU minutes |
 |---|---|---|
