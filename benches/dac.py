@@ -302,20 +302,6 @@ def run_ngspice(rundir, deck, log_name):
     return text
 
 
-def hot_start_lines(netlist, deck_text):
-    """Start every npn13G2 of the deck off, as the lane does from 100 C up.
-
-    At fast_hot the junction starting guess of the code-127 static sweep
-    runs VBIC's self-heating away at the bench's input follower.
-    """
-    cells = operating.read_subckts(Path(netlist).read_text())
-    top = operating.read_top_instances(deck_text)
-    paths = [path for path, _ in operating.npn_instances(cells, top)]
-    if not paths:
-        raise RuntimeError("no npn13G2 in the DAC deck to start off")
-    return operating.off_lines(paths)
-
-
 def measure(corner, header, netlist, rundir):
     """Threshold of every code at the sampler input, in volts; also written to dac_steps.log."""
     rundir = Path(rundir)
@@ -338,8 +324,10 @@ def measure(corner, header, netlist, rundir):
     inputs, codes, control = static_sources(vdd)
     deck = rundir / "dac_ends.sp"
     deck.write_text(BENCH.format(inputs=inputs, codes=codes, control=control, **common))
+    # Start every HBT off from 100 C up, as the lane does, because at fast_hot
+    # the junction guess of the code-127 sweep runs VBIC's self-heating away
     if operating.hot_start(header_param(header, "temp")):
-        control = "\n".join(hot_start_lines(netlist, deck.read_text()) + [control])
+        control = "\n".join(operating.deck_off_lines(Path(netlist).read_text(), deck.read_text()) + [control])
         deck.write_text(BENCH.format(inputs=inputs, codes=codes, control=control, **common))
     lowest, highest = end_thresholds(run_ngspice(rundir, deck, "dac_ends.log"))
     log(f"end thresholds {lowest * 1e3:.2f} mV and {highest * 1e3:.2f} mV at the source")

@@ -435,16 +435,6 @@ def write_deck(folder, code, corner, header, netlist, vcc, vdd, devices, start="
     return deck, Path(folder) / wave
 
 
-def off_start(netlist, deck):
-    """Control lines that start every npn13G2 of a deck off."""
-    text = Path(deck).read_text()
-    cells = operating.read_subckts(Path(netlist).read_text() + "\n" + text)
-    paths = [path for path, _ in operating.npn_instances(cells, operating.read_top_instances(text))]
-    if not paths:
-        raise bench.BenchError(f"no npn13G2 in {deck} to start off")
-    return "\n".join(operating.off_lines(paths)) + "\n"
-
-
 def run_code(folder, code, corner, header, netlist, vcc, vdd, devices):
     deck, wave = write_deck(folder, code, corner, header, netlist, vcc, vdd, devices)
     if wave.exists():
@@ -455,8 +445,8 @@ def run_code(folder, code, corner, header, netlist, vcc, vdd, devices):
         # Start every HBT off when the junction guess finds no operating point,
         # as code 2 at fast_cold needs (no stepping method converged there)
         log(f"code {code}: {error}; running again with every npn13G2 started off")
-        deck, wave = write_deck(folder, code, corner, header, netlist, vcc, vdd, devices,
-                                off_start(netlist, Path(folder) / deck))
+        start = operating.deck_off_lines(Path(netlist).read_text(), (Path(folder) / deck).read_text())
+        deck, wave = write_deck(folder, code, corner, header, netlist, vcc, vdd, devices, "\n".join(start) + "\n")
         text = bench.run_ngspice(folder, deck)
     for line in text.splitlines():
         if "aborted" in line.lower() or line.lower().startswith("error"):

@@ -222,21 +222,3 @@ def test_every_measure_runs_its_own_decks(tmp_path, monkeypatch):
     for folder in folders:
         assert str(netlist) in (folder / "dac.sp").read_text()
 
-
-# Hot start
-
-def test_hot_start_lines_name_every_npn(tmp_path):
-    netlist = tmp_path / "cells.sp"
-    netlist.write_text(".subckt pair a b e\nxq1 a b e 0 npn13G2 Nx=1\nxq2 b a e 0 npn13G2 Nx=1\n"
-                       "xr a 0 0 rppd w=1u l=1u\n.ends pair\n")
-    deck = "* deck\nxp n1 n2 n3 pair\nxf vcc n1 n3 0 npn13G2 Nx=2\n.end\n"
-    lines = dac.hot_start_lines(netlist, deck)
-    assert sorted(lines) == ["alter @q.xf.qnpn13g2[off]=1", "alter @q.xp.xq1.qnpn13g2[off]=1",
-                             "alter @q.xp.xq2.qnpn13g2[off]=1"]
-
-
-def test_hot_start_lines_without_npn_fails(tmp_path):
-    netlist = tmp_path / "cells.sp"
-    netlist.write_text(".subckt load a\nxr a 0 0 rppd w=1u l=1u\n.ends load\n")
-    with pytest.raises(RuntimeError):
-        dac.hot_start_lines(netlist, "* deck\nxl n1 load\n.end\n")

@@ -288,3 +288,22 @@ def test_run_started_fails_on_a_singular_matrix_without_stepping(tmp_path):
                                       .replace(".control", ".control\noptran 1 0 0 0 10u 0"))
     with pytest.raises(operating.OperatingError, match="singular matrix"):
         operating.run_started(tmp_path, "lone.sp")
+
+
+# Every HBT of a deck started off
+
+def test_deck_off_lines_name_every_npn():
+    cells = ".subckt pair a b e\nxq1 a b e 0 npn13G2 Nx=1\nxq2 b a e 0 npn13G2 Nx=1\nxr a 0 0 rppd w=1u l=1u\n.ends pair\n"
+    deck = "* deck\nxp n1 n2 n3 pair\nxf vcc n1 n3 0 npn13G2 Nx=2\n.end\n"
+    assert sorted(operating.deck_off_lines(cells, deck)) == [
+        "alter @q.xf.qnpn13g2[off]=1", "alter @q.xp.xq1.qnpn13g2[off]=1", "alter @q.xp.xq2.qnpn13g2[off]=1"]
+
+
+def test_deck_off_lines_take_the_deck_s_own_subcircuits():
+    deck = "* deck\n.subckt drv a b\nxq a b 0 0 npn13G2 Nx=1\n.ends drv\nxd n1 n2 drv\n.end\n"
+    assert operating.deck_off_lines("", deck) == ["alter @q.xd.xq.qnpn13g2[off]=1"]
+
+
+def test_deck_off_lines_without_npn_fail():
+    with pytest.raises(operating.OperatingError):
+        operating.deck_off_lines(".subckt load a\nxr a 0 0 rppd w=1u l=1u\n.ends load\n", "* deck\nxl n1 load\n.end\n")

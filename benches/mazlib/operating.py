@@ -377,6 +377,15 @@ def off_lines(off):
     return [f"alter @q.{path}.qnpn13g2[off]=1" for path in off]
 
 
+def deck_off_lines(cells_text, deck_text):
+    """Control lines that start every npn13G2 of a deck off, the deck's own subcircuits included."""
+    cells = read_subckts(cells_text + "\n" + deck_text)
+    paths = [path for path, _ in npn_instances(cells, read_top_instances(deck_text))]
+    if not paths:
+        raise OperatingError("no npn13G2 in the deck to start off")
+    return off_lines(paths)
+
+
 def _block_deck(name, header, includes, cell, params, port_lines, ports, state, vcc, off=()):
     lines = [f"* {cell} in its lane context", f".include {header}"]
     lines += [f".include {path}" for path in includes]
