@@ -132,3 +132,7 @@ PA2 carries PA1's input-pair resistors and their 1 pF bypasses, because both are
 A helper with a collector resistor can source only about (vcc − bl)/R, 30 µA for the sampler's 47 kΩ, before it saturates. In the cold-start bench's first 5 ns supply ramp the sampler's and demux2's helpers saturated while they charged their tail bases, and the runs stopped at fast_hot and fast_cold. The bench now ramps in 20 ns, which a real supply does far more slowly, so the start is shown. A diode in place of the resistor, as in the voter, does not saturate on such a transient. It drops 0.55 to 0.6 V at fast_hot at the helpers' 10 to 20 µA, and would leave them near 1.35 V there against the 1.3 V aim. A diode with a smaller resistor in series may meet both, and it is left for the next change to these blocks.
 
 At fast_hot the level-shift followers (xqs) of cml_to_cmos, behind their 0.8 kohm collector resistors, are where a 5 ps run stops with NaN in the device's self-heating: in the lane as the dividers start (the clk2 converter) and in the converter bench as its inputs start (xc1, at 4 ps too). The benches run those corners again with a shorter step (doc/notes/ci_cost.md). Whether the follower saturates on its edges there was not checked.
+
+The dividers' faster release brought a cost with it. In the clean-clone CI of 7bd0ecf the lane's 5 ps and 4 ps runs at slow_hot stopped at 1.21 ns, with NaN in the self-heating of the clk2 converter's level-shift follower xqs and of the TIA's bias reference, as the clocks start, and only the 2 ps run passed (3080 CPU s, against about 1600 at 5 ps). The step retries are a fix at the simulator's depth. The follower xqs is also the device of the pending row converter_follower_data, which saturates on data, and its edges at the clocks' start are the first place to look.
+
+The SOA readout takes a device's transport current as gm times kT/q at the ambient temperature. A self-heated device runs up to about 17 K above it, so this reads its current up to about 5% low, which matters only for a device within 5% of the 1 µA line while it passes a limit; none of the devices near a limit in the CI of 7bd0ecf was.
