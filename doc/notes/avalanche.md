@@ -135,4 +135,4 @@ At fast_hot the level-shift followers (xqs) of cml_to_cmos, behind their 0.8 koh
 
 The dividers' faster release brought a cost with it. In the clean-clone CI of 7bd0ecf the lane's 5 ps and 4 ps runs at slow_hot stopped at 1.21 ns, with NaN in the self-heating of the clk2 converter's level-shift follower xqs and of the TIA's bias reference, as the clocks start, and only the 2 ps run passed (3080 CPU s, against about 1600 at 5 ps). The step retries are a fix at the simulator's depth. The follower xqs is also the device of the pending row converter_follower_data, which saturates on data, and its edges at the clocks' start are the first place to look.
 
-The SOA readout takes a device's transport current as gm times kT/q at the ambient temperature. A self-heated device runs up to about 17 K above it, so this reads its current up to about 5% low, which matters only for a device within 5% of the 1 µA line while it passes a limit; none of the devices near a limit in the CI of 7bd0ecf was.
+The SOA readout takes a device's transport current as gm times kT/q at the ambient temperature. A self-heated device runs up to about 17 K above it, so this reads its current up to about 5% low, which matters only for a device within 5% of the 1 µA line at a point where it passes a limit. Whether any listed device came that close was not checked.
